@@ -1,0 +1,42 @@
+appraise-rc: bias block bench
+* Prints the unit currents that vbn and vbp set, the cascode bias, the block's own
+* supply current, the settling time after a 1 us supply ramp, and margins.
+* the supply ramps from 0 to vdd in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+xb vdd 0 vbn vbp vcas bias
+* unit loads: what a 0.5 uA unit gives at each rail (drains to fixed levels)
+vn dn 0 {vdd/2}
+xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
+vp dp 0 {vdd/2}
+xup dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+* the steering cascode's source with its 1.27 uA (the mirror output node)
+ic vdd po 1.27u
+xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+.control
+set num_threads=1
+save vdd vbn vbp vcas po i(vn) i(vp) i(vdd) xb.st
+tran 2n 10u
+meas tran iun find i(vn) at=9.9u
+meas tran iup find i(vp) at=9.9u
+let iun_ua = -iun*1e6
+let iup_ua = iup*1e6
+echo "iunit_n_ua = $&iun_ua"
+echo "iunit_p_ua = $&iup_ua"
+meas tran ivdd avg i(vdd) from=8u to=10u
+* own current: total from vdd less the PMOS unit load and the cascode's 1.27 uA
+let ibias_ua = -ivdd*1e6 - 1.27 - iup_ua
+echo "ibias_ua = $&ibias_ua"
+meas tran vcasv find v(vcas) at=9.9u
+meas tran pov find v(po) at=9.9u
+meas tran vddv find v(vdd) at=9.9u
+let headroom = vddv - pov
+echo "mirror_headroom_v = $&headroom"
+meas tran stv find v(xb.st) at=9.9u
+* settling: from VDD reaching 1.62 V to the last time vbn is 1 % off its final value
+meas tran vbnfin find v(vbn) at=9.9u
+let lo = vbnfin*0.99
+meas tran tlo when v(vbn)=lo cross=last
+let tset_us = max(tlo - 1.62/vddv*1e-6, 0)*1e6
+echo "settle_us = $&tset_us"
+.endc
+.end

@@ -1,0 +1,101 @@
+appraise-rc capbank: capacitance per code, parasitics, reset and leakage
+* Three copies of the bank, each on ideal sources:
+*  xcb  the capacitance of bank A at each code: va released from reset (phib falls at
+*       100 ns), then a constant ichg into va from 200 ns; C = ichg*(t(vth) - 200 ns)/(vth - V0),
+*       V0 = va at 200 ns (the reset's release pedestal). vth = VDD/2, as the ladder gives.
+*       A lone C_u charged by ichg/20 over the same swing gives C_u in the same run;
+*       extra = C(code) - (13 + code) C_u is what the bank adds that is not C_u.
+*  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
+*  xlk  the leakage: reset off, code 0 (all bits floating), va forced to 1.0 V from 10 ns;
+*       the current into va after 1 us is the reset switch's and the off bits' leakage.
+.param ichg = 1.27u
+vvdd vdd 0 {vdd}
+* ---- capacitance, code set by the loop below
+vc0 c0 0 dc 0
+vc1 c1 0 dc 0
+vc2 c2 0 dc 0
+vphib phib 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+vphi  phi  0 pwl(0 0 50n 0 50.2n {vdd})
+ichg 0 va pwl(0 0 200n 0 200.1n {ichg})
+xcb vdd 0 phi phib c0 c1 c2 va vb capbank
+iref 0 cr pwl(0 0 200n 0 200.1n {ichg/20})
+xcref cr 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+rcr cr 0 1e15
+*    holds the lone C_u at 0 V for the operating point (1 fA at 1 V: no error)
+* ---- reset of C(code 7) from vth + 0.1 V
+vphibr phibr 0 pwl(0 0 100n 0 100.2n {vdd} 2100n {vdd} 2100.2n 0)
+vphir  phir  0 pwl(0 {vdd} 100n {vdd} 100.2n 0 2099.8n 0 2100n {vdd})
+xrs vdd 0 phir phibr vdd vdd vdd var vbr capbank
+.ic v(var) = {vdd/2 + 0.1}
+* ---- leakage at va = 1.0 V, reset off, all bits off
+vlk val 0 pwl(0 0 10n 0 20n 1.0)
+xlk vdd 0 vdd 0 0 0 0 val vbl capbank
+.save v(va) v(cr) v(var) v(vdd) i(vlk)
+.control
+set num_threads=1
+let ichgv = 1.27e-6
+* the same ichg as .param ichg: params do not reach .control)
+let cmax = 0
+let cmin = 1
+let code = 0
+while code < 8
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4)
+  let vb0 = b0*1.8
+  let vb1 = b1*1.8
+  let vb2 = b2*1.8
+  alter vc0 dc = $&vb0
+  alter vc1 dc = $&vb1
+  alter vc2 dc = $&vb2
+  tran 0.2n 4u 0 2n
+  let vthv = v(vdd)[0]/2
+  let tva = -1
+  let tcr = -1
+  meas tran tva when v(va)=$&vthv cross=1
+  meas tran tcr when v(cr)=$&vthv cross=1
+  meas tran v0 find v(va) at=199n
+  meas tran vcr0 find v(cr) at=199n
+  let cu = (ichgv/20)*(tcr - 200n)/(vthv - vcr0)
+  let cva = ichgv*(tva - 200n)/(vthv - v0)
+  let extra = cva - (13 + code)*cu
+  let cff = cva*1e15
+  set cs = "$&code"
+  echo "c_code{$cs}_ff = $&cff"
+  let eff = extra*1e15
+  echo "extra_code{$cs}_ff = $&eff"
+  if code = 0
+    let v0mv = v0*1e3
+    echo "v0_code0_mv = $&v0mv"
+    let cuff = cu*1e15
+    echo "c_unit_ff = $&cuff"
+    meas tran vr_on find v(var) at=2099n
+    meas tran vr_off find v(var) at=2200n
+    meas tran t_rst when v(var)=0.01 fall=1
+    let reset_mv = abs(vr_on)*1e3
+    let reset_off_mv = vr_off*1e3
+    let reset_ns = (t_rst - 100.1n)*1e9
+    echo "reset_mv = $&reset_mv"
+    echo "reset_release_mv = $&reset_off_mv"
+    echo "reset_ns = $&reset_ns"
+    meas tran ilk avg i(vlk) from=1u to=2u
+    let leak_na = -ilk*1e9
+    echo "leak_na = $&leak_na"
+  end
+  if code = 7
+    let v0mv = v0*1e3
+    echo "v0_code7_mv = $&v0mv"
+  end
+  if extra > cmax
+    let cmax = extra
+  end
+  if extra < cmin
+    let cmin = extra
+  end
+  destroy all
+  let code = code + 1
+end
+let extra_ff = cmax*1e15
+echo "extra_ff = $&extra_ff"
+.endc
+.end

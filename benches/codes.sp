@@ -1,0 +1,75 @@
+appraise-rc: code bench (period at all eight codes, least and largest step)
+* The whole circuit at this corner, code 0 to 7 in turn, each transient from a set latch
+* state. Steps are (T(k+1) - T(k))/T(k); a least step of 4 % also proves monotonic.
+.param code=0
+.include top/appraise_rc.spice
+vdd vdd 0 {vdd}
+vc0 c0 0 {vdd*(code - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+xdut vdd 0 c0 c1 c2 osc appraise_rc
+* --- unit R and C on their own sources -----------------------------------------
+vru ru 0 {vdd}
+xr00 ru  r01 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr01 r01 r02 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr02 r02 r03 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr03 r03 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr10 ru  r11 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr11 r11 r12 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr12 r12 r13 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr13 r13 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr20 ru  r21 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr21 r21 r22 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr22 r22 r23 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr23 r23 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+vcu cu 0 dc 0 ac 1
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+.csparam vddv={vdd}
+.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.control
+set num_threads=1
+op
+let x = v(ru)/(-i(vru))
+set runit = $&x
+ac lin 1 1meg 1meg
+let x = -imag(i(vcu))/(2*pi*1e6)
+set cunit = $&x
+let x = vddv/2
+set vh = $&x
+save v(osc)
+set smin = 100
+set smax = -100
+set first = 1
+foreach kk 0 1 2 3 4 5 6 7
+  alterparam code = $kk
+  reset
+  * four periods and a margin of 30 % on the expected period
+  let tstop = 4*1.3*32*(13 + $kk)*$runit*$cunit
+  set tstopv = $&tstop
+  tran 2n $tstopv 0 10n
+  meas tran t1 when v(osc)=$vh rise=2
+  meas tran t3 when v(osc)=$vh rise=4
+  let tk = (t3 - t1)/2
+  let x = tk*1e6
+  echo "period_c$kk""_us = $&x"
+  if $first = 0
+    let step = 100*(tk - $tprev)/$tprev
+    if step < $smin
+      set smin = $&step
+    end
+    if step > $smax
+      set smax = $&step
+    end
+  end
+  set first = 0
+  set tprev = $&tk
+  destroy all
+end
+echo "step_min_pct = $smin"
+echo "step_max_pct = $smax"
+.endc
+.end

@@ -1,0 +1,73 @@
+appraise-rc: oscillator bench (period, unit RC, period over unit RC, supply current)
+* The whole circuit at code {code} (default 4), fed from {vdd}. The test-mode counter is
+* not in this deck: it sits on its own supply vddd/vssd and is idle here, so idd_ua is
+* the current of vdd alone, averaged over whole periods of the transient.
+* Start: a set latch state (q high: A ramps, B held), both ramps at vss (review B5).
+* Unit RC is measured in the same deck on its own source: 16 independent R_u (four
+* strings of four in parallel) and one C_u, at this corner and temperature.
+.param code=4
+.include top/appraise_rc.spice
+vdd vdd 0 {vdd}
+vc0 c0 0 {vdd*(code - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+xdut vdd 0 c0 c1 c2 osc appraise_rc
+* --- unit R and C on their own sources -----------------------------------------
+vru ru 0 {vdd}
+xr00 ru  r01 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr01 r01 r02 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr02 r02 r03 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr03 r03 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr10 ru  r11 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr11 r11 r12 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr12 r12 r13 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr13 r13 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr20 ru  r21 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr21 r21 r22 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr22 r22 r23 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr23 r23 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+vcu cu 0 dc 0 ac 1
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+.csparam codev={code}
+.csparam vddv={vdd}
+.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.control
+set num_threads=1
+* unit RC first: R_u = V/I of four strings of four in parallel; C_u from its admittance
+op
+let x = v(ru)/(-i(vru))
+set runit = $&x
+ac lin 1 1meg 1meg
+let x = -imag(i(vcu))/(2*pi*1e6)
+set cunit = $&x
+echo "r_unit = $runit"
+echo "c_unit = $cunit"
+* transient long enough for seven periods, from the expected period (with 20 % margin)
+let tstop = 7*1.2*32*(13 + codev)*$runit*$cunit
+set tstopv = $&tstop
+let vhalf = vddv/2
+set vh = $&vhalf
+save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi)
+tran 2n $tstopv 0 10n
+* periods between rising edges of osc, skipping the first (start from a set state)
+meas tran t1 when v(osc)=$vh rise=2
+meas tran t5 when v(osc)=$vh rise=6
+let period = (t5 - t1)/4
+let period_us = period*1e6
+echo "period_us = $&period_us"
+let ratio = period/($runit*$cunit)
+echo "t_over_rc = $&ratio"
+meas tran iavg avg i(vdd) from=t1 to=t5
+let idd_ua = -iavg*1e6
+echo "idd_ua = $&idd_ua"
+* va at the start of its ramp (phi rising): the start voltage V_0 of the model
+meas tran tph when v(xdut.phi)=$vh rise=3
+meas tran va0 find v(xdut.va) at=tph
+let va0_mv = va0*1e3
+echo "va_start_mv = $&va0_mv"
+.endc
+.end

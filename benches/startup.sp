@@ -1,0 +1,55 @@
+appraise-rc: start-up bench (oscillation within 20 us of a 1 us supply ramp)
+* Three copies of the whole circuit at code 4, each on its own supply, each ramped from
+* 0 V to vdd in 1 us (review L4, L5):
+*   1: the latch leaning to q high (A ramps first)   2: leaning to q low (B first)
+*   3: both capacitors charged near VDD (s = r = 1 at power-up)
+* The deck writes the three osc waveforms; benches/startup_post.py finds each start:
+* the end of the first period within 2 % of the settled period, where the settled period
+* is the mean of the last five, which must agree within 0.1 % (else no figure).
+.include top/appraise_rc.spice
+vdd1 vdd1 0 pwl(0 0 1u {vdd})
+vdd2 vdd2 0 pwl(0 0 1u {vdd})
+vdd3 vdd3 0 pwl(0 0 1u {vdd})
+vc1 c2a 0 pwl(0 0 1u {vdd})
+vz  cz  0 0
+x1 vdd1 0 cz cz c2a osc1 appraise_rc
+x2 vdd2 0 cz cz c2a osc2 appraise_rc
+x3 vdd3 0 cz cz c2a osc3 appraise_rc
+* --- unit R and C on their own sources -----------------------------------------
+vru ru 0 {vdd}
+xr00 ru  r01 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr01 r01 r02 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr02 r02 r03 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr03 r03 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr10 ru  r11 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr11 r11 r12 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr12 r12 r13 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr13 r13 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr20 ru  r21 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr21 r21 r22 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr22 r22 r23 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr23 r23 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
+vcu cu 0 dc 0 ac 1
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+.ic v(x1.xlat.q)=0.3 v(x1.xlat.qb)=0 v(x2.xlat.q)=0 v(x2.xlat.qb)=0.3
+.ic v(x3.va)={0.95*vdd} v(x3.vb)={0.95*vdd}
+.control
+set num_threads=1
+op
+let x = v(ru)/(-i(vru))
+set runit = $&x
+ac lin 1 1meg 1meg
+let x = -imag(i(vcu))/(2*pi*1e6)
+set cunit = $&x
+* 20 us and eight expected periods after it
+let tstop = 20u + 8*1.1*32*17*$runit*$cunit
+set tstopv = $&tstop
+save v(osc1) v(osc2) v(osc3)
+tran 2n $tstopv 0 10n uic
+wrdata startup_osc.txt v(osc1) v(osc2) v(osc3)
+.endc
+.end

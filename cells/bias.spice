@@ -1,0 +1,62 @@
+* bias: beta-multiplier bias of appraise-rc, with its start-up branch.
+* Ports (architecture, section 2): vdd vss vbn vbp vcas
+*   vbn   gate rail of the NMOS unit, nfet_01v8 W=2 L=4, source at vss: 0.5 uA at tt
+*   vbp   gate rail of the PMOS unit, pfet_01v8_lvt W=2 L=4, source at vdd: 0.5 uA at tt
+*   vcas  gate bias of vtoi's steering cascodes (pfet_01v8_lvt W=5 L=2 at ichg):
+*         vcas = VDD - I3*Rc - VSG(replica), so the cascodes' sources, the mirror's
+*         output node, sit I3*Rc (about 0.28 V) below VDD.
+* The core current is set by Rb, made of the filter's own R_u: I = n*UT*ln(K)/Rb in
+* weak inversion, so a comparator's gm = I/(n*UT) = ln(K)/Rb follows 1/R_u and its
+* delay keeps its share of the period T ~ R_u*C_u (review B2).
+* No path stacks more than one VSG and one saturation voltage, so it runs and starts
+* at 1.62 V, -40 C with ss devices (review L2).
+.subckt bias vdd vss vbn vbp vcas
+* --- core: NMOS beta multiplier, K = 4, with a 1:1 PMOS mirror --------------
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+*    the NMOS unit as a diode: defines vbn; L = 4 keeps lambda low
+xmn2 vbp vbn ns2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4
+*    K = 4 units: n*UT*ln(K), about 45 mV at 27 C, drops across Rb
+xrb1 ns2 nrb vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrb2 nrb nrb2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrb3 nrb2 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+*    Rb = 3 R_u, set with the bias bench for 0.5 uA at tt (2 R_u gave 0.73 uA)
+xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+*    PMOS unit: feeds the NMOS diode
+xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+*    PMOS unit as a diode: defines vbp
+* --- cascode bias: one unit through Rc and a replica of the cascode -------
+xrc1 vdd rc1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc4 rc3 rc4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc5 rc4 rc5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc6 rc5 rc6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc7 rc6 rc7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc8 rc7 rc8 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc9 rc8 rc9 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc10 rc9 rc10 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc11 rc10 rc11 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc12 rc11 rc12 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc13 rc12 rc13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc14 rc13 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+*    Rc = 14 R_u: I3*Rc = (14/3)*n*UT*ln4, about 0.28 V at 27 C: the mirror output
+*    device keeps its saturation and the cascode its gain (20 R_u at half a unit, 0.14 V,
+*    left the mirror near triode and ichg 3 % compliant)
+xmpc rcx vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2
+*    replica of a steering cascode (W=5 L=2 at 1.27 uA) at the same current density
+xmnc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+*    one NMOS unit: I3 = I
+xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=2
+*    0.4 pF holds vcas against the cascode gates' switched charge (~10 fC a swap)
+* --- start-up: st high while vbn is low; off once vbn is up -----------------
+xms1a st  vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+xms1b su1 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+xms1c su2 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+xms1d su3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+*    weak pull-up, L = 80 um in four pieces: about 0.1 uA, the start-up branch's only
+*    static cost (one piece of L = 20 drew 0.5 uA)
+xms2 st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+*    pulls st to vss once vbn carries the unit current (sinks far more than ms1)
+xms3 vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+*    pulls vbp down while st is high: the PMOS feed the diode and the loop starts
+.ends bias

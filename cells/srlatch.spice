@@ -1,0 +1,38 @@
+* srlatch: the reset-dominant SR latch of appraise-rc and its overlapping phases.
+* Ports (architecture, section 2): vdd vss s r phi phib osc
+*   s     from comparator B (vb crossed vth): sets q, so phi rises and bank A ramps
+*   r     from comparator A (va crossed vth): clears q, so phib rises and bank B ramps
+*   phi   = q  OR (q delayed);   phib = qb OR (qb delayed)
+*         each rises with its own state node and falls one delay after it, so at every
+*         swap both are high for about that delay and never both low (review O3)
+*   osc   q buffered, to the test-mode counter
+* State nodes, for benches: q and qb (.ic v(x<inst>.q) = {vdd}, v(x<inst>.qb) = 0, or the other way).
+* Latch: qb = NOT((s OR q) AND NOT r), q = NOT qb: one o21bai and one inverter in a loop.
+*   r high forces qb = 1, q = 0 whatever s is (reset-dominant: s = r = 1 is one defined
+*   phase, phib high and phi low); s high with r low gives q = 1; both low hold.
+* Only sky130_fd_sc_hd cells; VNB at vss, VPB at vdd.
+* Delay: three clkdlybuf4s50_1 in series. dlygate4sd3_1 was the first choice and cannot be
+*   simulated at ss: its pfet_01v8_hvt W=0.42 L=0.5 stops BSIM4 on a negative Dsub.
+*   srlatch bench (schematic, 20 fF on phi and phib): overlap 0.67 ns (ff_hot) to 1.61 ns
+*   (ss_cold), 0.89 and 1.01 ns at tt, in the 0.5 to 2 ns window; 0.065 uA at 200 kHz, tt.
+*   Cell wiring and junctions are not in the cells' netlists: the drawn latch runs slower.
+.subckt srlatch vdd vss s r phi phib osc
+xlat s q r vss vss vdd vdd qb sky130_fd_sc_hd__o21bai_1
+*    qb = NOT((s OR q) AND NOT r): the set/hold term and the dominant reset in one gate
+xinv qb vss vss vdd vdd q sky130_fd_sc_hd__inv_1
+*    q = NOT qb, closing the loop; q and qb are the latch's two state nodes
+xdq1 q   vss vss vdd vdd qd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdq2 qd1 vss vss vdd vdd qd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdq3 qd2 vss vss vdd vdd qd  sky130_fd_sc_hd__clkdlybuf4s50_1
+*    q delayed by three stages of 0.3 to 0.7 ns (ff_hot to ss_cold, schematic)
+xdb1 qb   vss vss vdd vdd qbd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdb2 qbd1 vss vss vdd vdd qbd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdb3 qbd2 vss vss vdd vdd qbd  sky130_fd_sc_hd__clkdlybuf4s50_1
+*    qb delayed, the same three stages
+xorp q  qd  vss vss vdd vdd phi  sky130_fd_sc_hd__or2_1
+*    phi: rises with q, falls with q delayed
+xorn qb qbd vss vss vdd vdd phib sky130_fd_sc_hd__or2_1
+*    phib: rises with qb, falls with qb delayed
+xbuf q vss vss vdd vdd osc sky130_fd_sc_hd__buf_1
+*    osc: q buffered, so the counter's input and wiring do not load the latch loop
+.ends srlatch

@@ -1,0 +1,141 @@
+* vtoi: V-to-I converter of appraise-rc: ladder, chopped OTA, follower, string,
+* swapped mirror and cascode steering.
+* Ports (architecture, section 2): vdd vss vbp vcas phi phib va vb vth
+*   vth   = VDD/2 from the ladder (16 of 32 R_u), the comparators' threshold
+*   va/vb receive ichg = (VDD/4)/(8 R_u) through their steering cascodes:
+*         va while phi is high, vb while phib is high (the two overlap at a swap).
+* Principle: the OTA forces the ladder tap vq = VDD/4 onto the top of a string of
+* 8 R_u through an LVT NMOS follower; the follower's drain current I = VDD/(32 R_u)
+* is mirrored into the ramp capacitor. The comparator threshold comes from the same
+* ladder, so VDD cancels and the half period is C*vth/ichg = 16*C*R_u.
+* Chopping (review B1): with phi the OTA's pair inputs and its load's diode and output
+* sides swap, and the mirror's two PMOS swap between diode and output. One half
+* period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
+* Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
+* gate), po (mirror output, the cascodes' sources).
+*
+* vtoi_ota: the chopped five-transistor OTA, a subcircuit of its own so that the
+* vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phin
+* phib phibn out; out rises when inp > inn.
+.subckt vtoi_ota vdd vss vbp inp inn phi phin phib phibn out
+xmt tl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+*    tail: one PMOS unit, about 0.46 uA at tt
+xm1 d1 g1 tl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+xm2 d2 g2 tl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+*    LVT input pair, well at VDD (review L2), narrow and long: moderate inversion lifts
+*    the tail node (VSG about 0.75 V) above the follower gate o by more than the pair's
+*    saturation voltage, and at 1.62 V, ss, -40 C the tail still saturates; L = 8 for
+*    the gain; its offset is chopped
+xml1 x1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+xml2 x2 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+xmc1 d1 ng x1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xmc2 d2 ng x2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+*    self-biased cascode NMOS load: long narrow bottom devices under wide LVT cascodes
+*    on one gate line; the bottom keeps VDS = VGS(bottom) - VGS(cascode) > Vdsat. The
+*    output side has room (o sits near 0.9 V), so the gain rests on the PMOS pair
+*    alone (a plain W=2 L=4 mirror load gave 18 to 39 dB)
+* input chopper: with phi g1 = inp (non-inverting side) and g2 = inn; with phib swapped
+xsi1 g1 phi  inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsi2 g2 phi  inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsi3 g1 phib inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsi4 g2 phib inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    minimum NMOS: the inputs sit near 0.45 V, so VGS >= 1.1 V keeps them on
+* load chopper: the side on the non-inverting input is the diode, the other the output
+xsd1 d1 phi  ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsd2 d2 phib ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    diode switches: ng sits near 0.5 V
+xso2n d2 phi   out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xso2p d2 phin  out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xso1n d1 phib  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xso1p d1 phibn out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+*    output switches are transmission gates: out sits near 0.9 V, where an NMOS alone
+*    has too little VGS at 1.62 V
+.ends vtoi_ota
+
+.subckt vtoi vdd vss vbp vcas phi phib va vb vth
+* --- ladder: 32 independent R_u from vss (l0) to vdd; vq = l8, vth = l16 -------
+xrl0 l1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl1 l2 l1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl2 l3 l2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl3 l4 l3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl4 l5 l4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl5 l6 l5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl6 l7 l6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl7 vq l7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl8 l9 vq vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl9 l10 l9 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl10 l11 l10 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl11 l12 l11 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl12 l13 l12 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl13 l14 l13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl14 l15 l14 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl15 vth l15 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl16 l17 vth vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl17 l18 l17 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl18 l19 l18 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl19 l20 l19 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl20 l21 l20 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl21 l22 l21 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl22 l23 l22 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl23 l24 l23 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl24 l25 l24 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl25 l26 l25 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl26 l27 l26 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl27 l28 l27 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl28 l29 l28 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl29 l30 l29 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl30 l31 l30 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl31 vdd l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+*    32 R_u draw VDD/(32 R_u) = 1.27 uA; independent instances for mismatch
+xcq  vq  vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
+xcth vth vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
+*    1 pF each (review L5): tap tau = 6 R_u * 1 pF = 0.27 us (vq), 8 R_u * 1 pF = 0.35 us
+*    (vth) at tt, <= 0.8 us at ss_cold; and the taps' noise bandwidth (review B4)
+* --- phase inverters for the PMOS switches ----------------------------------
+xinp1 phin  phi  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xinn1 phin  phi  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinp2 phibn phib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xinn2 phibn phib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    minimum inverters: they drive only switch gates
+* --- OTA and follower --------------------------------------------------------
+xota vdd vss vbp vq vs phi phin phib phibn o vtoi_ota
+*    non-inverting input on vq: o rises while vs < vq
+xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
+*    1 pF at the OTA output: the loop's dominant pole, and holds o through the swaps
+xmf pg o vs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
+*    LVT follower, W/L = 80 for deep weak inversion: VGS (about 0.42 V with its body
+*    at vss) stays below the pair's VSG, so o leaves the OTA's output side saturated
+* --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
+xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs2 s3 s2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs3 s4 s3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs4 s5 s4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs5 s6 s5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+* --- swapped mirror: with phi ma is the diode and mb the output; with phib swapped
+xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+*    LVT (review L2), L = 4 for output resistance (its VSD is 0.28 V, the diode's
+*    0.5 V); their mismatch is chopped by the swap (review B1)
+xsa1 da phin  pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xsb1 db phin  po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xsb2 db phibn pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xsa2 da phibn po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+*    PMOS switches (pg and po sit above 1 V); both sets conduct in the overlap, so the
+*    mirror never floats
+* --- steering cascodes: ichg into va while phi, into vb while phib ------------
+xca va ga po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
+xcb vb gb po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
+*    PMOS cascodes (review L1): a ramp up to vth + 50 mV leaves ichg within 0.3 %;
+*    the replica in bias sets po about 0.28 V below VDD
+xga1n ga phi  vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xga1p ga phin vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xga2  ga phi  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xgb1n gb phib  vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xgb1p gb phibn vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xgb2  gb phib  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+*    each cascode gate: vcas through a transmission gate while its phase is high,
+*    pulled to VDD (off) otherwise
+.ends vtoi

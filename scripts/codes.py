@@ -1,0 +1,43 @@
+"""make codes: the period at all eight trim codes at one corner.
+
+    python3 scripts/codes.py --corner ff [--temp 85 --vdd 1.98 --rc low]
+
+Runs the osc bench once for each code, a few at a time (one ngspice thread each).
+"""
+import argparse
+import concurrent.futures
+import os
+
+import simlib
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", default="")
+    ap.add_argument("--vdd", default="")
+    ap.add_argument("--rc", default="")
+    ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    a = ap.parse_args()
+    c = simlib.corner(a.corner, a.temp, a.vdd, a.rc)
+    if a.jobs < 1:
+        raise simlib.DriverError("--jobs must be at least 1")
+    with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
+        runs = {k: pool.submit(simlib.run, "osc", c, {"code": k}, f"codes_{a.corner}_{k}")
+                for k in simlib.CODES}
+        results = {k: f.result() for k, f in runs.items()}
+    print(f"corner {c['process']}, {c['vdd']:g} V, {c['temp']:g} C, RC {c['rc']}")
+    print("code  period_us  T/(R_u*C_u)  step_pct")
+    prev = None
+    for k in simlib.CODES:
+        fig, sources, folder = results[k]
+        if "period_us" not in fig:
+            raise simlib.DriverError(f"code {k}: the osc bench printed no period (log: {folder}/run.log)")
+        step = "" if prev is None else f"{100 * (fig['period_us'] / prev - 1):8.2f}"
+        print(f"{k:4d}  {fig['period_us']:9.4f}  {fig['t_over_rc']:11.2f}  {step}")
+        prev = fig["period_us"]
+    print(f"from the {simlib.source_note(results[0][1])}")
+
+
+if __name__ == "__main__":
+    simlib.main_guard(main)
