@@ -1,12 +1,49 @@
 # appraise-rc: make targets. Build output goes under build/ (never committed).
+#
+#   make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 [RC=typ|low|high]
+#                      period, period over unit RC, supply current (osc bench)
+#   make codes CORNER=ff         the period at all eight codes
+#   make testmode CODE=5         the whole circuit with the counter and 32 MHz
+#   make cosim                   the counter as a d_cosim library (Verilator)
+#   make signoff                 the whole sign-off run (signoff run)
+#   make test                    pytest, then the whole sign-off run (what CI runs)
+#   make trimproc, layout, extract, model: not built yet (signoff/pending says so)
+# CORNER is a process (tt ss ff sf fs) or a locked corner (tt ss_cold ff_hot
+# ss_cold_lowrc ff_hot_highrc); TEMP, VDD and RC default to the corner's own.
 
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(ROOT)/build
 COSIM := $(BUILD)/cosim
+PYTHON ?= python3
+
+CORNER ?= tt
+TEMP   ?=
+VDD    ?=
+CODE   ?= 4
+RC     ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
-.PHONY: cosim
+.PHONY: sim codes testmode cosim signoff test trimproc layout extract model
+
+sim:
+	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
+
+codes:
+	$(PYTHON) scripts/codes.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
+
+testmode: cosim
+	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
+
+signoff: cosim
+	signoff run signoff/appraise_rc.toml
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/appraise_rc.toml
+
+trimproc layout extract model:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 # The test-mode counter as a d_cosim library, built by ngspice's own vlnggen
 # script (Verilator, no timing: the RTL has no delays; default flags, no

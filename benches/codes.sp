@@ -26,17 +26,21 @@ xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-vcu cu 0 dc 0 ac 1
+vcu cu 0 pwl(0 0 100n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 .csparam vddv={vdd}
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 .control
 set num_threads=1
-op
-let x = v(ru)/(-i(vru))
+* unit RC first, in a short transient from the start state (a plain op has no .ic, and
+* the latch then has no defined state): R_u = V/I of four strings of four in parallel;
+* C_u from the current that a 10 V/us ramp draws
+tran 1n 100n 0 1n
+meas tran ir find i(vru) at=50n
+meas tran ic find i(vcu) at=50n
+let x = vddv/(-ir)
 set runit = $&x
-ac lin 1 1meg 1meg
-let x = -imag(i(vcu))/(2*pi*1e6)
+let x = -ic/1e7
 set cunit = $&x
 let x = vddv/2
 set vh = $&x
@@ -55,7 +59,7 @@ foreach kk 0 1 2 3 4 5 6 7
   meas tran t3 when v(osc)=$vh rise=4
   let tk = (t3 - t1)/2
   let x = tk*1e6
-  echo "period_c$kk""_us = $&x"
+  echo "period_c{$kk}_us = $&x"
   if $first = 0
     let step = 100*(tk - $tprev)/$tprev
     if step < $smin

@@ -2,20 +2,25 @@ appraise-rc: comparator block bench
 * Figures (architecture, section 2 and section 4; design review B2, B3, L4):
 *   idd_ua      the code-4 comparator's own supply current, averaged over one whole cycle
 *               (idle, ramp, crossing, reset and recovery), between two crossings
-*   td_ns       delay from inp crossing inn to out crossing VDD/2 (rising), code-4 slope;
+*   td_ns       delay from inp crossing inn to out crossing VDD/2 (rising), code-4 slope
+*               (td_second_ns: the same at the second crossing, after a reset and recovery);
 *               td_c0_ns, td_c7_ns at the slopes of codes 0 (13 C_u) and 7 (20 C_u)
 *   share_pct   100*2*t_d/T, T = 544*R_u*C_u + 2*t_d from this deck's R_u and C_u (code 4);
 *               share_c0_pct, share_c7_pct likewise with 416 and 640 R_u*C_u
 *   trec_ns     recovery: inp held at 1.0 V is pulled to 0 in 5 ns; time from the start
 *               of the pull to out falling through VDD/2
 *   tr_ns, tf_ns  out's 10-90 % rise and fall times at the code-4 crossing and reset
-*   cin_ff      small-signal input capacitance at 1 MHz, inp = inn = VDD/2 (pair in balance)
+*   cin_ff      small-signal input capacitance at 1 MHz, inp = inn = VDD/2 (pair in balance;
+*               includes the Miller part of stage 1 at that operating point)
 *   cramp_ff    charge drawn by inp while the code-4 ramp runs from VSS to vth, over vth:
 *               the comparator's share of the ramp node as the period sees it
 *   offset_mv   static trip point minus inn, from a slow ramp up and down (2 mV/us, the
 *               mean of the two cancels the delay); its random part comes from --samples
 *   hyst_mv     half the difference of the up and down trip points (dynamic, not static)
-*   vlo_top_mv  out's level with inp at VDD - 0.2 V, the highest va (must be high)
+*   vout_top_mv out's level with inp held at VDD - 0.2 V, the highest va (must be VDD)
+*   vout_bottom_mv  out's level with inp at VSS (must be 0)
+*   r_unit_kohm, c_unit_ff  this deck's R_u (from the 8 R_u string) and C_u (one MIM, ac)
+* ngspice also echoes each raw measurement (ta, oa, iavg, ...); only the names above are figures.
 * A failed measurement prints nothing: each is preset to a sentinel and checked.
 
 * --- bias rails: ideal 0.5 uA into a diode-connected unit device each.

@@ -33,17 +33,22 @@ xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-vcu cu 0 dc 0 ac 1
+vcu cu 0 pwl(0 0 100n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+.csparam vddv={vdd}
 .ic v(x1.xlat.q)=0.3 v(x1.xlat.qb)=0 v(x2.xlat.q)=0 v(x2.xlat.qb)=0.3
 .ic v(x3.va)={0.95*vdd} v(x3.vb)={0.95*vdd}
 .control
 set num_threads=1
-op
-let x = v(ru)/(-i(vru))
+* unit RC first, in a short transient from the start state (a plain op has no .ic, and
+* the latch then has no defined state): R_u = V/I of four strings of four in parallel;
+* C_u from the current that a 10 V/us ramp draws
+tran 1n 100n 0 1n uic
+meas tran ir find i(vru) at=50n
+meas tran ic find i(vcu) at=50n
+let x = vddv/(-ir)
 set runit = $&x
-ac lin 1 1meg 1meg
-let x = -imag(i(vcu))/(2*pi*1e6)
+let x = -ic/1e7
 set cunit = $&x
 * 20 us and eight expected periods after it
 let tstop = 20u + 8*1.1*32*17*$runit*$cunit

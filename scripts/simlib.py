@@ -167,6 +167,37 @@ def header(c):
     return lines
 
 
+def kit_cells(nets):
+    """The sky130_fd_sc_hd subcircuits that the cells use, copied from the kit's netlist."""
+    used = set()
+    for net, _ in nets.values():
+        with open(net) as f:
+            used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", f.read()))
+    if not used:
+        return []
+    lib = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                       "spice", "sky130_fd_sc_hd.spice")
+    if not os.path.isfile(lib):
+        raise DriverError(f"the kit's standard-cell netlist is missing: {lib}")
+    out, keep = [], False
+    found = set()
+    with open(lib) as f:
+        for line in f:
+            words = line.split()
+            if words[:1] == [".subckt"] and len(words) > 1:
+                keep = words[1] in used
+                if keep:
+                    found.add(words[1])
+            if keep:
+                out.append(line.rstrip("\n"))
+            if words[:1] == [".ends"]:
+                keep = False
+    missing = used - found
+    if missing:
+        raise DriverError(f"the kit has no {', '.join(sorted(missing))}")
+    return out
+
+
 def build_deck(bench, c, params=None, config=CONFIG):
     """The run deck for benches/BENCH.sp: (text, {cell: source})."""
     path = os.path.join(ROOT, "benches", f"{bench}.sp")
@@ -175,6 +206,7 @@ def build_deck(bench, c, params=None, config=CONFIG):
     nets = netlists(config)
     lines = header(c)
     lines.append(f".include {os.path.join(ROOT, 'cells', 'units.spice')}")
+    lines += kit_cells(nets)
     for cell, (net, _) in nets.items():
         lines.append(f".include {net}")
     with open(path) as f:
