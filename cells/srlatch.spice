@@ -2,9 +2,11 @@
 * Ports (architecture, section 2): vdd vss s r phi phib osc
 *   s     from comparator B (vb crossed vth): sets q, so phi rises and bank A ramps
 *   r     from comparator A (va crossed vth): clears q, so phib rises and bank B ramps
-*   phi   = q  OR (q delayed);   phib = qb OR (qb delayed)
-*         each rises with its own state node and falls one delay after it, so at every
-*         swap both are high for about that delay and never both low (review O3)
+*   phi   = q  OR (q delayed);   phib = (NOT q) OR (qb delayed)
+*         each rises once the latch loop has closed (q is the loop's last node both
+*         ways) and falls one delay after its state node, so at every swap both are
+*         high for about that delay and never both low (review O3); a reset that
+*         starts only after the loop has closed cannot release r or s too early
 *   osc   q buffered, to the test-mode counter
 * State nodes, for benches: q and qb (.ic v(x<inst>.q) = {vdd}, v(x<inst>.qb) = 0, or the other way).
 * Latch: qb = NOT((s OR q) AND NOT r), q = NOT qb: one o21bai and one inverter in a loop.
@@ -31,8 +33,12 @@ xdb3 qbd2 vss vss vdd vdd qbd  sky130_fd_sc_hd__clkdlybuf4s50_1
 *    qb delayed, the same three stages
 xorp q  qd  vss vss vdd vdd phi  sky130_fd_sc_hd__or2_1
 *    phi: rises with q, falls with q delayed
-xorn qb qbd vss vss vdd vdd phib sky130_fd_sc_hd__or2_1
-*    phib: rises with qb, falls with qb delayed
+xqn q vss vss vdd vdd qn sky130_fd_sc_hd__inv_1
+*    qn = NOT q: high only once q has fallen, that is once the latch loop has closed
+xorn qn qbd vss vss vdd vdd phib sky130_fd_sc_hd__or2_1
+*    phib: rises with qn, falls with qb delayed. Taken from qb, phib rose (and reset A
+*    began) before q had fallen: the ramp's drop then released r within 0.5 ns and
+*    the latch fell back (a double osc edge in a mismatch sample at tt)
 xbuf q vss vss vdd vdd osc sky130_fd_sc_hd__buf_1
 *    osc: q buffered, so the counter's input and wiring do not load the latch loop
 .ends srlatch
