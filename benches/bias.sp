@@ -1,6 +1,7 @@
 appraise-rc: bias block bench
 * Prints the unit currents that vbn and vbp set, the cascode bias, the block's own
-* supply current, the settling time after a 1 us supply ramp, and margins.
+* supply current, the settling time after a 1 us supply ramp, the mirror's headroom and
+* the least VDS - Vdsat of the block's devices (at the end of the transient).
 * the supply ramps from 0 to vdd in 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 xb vdd 0 vbn vbp vcas bias
@@ -15,6 +16,12 @@ xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
 .control
 set num_threads=1
 save vdd vbn vbp vcas po i(vn) i(vp) i(vdd) xb.st
+save @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xb.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 2n 10u
 meas tran iun find i(vn) at=9.9u
 meas tran iup find i(vp) at=9.9u
@@ -38,5 +45,26 @@ let lo = vbnfin*0.99
 meas tran tlo when v(vbn)=lo cross=last
 let tset_us = max(tlo - 1.62/vddv*1e-6, 0)*1e6
 echo "settle_us = $&tset_us"
+* margins at the end of the transient (9.9 us)
+set worst = 10
+set wname = none
+foreach d xb.xmn1 xb.xmn2 xb.xmnc
+  let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+  meas tran xe find x at=9.9u
+  if xe < $worst
+    set worst = $&xe
+    set wname = $d
+  end
+end
+foreach d xb.xmp1 xb.xmp2 xb.xmpc
+  let x = abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran xe find x at=9.9u
+  if xe < $worst
+    set worst = $&xe
+    set wname = $d
+  end
+end
+echo "least_vds_minus_vdsat_v = $worst"
+echo "least_margin_device: $wname"
 .endc
 .end

@@ -29,6 +29,9 @@ xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 vcu cu 0 pwl(0 0 100n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 .csparam vddv={vdd}
+* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
+* false double edges at the latch flip (see the design failures, transient step)
+.options method=gear
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 .control
 set num_threads=1
@@ -51,12 +54,23 @@ set first = 1
 foreach kk 0 1 2 3 4 5 6 7
   alterparam code = $kk
   reset
-  * four periods and a margin of 30 % on the expected period
-  let tstop = 4*1.3*32*(13 + $kk)*$runit*$cunit
+  * five periods of 36 (13 + code) unit RC each, with a margin of 30 %
+  let tstop = 5*1.3*36*(13 + $kk)*$runit*$cunit
   set tstopv = $&tstop
-  tran 2n $tstopv 0 10n
+  tran 1n $tstopv 0 1n
+  * a failed meas keeps no value here: both are preset to -1 in this run's plot
+  let t1 = -1
+  let t3 = -1
   meas tran t1 when v(osc)=$vh rise=2
   meas tran t3 when v(osc)=$vh rise=4
+  if t1 < 0
+    echo "error: code $kk gave fewer than two rising edges of osc"
+    quit 1
+  end
+  if t3 < 0
+    echo "error: code $kk gave fewer than four rising edges of osc"
+    quit 1
+  end
   let tk = (t3 - t1)/2
   let x = tk*1e6
   echo "period_c{$kk}_us = $&x"

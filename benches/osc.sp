@@ -34,6 +34,9 @@ vcu cu 0 pwl(0 0 100n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 .csparam codev={code}
 .csparam vddv={vdd}
+* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
+* false double edges at the latch flip (see the design failures, transient step)
+.options method=gear
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 .control
 set num_threads=1
@@ -56,7 +59,7 @@ set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi)
-tran 2n $tstopv 0 10n
+tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state)
 meas tran t1 when v(osc)=$vh rise=2
 meas tran t5 when v(osc)=$vh rise=6

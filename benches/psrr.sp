@@ -10,11 +10,14 @@ vc1 c1 0 0
 vc2 c2 0 {vs}
 xdut vdd 0 c0 c1 c2 osc appraise_rc
 .ic v(xdut.xlat.q)={vs} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
+* false double edges at the latch flip (see the design failures, transient step)
+.options method=gear
 .control
 set num_threads=1
 save v(osc)
 * 1.62 V: seven periods of about 5 us
-tran 2n 40u 0 10n
+tran 1n 40u 0 1n
 meas tran t1 when v(osc)=0.81 rise=2
 meas tran t5 when v(osc)=0.81 rise=6
 let tlo = (t5 - t1)/4
@@ -23,7 +26,7 @@ let x = tlo*1e6
 echo "period_162_us = $&x"
 alterparam vs=1.98
 reset
-tran 2n 40u 0 10n
+tran 1n 40u 0 1n
 meas tran t1 when v(osc)=0.99 rise=2
 meas tran t5 when v(osc)=0.99 rise=6
 let thi = (t5 - t1)/4

@@ -36,6 +36,9 @@ xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 vcu cu 0 pwl(0 0 100n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 .csparam vddv={vdd}
+* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
+* false double edges at the latch flip (see the design failures, transient step)
+.options method=gear
 .ic v(x1.xlat.q)=0.3 v(x1.xlat.qb)=0 v(x2.xlat.q)=0 v(x2.xlat.qb)=0.3
 .ic v(x3.va)={0.95*vdd} v(x3.vb)={0.95*vdd}
 .control
@@ -50,11 +53,11 @@ let x = vddv/(-ir)
 set runit = $&x
 let x = -ic/1e7
 set cunit = $&x
-* 20 us and eight expected periods after it
-let tstop = 20u + 8*1.1*32*17*$runit*$cunit
+* 20 us and ten expected periods (of 36 x 17 unit RC) after it
+let tstop = 20u + 10*36*17*$runit*$cunit
 set tstopv = $&tstop
 save v(osc1) v(osc2) v(osc3)
-tran 2n $tstopv 0 10n uic
+tran 1n $tstopv 0 1n uic
 wrdata startup_osc.txt v(osc1) v(osc2) v(osc3)
 .endc
 .end

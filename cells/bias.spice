@@ -4,7 +4,7 @@
 *   vbp   gate rail of the PMOS unit, pfet_01v8_lvt W=2 L=4, source at vdd: 0.5 uA at tt
 *   vcas  gate bias of vtoi's steering cascodes (pfet_01v8_lvt W=5 L=2 at ichg):
 *         vcas = VDD - I3*Rc - VSG(replica), so the cascodes' sources, the mirror's
-*         output node, sit I3*Rc (about 0.28 V) below VDD.
+*         output node, sit I3*Rc (about 0.35 V at tt) below VDD.
 * The core current is set by Rb, made of the filter's own R_u: I = n*UT*ln(K)/Rb in
 * weak inversion, so a comparator's gm = I/(n*UT) = ln(K)/Rb follows 1/R_u and its
 * delay keeps its share of the period T ~ R_u*C_u (review B2).
@@ -38,10 +38,15 @@ xrc10 rc9 rc10 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc11 rc10 rc11 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc12 rc11 rc12 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc13 rc12 rc13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrc14 rc13 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-*    Rc = 14 R_u: I3*Rc = (14/3)*n*UT*ln4, about 0.28 V at 27 C: the mirror output
-*    device keeps its saturation and the cascode its gain (20 R_u at half a unit, 0.14 V,
-*    left the mirror near triode and ichg 3 % compliant)
+xrc14 rc13 rc14 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc15 rc14 rc15 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc16 rc15 rc16 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc17 rc16 rc17 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrc18 rc17 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+*    Rc = 18 R_u: I3*Rc = 6*n*UT*ln4, the mirror's VSD: 0.35 V at tt, 0.24 V at
+*    ff_hot_highrc (vtoi bench), above the mirror's Vdsat and below its VSG less the
+*    input cascode's Vdsat. 14 R_u (0.18 to 0.27 V) left the mirror in triode at ff_hot
+*    and ichg 0.9 % compliant; 20 R_u at half a unit, 0.14 V, 3 %
 xmpc rcx vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2
 *    replica of a steering cascode (W=5 L=2 at 1.27 uA) at the same current density
 xmnc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4

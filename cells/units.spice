@@ -6,5 +6,5 @@
 * Unit bias devices (gate rails of the bias cell, 0.5 uA each at tt):
 *      vbn: sky130_fd_pr__nfet_01v8     W=2 L=4, source at vss
 *      vbp: sky130_fd_pr__pfet_01v8_lvt W=2 L=4, source at vdd
-.param ru_l = 93
+.param ru_l = 89.4
 .param cu_w = 10

@@ -12,12 +12,13 @@
 * sides swap, and the mirror's two PMOS swap between diode and output. One half
 * period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
 * Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
-* gate), po (mirror output, the cascodes' sources).
+* gate), pi (input cascode's source), po (mirror output, the cascodes' sources).
 *
 * vtoi_ota: the chopped five-transistor OTA, a subcircuit of its own so that the
-* vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phin
-* phib phibn out; out rises when inp > inn.
-.subckt vtoi_ota vdd vss vbp inp inn phi phin phib phibn out
+* vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phib
+* pho phon phbo phbon out; out rises when inp > inn. pho (phbo) is phi (phib) without
+* the overlap: high only while phi (phib) alone is high; phon, phbon their inverses.
+.subckt vtoi_ota vdd vss vbp inp inn phi phib pho phon phbo phbon out
 xmt tl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 *    tail: one PMOS unit, about 0.46 uA at tt
 xm1 d1 g1 tl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
@@ -44,12 +45,15 @@ xsi4 g2 phib inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xsd1 d1 phi  ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xsd2 d2 phib ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 *    diode switches: ng sits near 0.5 V
-xso2n d2 phi   out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xso2p d2 phin  out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-xso1n d1 phib  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xso1p d1 phibn out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xso2n d2 pho   out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xso2p d2 phon  out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xso1n d1 phbo  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xso1p d1 phbon out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 *    output switches are transmission gates: out sits near 0.9 V, where an NMOS alone
-*    has too little VGS at 1.62 V
+*    has too little VGS at 1.62 V. They open for the overlap of phi and phib (out holds
+*    on its 1 pF): on phi and phib, both diode switches and both output switches
+*    conducted together and tied out to the diode node for the overlap, a 27 mV drop
+*    of out at every swap that took about 1 us to recover
 .ends vtoi_ota
 
 .subckt vtoi vdd vss vbp vcas phi phib va vb vth
@@ -97,8 +101,24 @@ xinn1 phin  phi  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xinp2 phibn phib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xinn2 phibn phib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 *    minimum inverters: they drive only switch gates
+* non-overlapping phases for the OTA's output switches: pho = NOR(phin, phib), high
+* while phi alone is high; phbo = NOR(phibn, phi); phon, phbon their inverses
+xnop1 nopa phin vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnop2 pho  phib nopa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnon1 pho  phin vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnon2 pho  phib vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnbp1 nopb phibn vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnbp2 phbo phi   nopb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xnbn1 phbo phibn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xnbn2 phbo phi   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    NOR2s: two series PMOS at twice the width; they drive two switch gates each
+xinp3 phon  pho  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xinn3 phon  pho  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinp4 phbon phbo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xinn4 phbon phbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    minimum inverters for the output switches' PMOS
 * --- OTA and follower --------------------------------------------------------
-xota vdd vss vbp vq vs phi phin phib phibn o vtoi_ota
+xota vdd vss vbp vq vs phi phib pho phon phbo phbon o vtoi_ota
 *    non-inverting input on vq: o rises while vs < vq
 xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
 *    1 pF at the OTA output: the loop's dominant pole, and holds o through the swaps
@@ -114,17 +134,25 @@ xrs4 s5 s4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs5 s6 s5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-* --- swapped mirror: with phi ma is the diode and mb the output; with phib swapped
+* --- swapped mirror: with phi ma is the input device and mb the output; with phib
+* swapped. Both sit under cascodes of one size on one vcas, so both see one VSD.
 xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-*    LVT (review L2), L = 4 for output resistance (its VSD is 0.28 V, the diode's
-*    0.5 V); their mismatch is chopped by the swap (review B1)
-xsa1 da phin  pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+*    LVT (review L2), L = 4 for output resistance; their mismatch is chopped by the
+*    swap (review B1)
+xci pg vcas pi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
+*    input cascode, the steering cascodes' size at their current, gate on vcas for good:
+*    pi = po, so input and output devices have one VSD (a wide-swing cascode mirror;
+*    the gate node pg stays one VSG below VDD, the follower's headroom unchanged). With
+*    the input device diode-connected at VSD = VSG (0.4 to 0.5 V) and the output at
+*    0.2 to 0.28 V, ichg was 4.6 % (tt) to 13.7 % (ff_hot_highrc) below VDD/(32 R_u)
+xsa1 da phin  pi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xsb1 db phin  po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-xsb2 db phibn pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xsb2 db phibn pi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xsa2 da phibn po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-*    PMOS switches (pg and po sit above 1 V); both sets conduct in the overlap, so the
-*    mirror never floats
+*    PMOS switches (pi and po sit above 1 V), one size on both sides so that equal
+*    currents drop equal voltages; both sets conduct in the overlap, so the mirror
+*    never floats
 * --- steering cascodes: ichg into va while phi, into vb while phib ------------
 xca va ga po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
 xcb vb gb po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
