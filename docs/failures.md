@@ -1,0 +1,126 @@
+# appraise-rc: design failures
+
+Each failure met while building the first cut: what failed, why, and the fix. A figure names
+the run that gave it; "block bench" means `signoff sim signoff/appraise_rc.toml BENCH --corner
+...` on the schematic. Runs before 2026-12-22 are first-cut block runs whose logs were not
+kept; their figures are the ones quoted beside the devices in the cells.
+
+## Blocks
+
+### bias: the start-up pull-up drew 0.5 uA
+One pfet_01v8 of W = 0.42, L = 20 as the weak pull-up of the start-up node drew about 0.5 uA,
+a third of the block's budget, for good. Fix: four L = 20 pieces in series (L = 80 in all), about
+0.1 uA (bias block bench, first cut).
+
+### bias: Rb = 2 R_u gave 0.73 uA a unit
+The beta multiplier's unit current is n UT ln(K)/Rb; with Rb = 2 R_u it was 0.73 uA at tt, for a
+0.5 uA target. Fix: Rb = 3 R_u, 0.46 uA at tt (bias block bench, first cut; 0.457 uA in the
+bias block bench of 2026-12-22 at tt).
+
+### vtoi: the OTA had too little gain and left the follower's loop in triode
+A plain W = 2, L = 4 mirror load gave the OTA 18 to 39 dB across the corners, and a wide input
+pair sat too low for its tail to saturate under the follower's gate. Fix: a narrow, long LVT
+input pair (W = 1, L = 8), an LVT follower of W/L = 80 (deep weak inversion, low VGS) and a
+self-biased cascode NMOS load (vtoi block bench, first cut). The gain is still 27 to 28 dB at
+ff_hot and ff_hot_highrc against the architecture's 46 dB (vtoi block bench, all five corners,
+2026-12-22): the output side of the pair has VSD 0.36 V against a Vdsat of 0.32 V at ff_hot,
+because the LVT pair's |Vt| is hardly above the LVT follower's VGS. Open (signoff/pending).
+
+### vtoi and bias: the mirror's output device near triode (Rc)
+The steering cascodes' sources sit I3·Rc below VDD. With Rc = 20 R_u at half a unit (0.14 V)
+the mirror's output device was near triode and ichg moved 2.9 % from va = VSS to vth + 50 mV
+(vtoi block bench, first cut). Fix then: Rc = 14 R_u at a full unit, 0.28 V at tt.
+With the input cascode below (2026-12-22) both mirror devices sit at that VSD, and 14 R_u
+(0.18 to 0.27 V) left them in triode at ff_hot: compliance 0.84 % (ff_hot) and 1.13 %
+(ff_hot_highrc). Fix: Rc = 18 R_u, VSD 0.24 to 0.35 V; compliance 0.10 % tt, 0.16 % ss_cold,
+0.17 % ss_cold_lowrc, 0.40 % ff_hot, 0.59 % ff_hot_highrc (vtoi block bench, all five corners,
+2026-12-22). Above the 0.3 % aim at the two ff corners: open (signoff/pending).
+
+### vtoi: ichg 4.6 % to 13.7 % low, the first cause of the corner spread
+The input mirror device was diode-connected (VSD = VSG, 0.5 to 0.85 V) while the output device
+sat at the cascodes' source (VSD 0.2 to 0.28 V). The mirror ratio fell with that VSD difference:
+ichg was 4.6 % (tt), 6.9 % (ss_cold), 11.1 % (ff_hot), 7.1 % (ss_cold_lowrc) and 13.7 %
+(ff_hot_highrc) below VDD/(32 R_u) (vtoi and units block benches, all five corners, 2026-12-22).
+The whole `signoff run` of 2026-12-22 (before the fix) gave T/RC of 598.6 (tt) to 651.8
+(ff_hot_highrc), a spread of 8.89 % against 3 %, and a mismatch sigma/mean of 0.021 (40 samples,
+osc bench at tt, gear 2 ns): the VSD difference also multiplied the mirror's mismatch.
+Fix: an input cascode of the steering cascodes' size on vcas (a wide-swing cascode mirror), so
+both mirror devices see one VSD. ichg is now 0.12 % below to 0.50 % above VDD/(32 R_u) across
+the five corners (vtoi block bench, 2026-12-22, with Rc = 18 R_u); T/RC 569.2 (tt) to 556.0
+(ff_hot_highrc), a spread of 2.33 % (osc bench, all five corners, no samples, 2026-12-22, at
+R_u L = 93 um); mismatch sigma/mean 0.0032 (osc bench at tt, 40 samples, 2026-12-22).
+
+### vtoi: the chopper tied the OTA's output to its diode node at every swap
+phi and phib overlap at each swap (review O3). The OTA's diode switches and output switches ran
+on phi and phib, so in the overlap both drains were on the diode node and on the output: the
+output (1 pF) fell by about 27 mV at every swap and took about 1 us of a 1.9 us half period to
+recover; ichg was low early in each ramp. The period then depended on the simulator's time step:
+3.781 us (gear, 0.5 ns) against 3.824 us (gear, 0.25 ns) at ff_hot, code 1 (codes deck rerun by
+hand, 2026-12-22). Fix: the output switches run on phases without the overlap, pho = phi AND NOT
+phib and phbo = phib AND NOT phi (two NOR2 and two inverters in vtoi); the output holds on its
+1 pF through the overlap. After the fix the same case gives 3.779 us (0.25 ns), 3.782 us
+(0.5 ns), 3.779 us (1 ns) and 3.775 to 3.778 us (2 ns).
+
+### comparator: the stage-1 clamp leaked at ff, 85 C
+The anti-parallel PMOS-LVT clamps from o1 to g at L = 0.35 leaked enough at ff, 85 C to kill the
+first stage's gain. Fix: L = 0.5 (comparator block bench, first cut).
+
+### comparator: stage 2 tripped at the wrong point
+The stage-2 PMOS input at L = 2 tripped late; at L = 4 the comparator failed at ff_hot. Fix:
+L = 3 with W/L 2.7 times the replica's, so it equals the sink near balance (comparator block
+bench, first cut). The delay share 2·t_d/T is 2.41 % at tt, within the 2.5 % budget, but moves
+to 0.99 % at ff_hot_highrc, 1.42 % (absolute) from tt against a 1 % budget (comparator block
+bench, all five corners, 2026-12-22). Open (signoff/pending).
+
+### capbank: reset and leakage
+A reset switch of W = 1 cleared C(code 7) too slowly; the reset switches are W = 1.5 now and a
+reset clears the bank in 13 ns at tt (capbank block bench, tt, 2026-12-22). nfet_01v8_lvt switches
+leaked 7 times more than nfet_01v8 of the same size at ff_hot; standard-Vt switches are used
+(0.1 nA on the ramp node at ff_hot, first cut).
+
+### srlatch: dlygate4sd3_1 cannot be simulated at ss
+The first delay cell, sky130_fd_sc_hd__dlygate4sd3_1, has a pfet_01v8_hvt of W = 0.42, L = 0.5
+that stops BSIM4 on a negative Dsub at the ss corner. Fix: three clkdlybuf4s50_1 in series
+(two were too short for the 0.5 ns overlap); overlap 0.86 and 0.95 ns at tt (srlatch block
+bench, tt, 2026-12-22).
+
+### srlatch: phib rose before the latch loop had closed
+phib was taken from qb; at a reset it rose (and bank A's reset began) before q had fallen.
+The ramp's drop released r within 0.5 ns and the latch fell back: a double osc edge in one
+mismatch sample at tt (osc bench, first cut). Fix: phib rises from NOT q, the loop's last node.
+
+## Benches and simulation
+
+### Trapezoidal steps and long steps gave false edges; gear at 2 ns held a metastable latch
+The whole-circuit benches first ran `tran 2n T 0 10n` (trapezoidal, steps up to 10 ns). At
+ff_hot code 0 that gave occasional double osc edges (the latch set and at once reset, the
+partly reset bank restarting from 0.3 to 0.4 V) and trapezoidal ringing of ±0.1 V on q, osc and
+phib; gear at 5 or 10 ns gave periods of 1.04 and 1.39 us for 3.52 us. Gear at 2 ns crossed
+one set edge in a single 1.1 ns step and landed on the latch's metastable point (q = 0.857 V,
+qb = 0.895 V), which gear's damping then held for 8 us: the oscillation stopped at ff_hot,
+code 1 (codes bench, 2026-12-22, "fewer than four rising edges"). Fix: gear with at most 1 ns
+a step in every whole-circuit bench (osc, codes, psrr, startup, testmode). At ff_hot, code 1
+that agrees with 0.25 ns within 0.01 % (see the chopper failure above).
+
+### A failed measure in the codes loop
+At ff_hot the codes bench stopped with "tprev equals what?": a period's meas had failed and kept
+no value for the step. Fix: each code's measures are preset to -1 in that run's plot and checked;
+a code with too few edges prints an error and ends the run.
+
+### The jitter bench's noise analyses aborted
+`noise v(ni) vdd ...` named an input source with no AC value, and ngspice aborted every noise
+analysis ("no such plot named noise1"). Fix: the input source is the 0 V source in front of the
+comparator's input, with ac 1; each analysis' result is read from the plot it leaves current
+(integrated noise) or the one before it (the spectrum).
+
+### An operating point without .ic is not a start state
+A plain `op` of the whole circuit has no latch state; the first unit-RC measure from it fell back
+to a transient operating point. Fix: R_u and C_u are measured in a short transient from the
+bench's own start state (osc, codes and startup benches).
+
+### Counter library and testmode measures
+ngspice's vlnggen names its library after the first *.v argument and wrote ".so" for *.sv
+sources: `make cosim` renames it. `>` inside a `let` in a .control block is taken as output
+redirection: the testmode bench uses `gt`. A meas that looked for an osc edge after the last
+one failed the run (a failed measure voids a signoff run): the bench counts rising edges only up
+to the run's last one, and t5 is the last before sdo_valid rises.
