@@ -122,9 +122,12 @@ xota vdd vss vbp vq vs phi phib pho phon phbo phbon o vtoi_ota
 *    non-inverting input on vq: o rises while vs < vq
 xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
 *    1 pF at the OTA output: the loop's dominant pole, and holds o through the swaps
-xmf pg o vs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
-*    LVT follower, W/L = 80 for deep weak inversion: VGS (about 0.42 V with its body
-*    at vss) stays below the pair's VSG, so o leaves the OTA's output side saturated
+xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
+*    LVT follower, W/L = 80 for deep weak inversion, in its own p-well over deep n-well
+*    with the body on its source: no body effect, so VGS (about 0.34 V at tt) stays well
+*    below the OTA pair's VSG and o leaves the pair's output side saturated. With the
+*    body at vss (VGS 0.42 V) the pair's output side sat at VSD 0.36 V against a Vdsat
+*    of 0.32 V at ff_hot and the OTA's gain was 27 dB there (vtoi bench)
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
 xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -136,10 +139,12 @@ xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 * --- swapped mirror: with phi ma is the input device and mb the output; with phib
 * swapped. Both sit under cascodes of one size on one vcas, so both see one VSD.
-xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-*    LVT (review L2), L = 4 for output resistance; their mismatch is chopped by the
-*    swap (review B1)
+xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+*    LVT (review L2), L = 4 for output resistance; W = 8 lowers Vdsat below the VSD
+*    that Rc sets (0.25 V at ff_hot_highrc): at W = 4 they were in triode at the ff
+*    corners and ichg moved 0.56 % from va = VSS to vth + 50 mV; their mismatch is
+*    chopped by the swap (review B1)
 xci pg vcas pi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
 *    input cascode, the steering cascodes' size at their current, gate on vcas for good:
 *    pi = po, so input and output devices have one VSD (a wide-swing cascode mirror;

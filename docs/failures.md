@@ -21,10 +21,15 @@ bias block bench of 2026-12-22 at tt).
 A plain W = 2, L = 4 mirror load gave the OTA 18 to 39 dB across the corners, and a wide input
 pair sat too low for its tail to saturate under the follower's gate. Fix: a narrow, long LVT
 input pair (W = 1, L = 8), an LVT follower of W/L = 80 (deep weak inversion, low VGS) and a
-self-biased cascode NMOS load (vtoi block bench, first cut). The gain is still 27 to 28 dB at
+self-biased cascode NMOS load (vtoi block bench, first cut). The gain was still 27 to 28 dB at
 ff_hot and ff_hot_highrc against the architecture's 46 dB (vtoi block bench, all five corners,
-2026-12-22): the output side of the pair has VSD 0.36 V against a Vdsat of 0.32 V at ff_hot,
-because the LVT pair's |Vt| is hardly above the LVT follower's VGS. Open (signoff/pending).
+2026-12-22): the output side of the pair had VSD 0.36 V against a Vdsat of 0.32 V at ff_hot,
+because the LVT pair's |Vt| is hardly above the LVT follower's VGS (0.39 V there, with its body
+at vss). Fix: the follower in its own p-well over deep n-well, body on its source, which drops
+its VGS by about 0.08 V; the gain is now 45.9 dB tt, 52.0 ss_cold, 37.2 ff_hot, 51.1
+ss_cold_lowrc, 39.0 ff_hot_highrc, and the loop's tracking error at most 1.1 mV (vtoi block
+bench, all five corners, 2026-12-22). Still under 46 dB at tt and the ff corners: open
+(signoff/pending).
 
 ### vtoi and bias: the mirror's output device near triode (Rc)
 The steering cascodes' sources sit I3·Rc below VDD. With Rc = 20 R_u at half a unit (0.14 V)
@@ -32,9 +37,12 @@ the mirror's output device was near triode and ichg moved 2.9 % from va = VSS to
 (vtoi block bench, first cut). Fix then: Rc = 14 R_u at a full unit, 0.28 V at tt.
 With the input cascode below (2026-12-22) both mirror devices sit at that VSD, and 14 R_u
 (0.18 to 0.27 V) left them in triode at ff_hot: compliance 0.84 % (ff_hot) and 1.13 %
-(ff_hot_highrc). Fix: Rc = 18 R_u, VSD 0.24 to 0.35 V; compliance 0.10 % tt, 0.16 % ss_cold,
-0.17 % ss_cold_lowrc, 0.40 % ff_hot, 0.59 % ff_hot_highrc (vtoi block bench, all five corners,
-2026-12-22). Above the 0.3 % aim at the two ff corners: open (signoff/pending).
+(ff_hot_highrc). First fix: Rc = 18 R_u, VSD 0.24 to 0.35 V; compliance 0.10 % tt, 0.16 %
+ss_cold, 0.17 % ss_cold_lowrc, 0.40 % ff_hot, 0.59 % ff_hot_highrc (vtoi block bench, all five
+corners, 2026-12-22), still over 0.3 % at the ff corners, where the W = 4, L = 4 mirror devices'
+Vdsat (0.24 V) was about their VSD. Second fix: W = 8, L = 4; compliance 0.06 % tt, 0.09 %
+ss_cold and ss_cold_lowrc, 0.17 % ff_hot, 0.28 % ff_hot_highrc (vtoi block bench, all five
+corners, 2026-12-22).
 
 ### vtoi: ichg 4.6 % to 13.7 % low, the first cause of the corner spread
 The input mirror device was diode-connected (VSD = VSG, 0.5 to 0.85 V) while the output device
