@@ -23,14 +23,11 @@ appraise-rc: comparator block bench
 * ngspice also echoes each raw measurement (ta, oa, iavg, ...); only the names above are figures.
 * A failed measurement prints nothing: each is preset to a sentinel and checked.
 
-* --- bias rails: ideal 0.5 uA into a diode-connected unit device each.
-* The bias cell will replace these two branches once it exists:
-*   xbias vdd 0 vbn vbp vcas bias
+* --- bias rails from the bias cell, as in the product: its unit current follows 1/R_u,
+* so the delay keeps its share of the period (review B2). (The first cut of this bench
+* fed an ideal 0.5 uA at every corner, which does not follow R_u.)
 vdb vddb 0 {vdd}
-ibn vddb vbn 0.5u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
-ibp vbp 0 0.5u
-xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xbias vddb 0 vbn vbp vcas bias
 
 * --- threshold: inn = VDD/2 (ideal; the ladder tap in the product)
 vinn inn 0 {vdd/2}

@@ -5,7 +5,7 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws about 10.5 uA from vdd.
+trim centres its passband. It draws 10.5 uA from vdd at tt.
 
     T = 2·[C(code)·vth/ichg + t_d],  C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
       = 32·(13 + code)·R_u·C_u + 2·t_d                      (VDD cancels)
@@ -49,30 +49,36 @@ defines R_u (res_high_po_0p69, L = 89.4 um, 42.6 kOhm at tt) and C_u (cap_mim_m3
 
 ## Results
 
-Every figure below is from the schematic (no cell is drawn yet) and from one run: the whole
-`signoff run signoff/appraise_rc.toml` of 2026-12-22, 9 min 35 s on 8 cores, verdict OPEN (every
-failing item is on the pending list); where a row names a corner it is the worst of the five.
+Every figure below is from the schematic (no cell is drawn yet) and from one run: `.ci/run` on a
+clean clone of 2026-12-22 with an empty HOME, whose `make test` ran the whole `signoff run
+signoff/appraise_rc.toml` (spec check 621 s, .ci/run 10 min 33 s on 8 cores), verdict SIGNOFF OPEN
+(every failing item is on the pending list). Where a row names a corner it is the worst of the
+five locked corners.
 
 | row of the specification | limit | figure | where |
 |---|---|---|---|
-| period at code 4, tt (make sim) | 5.00 us ± 2 % | 5.003 us | tt |
-| period over unit RC at code 4 | ±3 % of tt | 569.6 tt, 569.8 ss_cold, 562.7 ff_hot, 574.8 ss_cold_lowrc, 556.3 ff_hot_highrc: spread 2.32 % | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.78 % | tt, code 4 |
+| period at code 4 (the architecture's target) | 5.00 us ± 2 % | 4.997 us | tt |
+| period over unit RC at code 4 | ±3 % of tt | 568.9 tt, 569.5 ss_cold, 560.4 ff_hot, 574.5 ss_cold_lowrc, 554.9 ff_hot_highrc: spread 2.45 % | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.69 % (5.013 to 4.978 us) | tt, code 4 |
 | least code step | ≥ 4 % | 5.07 % | ss_cold_lowrc |
-| largest code step | ≤ 9 % | 7.48 % | ff_hot_highrc |
-| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.46 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 16.37 us | ss_cold |
-| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0032 | tt, code 4 |
-| test-mode count − 32 MHz × four periods | ±2 counts | 0.72 counts | ss_cold_lowrc, code 7 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.040 % | tt |
+| largest code step | ≤ 9 % | 7.45 % | ff_hot_highrc |
+| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.47 uA | tt, 1.8 V, 27 C |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 16.23 us | ss_cold |
+| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0030 | tt, code 4 |
+| test-mode count − 32 MHz × four periods | ±2 counts | 0.80 counts (count 992) | ff_hot_highrc, code 7 |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.042 % | tt |
 | model period against the transistors | ≤ 1 % | not built yet | — |
 | area (from the model) | reported | not built yet | — |
+
+Periods over the codes (same run, codes bench): 3.861 to 5.847 us at tt, 2.781 to 4.202 us at
+ss_cold_lowrc, 5.097 to 7.758 us at ff_hot_highrc; test-mode counts 357 (ss_cold_lowrc, code 0)
+to 992 (ff_hot_highrc, code 7).
 
 What is not met or not built yet is in `signoff/pending`, which CI prints after every run: the
 model, the trim procedure, the layout and extraction of the core, the counter's own bench and
 flow, the datasheet, and block figures still short of the architecture's budgets (the vtoi
-OTA's gain and ichg compliance at the ff corners, the comparator delay share's spread, the
-start-up budget).
+OTA's gain at tt and the ff corners, a device margin at ff_hot_highrc, the comparator delay
+share, the start-up budget, the bias block's current, the jitter budget's ichg part).
 
 ### Charge on va and vb (review B3)
 
@@ -83,9 +89,9 @@ Everything on a ramp node that is not C_u, against 2 % of C(code 0) = 53.6 fF at
 | part | fF |
 |---|---|
 | capbank: reset switch, off bits' junctions (code 0) | 3.6 |
-| comparator input (NMOS-LVT pair, at the ramp's slope) | 27.8 |
+| comparator input (NMOS-LVT pair, small signal at balance) | 28.4 |
 | wiring, estimated | 15 |
-| sum | 46.4 (1.73 % of C(code 0)) |
+| sum | 47.0 (1.75 % of C(code 0)) |
 
 ## From a fresh machine
 
@@ -110,8 +116,8 @@ The tests, what CI runs:
     make test
 
 builds the counter's d_cosim library (`make cosim`), runs the drivers' pytest tests, then the
-whole `signoff run signoff/appraise_rc.toml` (9 min 35 s on 8 cores in the run above; a 2-core
-machine was not timed). Its last line is the verdict: only SIGNOFF PASS is signed off.
+whole `signoff run signoff/appraise_rc.toml` (its spec check took 621 s on 8 cores in the run
+above; a 2-core machine was not timed). Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failing item is on the pending list; SIGNOFF FAIL or ERROR fails CI.
 
 `make trimproc`, `make layout`, `make extract` and `make model` exit with "not built yet".

@@ -76,9 +76,9 @@ first stage's gain. Fix: L = 0.5 (comparator block bench, first cut).
 ### comparator: stage 2 tripped at the wrong point
 The stage-2 PMOS input at L = 2 tripped late; at L = 4 the comparator failed at ff_hot. Fix:
 L = 3 with W/L 2.7 times the replica's, so it equals the sink near balance (comparator block
-bench, first cut). The delay share 2·t_d/T is 2.41 % at tt, within the 2.5 % budget, but moves
-to 0.99 % at ff_hot_highrc, 1.42 % (absolute) from tt against a 1 % budget (comparator block
-bench, all five corners, 2026-12-22). Open (signoff/pending).
+bench, first cut). The delay share 2·t_d/T is 2.53 % at tt against the 2.5 % budget and moves
+to 1.09 % at ff_hot_highrc, 1.44 % (absolute) from tt against a 1 % budget (comparator block
+bench with the bias cell, all five corners, 2026-12-22). Open (signoff/pending).
 
 ### capbank: reset and leakage
 A reset switch of W = 1 cleared C(code 7) too slowly; the reset switches are W = 1.5 now and a
@@ -120,6 +120,11 @@ a code with too few edges prints an error and ends the run.
 analysis ("no such plot named noise1"). Fix: the input source is the 0 V source in front of the
 comparator's input, with ac 1; each analysis' result is read from the plot it leaves current
 (integrated noise) or the one before it (the spectrum).
+
+### The comparator bench's bias did not follow R_u
+The comparator bench first fed the comparator from ideal 0.5 uA sources at every corner, while
+the bias cell's unit current follows 1/R_u (review B2): its delay share was then not the
+product's (2.41 % tt, 0.99 % ff_hot_highrc). Fix: the bench instantiates the bias cell.
 
 ### An operating point without .ic is not a start state
 A plain `op` of the whole circuit has no latch state; the first unit-RC measure from it fell back
