@@ -1,7 +1,8 @@
 appraise-rc: oscillator bench (period, unit RC, period over unit RC, supply current)
 * The whole circuit at code {code} (default 4), fed from {vdd}. The test-mode counter is
 * not in this deck: it sits on its own supply vddd/vssd and is idle here, so idd_ua is
-* the current of vdd alone, averaged over whole periods of the transient.
+* the current of vdd alone, with the test mode idle, averaged over whole periods of the
+* transient. It also prints each ramp's start voltage (va_start*_mv, vb_start*_mv).
 * Start: a set latch state (q high: A ramps, B held), both ramps at vss (review B5).
 * Unit RC is measured in the same deck on its own source: 16 independent R_u (four
 * strings of four in parallel) and one C_u, at this corner and temperature.
@@ -58,7 +59,7 @@ let tstop = 7*1.2*32*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
-save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi)
+save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib)
 tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state)
 meas tran t1 when v(osc)=$vh rise=2
@@ -71,10 +72,36 @@ echo "t_over_rc = $&ratio"
 meas tran iavg avg i(vdd) from=t1 to=t5
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
-* va at the start of its ramp (phi rising): the start voltage V_0 of the model
-meas tran tph when v(xdut.phi)=$vh rise=3
-meas tran va0 find v(xdut.va) at=tph
-let va0_mv = va0*1e3
-echo "va_start_mv = $&va0_mv"
+* V_0, the start voltage of each ramp (review B3): va where phib falls (bank A's reset
+* opens and A starts), vb where phi falls, for the ramps from the second to the fifth;
+* va_start_mv is the one of largest magnitude. Each measure is preset and checked.
+set v0 = 0
+foreach k 2 3 4 5
+  let tq = -1
+  meas tran tq when v(xdut.phib)=$vh fall=$k
+  if tq lt 0
+    echo "error: phib fell fewer than $k times"
+    quit 1
+  end
+  meas tran vq0 find v(xdut.va) at=tq
+  let x = vq0*1e3
+  echo "va_start{$k}_mv = $&x"
+  if abs(x) gt abs($v0)
+    set v0 = $&x
+  end
+  let tq = -1
+  meas tran tq when v(xdut.phi)=$vh fall=$k
+  if tq lt 0
+    echo "error: phi fell fewer than $k times"
+    quit 1
+  end
+  meas tran vq0 find v(xdut.vb) at=tq
+  let x = vq0*1e3
+  echo "vb_start{$k}_mv = $&x"
+  if abs(x) gt abs($v0)
+    set v0 = $&x
+  end
+end
+echo "va_start_mv = $v0"
 .endc
 .end
