@@ -51,7 +51,7 @@ defines R_u (res_high_po_0p69, L = 89.4 um, 42.6 kOhm at tt) and C_u (cap_mim_m3
 
 Every figure below is from the schematic (no cell is drawn yet) and from one run: `.ci/run` on a
 clean clone of 2026-12-22 with an empty HOME, whose `make test` ran the whole `signoff run
-signoff/appraise_rc.toml` (spec check 621 s, .ci/run 10 min 33 s on 8 cores), verdict SIGNOFF OPEN
+signoff/appraise_rc.toml` (spec check 616 s, .ci/run 10 min 29 s on 8 cores), verdict SIGNOFF OPEN
 (every failing item is on the pending list). Where a row names a corner it is the worst of the
 five locked corners.
 
@@ -116,7 +116,7 @@ The tests, what CI runs:
     make test
 
 builds the counter's d_cosim library (`make cosim`), runs the drivers' pytest tests, then the
-whole `signoff run signoff/appraise_rc.toml` (its spec check took 621 s on 8 cores in the run
+whole `signoff run signoff/appraise_rc.toml` (its spec check took 616 s on 8 cores in the run
 above; a 2-core machine was not timed). Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failing item is on the pending list; SIGNOFF FAIL or ERROR fails CI.
 

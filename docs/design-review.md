@@ -5,8 +5,8 @@ Budgets) names fifteen findings. For each: the bench, test or figure that answer
 shows now. Runs named here:
 
 - **signoff run**: `.ci/run` on a clean clone of 2026-12-22 with an empty HOME, whose `make test`
-  ran the whole `signoff run signoff/appraise_rc.toml` on the schematic (spec check 621 s,
-  .ci/run 10 min 33 s on 8 cores), verdict SIGNOFF OPEN;
+  ran the whole `signoff run signoff/appraise_rc.toml` on the schematic (spec check 616 s,
+  .ci/run 10 min 29 s on 8 cores), verdict SIGNOFF OPEN;
 - **block benches**: `signoff sim signoff/appraise_rc.toml units bias vtoi capbank comparator
   srlatch jitter --corner tt,ss_cold,ff_hot,ss_cold_lowrc,ff_hot_highrc` of 2026-12-22, on the
   same netlists (the comparator bench fed by the bias cell).
@@ -40,6 +40,6 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0030 over 40 fixed seeds (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
 | B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | share 2.53 % at tt against 2.5 %, and 1.09 % at ff_hot_highrc: 1.44 % absolute from tt against 1 % (block benches); the row's goal is met, spread 2.45 % (signoff run); the model is not built | open: comparator-share, model |
-| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | cin 28.4 fF (tt) to 30.8 fF (ss_cold) (block benches); all charge that is not C_u 47.0 fF, 1.75 % of C(code 0) at tt, wire load estimated; V_0 = −0.29 mV tt to −0.48 mV ff_hot (osc bench, signoff run) | answered on the schematic; the drawn core is open (layout-core) |
+| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | cin 28.4 fF (tt) to 30.8 fF (ss_cold) (block benches); all charge that is not C_u 47.0 fF, 1.75 % of C(code 0) at tt, wire load estimated; V_0, the largest of eight ramp starts: −0.28 mV tt to −0.47 mV ff_hot (osc bench, signoff run) | answered on the schematic; the drawn core is open (layout-core) |
 | B4 | jitter bench prints each contribution per crossing, labelled an estimate | at tt: ichg 0.36 mV, vth tap 0.07 mV, comparator 0.10 mV (budget 0.25, 0.1, 0.2): the ichg part is over its share and the sum, 0.38 mV, over the 0.36 mV total; jitter 0.042 % against the 0.05 % stretch (signoff run). At ff_hot the comparator part is 0.30 mV and the estimate 0.052 % (block benches; the row is judged at tt) | open: jitter-budget |
-| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 621 s, .ci/run 10 min 33 s on 8 cores (signoff run), within 30 min | answered |
+| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 616 s, .ci/run 10 min 29 s on 8 cores (signoff run), within 30 min | answered |
