@@ -14,8 +14,8 @@ a third of the block's budget, for good. Fix: four L = 20 pieces in series (L = 
 
 ### bias: Rb = 2 R_u gave 0.73 uA a unit
 The beta multiplier's unit current is n UT ln(K)/Rb; with Rb = 2 R_u it was 0.73 uA at tt, for a
-0.5 uA target. Fix: Rb = 3 R_u, 0.46 uA at tt (bias block bench, first cut; 0.457 uA in the
-bias block bench of 2026-12-22 at tt).
+0.5 uA target. Fix: Rb = 3 R_u, 0.46 uA at tt with R_u at L = 93 um (bias block bench, first
+cut); 0.48 uA with R_u at L = 89.4 um (bias block bench, tt, 2026-12-22).
 
 ### vtoi: the OTA had too little gain and left the follower's loop in triode
 A plain W = 2, L = 4 mirror load gave the OTA 18 to 39 dB across the corners, and a wide input
