@@ -9,7 +9,7 @@
 * is mirrored into the ramp capacitor. The comparator threshold comes from the same
 * ladder, so VDD cancels and the half period is C*vth/ichg = 16*C*R_u.
 * Chopping (review B1): with phi the OTA's pair inputs and its load's diode and output
-* sides swap, and the mirror's two PMOS swap between diode and output. One half
+* sides swap, and the mirror's two PMOS swap between input and output. One half
 * period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
 * Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
 * gate), pi (input cascode's source), po (mirror output, the cascodes' sources).
@@ -124,10 +124,11 @@ xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
 *    1 pF at the OTA output: the loop's dominant pole, and holds o through the swaps
 xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
 *    LVT follower, W/L = 80 for deep weak inversion, in its own p-well over deep n-well
-*    with the body on its source: no body effect, so VGS (about 0.34 V at tt) stays well
+*    with the body on its source: no body effect, so VGS (about 0.38 V at tt) stays well
 *    below the OTA pair's VSG and o leaves the pair's output side saturated. With the
-*    body at vss (VGS 0.42 V) the pair's output side sat at VSD 0.36 V against a Vdsat
-*    of 0.32 V at ff_hot and the OTA's gain was 27 dB there (vtoi bench)
+*    body at vss (VGS 0.46 V at tt, 0.39 V at ff_hot) the pair's output side sat at
+*    VSD 0.36 V against a Vdsat of 0.32 V at ff_hot and the OTA's gain was 27 dB there
+*    (vtoi bench)
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
 xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -149,7 +150,7 @@ xci pg vcas pi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
 *    input cascode, the steering cascodes' size at their current, gate on vcas for good:
 *    pi = po, so input and output devices have one VSD (a wide-swing cascode mirror;
 *    the gate node pg stays one VSG below VDD, the follower's headroom unchanged). With
-*    the input device diode-connected at VSD = VSG (0.4 to 0.5 V) and the output at
+*    the input device diode-connected at VSD = VSG (0.55 to 0.88 V) and the output at
 *    0.2 to 0.28 V, ichg was 4.6 % (tt) to 13.7 % (ff_hot_highrc) below VDD/(32 R_u)
 xsa1 da phin  pi vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xsb1 db phin  po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35

@@ -5,7 +5,7 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws 10.5 uA from vdd at tt.
+trim centres its passband. It draws 10.5 uA from vdd at tt (the run of the results table below).
 
     T = 2·[C(code)·vth/ichg + t_d],  C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
       = 32·(13 + code)·R_u·C_u + 2·t_d                      (VDD cancels)
@@ -44,8 +44,9 @@ trim centres its passband. It draws 10.5 uA from vdd at tt.
 One block a file: `cells/bias.spice`, `cells/vtoi.spice`, `cells/capbank.spice`,
 `cells/comparator.spice`, `cells/srlatch.spice` (hand-written subcircuits, a reason beside each
 size); `top/appraise_rc.spice` wires them (ports vdd vss c0 c1 c2 osc); `cells/units.spice`
-defines R_u (res_high_po_0p69, L = 89.4 um, 42.6 kOhm at tt) and C_u (cap_mim_m3_1, 10 um x
-10 um, 206 fF) once for cells and benches.
+defines R_u (res_high_po_0p69, L = 89.4 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
+cells and benches: 42.6 kOhm and 206 fF at tt (units bench, block benches of 2026-12-22 named in
+the review table).
 
 ## Results
 
