@@ -13,31 +13,13 @@ vc0 c0 0 {vdd*(code - 2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 xdut vdd 0 c0 c1 c2 osc appraise_rc
-* --- unit R and C on their own sources -----------------------------------------
+* --- unit R and C on their own sources (cells/units.spice, unitrc) -------------
 vru ru 0 {vdd}
-xr00 ru  r01 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr01 r01 r02 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr02 r02 r03 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr03 r03 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr10 ru  r11 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr11 r11 r12 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr12 r12 r13 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr13 r13 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr20 ru  r21 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr21 r21 r22 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr22 r22 r23 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr23 r23 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 vcu cu 0 pwl(0 0 100n 1)
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xunits ru cu 0 unitrc
 .csparam codev={code}
 .csparam vddv={vdd}
-* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
-* false double edges at the latch flip (see the design failures, transient step)
-.options method=gear
+* gear integration: cells/units.spice sets it for every run
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 .control
 set num_threads=1

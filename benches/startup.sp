@@ -15,30 +15,12 @@ vz  cz  0 0
 x1 vdd1 0 cz cz c2a osc1 appraise_rc
 x2 vdd2 0 cz cz c2a osc2 appraise_rc
 x3 vdd3 0 cz cz c2a osc3 appraise_rc
-* --- unit R and C on their own sources -----------------------------------------
+* --- unit R and C on their own sources (cells/units.spice, unitrc) -------------
 vru ru 0 {vdd}
-xr00 ru  r01 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr01 r01 r02 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr02 r02 r03 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr03 r03 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr10 ru  r11 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr11 r11 r12 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr12 r12 r13 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr13 r13 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr20 ru  r21 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr21 r21 r22 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr22 r22 r23 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr23 r23 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr30 ru  r31 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr31 r31 r32 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr32 r32 r33 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xr33 r33 0   0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 vcu cu 0 pwl(0 0 100n 1)
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xunits ru cu 0 unitrc
 .csparam vddv={vdd}
-* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
-* false double edges at the latch flip (see the design failures, transient step)
-.options method=gear
+* gear integration: cells/units.spice sets it for every run
 .ic v(x1.xlat.q)=0.3 v(x1.xlat.qb)=0 v(x2.xlat.q)=0 v(x2.xlat.qb)=0.3
 .ic v(x3.va)={0.95*vdd} v(x3.vb)={0.95*vdd}
 .control

@@ -70,9 +70,7 @@ apull d_one tm_one
 aadone [d_done] [done] tm_dac_slow
 .model tm_dac_slow dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40n t_fall=40n
 
-* Gear integration with at most 1 ns a step: trapezoidal steps, or longer ones, gave
-* false double edges at the latch flip (see the design failures, transient step)
-.options method=gear
+* gear integration: cells/units.spice sets it for every run
 .tran 1n {tstop} 0 1n
 
 .control

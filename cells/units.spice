@@ -8,3 +8,34 @@
 *      vbp: sky130_fd_pr__pfet_01v8_lvt W=2 L=4, source at vdd
 .param ru_l = 89.4
 .param cu_w = 10
+
+* unitrc: the unit-RC replica that the benches measure R_u and C_u on (review R7), on
+* sources of the bench's own, at the corner and temperature of the run.
+*   ru  16 independent R_u, four strings of four in parallel, to vss: R_u = V(ru)/I(ru)
+*   cu  one C_u to vss: C_u = I(cu)/(dV/dt) under a ramp
+* Independent instances (no m), so that each unit draws its own mismatch.
+.subckt unitrc ru cu vss
+xr00 ru  r01 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr01 r01 r02 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr02 r02 r03 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr03 r03 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr10 ru  r11 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr11 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr12 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr13 r13 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr20 ru  r21 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr21 r21 r22 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr22 r22 r23 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr23 r23 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr30 ru  r31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr31 r31 r32 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr32 r32 r33 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xr33 r33 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xcu cu vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+.ends unitrc
+
+* Integration for every run: gear. The whole-circuit benches also take at most 1 ns a
+* step; trapezoidal steps, or longer ones, gave false double edges at the latch flip
+* (design failures, "Trapezoidal steps and long steps"). Operating points, .ac and
+* .noise are not affected.
+.options method=gear

@@ -225,6 +225,12 @@ def build_deck(bench, c, params=None, config=CONFIG):
     return "\n".join(lines) + "\n", {cell: src for cell, (_, src) in nets.items()}
 
 
+# ngspice's start-up file, as the sign-off command writes it for its own runs (review R1):
+# a deck that passes in signoff runs the same here. ng_nomodcheck skips BSIM4's parameter
+# check; tests/test_models_check.py runs every cell with that check on, at every locked corner.
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -239,7 +245,7 @@ def run(bench, c, params=None, tag=None, timeout=3600):
     with open(deck, "w") as f:
         f.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\n")
+        f.write(SPICEINIT)
     try:
         proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
                               text=True, timeout=timeout)
