@@ -54,18 +54,19 @@ xmnc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=2
 *    0.4 pF holds vcas against the cascode gates' switched charge (~10 fC a swap)
 * --- start-up: st high while vbn is low; off once vbn is up -----------------
-xms1a st  vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1b su1 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1c su2 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1d su3 vss su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1e su4 vss su5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1f su5 vss su6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1g su6 vss su7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1h su7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-*    weak pull-up, L = 80 um in eight pieces of L = 10: about 0.1 uA, the start-up
-*    branch's only static cost (one piece of L = 20 drew 0.5 uA). L = 10 sits inside
-*    its model bin (L 8 to 20.2 um at W = 0.42); at L = 20, the bin's top edge, BSIM4's
-*    parameter check stops ngspice at ss ("Pclm is not positive", review R1)
+xms1a st  vbn su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+xms1b su1 vbn su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+xms1c su2 vbn su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+xms1d su3 vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+*    weak pull-up, L = 40 um in four pieces of L = 10, gates on vbn: at power-up vbn
+*    is at vss and the chain pulls st up with the full VSG; once the core runs, vbn
+*    (0.6 V) takes VSG near |Vt| and the chain draws a few tens of nA, the start-up
+*    branch's only static cost (bias bench: block 1.43 uA at tt; with the gates at vss
+*    and L = 80 um it drew about 0.1 uA, 1.54 uA in all, over the 1.5 uA budget). Eight
+*    pieces on vbn slowed the settling at ss_cold to 1.95 us; four give 0.56 us.
+*    L = 10 sits inside its model bin (L 8 to 20.2 um at W = 0.42); at L = 20, the
+*    bin's top edge, BSIM4's parameter check stops ngspice at ss ("Pclm is not
+*    positive", review R1)
 xms2 st vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 *    pulls st to vss once vbn carries the unit current (sinks far more than ms1)
 xms3 vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
