@@ -6,8 +6,10 @@
 #   make testmode CODE=5         the whole circuit with the counter and 32 MHz
 #   make cosim                   the counter as a d_cosim library (Verilator)
 #   make signoff                 the whole sign-off run (signoff run)
+#   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
+#   make extract                 extracts both (signoff extract): build/extracted/*.spice
 #   make test                    pytest, then the whole sign-off run (what CI runs)
-#   make trimproc, layout, extract, model: not built yet (signoff/pending says so)
+#   make trimproc, model: not built yet (signoff/pending says so)
 # CORNER is a process (tt ss ff sf fs) or a locked corner (tt ss_cold ff_hot
 # ss_cold_lowrc ff_hot_highrc); TEMP, VDD and RC default to the corner's own.
 
@@ -15,6 +17,9 @@ ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(ROOT)/build
 COSIM := $(BUILD)/cosim
 PYTHON ?= python3
+# KLayout's Python (the klayout module) draws the layout; the machine names it PYTHON_EXE.
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_CELLS := capbank comparator
 
 CORNER ?= tt
 TEMP   ?=
@@ -35,14 +40,29 @@ codes:
 testmode: cosim
 	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/appraise_rc.toml
 
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/appraise_rc.toml
 
-trimproc layout extract model:
+# The core's cells from layout/core.py (klayout.db); the GDS is never committed.
+layout:
+	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || { \
+	    echo "layout: $(KLAYOUT_PY) has no klayout module (set PYTHON_EXE or KLAYOUT_PY)" >&2; exit 1; }
+	$(KLAYOUT_PY) layout/core.py $(CORE_CELLS)
+	@for c in $(CORE_CELLS); do test -s $(BUILD)/gds/$$c.gds || { \
+	    echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
+
+# Magic extraction and netgen match of each drawn cell, as the sign-off run simulates it.
+extract: layout
+	signoff extract signoff/capbank.toml capbank
+	signoff extract signoff/comparator.toml comparator
+	@for c in $(CORE_CELLS); do test -s $(BUILD)/extracted/$$c.spice || { \
+	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
+
+trimproc model:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 # The test-mode counter as a d_cosim library, built by ngspice's own vlnggen

@@ -12,6 +12,24 @@ One pfet_01v8 of W = 0.42, L = 20 as the weak pull-up of the start-up node drew 
 a third of the block's budget, for good. Fix: four L = 20 pieces in series (L = 80 in all), about
 0.1 uA (bias block bench, first cut).
 
+### bias: the start-up pull-up outside its model bin (review R1)
+The four pfet_01v8 pieces of W = 0.42, L = 20 sat at the top edge of their model bin: at ss
+BSIM4's parameter check stops ngspice ("Pclm = -0.00102 is not positive"), so `make sim
+CORNER=ss TEMP=-40 VDD=1.62 CODE=4` and `make sim CORNER=ss_cold` failed; signoff's runs passed
+only because its start-up file sets `ng_nomodcheck`. Fix: the drivers start ngspice with
+signoff's own settings, and the pull-up was resized inside a bin that passes the check at every
+locked corner; `tests/test_models_check.py` runs the whole circuit at the five locked corners
+with the check on (with L = 20 it fails at ss_cold and ss_cold_lowrc, run on 2026-12-22).
+Attempts at the pull-up, each on the bias block bench (2026-12-22):
+1. Eight pieces of L = 10 (L = 80 um, as before), gates on vss: the check passes, about 0.1 uA
+   as before, and the block still drew 1.54 uA at tt against its 1.5 uA budget.
+2. Eight pieces of L = 10, gates on vbn: 1.418 uA at tt, but bias settled only after 1.95 us at
+   ss_cold (the pull-up too weak to start the core quickly). Rejected.
+3. Four pieces of L = 10, gates on vbn (kept): at power-up vbn is at vss and the chain pulls the
+   start node up with the full VSG; once the core runs, vbn rises and the chain all but turns
+   off. 1.431 uA at tt (budget met), settled by 0.56 us at ss_cold; 1.003 uA ss_cold, 2.02 uA
+   ff_hot, 1.40 uA ss_cold_lowrc, 1.50 uA ff_hot_highrc.
+
 ### bias: Rb = 2 R_u gave 0.73 uA a unit
 The beta multiplier's unit current is n UT ln(K)/Rb; with Rb = 2 R_u it was 0.73 uA at tt, for a
 0.5 uA target. Fix: Rb = 3 R_u, 0.46 uA at tt with R_u at L = 93 um (bias block bench, first
@@ -109,6 +127,15 @@ qb = 0.895 V), which gear's damping then held for 8 us: the oscillation stopped 
 code 1 (codes bench, 2026-12-22, "fewer than four rising edges"). Fix: gear with at most 1 ns
 a step in every whole-circuit bench (osc, codes, psrr, startup, testmode). At ff_hot, code 1
 that agrees with 0.25 ns within 0.01 % (see the chopper failure above).
+
+### psrr could pass on an aborted 1.98 V run (review R6)
+The psrr bench ran 1.62 V and then 1.98 V in one deck with no preset measures and no `destroy`:
+a 1.98 V run that aborted left the 1.62 V plot current, and period_shift_pct printed about 0, a
+pass. Fix: one `foreach` over the two supplies, each measure preset to -1 and checked (an error
+ends the run), `destroy all` between the runs. A deliberate test bug
+(`tests/faults/psrr_198_cut.patch`, a `[[fault]]` of the sign-off configuration) cuts the 1.98 V
+run to 3 us: the bench then stops with "fewer than two rising edges at 1.98 V" and supply_shift
+is not measured (a patched copy, 2026-12-22).
 
 ### A failed measure in the codes loop
 At ff_hot the codes bench stopped with "tprev equals what?": a period's meas had failed and kept
