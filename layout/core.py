@@ -1,0 +1,454 @@
+"""appraise-rc core layout: sky130A, drawn from the kit's layers with klayout.db.
+
+    $PYTHON_EXE layout/core.py [CELL ...]        writes build/gds/CELL.gds (default: capbank)
+    $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png
+
+The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels);
+the second draws the cells. Lengths in um; the database unit is 1 nm.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------- layers
+# GDS numbers from the kit's KLayout layer map (libs.tech/klayout/tech/sky130A.map)
+# and the sky130 GDS layer table.
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "hvtp": (78, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44),
+}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+def nm(v):
+    return int(round(v * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle in um on a named layer."""
+    cell.shapes(LAYOUT.layer(*L[layer])).insert(
+        db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def sq(cell, layer, x, y, a):
+    box(cell, layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+
+def label(cell, layer, x, y, text):
+    """A port label on metal: text on the layer's label purpose, and a small pin shape."""
+    cell.shapes(LAYOUT.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    cell.shapes(LAYOUT.layer(*PIN[layer])).insert(
+        db.Box(nm(x) - 50, nm(y) - 50, nm(x) + 50, nm(y) + 50))
+
+
+# ---------------------------------------------------------------- contacts and vias
+# cut size, enclosure below, enclosure above (sky130: ct, via, via2, via3 rules, with the
+# larger "adjacent sides" enclosure taken all round, and pads grown to each metal's least area)
+CUT = {  # name: (cut layer, size, lower layer, lower pad, upper layer, upper pad)
+    "mcon": ("mcon", 0.17, "li", 0.33, "m1", 0.32),
+    "via": ("via", 0.15, "m1", 0.32, "m2", 0.32),
+    "via2": ("via2", 0.20, "m2", 0.37, "m3", 0.50),
+    "via3": ("via3", 0.20, "m3", 0.50, "m4", 0.50),
+}
+ORDER = ["li", "m1", "m2", "m3", "m4"]
+CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+
+
+def via(cell, name, x, y):
+    """One cut with square pads on both layers."""
+    cut, a, lo, plo, hi, phi = CUT[name]
+    sq(cell, cut, x, y, a)
+    sq(cell, lo, x, y, plo)
+    sq(cell, hi, x, y, phi)
+
+
+def stack(cell, x, y, lo, hi):
+    """Stacked cuts from layer lo up to layer hi (li, m1, m2, m3, m4) at one point."""
+    for layer in ORDER[ORDER.index(lo):ORDER.index(hi)]:
+        via(cell, CUT_ABOVE[layer], x, y)
+
+
+def licons(cell, x0, y0, x1, y1, pitch=0.36):
+    """A row or column of 0.17 um licons centred in the box, at least one."""
+    cuts = []
+    along_x = (x1 - x0) > (y1 - y0)
+    span = (x1 - x0) if along_x else (y1 - y0)
+    n = max(1, int((span - 0.17) / pitch + 1e-9) + 1)
+    first = -(n - 1) * pitch / 2
+    for i in range(n):
+        cx = (x0 + x1) / 2 + (first + i * pitch if along_x else 0)
+        cy = (y0 + y1) / 2 + (0 if along_x else first + i * pitch)
+        sq(cell, "licon", cx, cy, 0.17)
+        cuts.append((cx, cy))
+    return cuts
+
+
+# ---------------------------------------------------------------- MOS transistor
+FLAVOUR = {  # implant, marker, n-well
+    "nfet_01v8": ("nsdm", None, False),
+    "nfet_01v8_lvt": ("nsdm", "lvtn", False),
+    "pfet_01v8": ("psdm", None, True),
+    "pfet_01v8_lvt": ("psdm", "lvtn", True),
+    "pfet_01v8_hvt": ("psdm", "hvtp", True),
+}
+SD = 0.29        # contacted source/drain length: licon 0.17, 0.055 to the gate, 0.065 to the end
+_MOS = {}
+
+
+def mos(flavour, w, l, nf=1):
+    """A MOS cell: diffusion along x from 0, gates vertical, W along y from 0.
+
+    Every source/drain gets licons, a li column and met1 over mcons; the gates are joined by
+    a poly bar above the diffusion with licons, li, mcon and a met1 bar. Returns the cell and
+    its pins: 'sd' [(x, y)] centres of the source/drain met1 columns, left to right (even
+    index = source side of finger 0), 'g' the centre of the gate met1 bar, and 'bbox'.
+    PMOS gets its n-well (0.18 around the diffusion); its tap is placed by the user inside a
+    well that joins this one. LVT/HVT get lvtn/hvtp 0.18 around the diffusion.
+    """
+    key = (flavour, round(w, 3), round(l, 3), nf)
+    if key in _MOS:
+        return _MOS[key]
+    implant, marker, well = FLAVOUR[flavour]
+    name = f"{flavour}_w{nm(w)}_l{nm(l)}_nf{nf}"
+    c = LAYOUT.create_cell(name)
+    length = nf * l + (nf + 1) * SD
+    box(c, "diff", 0, 0, length, w)
+    pins = {"sd": [], "g": None}
+    # source/drain contacts
+    cy0, cy1 = 0.06, w - 0.06
+    for i in range(nf + 1):
+        x0 = i * (SD + l) + (0.065 if i == 0 else 0.06)
+        cx = x0 + 0.085
+        cuts = licons(c, cx - 0.085, cy0, cx + 0.085, cy1)
+        ylo, yhi = cuts[0][1] - 0.085, cuts[-1][1] + 0.085
+        box(c, "li", cx - 0.085, ylo - 0.1, cx + 0.085, yhi + 0.1)
+        for (_, yy) in cuts:
+            sq(c, "mcon", cx, yy, 0.17)
+        box(c, "m1", cx - 0.115, min(ylo - 0.06, (ylo + yhi) / 2 - 0.2),
+            cx + 0.115, max(yhi + 0.06, (ylo + yhi) / 2 + 0.2))
+        pins["sd"].append((cx, w / 2))
+    # gates and their bar
+    bar0 = w + 0.2
+    gx = []
+    for i in range(nf):
+        x0 = SD + i * (SD + l)
+        box(c, "poly", x0, -0.13, x0 + l, bar0)
+        gx.append(x0 + l / 2)
+    bx0, bx1 = min(SD - 0.0, gx[0] - 0.135), max(SD + nf * l + (nf - 1) * SD, gx[-1] + 0.135)
+    box(c, "poly", bx0, bar0, bx1, bar0 + 0.33)
+    ly = bar0 + 0.165
+    cuts = []
+    for x in gx:
+        if not cuts or x - cuts[-1] >= 0.36:
+            sq(c, "licon", x, ly, 0.17)
+            cuts.append(x)
+    box(c, "npc", cuts[0] - 0.185, ly - 0.185, cuts[-1] + 0.185, ly + 0.185)
+    box(c, "li", cuts[0] - 0.165, ly - 0.085, cuts[-1] + 0.165, ly + 0.085)
+    for x in cuts:
+        sq(c, "mcon", x, ly, 0.17)
+    box(c, "m1", cuts[0] - 0.145, ly - 0.16, cuts[-1] + 0.145, ly + 0.16)
+    pins["g"] = ((cuts[0] + cuts[-1]) / 2, ly)
+    # implants, threshold markers, well
+    box(c, implant, -0.125, -0.125, length + 0.125, w + 0.125)
+    if marker:
+        box(c, marker, -0.18, -0.18, length + 0.18, w + 0.18)
+    if well:
+        box(c, "nwell", -0.18, -0.18, length + 0.18, max(w + 0.18, bar0 + 0.33))
+    pins["bbox"] = (-0.2, -0.2, length + 0.2, bar0 + 0.5)
+    _MOS[key] = (c, pins)
+    return c, pins
+
+
+def place(parent, child, x, y, rot=0):
+    """Place a cell at (x, y) turned by rot degrees (0, 90, 180, 270); returns a point map."""
+    t = db.Trans(rot // 90, False, nm(x), nm(y))
+    parent.insert(db.CellInstArray(child.cell_index(), t))
+
+    def at(p):
+        q = t * db.Point(nm(p[0]), nm(p[1]))
+        return (q.x / 1000, q.y / 1000)
+    return at
+
+
+# ---------------------------------------------------------------- taps
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """A substrate (kind 'p') or n-well (kind 'n') tap strip with licons, li and, if metal,
+    mcons and met1 along it. An n tap draws its n-well 0.18 around the tap."""
+    box(cell, "tap", x0, y0, x1, y1)
+    along_x = (x1 - x0) >= (y1 - y0)
+    if along_x:
+        cuts = licons(cell, x0 + 0.12, (y0 + y1) / 2 - 0.085, x1 - 0.12, (y0 + y1) / 2 + 0.085)
+        box(cell, "li", cuts[0][0] - 0.085, (y0 + y1) / 2 - 0.085 - (0.08 if len(cuts) == 1 else 0),
+            cuts[-1][0] + 0.085, (y0 + y1) / 2 + 0.085 + (0.08 if len(cuts) == 1 else 0))
+        if len(cuts) > 1:
+            box(cell, "li", cuts[0][0] - 0.165, (y0 + y1) / 2 - 0.085, cuts[-1][0] + 0.165,
+                (y0 + y1) / 2 + 0.085)
+    else:
+        cuts = licons(cell, (x0 + x1) / 2 - 0.085, y0 + 0.12, (x0 + x1) / 2 + 0.085, y1 - 0.12)
+        box(cell, "li", (x0 + x1) / 2 - 0.085, cuts[0][1] - 0.165, (x0 + x1) / 2 + 0.085,
+            cuts[-1][1] + 0.165)
+    if metal:
+        for (cx, cy) in cuts:
+            sq(cell, "mcon", cx, cy, 0.17)
+        xs = [p[0] for p in cuts]
+        ys = [p[1] for p in cuts]
+        box(cell, "m1", min(xs) - 0.16, min(ys) - 0.16, max(xs) + 0.16, max(ys) + 0.16)
+    box(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "n":
+        box(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return cuts
+
+
+# ---------------------------------------------------------------- MIM unit
+CU = 10.0        # cap_mim_m3_1, W = L = 10 um (cells/units.spice: cu_w)
+ENC3 = 0.14      # capm.3: met3 around capm
+MARGIN = 0.55    # met3 below capm that holds a via2 (0.25 from capm) and a via3 (0.14 from capm)
+VIA2Y = -0.35    # the bottom plate's via2, below the capm
+
+
+def mim(cell, x, y, hub=True):
+    """One C_u at capm corner (x, y): capm 10 x 10 on a met3 bottom plate (0.14 around,
+    MARGIN below for the plate's own cuts). hub: a 2 x 2 via3 group at the centre under a
+    0.8 um met4 square, the top plate's contact. Returns the points for the bottom plate's
+    via2 and via3 (both in the margin below the capm, clear of it)."""
+    box(cell, "capm", x, y, x + CU, y + CU)
+    box(cell, "m3", x - ENC3, y - MARGIN, x + CU + ENC3, y + CU + ENC3)
+    if hub:
+        cx, cy = x + CU / 2, y + CU / 2
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                sq(cell, "via3", cx + dx, cy + dy, 0.2)
+        sq(cell, "m4", cx, cy, 0.8)
+    return {"via2": (x + 1.29, y + VIA2Y), "via3": (x + 3.0, y - 0.24)}
+
+
+def mim_tie_top(cell, x, y):
+    """Tie a unit's top plate to its own bottom plate (a dummy): one via3 in the capm and
+    one on the margin, joined by met4."""
+    sq(cell, "via3", x + 3.0, y + 0.5, 0.2)
+    sq(cell, "via3", x + 3.0, y - 0.24, 0.2)
+    box(cell, "m4", x + 2.8, y - 0.405, x + 3.2, y + 0.665)
+    # via3 on the margin needs its met3 enclosure: the plate gives 0.11 below and more around
+
+
+# =================================================================== cells
+PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
+GY = 2.9                           # plates apart along y: a band for vss and the code lines
+PY = CU + ENC3 + MARGIN + GY
+
+# Active array, 10 columns x 4 rows, row 0 at the bottom (rows 0 and 3 bank B, 1 and 2 bank A:
+# B A A B, both centroids at the centre). Bits: point-symmetric pairs about the centre
+# (between columns 4 and 5, rows 1 and 2); a bit of one unit cannot be, so each bank's is
+# next to the centre (A) or in the row nearest it that the bank holds (B), mirror images.
+# Letters: a/b fixed unit of bank A/B, digits: bit of the bank of that row.
+ARRAY = [               # row 3 (top) first
+    "bbb21b2bbb",
+    "aaa21a2aaa",
+    "aaa2012aaa",
+    "bbb2012bbb",
+]
+# row 0: B2 (0,3) (0,6), B0 (0,4), B1 (0,5); row 3: B2 (3,3) (3,6), B1 (3,4), fixed (3,5)
+# row 1: A2 (1,3) (1,6), A0 (1,4), A1 (1,5); row 2: A2 (2,3) (2,6), A1 (2,4), fixed (2,5)
+CY = {0: -1.9, 1: -2.35, 2: -2.8}          # code lines (met2) in the band below a row
+VSSY = VIA2Y - 0.995                       # vss line (met1) in the band below a row, on the taps
+XI = 1.5                                   # a bit switch's diffusion edge, from the capm corner
+
+
+def unit_xy(gi, gj):
+    return gi * PX, gj * PY
+
+
+def capbank():
+    c = LAYOUT.create_cell("capbank")
+    ncol, nrow = len(ARRAY[0]), len(ARRAY)
+    gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
+    sw, swp = mos("nfet_01v8", 0.42, 0.15)         # one bit switch a bit unit
+    bank_rows = {"A": [], "B": []}
+    code_used = {}                                 # band index gj -> set of code bits
+    x_left = -ENC3
+    x_right = (gw - 1) * PX + CU + ENC3
+    for gj in range(gh):
+        for gi in range(gw):
+            x, y = unit_xy(gi, gj)
+            active = 1 <= gi <= ncol and 1 <= gj <= nrow
+            pts = mim(c, x, y, hub=active)
+            if not active:
+                mim_tie_top(c, x, y)
+                kind = "v"
+            else:
+                ch = ARRAY[nrow - gj][gi - 1]
+                kind = "v" if ch in "ab" else int(ch)
+            if kind == "v":
+                # bottom plate to the vss line of the band below
+                stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
+                box(c, "m1", pts["via2"][0] - 0.16, VSSY + y, pts["via2"][0] + 0.16, pts["via2"][1] + y * 0)
+            else:
+                bit = kind
+                code_used.setdefault(gj, set()).add(bit)
+                # the bit's own switch, turned 90 degrees: drain at the top under the via2
+                at = place(c, sw, x + XI, y + VIA2Y - 0.58, 90)
+                d, s, g = at(swp["sd"][1]), at(swp["sd"][0]), at(swp["g"])
+                stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
+                # source by li to a substrate tap below it, the tap to the vss line
+                tx0, tx1 = x + XI - 0.42, x + XI
+                ty1 = y + VIA2Y - 0.58 - 0.27
+                tap(c, "p", tx0, ty1 - 0.29, tx1, ty1)
+                box(c, "li", s[0] - 0.085, ty1 - 0.2, s[0] + 0.085, s[1])
+                # gate: a poly stub down to its code line (poly passes under the other lines)
+                yl = y + CY[bit]
+                box(c, "poly", g[0] - 0.085, yl, g[0] + 0.085, g[1])
+                sq(c, "poly", g[0], yl, 0.33)
+                sq(c, "licon", g[0], yl, 0.17)
+                sq(c, "npc", g[0], yl, 0.37)
+                box(c, "li", g[0] - 0.085, yl - 0.165, g[0] + 0.085, yl + 0.165)
+                stack(c, g[0], yl, "li", "m2")
+        # this band's vss line (met1), across the ring
+        y0 = gj * PY
+        box(c, "m1", x_left - 0.5, y0 + VSSY - 0.16, x_right + 3.0, y0 + VSSY + 0.16)
+    # ---- code lines: met2 along each band from the left trunks to the last switch
+    trunk_x = {0: -4.4, 1: -3.8, 2: -3.2}          # met1 trunks outside the ring, left
+    for gj, bits in code_used.items():
+        y0 = gj * PY
+        for bit in bits:
+            last = max(gi for gi in range(1, ncol + 1)
+                       if ARRAY[nrow - gj][gi - 1] == str(bit))
+            xe = last * PX + XI - 0.785
+            box(c, "m2", trunk_x[bit] - 0.16, y0 + CY[bit] - 0.1, xe + 0.1, y0 + CY[bit] + 0.1)
+            via(c, "via", trunk_x[bit], y0 + CY[bit])
+    # ---- switch row below the ring
+    ybot = -8.0                                    # reset switches' diffusion bottom
+    rst, rstp = mos("nfet_01v8", 1.5, 0.15)
+    for bank, gi, gate in (("A", 0, "phib"), ("B", gw - 1, "phi")):
+        xs = gi * PX + 6.0                         # spine at x + 7.0 over the ring column
+        at = place(c, rst, xs, ybot)
+        d, s, g = at(rstp["sd"][1]), at(rstp["sd"][0]), at(rstp["g"])
+        # drain: stacked cuts up to met4, the bank's spine
+        stack(c, d[0], d[1], "m1", "m4")
+        sx = gi * PX + 7.0
+        box(c, "m4", d[0] - 0.25, d[1] - 0.25, sx + 0.2, d[1] + 0.25)
+        top_row = nrow if bank == "B" else 2
+        ytop = top_row * PY + CU / 2
+        box(c, "m4", sx - 0.2, d[1] - 0.25, sx + 0.2, ytop + 0.2)
+        label(c, "m4", sx, d[1], "va" if bank == "A" else "vb")
+        # gate label on its met1 bar; source to the vss bar below by met1
+        label(c, "m1", g[0], g[1], gate)
+        box(c, "m1", s[0] - 0.115, ybot - 0.95, s[0] + 0.115, s[1])
+        # a substrate tap under the switch
+        tap(c, "p", xs, ybot - 0.9, xs + 0.73, ybot - 0.6)
+    # met4 chains along each active row over the bank's own units, out to its spine
+    for gj in range(1, nrow + 1):
+        row = ARRAY[nrow - gj]
+        bank = "A" if "a" in row else "B"
+        y = gj * PY + CU / 2
+        if bank == "A":
+            x0 = 0 * PX + 7.0 - 0.2 if gj == 2 else 1 * PX + CU / 2
+            box(c, "m4", x0, y - 0.2, ncol * PX + CU / 2, y + 0.2)
+        else:
+            box(c, "m4", 1 * PX + CU / 2, y - 0.2, (gw - 1) * PX + 7.0 + 0.2, y + 0.2)
+    # A's two rows join over their own units, at the first column
+    for gi in (1,):
+        x = gi * PX + CU / 2
+        box(c, "m4", x - 0.2, 2 * PY + CU / 2, x + 0.2, 3 * PY + CU / 2)
+    # ---- vss: bar under the switch row and a trunk on the right joining every band
+    yv = ybot - 0.75
+    box(c, "m1", -5.0, yv - 0.16, x_right + 3.16, yv + 0.16)
+    box(c, "m1", x_right + 2.52, yv, x_right + 3.16, (gh - 1) * PY + VSSY + 0.16)
+    label(c, "m1", x_right + 2.84, yv, "vss")
+    # code trunks down to the switch row, labelled there
+    for bit, tx in trunk_x.items():
+        ys = [gj * PY + CY[bit] for gj, b in code_used.items() if bit in b]
+        box(c, "m1", tx - 0.16, ybot + 0.6, tx + 0.16, max(ys) + 0.16)
+        label(c, "m1", tx, ybot + 0.8, f"c{bit}")
+    # vdd: an n-well tap strip along the bottom (the core's guard, no device uses it)
+    tap(c, "n", 0.0, yv - 1.6, x_right, yv - 1.31)
+    box(c, "nwell", -0.18, yv - 1.9, x_right + 0.18, yv - 1.01)
+    box(c, "m1", 0.0, yv - 1.62, x_right, yv - 1.30)
+    label(c, "m1", 1.0, yv - 1.46, "vdd")
+    return c
+
+
+def test_devices():
+    """A check cell (not a product cell): one device of each flavour the comparator uses
+    most, each tapped; terminals labelled mN_s, mN_d, mN_t (the second finger's source)."""
+    c = LAYOUT.create_cell("prim_test")
+    x = 0.0
+    for i, (fl, w, l, nf) in enumerate((("nfet_01v8", 3.0, 4.0, 1), ("pfet_01v8_lvt", 0.42, 0.5, 2),
+                                        ("nfet_01v8_lvt", 6.0, 2.0, 2), ("pfet_01v8_hvt", 0.84, 0.15, 1))):
+        cell, p = mos(fl, w, l, nf)
+        at = place(c, cell, x, 0)
+        n = f"m{i}"
+        for k, q in enumerate(p["sd"]):
+            q = at(q)
+            label(c, "m1", q[0], q[1], f"{n}_{'sdt'[k]}")
+        g = at(p["g"])
+        label(c, "m1", g[0], g[1], f"{n}_g")
+        length = nf * l + (nf + 1) * SD
+        if fl.startswith("p"):
+            tap(c, "n", x, -1.0, x + length, -0.71)
+            box(c, "nwell", x - 0.18, -1.18, x + length + 0.18, 0.5)
+            label(c, "m1", x + length / 2, -0.855, f"{n}_b")
+        else:
+            tap(c, "p", x, -1.0, x + length, -0.71)
+            if i == 0:
+                label(c, "m1", x + length / 2, -0.855, "vsub")
+        x += length + 3.0
+    return c
+
+
+def write(cell, name):
+    out = os.path.join(ROOT, "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, f"{name}.gds")
+    opts = db.SaveLayoutOptions()
+    opts.add_cell(cell.cell_index())
+    LAYOUT.write(path, opts)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+    return path
+
+
+def png(cell, path, width=900):
+    """A small picture of the cell: plates, capm, met4, diffusion and met1/met2 lines."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    idx = view.load_layout(os.path.join(ROOT, "build", "gds", f"{cell}.gds"), True)
+    colours = {"m3": "#3050ff", "capm": "#c0c0c0", "m4": "#c02020", "diff": "#20a020",
+               "poly": "#d0a000", "m1": "#8020c0", "m2": "#00a0a0", "tap": "#606060"}
+    for name, col in colours.items():
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{L[name][0]}/{L[name][1]}@1"
+        lp.fill_color = int(col[1:], 16)
+        lp.frame_color = int(col[1:], 16)
+        lp.dither_pattern = 1 if name in ("m3",) else 5
+        view.insert_layer(view.end_layers(), lp)
+    view.max_hier()
+    view.zoom_fit()
+    b = view.cellview(idx).cell.dbbox()
+    height = int(width * b.height() / b.width())
+    view.save_image(path, width, height)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+CELLS = {"capbank": capbank, "prim_test": test_devices}
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    make_png = "--png" in args
+    names = [a for a in args if not a.startswith("--")] or ["capbank"]
+    for n in names:
+        write(CELLS[n](), n)
+        if make_png:
+            png(n, os.path.join(ROOT, "docs", f"{n}_layout.png"))
