@@ -185,6 +185,7 @@ def place(parent, child, x, y, rot=0):
 def tap(cell, kind, x0, y0, x1, y1, metal=True):
     """A substrate (kind 'p') or n-well (kind 'n') tap strip with licons, li and, if metal,
     mcons and met1 along it. An n tap draws its n-well 0.18 around the tap."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
     box(cell, "tap", x0, y0, x1, y1)
     along_x = (x1 - x0) >= (y1 - y0)
     if along_x:
@@ -217,41 +218,61 @@ MARGIN = 0.55    # met3 below capm that holds a via2 (0.25 from capm) and a via3
 VIA2Y = -0.35    # the bottom plate's via2, below the capm
 
 
-def mim(cell, x, y, hub=True):
-    """One C_u at capm corner (x, y): capm 10 x 10 on a met3 bottom plate (0.14 around,
-    MARGIN below for the plate's own cuts). hub: a 2 x 2 via3 group at the centre under a
-    0.8 um met4 square, the top plate's contact. Returns the points for the bottom plate's
-    via2 and via3 (both in the margin below the capm, clear of it)."""
+def mim(cell, x, y, hub=None, rot=False):
+    """One C_u at capm corner (x, y): capm 10 x 10 on a met3 bottom plate, 0.14 around and
+    MARGIN on one side (below; above if rot, the unit turned 180 degrees) for the plate's
+    own cuts. hub: one via3 at the capm edge opposite the margin, under a met4 stub that
+    reaches hub um beyond the capm (to a strap); None for no hub.
+    Returns the points for the bottom plate's via2 and via3 (in the margin, clear of capm)."""
+    u = Unit(cell, x, y, rot)
     box(cell, "capm", x, y, x + CU, y + CU)
-    box(cell, "m3", x - ENC3, y - MARGIN, x + CU + ENC3, y + CU + ENC3)
-    if hub:
-        cx, cy = x + CU / 2, y + CU / 2
-        for dx in (-0.2, 0.2):
-            for dy in (-0.2, 0.2):
-                sq(cell, "via3", cx + dx, cy + dy, 0.2)
-        sq(cell, "m4", cx, cy, 0.8)
-    return {"via2": (x + 1.29, y + VIA2Y), "via3": (x + 3.0, y - 0.24)}
+    u.box("m3", -ENC3, -MARGIN, CU + ENC3, CU + ENC3)
+    if hub is not None:        # one via3, 0.14 inside the capm: the least met4 over the plate
+        cx, cy = CU / 2, CU - 0.24
+        u.sq("via3", cx, cy, 0.2)
+        u.box("m4", cx - 0.165, cy - 0.165, cx + 0.165, CU + hub + 0.2)
+    return {"via2": u.at(1.29, VIA2Y), "via3": u.at(3.0, -0.24)}
 
 
-def mim_tie_top(cell, x, y):
+class Unit:
+    """Drawing in a unit's own frame: capm corner at (0, 0), margin below; rot turns the unit
+    by 180 degrees about its centre."""
+
+    def __init__(self, cell, x, y, rot):
+        self.cell, self.x, self.y, self.rot = cell, x, y, rot
+
+    def at(self, px, py):
+        if self.rot:
+            px, py = CU - px, CU - py
+        return (self.x + px, self.y + py)
+
+    def box(self, layer, x0, y0, x1, y1):
+        a, b = self.at(x0, y0), self.at(x1, y1)
+        box(self.cell, layer, a[0], a[1], b[0], b[1])
+
+    def sq(self, layer, px, py, a):
+        self.box(layer, px - a / 2, py - a / 2, px + a / 2, py + a / 2)
+
+
+def mim_tie_top(cell, x, y, rot=False):
     """Tie a unit's top plate to its own bottom plate (a dummy): one via3 in the capm and
     one on the margin, joined by met4."""
-    sq(cell, "via3", x + 3.0, y + 0.5, 0.2)
-    sq(cell, "via3", x + 3.0, y - 0.24, 0.2)
-    box(cell, "m4", x + 2.8, y - 0.405, x + 3.2, y + 0.665)
-    # via3 on the margin needs its met3 enclosure: the plate gives 0.11 below and more around
+    u = Unit(cell, x, y, rot)
+    u.sq("via3", 3.0, 0.5, 0.2)
+    u.sq("via3", 3.0, -0.24, 0.2)
+    u.box("m4", 2.8, -0.405, 3.2, 0.665)
 
 
 # =================================================================== cells
 PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
-GY = 2.9                           # plates apart along y: a band for vss and the code lines
-PY = CU + ENC3 + MARGIN + GY
+DL = 4.7                           # capm to capm across a band of lines (vss, c0 to c2)
+DC = 3.0                           # capm to capm across a band that holds a met4 strap
 
-# Active array, 10 columns x 4 rows, row 0 at the bottom (rows 0 and 3 bank B, 1 and 2 bank A:
-# B A A B, both centroids at the centre). Bits: point-symmetric pairs about the centre
-# (between columns 4 and 5, rows 1 and 2); a bit of one unit cannot be, so each bank's is
-# next to the centre (A) or in the row nearest it that the bank holds (B), mirror images.
-# Letters: a/b fixed unit of bank A/B, digits: bit of the bank of that row.
+# Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
+# are at the centre. Bits: point-symmetric pairs about the centre (between columns 4 and 5,
+# rows 1 and 2); a bit of one unit cannot be, so each bank's sits by the centre (A) or in
+# its row nearest it (B), each the other's mirror image. Letters a/b: fixed unit of bank
+# A/B; digits: a bit of the bank of that row.
 ARRAY = [               # row 3 (top) first
     "bbb21b2bbb",
     "aaa21a2aaa",
@@ -260,121 +281,125 @@ ARRAY = [               # row 3 (top) first
 ]
 # row 0: B2 (0,3) (0,6), B0 (0,4), B1 (0,5); row 3: B2 (3,3) (3,6), B1 (3,4), fixed (3,5)
 # row 1: A2 (1,3) (1,6), A0 (1,4), A1 (1,5); row 2: A2 (2,3) (2,6), A1 (2,4), fixed (2,5)
-CY = {0: -1.9, 1: -2.35, 2: -2.8}          # code lines (met2) in the band below a row
-VSSY = VIA2Y - 0.995                       # vss line (met1) in the band below a row, on the taps
-XI = 1.5                                   # a bit switch's diffusion edge, from the capm corner
-
-
-def unit_xy(gi, gj):
-    return gi * PX, gj * PY
+# Grid rows gj 0 to 5 (0 and 5 dummies). Rows 1 and 3 are turned 180 degrees, so each band
+# between rows holds either lines or a strap:
+#   below 0: vss | 0-1: strap B | 1-2: lines | 2-3: strap A | 3-4: lines | 4-5: strap B | above 5: vss
+ROT = [False, True, False, True, False, True]
+GAPS = [DC, DL, DC, DL, DC]        # capm to capm above grid row gj
+VSSD = -VIA2Y + 0.995              # vss line (met1) from its row's capm edge, on the taps
+CD = {0: 1.9, 1: 2.35, 2: 2.8}     # code lines (met2) from the capm edge of the row below
+XI = 1.5                           # a bit switch's diffusion edge, from the capm corner
 
 
 def capbank():
     c = LAYOUT.create_cell("capbank")
     ncol, nrow = len(ARRAY[0]), len(ARRAY)
     gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
-    sw, swp = mos("nfet_01v8", 0.42, 0.15)         # one bit switch a bit unit
-    bank_rows = {"A": [], "B": []}
-    code_used = {}                                 # band index gj -> set of code bits
-    x_left = -ENC3
-    x_right = (gw - 1) * PX + CU + ENC3
+    Y = [0.0]
+    for g in GAPS:
+        Y.append(Y[-1] + CU + g)
+    sw, swp = mos("nfet_01v8", 0.42, 0.15)         # one bit switch under each bit unit
+    x_left, x_right = -ENC3, (gw - 1) * PX + CU + ENC3
+    xa, xb = x_left - 1.5, x_right + 1.5           # the banks' spines, outside the ring
+    xv = x_right + 3.8                             # vss trunk
+    code_x = {}                                    # (line band, bit) -> last gate x
     for gj in range(gh):
+        rot = ROT[gj]
+        edge = Y[gj] + (CU if rot else 0)          # the capm edge that faces this row's lines
+        sgn = 1 if rot else -1                     # towards the lines
+        yv = edge + sgn * VSSD
+        strap = (DC / 2) if 1 <= gj <= nrow else None
         for gi in range(gw):
-            x, y = unit_xy(gi, gj)
+            x, y = gi * PX, Y[gj]
             active = 1 <= gi <= ncol and 1 <= gj <= nrow
-            pts = mim(c, x, y, hub=active)
+            pts = mim(c, x, y, hub=strap if active else None, rot=rot)
+            u = Unit(c, x, y, rot)
             if not active:
-                mim_tie_top(c, x, y)
+                mim_tie_top(c, x, y, rot)
                 kind = "v"
             else:
                 ch = ARRAY[nrow - gj][gi - 1]
                 kind = "v" if ch in "ab" else int(ch)
-            if kind == "v":
-                # bottom plate to the vss line of the band below
-                stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
-                box(c, "m1", pts["via2"][0] - 0.16, VSSY + y, pts["via2"][0] + 0.16, pts["via2"][1] + y * 0)
-            else:
-                bit = kind
-                code_used.setdefault(gj, set()).add(bit)
-                # the bit's own switch, turned 90 degrees: drain at the top under the via2
-                at = place(c, sw, x + XI, y + VIA2Y - 0.58, 90)
-                d, s, g = at(swp["sd"][1]), at(swp["sd"][0]), at(swp["g"])
-                stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
-                # source by li to a substrate tap below it, the tap to the vss line
-                tx0, tx1 = x + XI - 0.42, x + XI
-                ty1 = y + VIA2Y - 0.58 - 0.27
-                tap(c, "p", tx0, ty1 - 0.29, tx1, ty1)
-                box(c, "li", s[0] - 0.085, ty1 - 0.2, s[0] + 0.085, s[1])
-                # gate: a poly stub down to its code line (poly passes under the other lines)
-                yl = y + CY[bit]
-                box(c, "poly", g[0] - 0.085, yl, g[0] + 0.085, g[1])
-                sq(c, "poly", g[0], yl, 0.33)
-                sq(c, "licon", g[0], yl, 0.17)
-                sq(c, "npc", g[0], yl, 0.37)
-                box(c, "li", g[0] - 0.085, yl - 0.165, g[0] + 0.085, yl + 0.165)
-                stack(c, g[0], yl, "li", "m2")
-        # this band's vss line (met1), across the ring
-        y0 = gj * PY
-        box(c, "m1", x_left - 0.5, y0 + VSSY - 0.16, x_right + 3.0, y0 + VSSY + 0.16)
-    # ---- code lines: met2 along each band from the left trunks to the last switch
-    trunk_x = {0: -4.4, 1: -3.8, 2: -3.2}          # met1 trunks outside the ring, left
-    for gj, bits in code_used.items():
-        y0 = gj * PY
-        for bit in bits:
-            last = max(gi for gi in range(1, ncol + 1)
-                       if ARRAY[nrow - gj][gi - 1] == str(bit))
-            xe = last * PX + XI - 0.785
-            box(c, "m2", trunk_x[bit] - 0.16, y0 + CY[bit] - 0.1, xe + 0.1, y0 + CY[bit] + 0.1)
-            via(c, "via", trunk_x[bit], y0 + CY[bit])
-    # ---- switch row below the ring
-    ybot = -8.0                                    # reset switches' diffusion bottom
+            stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
+            if kind == "v":                        # bottom plate to this row's vss line
+                u.box("m1", 1.13, VIA2Y, 1.45, -VSSD)
+                continue
+            bit = kind
+            # the bit's own switch, turned 90 degrees: drain under the plate's via2
+            t = db.Trans(2 if rot else 0, False, nm(x + (CU if rot else 0)), nm(y + (CU if rot else 0)))
+            t = t * db.Trans(1, False, nm(XI), nm(VIA2Y - 0.58))
+            c.insert(db.CellInstArray(sw.cell_index(), t))
+
+            def at(p):
+                q = t * db.Point(nm(p[0]), nm(p[1]))
+                return (q.x / 1000, q.y / 1000)
+            s, g = at(swp["sd"][0]), at(swp["g"])
+            # source by li to a substrate tap beyond it, the tap under the vss line
+            ty = VIA2Y - 0.58 - 0.27
+            tap(c, "p", *u.at(XI - 0.42, ty - 0.29), *u.at(XI, ty))
+            u.box("li", XI - 0.295, ty - 0.2, XI - 0.125, VIA2Y - 0.58 + 0.15)
+            # gate: a poly stub to its code line (poly passes under the other lines)
+            yl = (Y[gj] - DL + CD[bit]) if not rot else (Y[gj] + CU + CD[bit])
+            box(c, "poly", g[0] - 0.085, min(yl, g[1]), g[0] + 0.085, max(yl, g[1]))
+            sq(c, "poly", g[0], yl, 0.33)
+            sq(c, "licon", g[0], yl, 0.17)
+            sq(c, "npc", g[0], yl, 0.37)
+            box(c, "li", g[0] - 0.085, yl - 0.165, g[0] + 0.085, yl + 0.165)
+            stack(c, g[0], yl, "li", "m2")
+            band = gj if rot else gj - 1
+            code_x[(band, bit)] = max(code_x.get((band, bit), -1e9), g[0])
+        # this row's vss line (met1), across the ring to the trunk
+        box(c, "m1", -3.06, yv - 0.16, xv + 0.32, yv + 0.16)
+    # ---- code lines (met2) from the left trunks (met1) along each band of lines
+    trunk_x = {0: -5.6, 1: -5.0, 2: -4.4}
+    for (band, bit), xe in code_x.items():
+        yl = Y[band] + CU + CD[bit]
+        box(c, "m2", trunk_x[bit] - 0.16, yl - 0.1, xe + 0.1, yl + 0.1)
+        via(c, "via", trunk_x[bit], yl)
+    # ---- straps (met4): A in the band between its rows, B in the bands outside its rows,
+    # each from its first to its last hub, then out to its spine beside the ring
+    ys = {b: Y[b] + CU + DC / 2 for b in (0, 2, 4)}
+    h = [gi * PX + CU / 2 for gi in (1, ncol)]
+    box(c, "m4", xa - 0.2, ys[2] - 0.2, h[1] + 0.2, ys[2] + 0.2)
+    for b in (0, 4):
+        box(c, "m4", h[0] - 0.2, ys[b] - 0.2, xb + 0.2, ys[b] + 0.2)
+    # ---- reset switches beside the ring, each at its bank's strap: A on the left at the
+    # band between its rows, B on the right at its lower band (B's spine joins its two
+    # straps). Drain under stacked cuts up to the strap; source to a vss trunk.
     rst, rstp = mos("nfet_01v8", 1.5, 0.15)
-    for bank, gi, gate in (("A", 0, "phib"), ("B", gw - 1, "phi")):
-        xs = gi * PX + 6.0                         # spine at x + 7.0 over the ring column
-        at = place(c, rst, xs, ybot)
+    xvl = -2.9                                     # vss trunk on the left
+    for xd, yd, gate, name, mirror in ((xa, ys[2], "phib", "va", False),
+                                       (xb, ys[0], "phi", "vb", True)):
+        t = db.Trans(2 if mirror else 0, mirror, nm(xd + (0.58 if mirror else -0.58)), nm(yd - 0.75))
+        c.insert(db.CellInstArray(rst.cell_index(), t))
+
+        def at(p):
+            q = t * db.Point(nm(p[0]), nm(p[1]))
+            return (q.x / 1000, q.y / 1000)
         d, s, g = at(rstp["sd"][1]), at(rstp["sd"][0]), at(rstp["g"])
-        # drain: stacked cuts up to met4, the bank's spine
         stack(c, d[0], d[1], "m1", "m4")
-        sx = gi * PX + 7.0
-        box(c, "m4", d[0] - 0.25, d[1] - 0.25, sx + 0.2, d[1] + 0.25)
-        top_row = nrow if bank == "B" else 2
-        ytop = top_row * PY + CU / 2
-        box(c, "m4", sx - 0.2, d[1] - 0.25, sx + 0.2, ytop + 0.2)
-        label(c, "m4", sx, d[1], "va" if bank == "A" else "vb")
-        # gate label on its met1 bar; source to the vss bar below by met1
+        label(c, "m4", d[0], d[1], name)
         label(c, "m1", g[0], g[1], gate)
-        box(c, "m1", s[0] - 0.115, ybot - 0.95, s[0] + 0.115, s[1])
-        # a substrate tap under the switch
-        tap(c, "p", xs, ybot - 0.9, xs + 0.73, ybot - 0.6)
-    # met4 chains along each active row over the bank's own units, out to its spine
-    for gj in range(1, nrow + 1):
-        row = ARRAY[nrow - gj]
-        bank = "A" if "a" in row else "B"
-        y = gj * PY + CU / 2
-        if bank == "A":
-            x0 = 0 * PX + 7.0 - 0.2 if gj == 2 else 1 * PX + CU / 2
-            box(c, "m4", x0, y - 0.2, ncol * PX + CU / 2, y + 0.2)
-        else:
-            box(c, "m4", 1 * PX + CU / 2, y - 0.2, (gw - 1) * PX + 7.0 + 0.2, y + 0.2)
-    # A's two rows join over their own units, at the first column
-    for gi in (1,):
-        x = gi * PX + CU / 2
-        box(c, "m4", x - 0.2, 2 * PY + CU / 2, x + 0.2, 3 * PY + CU / 2)
-    # ---- vss: bar under the switch row and a trunk on the right joining every band
-    yv = ybot - 0.75
-    box(c, "m1", -5.0, yv - 0.16, x_right + 3.16, yv + 0.16)
-    box(c, "m1", x_right + 2.52, yv, x_right + 3.16, (gh - 1) * PY + VSSY + 0.16)
-    label(c, "m1", x_right + 2.84, yv, "vss")
-    # code trunks down to the switch row, labelled there
+        side = 1 if mirror else -1                 # away from the ring
+        tx = s[0] + side * (0.15 + 0.27)           # tap beyond the source, 0.27 from the diffusion
+        tap(c, "p", tx, yd - 0.75, tx + side * 0.29, yd + 0.75)
+        box(c, "m1", s[0], yd - 0.16, xvl if not mirror else xv, yd + 0.16)
+    box(c, "m4", xb - 0.2, ys[0] - 0.2, xb + 0.2, ys[4] + 0.2)
+    # ---- vss trunks joining every row's line, the label at the bottom right
+    y0v, y5v = Y[0] - VSSD, Y[-1] + CU + VSSD
+    box(c, "m1", xv - 0.32, y0v - 0.16, xv + 0.32, y5v + 0.16)
+    box(c, "m1", xvl - 0.16, y0v - 0.16, xvl + 0.16, y5v + 0.16)
+    label(c, "m1", xv, y0v, "vss")
     for bit, tx in trunk_x.items():
-        ys = [gj * PY + CY[bit] for gj, b in code_used.items() if bit in b]
-        box(c, "m1", tx - 0.16, ybot + 0.6, tx + 0.16, max(ys) + 0.16)
-        label(c, "m1", tx, ybot + 0.8, f"c{bit}")
-    # vdd: an n-well tap strip along the bottom (the core's guard, no device uses it)
-    tap(c, "n", 0.0, yv - 1.6, x_right, yv - 1.31)
-    box(c, "nwell", -0.18, yv - 1.9, x_right + 0.18, yv - 1.01)
-    box(c, "m1", 0.0, yv - 1.62, x_right, yv - 1.30)
-    label(c, "m1", 1.0, yv - 1.46, "vdd")
+        top = max(Y[b] + CU + CD[bit] for (b, k) in code_x if k == bit)
+        box(c, "m1", tx - 0.16, y0v - 0.5, tx + 0.16, top + 0.16)
+        label(c, "m1", tx, y0v - 0.3, f"c{bit}")
+    # vdd: an n-well tap strip along the bottom (the core's guard; no device uses it)
+    yd = y0v - 2.0
+    tap(c, "n", x_left, yd - 0.145, x_right, yd + 0.145)
+    box(c, "nwell", x_left - 0.18, yd - 0.445, x_right + 0.18, yd + 0.445)
+    box(c, "m1", x_left, yd - 0.16, x_right, yd + 0.16)
+    label(c, "m1", x_left + 1.0, yd, "vdd")
     return c
 
 
