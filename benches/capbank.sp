@@ -4,7 +4,8 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *       100 ns), then a constant ichg into va from 200 ns; C = ichg*(t(vth) - 200 ns)/(vth - V0),
 *       V0 = va at 200 ns (the reset's release pedestal). vth = VDD/2, as the ladder gives.
 *       A lone C_u charged by ichg/20 over the same swing gives C_u in the same run;
-*       extra = C(code) - (13 + code) C_u is what the bank adds that is not C_u.
+*       extra = C(code) - (13 + code) C_u is what the bank adds that is not C_u;
+*       ratio_4_0 = C(code 4)/C(code 0), 17/13 for a bank of bare units.
 *  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
 *  xlk  the leakage: reset off, code 0 (all bits floating), va forced to 1.0 V from 10 ns;
 *       the current into va after 1 us is the reset switch's and the off bits' leakage.
@@ -37,6 +38,8 @@ let ichgv = 1.27e-6
 * the same ichg as .param ichg: params do not reach .control)
 let cmax = 0
 let cmin = 1
+let c0v = 0
+let c4v = 0
 let code = 0
 while code < 8
   let b0 = code - 2*floor(code/2)
@@ -82,6 +85,12 @@ while code < 8
     let leak_na = -ilk*1e9
     echo "leak_na = $&leak_na"
   end
+  if code = 0
+    let c0v = cva
+  end
+  if code = 4
+    let c4v = cva
+  end
   if code = 7
     let v0mv = v0*1e3
     echo "v0_code7_mv = $&v0mv"
@@ -97,5 +106,7 @@ while code < 8
 end
 let extra_ff = cmax*1e15
 echo "extra_ff = $&extra_ff"
+let ratio_4_0 = c4v/c0v
+echo "ratio_4_0 = $&ratio_4_0"
 .endc
 .end

@@ -29,24 +29,21 @@ xcaf10 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xcaf11 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xcaf12 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 *    13 fixed units: the base B of C(code) = (B + code) C_u
-xcab00 va abp00 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab10 va abp10 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab11 va abp11 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab20 va abp20 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab21 va abp21 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab22 va abp22 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab23 va abp23 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xmas00 abp00 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas10 abp10 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas11 abp11 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas20 abp20 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas21 abp21 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas22 abp22 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas23 abp23 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*    bit switches: one 0.42/0.15 switch under each bit unit (1:2:4 as the bits; 0.42, 0.84,
-*    1.68 um a bit), so a bottom plate reaches its switch with no wire. On, about 2 kOhm x C_u,
-*    0.4 ns, settled within any reset; off, its drain junction (0.3 fF) is all it adds;
-*    18 pA/um leakage at ff_hot, 1.0 V (the floating plate's only path)
+xcab00 va abp0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab10 va abp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab11 va abp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab20 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab21 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab22 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcab23 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xmas0 abp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmas1 abp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmas2 abp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
+*    drawn core's column beside the array; each bit's units share one bottom-plate net.
+*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
+*    floating plates and their line to the column load the ramp (see the header);
+*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
 xmar va phib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *    reset of bank A while phib is high. W = 1.5 pulls C(code 7)
 *    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;
@@ -70,24 +67,21 @@ xcbf10 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xcbf11 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xcbf12 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 *    13 fixed units: the base B of C(code) = (B + code) C_u
-xcbb00 vb bbp00 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb10 vb bbp10 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb11 vb bbp11 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb20 vb bbp20 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb21 vb bbp21 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb22 vb bbp22 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb23 vb bbp23 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xmbs00 bbp00 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs10 bbp10 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs11 bbp11 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs20 bbp20 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs21 bbp21 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs22 bbp22 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs23 bbp23 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*    bit switches: one 0.42/0.15 switch under each bit unit (1:2:4 as the bits; 0.42, 0.84,
-*    1.68 um a bit), so a bottom plate reaches its switch with no wire. On, about 2 kOhm x C_u,
-*    0.4 ns, settled within any reset; off, its drain junction (0.3 fF) is all it adds;
-*    18 pA/um leakage at ff_hot, 1.0 V (the floating plate's only path)
+xcbb00 vb bbp0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb10 vb bbp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb11 vb bbp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb20 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb21 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb22 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbb23 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xmbs0 bbp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbs1 bbp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbs2 bbp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
+*    drawn core's column beside the array; each bit's units share one bottom-plate net.
+*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
+*    floating plates and their line to the column load the ramp (see the header);
+*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
 xmbr vb phi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *    reset of bank B while phi is high. W = 1.5 pulls C(code 7)
 *    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;

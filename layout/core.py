@@ -265,7 +265,7 @@ def mim_tie_top(cell, x, y, rot=False):
 
 # =================================================================== cells
 PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
-DL = 4.7                           # capm to capm across a band of lines (vss, c0 to c2)
+DL = 4.7                           # capm to capm across a band of lines (vss, bit lines)
 DC = 3.0                           # capm to capm across a band that holds a met4 strap
 
 # Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
@@ -286,114 +286,131 @@ ARRAY = [               # row 3 (top) first
 #   below 0: vss | 0-1: strap B | 1-2: lines | 2-3: strap A | 3-4: lines | 4-5: strap B | above 5: vss
 ROT = [False, True, False, True, False, True]
 GAPS = [DC, DL, DC, DL, DC]        # capm to capm above grid row gj
-VSSD = -VIA2Y + 0.995              # vss line (met1) from its row's capm edge, on the taps
-CD = {0: 1.9, 1: 2.35, 2: 2.8}     # code lines (met2) from the capm edge of the row below
-XI = 1.5                           # a bit switch's diffusion edge, from the capm corner
+VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
+LINE0, LINEP = 0.84, 0.46          # bit lines (met1) in a band: first from the lower capm, pitch
+BIT_W = {0: 0.42, 1: 0.84, 2: 1.68}  # bit switches, 1:2:4 as the bits (cells/capbank.spice)
+RST_W = 1.5                        # reset switches
+SW_L = 0.15
 
 
 def capbank():
+    """Banks A and B in one array with a ring of dummies; the six bit switches and two
+    resets in a column beside the array's right side, each with its own substrate tap.
+
+    Each bit's units join by met2 jogs onto a met1 line in the band of lines below or
+    above them, which runs out to a met2 riser beside the array and on to its switch's
+    drain. Straps (met4): A in the band between its rows, out to its reset on the right;
+    B in the bands outside its rows, joined by a spine on the left, the lower one out to
+    its reset. Code lines c0 to c2 and the resets' gates are on the column's right."""
     c = LAYOUT.create_cell("capbank")
     ncol, nrow = len(ARRAY[0]), len(ARRAY)
     gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
     Y = [0.0]
     for g in GAPS:
         Y.append(Y[-1] + CU + g)
-    sw, swp = mos("nfet_01v8", 0.42, 0.15)         # one bit switch under each bit unit
     x_left, x_right = -ENC3, (gw - 1) * PX + CU + ENC3
-    xa, xb = x_left - 1.5, x_right + 1.5           # the banks' spines, outside the ring
-    xv = x_right + 3.8                             # vss trunk
-    code_x = {}                                    # (line band, bit) -> last gate x
+    xa = x_left - 1.5                              # bank B's spine, outside the ring
+    xvl = -2.9                                     # vss trunk on the left
+    xr0 = x_right + 1.0                            # first riser (met2) beside the ring
+    xd = x_right + 5.0                             # the switches' diffusion, left edge
+    xc = {0: xd + 2.2, 1: xd + 2.8, 2: xd + 3.4}   # code trunks (met2)
+    xv = xd + 4.4                                  # vss trunk on the right (met1)
+    nets = ["a0", "a1", "a2", "b0", "b1", "b2"]
+    xr = {n: xr0 + 0.6 * k for k, n in enumerate(nets)}
+    ends = {n: [] for n in nets}                   # y of each net's lines and drain
+    bands = {}                                     # lower grid row -> [(net, via x, from y)]
     for gj in range(gh):
         rot = ROT[gj]
         edge = Y[gj] + (CU if rot else 0)          # the capm edge that faces this row's lines
-        sgn = 1 if rot else -1                     # towards the lines
-        yv = edge + sgn * VSSD
+        yv = edge + (1 if rot else -1) * VSSD
         strap = (DC / 2) if 1 <= gj <= nrow else None
         for gi in range(gw):
             x, y = gi * PX, Y[gj]
             active = 1 <= gi <= ncol and 1 <= gj <= nrow
             pts = mim(c, x, y, hub=strap if active else None, rot=rot)
-            u = Unit(c, x, y, rot)
             if not active:
                 mim_tie_top(c, x, y, rot)
-                kind = "v"
+                ch = "v"
             else:
                 ch = ARRAY[nrow - gj][gi - 1]
-                kind = "v" if ch in "ab" else int(ch)
-            stack(c, pts["via2"][0], pts["via2"][1], "m1", "m3")
-            if kind == "v":                        # bottom plate to this row's vss line
-                u.box("m1", 1.13, VIA2Y, 1.45, -VSSD)
+            px, py = pts["via2"]
+            if ch in "vab":                        # bottom plate onto this row's vss line
+                stack(c, px, py, "m1", "m3")
                 continue
-            bit = kind
-            # the bit's own switch, turned 90 degrees: drain under the plate's via2
-            t = db.Trans(2 if rot else 0, False, nm(x + (CU if rot else 0)), nm(y + (CU if rot else 0)))
-            t = t * db.Trans(1, False, nm(XI), nm(VIA2Y - 0.58))
-            c.insert(db.CellInstArray(sw.cell_index(), t))
-
-            def at(p):
-                q = t * db.Point(nm(p[0]), nm(p[1]))
-                return (q.x / 1000, q.y / 1000)
-            s, g = at(swp["sd"][0]), at(swp["g"])
-            # source by li to a substrate tap beyond it, the tap under the vss line
-            ty = VIA2Y - 0.58 - 0.27
-            tap(c, "p", *u.at(XI - 0.42, ty - 0.29), *u.at(XI, ty))
-            u.box("li", XI - 0.295, ty - 0.2, XI - 0.125, VIA2Y - 0.58 + 0.15)
-            # gate: a poly stub to its code line (poly passes under the other lines)
-            yl = (Y[gj] - DL + CD[bit]) if not rot else (Y[gj] + CU + CD[bit])
-            box(c, "poly", g[0] - 0.085, min(yl, g[1]), g[0] + 0.085, max(yl, g[1]))
-            sq(c, "poly", g[0], yl, 0.33)
-            sq(c, "licon", g[0], yl, 0.17)
-            sq(c, "npc", g[0], yl, 0.37)
-            box(c, "li", g[0] - 0.085, yl - 0.165, g[0] + 0.085, yl + 0.165)
-            stack(c, g[0], yl, "li", "m2")
-            band = gj if rot else gj - 1
-            code_x[(band, bit)] = max(code_x.get((band, bit), -1e9), g[0])
-        # this row's vss line (met1), across the ring to the trunk
-        box(c, "m1", -3.06, yv - 0.16, xv + 0.32, yv + 0.16)
-    # ---- code lines (met2) from the left trunks (met1) along each band of lines
-    trunk_x = {0: -5.6, 1: -5.0, 2: -4.4}
-    for (band, bit), xe in code_x.items():
-        yl = Y[band] + CU + CD[bit]
-        box(c, "m2", trunk_x[bit] - 0.16, yl - 0.1, xe + 0.1, yl + 0.1)
-        via(c, "via", trunk_x[bit], yl)
-    # ---- straps (met4): A in the band between its rows, B in the bands outside its rows,
-    # each from its first to its last hub, then out to its spine beside the ring
+            bank = "a" if ARRAY[nrow - gj][0] == "a" else "b"
+            via(c, "via2", px, py)                 # a bit: plate to a met2 jog in the band
+            lower = gj if rot else gj - 1
+            bands.setdefault(lower, []).append((bank + ch, px, py, rot))
+        box(c, "m1", xvl - 0.16, yv - 0.16, xv + 0.16, yv + 0.16)   # this row's vss line
+    # ---- bit lines: in each band of lines, the lower row's nets first
+    for lower, taps in bands.items():
+        order = []
+        for rot_first in (True, False):
+            for (n, _, _, rot) in taps:
+                if rot == rot_first and n not in order:
+                    order.append(n)
+        y0 = Y[lower] + CU
+        for k, n in enumerate(order):
+            yl = y0 + LINE0 + k * LINEP
+            xs = [px for (m, px, _, _) in taps if m == n]
+            box(c, "m1", min(xs) - 0.16, yl - 0.13, xr[n] + 0.16, yl + 0.13)
+            for (m, px, py, _) in taps:
+                if m == n:
+                    box(c, "m2", px - 0.1, min(py, yl), px + 0.1, max(py, yl))
+                    via(c, "via", px, yl)
+            via(c, "via", xr[n], yl)
+            ends[n].append(yl)
+    # ---- straps (met4): A in the band between its rows, B in the bands outside its rows
     ys = {b: Y[b] + CU + DC / 2 for b in (0, 2, 4)}
     h = [gi * PX + CU / 2 for gi in (1, ncol)]
-    box(c, "m4", xa - 0.2, ys[2] - 0.2, h[1] + 0.2, ys[2] + 0.2)
-    for b in (0, 4):
-        box(c, "m4", h[0] - 0.2, ys[b] - 0.2, xb + 0.2, ys[b] + 0.2)
-    # ---- reset switches beside the ring, each at its bank's strap: A on the left at the
-    # band between its rows, B on the right at its lower band (B's spine joins its two
-    # straps). Drain under stacked cuts up to the strap; source to a vss trunk.
-    rst, rstp = mos("nfet_01v8", 1.5, 0.15)
-    xvl = -2.9                                     # vss trunk on the left
-    for xd, yd, gate, name, mirror in ((xa, ys[2], "phib", "va", False),
-                                       (xb, ys[0], "phi", "vb", True)):
-        t = db.Trans(2 if mirror else 0, mirror, nm(xd + (0.58 if mirror else -0.58)), nm(yd - 0.75))
-        c.insert(db.CellInstArray(rst.cell_index(), t))
-
-        def at(p):
-            q = t * db.Point(nm(p[0]), nm(p[1]))
-            return (q.x / 1000, q.y / 1000)
-        d, s, g = at(rstp["sd"][1]), at(rstp["sd"][0]), at(rstp["g"])
-        stack(c, d[0], d[1], "m1", "m4")
-        label(c, "m4", d[0], d[1], name)
-        label(c, "m1", g[0], g[1], gate)
-        side = 1 if mirror else -1                 # away from the ring
-        tx = s[0] + side * (0.15 + 0.27)           # tap beyond the source, 0.27 from the diffusion
-        tap(c, "p", tx, yd - 0.75, tx + side * 0.29, yd + 0.75)
-        box(c, "m1", s[0], yd - 0.16, xvl if not mirror else xv, yd + 0.16)
-    box(c, "m4", xb - 0.2, ys[0] - 0.2, xb + 0.2, ys[4] + 0.2)
-    # ---- vss trunks joining every row's line, the label at the bottom right
+    dx = xd + 0.15                                 # a switch's drain column
+    box(c, "m4", h[0] - 0.2, ys[2] - 0.2, dx + 0.2, ys[2] + 0.2)
+    box(c, "m4", xa - 0.2, ys[0] - 0.2, dx + 0.2, ys[0] + 0.2)
+    box(c, "m4", xa - 0.2, ys[4] - 0.2, h[1] + 0.2, ys[4] + 0.2)
+    box(c, "m4", xa - 0.2, ys[0] - 0.2, xa + 0.2, ys[4] + 0.2)
+    # ---- the column of switches: (net at the drain, gate, W, diffusion's lower edge)
+    column = [
+        ("vb", "phi", RST_W, ys[0] - RST_W / 2),
+        ("b0", "c0", BIT_W[0], Y[2] + 1.0),
+        ("a0", "c0", BIT_W[0], Y[2] + 4.0),
+        ("b1", "c1", BIT_W[1], Y[2] + 7.0),
+        ("va", "phib", RST_W, ys[2] - RST_W / 2),
+        ("a1", "c1", BIT_W[1], Y[3] + 0.5),
+        ("b2", "c2", BIT_W[2], Y[3] + 3.5),
+        ("a2", "c2", BIT_W[2], Y[3] + 6.5),
+    ]
+    gates = {}
+    for net, gate, w, yd in column:
+        dev, p = mos("nfet_01v8", w, SW_L)
+        at = place(c, dev, xd, yd)
+        d, s, g = at(p["sd"][0]), at(p["sd"][1]), at(p["g"])
+        length = SW_L + 2 * SD
+        tap(c, "p", xd + length + 0.275, yd, xd + length + 0.565, yd + w)
+        box(c, "m1", s[0] - 0.115, s[1] - 0.16, xv + 0.16, s[1] + 0.16)   # source to vss
+        if net in ("va", "vb"):                    # a reset: drain up to its bank's strap
+            stack(c, d[0], d[1], "m1", "m4")
+            label(c, "m4", d[0], d[1], net)
+            box(c, "m1", g[0], g[1] - 0.16, xv - 0.4, g[1] + 0.16)
+            label(c, "m1", xv - 0.55, g[1], gate)
+        else:                                      # a bit: drain to its riser, gate to its code
+            box(c, "m1", xr[net] - 0.16, d[1] - 0.13, d[0], d[1] + 0.13)
+            via(c, "via", xr[net], d[1])
+            ends[net].append(d[1])
+            bit = int(gate[1])
+            box(c, "m1", g[0], g[1] - 0.16, xc[bit] + 0.16, g[1] + 0.16)
+            via(c, "via", xc[bit], g[1])
+            gates.setdefault(bit, []).append(g[1])
+    for n in nets:                                 # risers
+        box(c, "m2", xr[n] - 0.1, min(ends[n]), xr[n] + 0.1, max(ends[n]))
+    # ---- trunks: vss on both sides, codes from the column's foot
     y0v, y5v = Y[0] - VSSD, Y[-1] + CU + VSSD
-    box(c, "m1", xv - 0.32, y0v - 0.16, xv + 0.32, y5v + 0.16)
+    box(c, "m1", xv - 0.16, y0v - 0.16, xv + 0.16, y5v + 0.16)
     box(c, "m1", xvl - 0.16, y0v - 0.16, xvl + 0.16, y5v + 0.16)
     label(c, "m1", xv, y0v, "vss")
-    for bit, tx in trunk_x.items():
-        top = max(Y[b] + CU + CD[bit] for (b, k) in code_x if k == bit)
-        box(c, "m1", tx - 0.16, y0v - 0.5, tx + 0.16, top + 0.16)
-        label(c, "m1", tx, y0v - 0.3, f"c{bit}")
+    yfoot = y0v - 1.0
+    for bit, gy in gates.items():
+        box(c, "m2", xc[bit] - 0.1, yfoot, xc[bit] + 0.1, max(gy))
+        label(c, "m2", xc[bit], yfoot + 0.1, f"c{bit}")
     # vdd: an n-well tap strip along the bottom (the core's guard; no device uses it)
     yd = y0v - 2.0
     tap(c, "n", x_left, yd - 0.145, x_right, yd + 0.145)
