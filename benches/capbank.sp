@@ -6,6 +6,8 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *       A lone C_u charged by ichg/20 over the same swing gives C_u in the same run;
 *       extra = C(code) - (13 + code) C_u is what the bank adds that is not C_u;
 *       ratio_4_0 = C(code 4)/C(code 0), 17/13 for a bank of bare units.
+*  xcbb bank B the same way (phi and phib exchanged, ichg into vb): cb_code{N}_ff, ratio_b_4_0;
+*       the drawn bank's straps differ between A and B.
 *  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
 *  xlk  the leakage: reset off, code 0 (all bits floating), va forced to 1.0 V from 10 ns;
 *       the current into va after 1 us is the reset switch's and the off bits' leakage.
@@ -19,6 +21,8 @@ vphib phib 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 vphi  phi  0 pwl(0 0 50n 0 50.2n {vdd})
 ichg 0 va pwl(0 0 200n 0 200.1n {ichg})
 xcb vdd 0 phi phib c0 c1 c2 va vb capbank
+ichgb 0 vbb pwl(0 0 200n 0 200.1n {ichg})
+xcbb vdd 0 phib phi c0 c1 c2 vab vbb capbank
 iref 0 cr pwl(0 0 200n 0 200.1n {ichg/20})
 xcref cr 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 rcr cr 0 1e15
@@ -31,7 +35,7 @@ xrs vdd 0 phir phibr vdd vdd vdd var vbr capbank
 * ---- leakage at va = 1.0 V, reset off, all bits off
 vlk val 0 pwl(0 0 10n 0 20n 1.0)
 xlk vdd 0 vdd 0 0 0 0 val vbl capbank
-.save v(va) v(cr) v(var) v(vdd) i(vlk)
+.save v(va) v(vbb) v(cr) v(var) v(vdd) i(vlk)
 .control
 set num_threads=1
 let ichgv = 1.27e-6
@@ -40,6 +44,8 @@ let cmax = 0
 let cmin = 1
 let c0v = 0
 let c4v = 0
+let cb0v = 0
+let cb4v = 0
 let code = 0
 while code < 8
   let b0 = code - 2*floor(code/2)
@@ -57,6 +63,9 @@ while code < 8
   let tcr = -1
   meas tran tva when v(va)=$&vthv cross=1
   meas tran tcr when v(cr)=$&vthv cross=1
+  let tvb = -1
+  meas tran tvb when v(vbb)=$&vthv cross=1
+  meas tran vb0 find v(vbb) at=199n
   meas tran v0 find v(va) at=199n
   meas tran vcr0 find v(cr) at=199n
   let cu = (ichgv/20)*(tcr - 200n)/(vthv - vcr0)
@@ -65,6 +74,9 @@ while code < 8
   let cff = cva*1e15
   set cs = "$&code"
   echo "c_code{$cs}_ff = $&cff"
+  let cvb = ichgv*(tvb - 200n)/(vthv - vb0)
+  let cbff = cvb*1e15
+  echo "cb_code{$cs}_ff = $&cbff"
   let eff = extra*1e15
   echo "extra_code{$cs}_ff = $&eff"
   if code = 0
@@ -87,9 +99,11 @@ while code < 8
   end
   if code = 0
     let c0v = cva
+    let cb0v = cvb
   end
   if code = 4
     let c4v = cva
+    let cb4v = cvb
   end
   if code = 7
     let v0mv = v0*1e3
@@ -108,5 +122,7 @@ let extra_ff = cmax*1e15
 echo "extra_ff = $&extra_ff"
 let ratio_4_0 = c4v/c0v
 echo "ratio_4_0 = $&ratio_4_0"
+let ratio_b_4_0 = cb4v/cb0v
+echo "ratio_b_4_0 = $&ratio_b_4_0"
 .endc
 .end

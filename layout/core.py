@@ -265,7 +265,7 @@ def mim_tie_top(cell, x, y, rot=False):
 
 # =================================================================== cells
 PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
-DL = 4.7                           # capm to capm across a band of lines (vss, bit lines)
+DL = 6.7                           # capm to capm across a band of lines (vss, bit lines 0.96 apart)
 DC = 3.0                           # capm to capm across a band that holds a met4 strap
 
 # Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
@@ -287,7 +287,7 @@ ARRAY = [               # row 3 (top) first
 ROT = [False, True, False, True, False, True]
 GAPS = [DC, DL, DC, DL, DC]        # capm to capm above grid row gj
 VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
-LINE0, LINEP = 0.84, 0.46          # bit lines (met1) in a band: first from the lower capm, pitch
+LINE0, LINEP = 0.84, 0.96          # bit lines (met1) in a band: first from the lower capm, pitch
 BIT_W = {0: 0.42, 1: 0.84, 2: 1.68}  # bit switches, 1:2:4 as the bits (cells/capbank.spice)
 RST_W = 1.5                        # reset switches
 SW_L = 0.15
