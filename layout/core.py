@@ -297,11 +297,12 @@ def capbank():
     """Banks A and B in one array with a ring of dummies; the six bit switches and two
     resets in a column beside the array's right side, each with its own substrate tap.
 
-    Each bit's units join by met2 jogs onto a met1 line in the band of lines below or
-    above them, which runs out to a met2 riser beside the array and on to its switch's
-    drain. Straps (met4): A in the band between its rows, out to its reset on the right;
-    B in the bands outside its rows, joined by a spine on the left, the lower one out to
-    its reset. Code lines c0 to c2 and the resets' gates are on the column's right."""
+    A bit unit's plate takes a met2 jog (band 1-2) or a met2 link down the gap between
+    plate columns (band 3-4) onto its bit's one met1 line in band 1-2, which runs out to
+    the column: B's switches below that band, A's above it, each line's riser short.
+    Straps (met4): A in the band between its rows, out to its reset on the right; B in the
+    bands outside its rows, joined by a spine on the left, the lower one out to its reset.
+    Code lines c0 to c2 and the resets' gates are on the column's right."""
     c = LAYOUT.create_cell("capbank")
     ncol, nrow = len(ARRAY[0]), len(ARRAY)
     gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
@@ -317,8 +318,7 @@ def capbank():
     xv = xd + 4.4                                  # vss trunk on the right (met1)
     nets = ["a0", "a1", "a2", "b0", "b1", "b2"]
     xr = {n: xr0 + 0.6 * k for k, n in enumerate(nets)}
-    ends = {n: [] for n in nets}                   # y of each net's lines and drain
-    bands = {}                                     # lower grid row -> [(net, via x, from y)]
+    taps = []                                      # (net, x on its line, y it comes from)
     for gj in range(gh):
         rot = ROT[gj]
         edge = Y[gj] + (CU if rot else 0)          # the capm edge that faces this row's lines
@@ -337,29 +337,31 @@ def capbank():
             if ch in "vab":                        # bottom plate onto this row's vss line
                 stack(c, px, py, "m1", "m3")
                 continue
-            bank = "a" if ARRAY[nrow - gj][0] == "a" else "b"
-            via(c, "via2", px, py)                 # a bit: plate to a met2 jog in the band
-            lower = gj if rot else gj - 1
-            bands.setdefault(lower, []).append((bank + ch, px, py, rot))
+            net = ("a" if ARRAY[nrow - gj][0] == "a" else "b") + ch
+            via(c, "via2", px, py)                 # a bit: plate to met2
+            if gj in (1, 2):                       # band 1-2: a jog straight to the line
+                taps.append((net, px, py))
+            else:                                  # band 3-4: a stub to the next gap, then down
+                xg = (x + CU + ENC3 + 0.35) if rot else (x - ENC3 - 0.35)
+                box(c, "m2", min(px, xg) - 0.1, py - 0.1, max(px, xg) + 0.1, py + 0.1)
+                taps.append((net, xg, py))
         box(c, "m1", xvl - 0.16, yv - 0.16, xv + 0.16, yv + 0.16)   # this row's vss line
-    # ---- bit lines: in each band of lines, the lower row's nets first
-    for lower, taps in bands.items():
-        order = []
-        for rot_first in (True, False):
-            for (n, _, _, rot) in taps:
-                if rot == rot_first and n not in order:
-                    order.append(n)
-        y0 = Y[lower] + CU
-        for k, n in enumerate(order):
-            yl = y0 + LINE0 + k * LINEP
-            xs = [px for (m, px, _, _) in taps if m == n]
-            box(c, "m1", min(xs) - 0.16, yl - 0.13, xr[n] + 0.16, yl + 0.13)
-            for (m, px, py, _) in taps:
-                if m == n:
-                    box(c, "m2", px - 0.1, min(py, yl), px + 0.1, max(py, yl))
-                    via(c, "via", px, yl)
-            via(c, "via", xr[n], yl)
-            ends[n].append(yl)
+    # ---- bit lines in band 1-2: the lower row's (B) first
+    order = []
+    for pre in ("b", "a"):
+        for (n, _, _) in taps:
+            if n[0] == pre and n not in order:
+                order.append(n)
+    y0 = Y[1] + CU
+    yline = {n: y0 + LINE0 + k * LINEP for k, n in enumerate(order)}
+    for n, yl in yline.items():
+        xs = [px for (m, px, _) in taps if m == n]
+        box(c, "m1", min(xs) - 0.16, yl - 0.13, xr[n] + 0.16, yl + 0.13)
+        for (m, px, py) in taps:
+            if m == n:
+                box(c, "m2", px - 0.1, min(py, yl), px + 0.1, max(py, yl))
+                via(c, "via", px, yl)
+        via(c, "via", xr[n], yl)
     # ---- straps (met4): A in the band between its rows, B in the bands outside its rows
     ys = {b: Y[b] + CU + DC / 2 for b in (0, 2, 4)}
     h = [gi * PX + CU / 2 for gi in (1, ncol)]
@@ -368,16 +370,17 @@ def capbank():
     box(c, "m4", xa - 0.2, ys[0] - 0.2, dx + 0.2, ys[0] + 0.2)
     box(c, "m4", xa - 0.2, ys[4] - 0.2, h[1] + 0.2, ys[4] + 0.2)
     box(c, "m4", xa - 0.2, ys[0] - 0.2, xa + 0.2, ys[4] + 0.2)
-    # ---- the column of switches: (net at the drain, gate, W, diffusion's lower edge)
+    # ---- the column of switches: (net at the drain, gate, W, diffusion's lower edge);
+    # B's bits in row 1's height below band 1-2, A's in row 2's above it
     column = [
         ("vb", "phi", RST_W, ys[0] - RST_W / 2),
-        ("b0", "c0", BIT_W[0], Y[2] + 1.0),
-        ("a0", "c0", BIT_W[0], Y[2] + 4.0),
-        ("b1", "c1", BIT_W[1], Y[2] + 7.0),
+        ("b1", "c1", BIT_W[1], Y[1] + 2.4),
+        ("b0", "c0", BIT_W[0], Y[1] + 5.0),
+        ("b2", "c2", BIT_W[2], Y[1] + 7.2),
+        ("a0", "c0", BIT_W[0], Y[2] + 0.8),
+        ("a1", "c1", BIT_W[1], Y[2] + 3.0),
+        ("a2", "c2", BIT_W[2], Y[2] + 5.6),
         ("va", "phib", RST_W, ys[2] - RST_W / 2),
-        ("a1", "c1", BIT_W[1], Y[3] + 0.5),
-        ("b2", "c2", BIT_W[2], Y[3] + 3.5),
-        ("a2", "c2", BIT_W[2], Y[3] + 6.5),
     ]
     gates = {}
     for net, gate, w, yd in column:
@@ -395,13 +398,12 @@ def capbank():
         else:                                      # a bit: drain to its riser, gate to its code
             box(c, "m1", xr[net] - 0.16, d[1] - 0.13, d[0], d[1] + 0.13)
             via(c, "via", xr[net], d[1])
-            ends[net].append(d[1])
+            box(c, "m2", xr[net] - 0.1, min(d[1], yline[net]), xr[net] + 0.1,
+                max(d[1], yline[net]))             # the riser
             bit = int(gate[1])
             box(c, "m1", g[0], g[1] - 0.16, xc[bit] + 0.16, g[1] + 0.16)
             via(c, "via", xc[bit], g[1])
             gates.setdefault(bit, []).append(g[1])
-    for n in nets:                                 # risers
-        box(c, "m2", xr[n] - 0.1, min(ends[n]), xr[n] + 0.1, max(ends[n]))
     # ---- trunks: vss on both sides, codes from the column's foot
     y0v, y5v = Y[0] - VSSD, Y[-1] + CU + VSSD
     box(c, "m1", xv - 0.16, y0v - 0.16, xv + 0.16, y5v + 0.16)
