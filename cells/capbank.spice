@@ -7,12 +7,15 @@
 * Each bank: 13 fixed C_u (bottom plate at vss) and bits of 1, 2 and 4 C_u whose bottom
 * plates go to vss through binary-sized NMOS switches, as in the filter's own bank. Every
 * C_u is its own instance (no m), so each unit draws its own mismatch.
-* Capacitance on va, vb that is not C_u (review B3; budget 15 fF of the 54 fF that 2 % of
-* C(code 0) allows): the reset switch's drain junction and overlap, and each off bit's
-* floating bottom plate, which loads the ramp through C_bit in series with the bit
-* switch's drain junction (about that junction alone). Junctions are given as drawn:
-* one finger, contacted diffusion 0.29 um long (ad = W*0.29, pd = 2*(W + 0.29)).
-* The cap model has no bottom-plate parasitic; the drawn core's extraction adds it.
+* Capacitance on va, vb that is not C_u: the reset switch's drain junction and overlap, the
+* straps, and each off bit's floating bottom plates with their line to the switch column,
+* which load the ramp through C_bit in series (about their own capacitance to ground).
+* The cap model has no bottom-plate parasitic; the drawn core's extraction adds it. Drawn
+* bank A, extracted (capbank bench, tt, 2026-12-22): 65.9 fF at code 0, 43.5 at code 4,
+* 16.6 at code 7; bank B 16 to 23 fF more (two straps and a spine); C(4)/C(0) =
+* 1.2922 against 17/13 = 1.3077 (design failures, "capbank: the off bits' floating plates").
+* Junctions are given as drawn: one finger, contacted diffusion 0.29 um long
+* (ad = W*0.29, pd = 2*(W + 0.29)).
 .subckt capbank vdd vss phi phib c0 c1 c2 va vb
 * ---- bank A on va --------------------------------------------------
 xcaf00 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}

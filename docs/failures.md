@@ -137,3 +137,30 @@ sources: `make cosim` renames it. `>` inside a `let` in a .control block is take
 redirection: the testmode bench uses `gt`. A meas that looked for an osc edge after the last
 one failed the run (a failed measure voids a signoff run): the bench counts rising edges only up
 to the run's last one, and t5 is the last before sdo_valid rises.
+
+## Layout: capbank
+
+### capbank: the off bits' floating plates pull C(4)/C(0) low
+The extracted bank A misses the committed row ratio_code4 (17/13 = 1.3077 within 1.3046 to
+1.3108). An off bit's bottom plates float and load the ramp through the bit's C_u in series,
+about their own capacitance to ground: each plate (met3, 10.3 x 10.8 um) has about 1.4 fF of
+area and up to 1.7 fF of fringe to the substrate in the kit's extraction rules, and its line
+to the switch adds about 0.09 fF/um. The row needs bit 2's off load x2 <= 6.3 - 0.235 r fF,
+r being the bank's other load at code 4: four floating plates alone exceed it, so no floor
+plan with bottom-plate switches meets it. Attempts (capbank bench on the extracted bank,
+2026-12-22; extra = C - (13 + code) C_u at tt; ratio at tt, ss_cold, ff_hot):
+- a 0.42/0.15 switch under each bit unit, no lines: extra 37.7 fF at code 0, 26.2 at code 4,
+  16.1 at code 7; ratio 1.2992, 1.3001, 1.2981.
+- one switch a bit in a column beside the array (issue 5's floor plan), each bit's plates on
+  one met1 line in each band of lines, lines 0.46 um apart: 74.5, 57.9, 16.5 fF; 1.2933,
+  1.2949, 1.2914. An on bit's line coupled to its off neighbours (code 1 carried 83.9 fF).
+- the lines 0.96 um apart: 72.3, 50.9, 16.5 fF; 1.2918 (tt).
+- the bits of band 3-4 led down the gaps between plate columns to band 1-2, one line a bit
+  (6 lines instead of 10), the switches beside that band: 65.9, 43.5, 16.6 fF; 1.2922,
+  1.2939, 1.2901. Kept. Bank B carries 16 to 23 fF more (two straps and a spine):
+  ratio_b_4_0 1.2876 (tt).
+Not met: the row stays pending with 1.2901 (ff_hot) as its worst figure. The column floor
+plan costs 28 fF at code 0 against switches under the units, and the bank alone now exceeds
+the 54 fF (2 % of C(code 0)) that the architecture allows all non-C_u capacitance on a ramp
+node at codes 0 and 1 (65.9 and 68.3 fF, tt). The least code step of the bank alone is 6 to 7:
+4.86 % (tt; 5.26 % for bare units).
