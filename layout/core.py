@@ -1,7 +1,8 @@
 """appraise-rc core layout: sky130A, drawn from the kit's layers with klayout.db.
 
     $PYTHON_EXE layout/core.py [CELL ...]        writes build/gds/CELL.gds (default: capbank)
-    $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png
+    $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png; this command
+                                                 drew the committed picture
 
 The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels);
 the second draws the cells. Lengths in um; the database unit is 1 nm.
