@@ -7,12 +7,15 @@
 * Each bank: 13 fixed C_u (bottom plate at vss) and bits of 1, 2 and 4 C_u whose bottom
 * plates go to vss through binary-sized NMOS switches, as in the filter's own bank. Every
 * C_u is its own instance (no m), so each unit draws its own mismatch.
-* Capacitance on va, vb that is not C_u (review B3; budget 15 fF of the 54 fF that 2 % of
-* C(code 0) allows): the reset switch's drain junction and overlap, and each off bit's
-* floating bottom plate, which loads the ramp through C_bit in series with the bit
-* switch's drain junction (about that junction alone). Junctions are given as drawn:
-* one finger, contacted diffusion 0.29 um long (ad = W*0.29, pd = 2*(W + 0.29)).
-* The cap model has no bottom-plate parasitic; the drawn core's extraction adds it.
+* Capacitance on va, vb that is not C_u: the reset switch's drain junction and overlap, the
+* straps, and each off bit's floating bottom plates with their line to the switch column,
+* which load the ramp through C_bit in series (about their own capacitance to ground).
+* The cap model has no bottom-plate parasitic; the drawn core's extraction adds it. Drawn
+* bank A, extracted (capbank bench, tt, 2026-12-22): 65.9 fF at code 0, 43.5 at code 4,
+* 16.6 at code 7; bank B 16 to 23 fF more (two straps and a spine); C(4)/C(0) =
+* 1.2922 against 17/13 = 1.3077 (design failures, "capbank: the off bits' floating plates").
+* Junctions are given as drawn: one finger, contacted diffusion 0.29 um long
+* (ad = W*0.29, pd = 2*(W + 0.29)).
 .subckt capbank vdd vss phi phib c0 c1 c2 va vb
 * ---- bank A on va --------------------------------------------------
 xcaf00 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
@@ -39,9 +42,11 @@ xcab23 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xmas0 abp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmas1 abp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmas2 abp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-*    bit switches 0.42/0.84/1.68 um (1:2:4, as the bits): on, about 2 kOhm x C_u, 0.4 ns,
-*    settled within any reset; off, about 0.3 fF of drain junction per unit width is all
-*    an off bit adds; 18 pA/um leakage at ff_hot, 1.0 V (the floating plate's only path)
+*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
+*    drawn core's column beside the array; each bit's units share one bottom-plate net.
+*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
+*    floating plates and their line to the column load the ramp (see the header);
+*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
 xmar va phib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *    reset of bank A while phib is high. W = 1.5 pulls C(code 7)
 *    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;
@@ -75,9 +80,11 @@ xcbb23 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 xmbs0 bbp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbs1 bbp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbs2 bbp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-*    bit switches 0.42/0.84/1.68 um (1:2:4, as the bits): on, about 2 kOhm x C_u, 0.4 ns,
-*    settled within any reset; off, about 0.3 fF of drain junction per unit width is all
-*    an off bit adds; 18 pA/um leakage at ff_hot, 1.0 V (the floating plate's only path)
+*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
+*    drawn core's column beside the array; each bit's units share one bottom-plate net.
+*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
+*    floating plates and their line to the column load the ramp (see the header);
+*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
 xmbr vb phi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *    reset of bank B while phi is high. W = 1.5 pulls C(code 7)
 *    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;
