@@ -8,7 +8,8 @@
 #   make signoff                 the whole sign-off run (signoff run)
 #   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
 #   make extract                 extracts both (signoff extract): build/extracted/*.spice
-#   make test                    pytest, then the whole sign-off run (what CI runs)
+#   make test                    pytest, the core's own sign-off runs (capbank, comparator:
+#                                DRC, LVS and one row each), then the whole sign-off run (CI)
 #   make trimproc, model: not built yet (signoff/pending says so)
 # CORNER is a process (tt ss ff sf fs) or a locked corner (tt ss_cold ff_hot
 # ss_cold_lowrc ff_hot_highrc); TEMP, VDD and RC default to the corner's own.
@@ -45,6 +46,8 @@ signoff: cosim layout
 
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/capbank.toml
+	signoff run signoff/comparator.toml
 	signoff run signoff/appraise_rc.toml
 
 # The core's cells from layout/core.py (klayout.db); the GDS is never committed.

@@ -13,11 +13,15 @@ xcap  vdd vss phi phib c0 c1 c2 va vb capbank
 xcmpa vdd vss vbn vbp va vth r comparator
 xcmpb vdd vss vbn vbp vb vth s comparator
 xlat  vdd vss s r phi phib osc srlatch
-* Estimated wire loads, marked as such: no layout is drawn yet. A ramp node runs
-* about 150 um of metal 2/3 from the bank to the steering cascode and the comparator
-* (about 0.1 fF/um); a comparator output about 50 um to the latch.
-cwa va vss 15f
-cwb vb vss 15f
+* Route estimates between cells, marked as such (review R5): the capbank is drawn and its
+* extraction carries its own straps, lines and switches; the routes from it to the other
+* cells are not drawn until the whole IP is. Sized from the drawn floorplan: the bank's
+* va and vb ports sit on its right edge (met4, x = 141.6 um, at y = 41.2 and 11.5 um),
+* and vtoi's steering cascodes and the two comparators stand in a column right of the
+* bank, about 60 um of met3 from each port to a cascode drain and a comparator gate
+* (about 0.1 fF/um: 6 fF); a comparator output runs about 50 um to the latch (5 fF).
+cwa va vss 6f
+cwb vb vss 6f
 cwr r  vss 5f
 cws s  vss 5f
 .ends appraise_rc
