@@ -132,8 +132,10 @@ echo "r_unit_kohm = $&ru_kohm"
 echo "c_unit_ff = $&cu_ff"
 echo "cin_ff = $&cin_ff"
 
-save inp4 r4 out4 r0 out0 r7 out7 inpr outr inpo outo inn i(vd4) i(vi4)
-tran 0.2n 62u 0 5n
+* first run: the ramps, recovery and levels, to 10 us. Steps of at most 0.5 ns: out's
+* edge lasts about 1 ns, and 5 ns steps moved t_d by up to 1.5 ns (0.1 % of share)
+save inp4 r4 out4 r0 out0 r7 out7 inpr outr inn i(vd4) i(vi4)
+tran 0.1n 10u 0 0.5n
 let vthx = $vth_v
 let vhx = $vdd_v/2
 let vlox = 0.1*$vdd_v
@@ -241,7 +243,11 @@ if vbot > -1
   echo "vout_bottom_mv = $&vbot_mv"
 end
 
-* offset: trip points of the slow ramp up and down
+* offset: trip points of the slow ramp up and down, in a second run to 62 us
+* (a trip point moves 0.04 mV for each 20 ns of step)
+save inpo outo inn
+tran 1n 62u 0 20n
+let vthx = $vth_v
 let tup = -1
 let tdn = -1
 meas tran tup when v(outo)=$vh rise=1 from=12u
