@@ -3,54 +3,65 @@
 * inp is the ramp on a timing capacitor (VSS up to about VDD - 0.2 V), inn = vth = VDD/2.
 *
 * The delay is stage 1 integrating on o1: t_d ~ sqrt(2*C_o1*dV/(gm*slope)), dV being o1's
-* idle distance from stage 2's trip point (review R2). Here dV is set from the bias, not
-* by a MOS threshold: o1 idles dV = n*UT*ln(K) above the trip level, held there by a
-* clamp whose gate comes from a replica of the trip device and of the clamp itself.
+* idle distance from stage 2's trip point (design review, "Review of the first cut", R2).
+* Here dV is set by ratios of replica devices at bias-unit currents, not by one PMOS
+* threshold: o1 idles dV above the trip level, held there by a clamp whose gate comes from
+* a replica of the trip device and of the clamp itself.
 *
-* Stage 1: NMOS-LVT pair (the only pair with headroom at vth = 0.81 V, VDD = 1.62 V) on
-*   a tail of bias units, PMOS-LVT mirror with its diode g on the inn side, so that while
+* Stage 1: NMOS-LVT pair (the only pair with headroom at vth = 0.81 V, VDD = 1.62 V) on a
+*   tail of two bias units, PMOS-LVT mirror with its diode g on the inn side: while
 *   inp < inn the mirror pushes the whole tail into o1 and o1 idles high, on the clamp.
-*   When inp passes inn, M1 pulls o1 down through the trip point.
+*   When inp passes inn, M1 pulls o1 down through the trip point. The inn side is the
+*   low-impedance one, so the threshold tap shared by both comparators sees no Miller
+*   kick; inp carries M1's Miller part, which flows only after the crossing.
 * Clamp: PMOS-LVT follower Mc, source o1, gate vgc, drain vss: it sinks the tail current
-*   once o1 reaches vgc + VSG_c. Replica chain Mr1 (a copy of M5) and Mr2 (a copy of Mc)
-*   at one bias unit: vgc = VDD - VSG_r1 - VSG_r2, so o1 idles at
-*   VDD - VSG_5(trip) + [VSG_c(tail) - VSG_r2(unit)], the bracket being n*UT*ln(K),
-*   K the ratio of Mc's current density to Mr2's. Thresholds cancel pairwise.
-* Stage 2: PMOS-LVT common source M5 on o1 against an NMOS bias unit M6: o2 low while
-*   o1 idles (M5 off, no current), high once o1 falls below VDD - VSG_5(I6).
-* Output: two inverters (o2 -> o3 -> out) give rail-to-rail edges into a sc_hd gate.
-* Current at tt, 1.8 V, 27 C: tail and replica chain; stage 2 only between a crossing
-* and the reset.
+*   once o1 reaches vgc + VSG_c. Replica chain Mr1 (4 copies of M5) and Mr2 (4 copies of
+*   Mc) on half a bias unit: vgc = VDD - VSG_r1 - VSG_r2, so o1 idles at
+*   VDD - VSG_r1(I/2) - VSG_r2(I/2) + VSG_c(2I), against the trip level VDD - VSG_5(I):
+*   dV = [VSG_5(I) - VSG_r1(I/2)] + [VSG_c(2I) - VSG_r2(I/2)], each bracket n*UT*ln of a
+*   current-density ratio (8 and 16) in weak inversion; the thresholds cancel pairwise.
+*   dV from DC sweeps of this cell with the bias cell (o1 idle less o1 at the trip, inp
+*   at 0.4 V, 2026-12-22): 225 mV tt, 232 mV ss_cold_lowrc, 196 mV ff_hot_highrc.
+* Stage 2: PMOS-LVT common source M5 on o1 against one NMOS bias unit M6: o2 low while o1
+*   idles (M5 off), high once o1 falls below VDD - VSG_5(I).
+* Output: two minimum inverters (o2 -> o3 -> out), rail-to-rail edges into a sc_hd gate.
+* Layout: keep o1 short (M1 and M4 drains, Mc source, M5 gate): each fF on o1 lengthens
+*   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
+*   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well.
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
 .subckt comparator vdd vss vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
-xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
-*    tail: 2 NMOS units (vbn unit is W=2 L=4 at 0.5 uA), 1.0 uA
-xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 g inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-*    pair: W*L = 12 um2 gives sigma(dVt) = 5.46 mV*sqrt(2/12) = 2.2 mV; weak inversion
-*    for the most gm per uA; larger would load the ramp
-xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3
-xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*    mirror: carries the whole tail into o1 at idle with o1 only dV + VSG_5 below VDD, so
-*    its overdrive stays small (W/L = 1); 16 um2 keeps its mismatch near the pair's
+xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2
+*    tail: 2 NMOS bias units (the unit is W=2 L=4, 0.5 uA at tt), 1.0 uA; the most
+*    stage-1 current that keeps the comparator within its 2.5 uA
+xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 g inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+*    pair: W*L = 12 um2 a side gives sigma(dVt) = 5.46 mV*um*sqrt(2/12) = 2.2 mV; weak
+*    inversion for the most gm per uA; larger would load the ramp. m=2 for common centroid
+xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2
+xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*    mirror: carries the whole tail into o1 at idle with o1 only dV + VSG_5 below VDD
+*    (VSD 0.13 V at ff_hot_highrc), so its overdrive stays small (W/L = 4/3); 12 um2 a
+*    side keeps its mismatch near the pair's
 * --- clamp and its replica chain --------------------------------------------
 xmc vss vgc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*    clamp follower: small, so it adds little to o1
-xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1
-*    copy of M5 at the same current density: n1 = the trip level of o1
-xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
-*    copy of Mc at a lower density: sets K
+*    clamp follower: sinks the 1.0 uA tail at idle; L = 1, the same as Mr2 and M5
+xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
+*    4 copies of Mc on half a unit: density 16 times lower than Mc's, the second term of dV
+xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4
+*    4 copies of M5 on half a unit: density 8 times lower than M5's at its trip current
 xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-*    one bias unit, 0.5 uA, for the chain
+*    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
 * --- stage 2 -----------------------------------------------------------------
 xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-*    trip device: weak inversion at I6, small gate on o1
+*    trip device: weak inversion at one unit, a small gate on o1
 xm6 o2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
-*    one bias unit, 0.5 uA; conducts only while M5 is on
+*    one bias unit, 0.5 uA: sets the trip current; conducts only while M5 is on
 * --- output inverters ---------------------------------------------------------
 xm7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm8 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    first inverter: minimum, hvt pull-up as the sc_hd cells (off with o2 low at ff, 85 C)
 xm9 out o3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm10 out o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    second inverter: restores the polarity; sub-ns edges into one nor2_1 input
 .ends comparator
