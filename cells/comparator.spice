@@ -20,8 +20,9 @@
 *   VDD - VSG_r1(I/2) - VSG_r2(I/2) + VSG_c(2I), against the trip level VDD - VSG_5(I):
 *   dV = [VSG_5(I) - VSG_r1(I/2)] + [VSG_c(2I) - VSG_r2(I/2)], each bracket n*UT*ln of a
 *   current-density ratio (8 and 16) in weak inversion; the thresholds cancel pairwise.
-*   dV from DC sweeps of this cell with the bias cell (o1 idle less o1 at the trip, inp
-*   at 0.4 V, 2026-12-22): 225 mV tt, 232 mV ss_cold_lowrc, 196 mV ff_hot_highrc.
+*   dV from DC sweeps of this cell with the bias cell (o1 at inp = 0.4 V less o1 at the
+*   trip, 2026-12-22): 289 mV tt, 256 ss_cold, 270 ff_hot, 271 ss_cold_lowrc,
+*   246 ff_hot_highrc (Mc runs in moderate inversion, so dV exceeds n*UT*ln 128).
 * Stage 2: PMOS-LVT common source M5 on o1 against one NMOS bias unit M6: o2 low while o1
 *   idles (M5 off), high once o1 falls below VDD - VSG_5(I).
 * Output: two minimum inverters (o2 -> o3 -> out), rail-to-rail edges into a sc_hd gate.
@@ -31,24 +32,28 @@
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
 .subckt comparator vdd vss vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
-xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2
+xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2
 *    tail: 2 NMOS bias units (the unit is W=2 L=4, 0.5 uA at tt), 1.0 uA; the most
 *    stage-1 current that keeps the comparator within its 2.5 uA
-xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 g inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 g inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *    pair: W*L = 12 um2 a side gives sigma(dVt) = 5.46 mV*um*sqrt(2/12) = 2.2 mV; weak
 *    inversion for the most gm per uA; larger would load the ramp. m=2 for common centroid
-xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2
-xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*    mirror: carries the whole tail into o1 at idle with o1 only dV + VSG_5 below VDD
-*    (VSD 0.13 V at ff_hot_highrc), so its overdrive stays small (W/L = 4/3); 12 um2 a
-*    side keeps its mismatch near the pair's
+*    (mult = m, as for every multiple below, so that the kit's mismatch sees the whole area)
+xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=2 mult=2
+xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*    mirror: narrow and long (W/L = 1/3), so its gm stays well below the pair's and its
+*    Vt mismatch (10.89 mV*um/sqrt(12 um2) a side) adds little at the input; W=2 L=3 gave
+*    an offset sigma of 3.2 mV, W=2 L=6 a slow g node (share 2.05 % tt). At idle M4 sits
+*    near triode at ff_hot_highrc (VSD 94 mV, DC sweep 2026-12-22); o1 still idles 246 mV
+*    above the trip. mult = m: the kit scales Vt mismatch by 1/sqrt(W*L*mult)
 * --- clamp and its replica chain --------------------------------------------
-xmc vss vgc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*    clamp follower: sinks the 1.0 uA tail at idle; L = 1, the same as Mr2 and M5
-xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
+xmc vss vgc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*    clamp follower: sinks the 1.0 uA tail at idle; W = 2 (not 4) for less load on o1
+*    (share 1.75 -> 1.68 % tt); L = 1, the same as Mr2 and M5
+xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4
 *    4 copies of Mc on half a unit: density 16 times lower than Mc's, the second term of dV
-xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4
+xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4 mult=4
 *    4 copies of M5 on half a unit: density 8 times lower than M5's at its trip current
 xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 *    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
