@@ -191,3 +191,43 @@ plan costs 28 fF at code 0 against switches under the units, and the bank alone 
 the 54 fF (2 % of C(code 0)) that the architecture allows all non-C_u capacitance on a ramp
 node at codes 0 and 1 (65.9 and 68.3 fF, tt). The least code step of the bank alone is 6 to 7:
 4.86 % (tt; 5.26 % for bare units).
+
+## Comparator redesign
+
+### comparator: delay share across corners (review R2)
+The first cut's delay share 2·t_d/T moved from 2.74 % (ss_cold_lowrc) to 1.09 %
+(ff_hot_highrc), 1.65 % against the 1 % budget (architecture, section 2): stage 1 integrates
+on o1 over dV, o1's idle distance from stage 2's trip point, and that step was one PMOS VSG
+of the clamp diodes, which follows MOS thresholds, not R·C. Fix: o1 idles high on a PMOS
+follower clamp whose gate comes from a replica of the trip device and of the clamp (two
+current-density ratios, 8 and 16, at bias-unit currents), so dV no longer follows a
+threshold, and the tail is two bias units. Runs: comparator block bench with the bias cell,
+2026-12-22; shares at tt, ss_cold, ff_hot, ss_cold_lowrc, ff_hot_highrc; offset sigma from a
+DC trip sweep of the cell with the bias cell, tt, kit mismatch on, one deck per seed (seeds
+1 to 30 or 40), outside signoff.
+- First cut (committed): 2.53, 2.47, 1.42, 2.74, 1.09 (1.65 swing). cin 28.4 fF, offset
+  sigma 2.6 mV (30 seeds).
+- Clamp and replica chain, single devices (tail W=4 L=4, mirror W=4 L=3): 1.33, 1.26, 1.43,
+  1.66, 0.99 (0.67). idd 2.81 uA at ff_hot, over the 2.5 uA a comparator: a W=4 tail draws
+  more than two W=2 units. Dropped.
+- The same in multiples of one size (tail two units, pair and mirror W=2 L=3 m=2, replicas
+  m=4): 1.62, 1.53, 1.73, 1.96, 1.29 (0.67); idd 1.37 to 2.40 uA. 5 fF added on o1: 2.27
+  (ss_cold_lowrc), 1.50 (ff_hot_highrc), swing 0.77. Offset sigma 4.5 mV, but the kit scales
+  Vt mismatch by 1/sqrt(W·L·mult), and m alone leaves mult = 1 (each multiple drew one
+  finger's mismatch); with mult = m: 3.2 mV, over the architecture's 3 mV.
+- dV one n·UT·ln 4 smaller (replicas m=2): 1.33, 1.28, 1.43, 1.69, 0.99 (0.69), but idd
+  2.69 uA at ff_hot: M5 conducts at idle. Dropped.
+- Mirror W=2 L=6 m=2: offset sigma 2.72 mV; 2.05, 1.81, 2.30, 2.41, 1.64 (0.77); with 5 fF
+  on o1, 0.88. Its gate area slows g.
+- Mirror W=1 L=6 m=2: 2.74 mV; 1.75, 1.59, 1.83, 2.12, 1.30 (0.82); with 5 fF on o1, 0.95.
+- The same with the clamp follower W=2 (and its replica): 1.68, 1.52, 1.77, 2.05, 1.25
+  (0.80); offset sigma 2.61 mV, mean -1.50 mV (40 seeds). Kept.
+Still open: the swing is met on the schematic with 0.2 % to spare; about 5 fF of wiring on
+o1 uses most of it (0.95 with 5 fF, the W=1 L=6 mirror), so the drawn comparator must keep
+o1 short, and the row is judged on the extracted cell. The small-signal cin at balance rose
+from 28 fF to 137 to 164 fF: the inp device now drives the high-impedance o1, and its
+gate-drain capacitance is multiplied by stage 1's gain there. The charge the ramp draws up
+to the threshold (cramp) stayed 26 to 28 fF, since o1 sits on the clamp until the crossing;
+the Miller charge flows after the crossing, inside the measured t_d, and the threshold tap
+shared by both comparators now faces the low-impedance side. Offset sigma 2.6 mV is above
+the 2 mV aim and within the architecture's 3 mV.
