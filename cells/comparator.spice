@@ -12,8 +12,9 @@
 *   tail of two bias units, PMOS-LVT mirror with its diode g on the inn side: while
 *   inp < inn the mirror pushes the whole tail into o1 and o1 idles high, on the clamp.
 *   When inp passes inn, M1 pulls o1 down through the trip point. The inn side is the
-*   low-impedance one, so the threshold tap shared by both comparators sees no Miller
-*   kick; inp carries M1's Miller part, which flows only after the crossing.
+*   low-impedance one, so the threshold tap shared by both comparators sees only g's
+*   small swing; inp carries M1's Miller part, which flows only after the crossing (cin at
+*   balance 137 to 164 fF small-signal; the charge the ramp draws up to vth, 26 to 28 fF).
 * Clamp: PMOS-LVT follower Mc, source o1, gate vgc, drain vss: it sinks the tail current
 *   once o1 reaches vgc + VSG_c. Replica chain Mr1 (4 copies of M5) and Mr2 (4 copies of
 *   Mc) on half a bias unit: vgc = VDD - VSG_r1 - VSG_r2, so o1 idles at
@@ -26,6 +27,11 @@
 * Stage 2: PMOS-LVT common source M5 on o1 against one NMOS bias unit M6: o2 low while o1
 *   idles (M5 off), high once o1 falls below VDD - VSG_5(I).
 * Output: two minimum inverters (o2 -> o3 -> out), rail-to-rail edges into a sc_hd gate.
+* Figures, comparator block bench with the bias cell, 2026-12-22 (tt, ss_cold, ff_hot,
+*   ss_cold_lowrc, ff_hot_highrc): share 2*t_d/T 1.68, 1.52, 1.77, 2.05, 1.25 % (swing
+*   0.80 %); t_d 40.9, 45.7, 33.7, 35.6, 41.0 ns; idd 1.91, 1.38, 2.21, 1.91, 1.62 uA.
+*   Offset sigma 2.6 mV, mean -1.5 mV: DC trip of this cell with the bias cell, tt, kit
+*   mismatch on, 40 seeds (2026-12-22), not a signoff run.
 * Layout: keep o1 short (M1 and M4 drains, Mc source, M5 gate): each fF on o1 lengthens
 *   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
 *   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well.
@@ -44,13 +50,14 @@ xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=2 mult=2
 xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *    mirror: narrow and long (W/L = 1/3), so its gm stays well below the pair's and its
 *    Vt mismatch (10.89 mV*um/sqrt(12 um2) a side) adds little at the input; W=2 L=3 gave
-*    an offset sigma of 3.2 mV, W=2 L=6 a slow g node (share 2.05 % tt). At idle M4 sits
+*    an offset sigma of 3.2 mV (DC trip, tt, 30 seeds), W=2 L=6 a slow g node (share
+*    2.05 % tt, comparator block bench; both 2026-12-22). At idle M4 sits
 *    near triode at ff_hot_highrc (VSD 94 mV, DC sweep 2026-12-22); o1 still idles 246 mV
 *    above the trip. mult = m: the kit scales Vt mismatch by 1/sqrt(W*L*mult)
 * --- clamp and its replica chain --------------------------------------------
 xmc vss vgc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *    clamp follower: sinks the 1.0 uA tail at idle; W = 2 (not 4) for less load on o1
-*    (share 1.75 -> 1.68 % tt); L = 1, the same as Mr2 and M5
+*    (share 1.75 -> 1.68 % tt, comparator block bench, 2026-12-22); L = 1, as Mr2 and M5
 xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4
 *    4 copies of Mc on half a unit: density 16 times lower than Mc's, the second term of dV
 xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4 mult=4
