@@ -221,10 +221,19 @@ DC trip sweep of the cell with the bias cell, tt, kit mismatch on, one deck per 
   on o1, 0.88. Its gate area slows g.
 - Mirror W=1 L=6 m=2: 2.74 mV; 1.75, 1.59, 1.83, 2.12, 1.30 (0.82); with 5 fF on o1, 0.95.
 - The same with the clamp follower W=2 (and its replica): 1.68, 1.52, 1.77, 2.05, 1.25
-  (0.80); offset sigma 2.61 mV, mean -1.50 mV (40 seeds). Kept.
-Still open: the swing is met on the schematic with 0.2 % to spare; about 5 fF of wiring on
-o1 uses most of it (0.95 with 5 fF, the W=1 L=6 mirror), so the drawn comparator must keep
-o1 short, and the row is judged on the extracted cell. The small-signal cin at balance rose
+  (0.80); offset sigma 2.61 mV, mean -1.50 mV (40 seeds); with 5 fF on o1: 1.97 (tt),
+  2.39 (ss_cold_lowrc), 1.46 (ff_hot_highrc), swing 0.93. Kept.
+- Its clamp replica m=2 (dV smaller): 1.58, 1.43, 1.68, 1.95, 1.16 (0.79), idd 2.31 uA and
+  offset -2.8 mV at ff_hot: the swing keeps its ratio (about 1.6 between ss_cold_lowrc and
+  ff_hot_highrc) while M5 conducts more at idle. Dropped.
+Whole circuit with the kept comparator (osc bench, --samples 0, 2026-12-22): T/RC 561.66
+tt, 559.82 ss_cold, 561.71 ff_hot, 565.29 ss_cold_lowrc, 555.50 ff_hot_highrc (1.74 % of
+tt from least to greatest); idd 9.78 uA tt. Mismatch (osc bench, tt, 40 samples): sigma of
+T/RC 0.258 %. Startup bench, ss_cold: first good period at 15.90 us (15.87 and 15.90 with
+the earlier versions above: the case with both capacitors near VDD sets it).
+Still open: the swing is met on the schematic with 0.2 % to spare; 5 fF of wiring on o1
+takes it to 0.93, so the drawn comparator must keep o1 short, and the row is judged on the
+extracted cell. The small-signal cin at balance rose
 from 28 fF to 137 to 164 fF: the inp device now drives the high-impedance o1, and its
 gate-drain capacitance is multiplied by stage 1's gain there. The charge the ramp draws up
 to the threshold (cramp) stayed 26 to 28 fF, since o1 sits on the clamp until the crossing;
