@@ -34,7 +34,9 @@
 *   mismatch on, 40 seeds (2026-12-22), not a signoff run.
 * Layout: keep o1 short (M1 and M4 drains, Mc source, M5 gate): each fF on o1 lengthens
 *   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
-*   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well.
+*   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well;
+*   M1's two fingers share their drain (o1), which halves the junction given below.
+* vbp is not used (kept for the port order).
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
 .subckt comparator vdd vss vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
