@@ -41,7 +41,7 @@ let tstop = 7*1.2*32*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
-save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib)
+save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state)
 meas tran t1 when v(osc)=$vh rise=2
@@ -85,5 +85,76 @@ foreach k 2 3 4 5
   end
 end
 echo "va_start_mv = $v0"
+* The ramp's slope within one ramp (review R3): for the ramp of va from the third fall
+* of phib (A's reset opens) and the ramp of vb from the third fall of phi, each after
+* the first period. The ramp's start (the reset opening and the cascode turning on, a
+* few ns) is a time offset, not a slope: the tenths run from the ramp's crossing of 5 %
+* of its rise (v_0 + 0.05*(vth - v_0)) to its crossing of vth, and the start's offset
+* is printed on its own as ramp_lag_a_ns, ramp_lag_b_ns: the time from the reset's
+* opening to where the line through those two crossings meets v_0. Printed: the
+* end-point slope of each tenth against the mean slope of the ninety-five percent,
+* slope_a0_pct .. slope_a9_pct, slope_b0_pct .. slope_b9_pct (not rows); slope_dev_pct
+* is the largest magnitude of the twenty. The slope holds the current (ichg) and the
+* charge the ramp node draws at each voltage (the comparator's input, junctions).
+* Each measure is preset and checked: a missing edge ends the run with an error.
+let sdev = 0
+foreach k 1 2
+  if $k eq 1
+    set side = a
+    set ph = phib
+  else
+    set side = b
+    set ph = phi
+  end
+  let tq = -1
+  meas tran tq when v(xdut.$ph)=$vh fall=3
+  if tq lt 0
+    echo "error: no start of the third ramp of v$side"
+    quit 1
+  end
+  let tx = -1
+  meas tran tx when v(xdut.v{$side})=v(xdut.vth) rise=1 from=tq
+  if tx le tq
+    echo "error: the ramp of v$side from its third start never crosses vth"
+    quit 1
+  end
+  let vs0 = 1e9
+  meas tran vs0 find v(xdut.v{$side}) at=tq
+  let vs1 = 1e9
+  meas tran vs1 find v(xdut.v{$side}) at=tx
+  if vs0 gt 1e8 or vs1 gt 1e8
+    echo "error: ramp end points of v$side not found"
+    quit 1
+  end
+  let v5 = vs0 + 0.05*(vs1 - vs0)
+  set v5v = $&v5
+  let ts = -1
+  meas tran ts when v(xdut.v{$side})=$v5v rise=1 from=tq
+  if ts le tq or ts ge tx
+    echo "error: the ramp of v$side never crosses 5 % of its rise"
+    quit 1
+  end
+  let tl = tx - ts
+  let smean = (vs1 - v5)/tl
+  let lag = (ts - (v5 - vs0)/smean - tq)*1e9
+  echo "ramp_lag_{$side}_ns = $&lag"
+  let vprev = v5
+  foreach j 0 1 2 3 4 5 6 7 8 9
+    let tj = ts + ($j + 1)*tl/10
+    let vj = 1e9
+    meas tran vj find v(xdut.v{$side}) at=tj
+    if vj gt 1e8
+      echo "error: v$side not found at tenth $j"
+      quit 1
+    end
+    let dj = 100*((vj - vprev)/(tl/10)/smean - 1)
+    echo "slope_{$side}{$j}_pct = $&dj"
+    if abs(dj) gt sdev
+      let sdev = abs(dj)
+    end
+    let vprev = vj
+  end
+end
+echo "slope_dev_pct = $&sdev"
 .endc
 .end
