@@ -1,0 +1,499 @@
+"""appraise-rc core layout: sky130A, drawn from the kit's layers with klayout.db.
+
+    $PYTHON_EXE layout/core.py [CELL ...]        writes build/gds/CELL.gds (default: capbank)
+    $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png; this command
+                                                 drew the committed picture
+
+The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels);
+the second draws the cells. Lengths in um; the database unit is 1 nm.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------- layers
+# GDS numbers from the kit's KLayout layer map (libs.tech/klayout/tech/sky130A.map)
+# and the sky130 GDS layer table.
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "hvtp": (78, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44),
+}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+def nm(v):
+    return int(round(v * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle in um on a named layer."""
+    cell.shapes(LAYOUT.layer(*L[layer])).insert(
+        db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def sq(cell, layer, x, y, a):
+    box(cell, layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+
+def label(cell, layer, x, y, text):
+    """A port label on metal: text on the layer's label purpose, and a small pin shape."""
+    cell.shapes(LAYOUT.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    cell.shapes(LAYOUT.layer(*PIN[layer])).insert(
+        db.Box(nm(x) - 50, nm(y) - 50, nm(x) + 50, nm(y) + 50))
+
+
+# ---------------------------------------------------------------- contacts and vias
+# cut size, enclosure below, enclosure above (sky130: ct, via, via2, via3 rules, with the
+# larger "adjacent sides" enclosure taken all round, and pads grown to each metal's least area)
+CUT = {  # name: (cut layer, size, lower layer, lower pad, upper layer, upper pad)
+    "mcon": ("mcon", 0.17, "li", 0.33, "m1", 0.32),
+    "via": ("via", 0.15, "m1", 0.32, "m2", 0.32),
+    "via2": ("via2", 0.20, "m2", 0.37, "m3", 0.50),
+    "via3": ("via3", 0.20, "m3", 0.50, "m4", 0.50),
+}
+ORDER = ["li", "m1", "m2", "m3", "m4"]
+CUT_ABOVE = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+
+
+def via(cell, name, x, y):
+    """One cut with square pads on both layers."""
+    cut, a, lo, plo, hi, phi = CUT[name]
+    sq(cell, cut, x, y, a)
+    sq(cell, lo, x, y, plo)
+    sq(cell, hi, x, y, phi)
+
+
+def stack(cell, x, y, lo, hi):
+    """Stacked cuts from layer lo up to layer hi (li, m1, m2, m3, m4) at one point."""
+    for layer in ORDER[ORDER.index(lo):ORDER.index(hi)]:
+        via(cell, CUT_ABOVE[layer], x, y)
+
+
+def licons(cell, x0, y0, x1, y1, pitch=0.36):
+    """A row or column of 0.17 um licons centred in the box, at least one."""
+    cuts = []
+    along_x = (x1 - x0) > (y1 - y0)
+    span = (x1 - x0) if along_x else (y1 - y0)
+    n = max(1, int((span - 0.17) / pitch + 1e-9) + 1)
+    first = -(n - 1) * pitch / 2
+    for i in range(n):
+        cx = (x0 + x1) / 2 + (first + i * pitch if along_x else 0)
+        cy = (y0 + y1) / 2 + (0 if along_x else first + i * pitch)
+        sq(cell, "licon", cx, cy, 0.17)
+        cuts.append((cx, cy))
+    return cuts
+
+
+# ---------------------------------------------------------------- MOS transistor
+FLAVOUR = {  # implant, marker, n-well
+    "nfet_01v8": ("nsdm", None, False),
+    "nfet_01v8_lvt": ("nsdm", "lvtn", False),
+    "pfet_01v8": ("psdm", None, True),
+    "pfet_01v8_lvt": ("psdm", "lvtn", True),
+    "pfet_01v8_hvt": ("psdm", "hvtp", True),
+}
+SD = 0.29        # contacted source/drain length: licon 0.17, 0.055 to the gate, 0.065 to the end
+_MOS = {}
+
+
+def mos(flavour, w, l, nf=1):
+    """A MOS cell: diffusion along x from 0, gates vertical, W along y from 0.
+
+    Every source/drain gets licons, a li column and met1 over mcons; the gates are joined by
+    a poly bar above the diffusion with licons, li, mcon and a met1 bar. Returns the cell and
+    its pins: 'sd' [(x, y)] centres of the source/drain met1 columns, left to right (even
+    index = source side of finger 0), 'g' the centre of the gate met1 bar, and 'bbox'.
+    PMOS gets its n-well (0.18 around the diffusion); its tap is placed by the user inside a
+    well that joins this one. LVT/HVT get lvtn/hvtp 0.18 around the diffusion.
+    """
+    key = (flavour, round(w, 3), round(l, 3), nf)
+    if key in _MOS:
+        return _MOS[key]
+    implant, marker, well = FLAVOUR[flavour]
+    name = f"{flavour}_w{nm(w)}_l{nm(l)}_nf{nf}"
+    c = LAYOUT.create_cell(name)
+    length = nf * l + (nf + 1) * SD
+    box(c, "diff", 0, 0, length, w)
+    pins = {"sd": [], "g": None}
+    # source/drain contacts
+    cy0, cy1 = 0.06, w - 0.06
+    for i in range(nf + 1):
+        x0 = i * (SD + l) + (0.065 if i == 0 else 0.06)
+        cx = x0 + 0.085
+        cuts = licons(c, cx - 0.085, cy0, cx + 0.085, cy1)
+        ylo, yhi = cuts[0][1] - 0.085, cuts[-1][1] + 0.085
+        box(c, "li", cx - 0.085, ylo - 0.1, cx + 0.085, yhi + 0.1)
+        for (_, yy) in cuts:
+            sq(c, "mcon", cx, yy, 0.17)
+        box(c, "m1", cx - 0.115, min(ylo - 0.06, (ylo + yhi) / 2 - 0.2),
+            cx + 0.115, max(yhi + 0.06, (ylo + yhi) / 2 + 0.2))
+        pins["sd"].append((cx, w / 2))
+    # gates and their bar
+    bar0 = w + 0.2
+    gx = []
+    for i in range(nf):
+        x0 = SD + i * (SD + l)
+        box(c, "poly", x0, -0.13, x0 + l, bar0)
+        gx.append(x0 + l / 2)
+    bx0, bx1 = min(SD - 0.0, gx[0] - 0.135), max(SD + nf * l + (nf - 1) * SD, gx[-1] + 0.135)
+    box(c, "poly", bx0, bar0, bx1, bar0 + 0.33)
+    ly = bar0 + 0.165
+    cuts = []
+    for x in gx:
+        if not cuts or x - cuts[-1] >= 0.36:
+            sq(c, "licon", x, ly, 0.17)
+            cuts.append(x)
+    box(c, "npc", cuts[0] - 0.185, ly - 0.185, cuts[-1] + 0.185, ly + 0.185)
+    box(c, "li", cuts[0] - 0.165, ly - 0.085, cuts[-1] + 0.165, ly + 0.085)
+    for x in cuts:
+        sq(c, "mcon", x, ly, 0.17)
+    box(c, "m1", cuts[0] - 0.145, ly - 0.16, cuts[-1] + 0.145, ly + 0.16)
+    pins["g"] = ((cuts[0] + cuts[-1]) / 2, ly)
+    # implants, threshold markers, well
+    box(c, implant, -0.125, -0.125, length + 0.125, w + 0.125)
+    if marker:
+        box(c, marker, -0.18, -0.18, length + 0.18, w + 0.18)
+    if well:
+        box(c, "nwell", -0.18, -0.18, length + 0.18, max(w + 0.18, bar0 + 0.33))
+    pins["bbox"] = (-0.2, -0.2, length + 0.2, bar0 + 0.5)
+    _MOS[key] = (c, pins)
+    return c, pins
+
+
+def place(parent, child, x, y, rot=0):
+    """Place a cell at (x, y) turned by rot degrees (0, 90, 180, 270); returns a point map."""
+    t = db.Trans(rot // 90, False, nm(x), nm(y))
+    parent.insert(db.CellInstArray(child.cell_index(), t))
+
+    def at(p):
+        q = t * db.Point(nm(p[0]), nm(p[1]))
+        return (q.x / 1000, q.y / 1000)
+    return at
+
+
+# ---------------------------------------------------------------- taps
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """A substrate (kind 'p') or n-well (kind 'n') tap strip with licons, li and, if metal,
+    mcons and met1 along it. An n tap draws its n-well 0.18 around the tap."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    box(cell, "tap", x0, y0, x1, y1)
+    along_x = (x1 - x0) >= (y1 - y0)
+    if along_x:
+        cuts = licons(cell, x0 + 0.12, (y0 + y1) / 2 - 0.085, x1 - 0.12, (y0 + y1) / 2 + 0.085)
+        box(cell, "li", cuts[0][0] - 0.085, (y0 + y1) / 2 - 0.085 - (0.08 if len(cuts) == 1 else 0),
+            cuts[-1][0] + 0.085, (y0 + y1) / 2 + 0.085 + (0.08 if len(cuts) == 1 else 0))
+        if len(cuts) > 1:
+            box(cell, "li", cuts[0][0] - 0.165, (y0 + y1) / 2 - 0.085, cuts[-1][0] + 0.165,
+                (y0 + y1) / 2 + 0.085)
+    else:
+        cuts = licons(cell, (x0 + x1) / 2 - 0.085, y0 + 0.12, (x0 + x1) / 2 + 0.085, y1 - 0.12)
+        box(cell, "li", (x0 + x1) / 2 - 0.085, cuts[0][1] - 0.165, (x0 + x1) / 2 + 0.085,
+            cuts[-1][1] + 0.165)
+    if metal:
+        for (cx, cy) in cuts:
+            sq(cell, "mcon", cx, cy, 0.17)
+        xs = [p[0] for p in cuts]
+        ys = [p[1] for p in cuts]
+        box(cell, "m1", min(xs) - 0.16, min(ys) - 0.16, max(xs) + 0.16, max(ys) + 0.16)
+    box(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "n":
+        box(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return cuts
+
+
+# ---------------------------------------------------------------- MIM unit
+CU = 10.0        # cap_mim_m3_1, W = L = 10 um (cells/units.spice: cu_w)
+ENC3 = 0.14      # capm.3: met3 around capm
+MARGIN = 0.55    # met3 below capm that holds a via2 (0.25 from capm) and a via3 (0.14 from capm)
+VIA2Y = -0.35    # the bottom plate's via2, below the capm
+
+
+def mim(cell, x, y, hub=None, rot=False):
+    """One C_u at capm corner (x, y): capm 10 x 10 on a met3 bottom plate, 0.14 around and
+    MARGIN on one side (below; above if rot, the unit turned 180 degrees) for the plate's
+    own cuts. hub: one via3 at the capm edge opposite the margin, under a met4 stub that
+    reaches hub um beyond the capm (to a strap); None for no hub.
+    Returns the points for the bottom plate's via2 and via3 (in the margin, clear of capm)."""
+    u = Unit(cell, x, y, rot)
+    box(cell, "capm", x, y, x + CU, y + CU)
+    u.box("m3", -ENC3, -MARGIN, CU + ENC3, CU + ENC3)
+    if hub is not None:        # one via3, 0.14 inside the capm: the least met4 over the plate
+        cx, cy = CU / 2, CU - 0.24
+        u.sq("via3", cx, cy, 0.2)
+        u.box("m4", cx - 0.165, cy - 0.165, cx + 0.165, CU + hub + 0.2)
+    return {"via2": u.at(1.29, VIA2Y), "via3": u.at(3.0, -0.24)}
+
+
+class Unit:
+    """Drawing in a unit's own frame: capm corner at (0, 0), margin below; rot turns the unit
+    by 180 degrees about its centre."""
+
+    def __init__(self, cell, x, y, rot):
+        self.cell, self.x, self.y, self.rot = cell, x, y, rot
+
+    def at(self, px, py):
+        if self.rot:
+            px, py = CU - px, CU - py
+        return (self.x + px, self.y + py)
+
+    def box(self, layer, x0, y0, x1, y1):
+        a, b = self.at(x0, y0), self.at(x1, y1)
+        box(self.cell, layer, a[0], a[1], b[0], b[1])
+
+    def sq(self, layer, px, py, a):
+        self.box(layer, px - a / 2, py - a / 2, px + a / 2, py + a / 2)
+
+
+def mim_tie_top(cell, x, y, rot=False):
+    """Tie a unit's top plate to its own bottom plate (a dummy): one via3 in the capm and
+    one on the margin, joined by met4."""
+    u = Unit(cell, x, y, rot)
+    u.sq("via3", 3.0, 0.5, 0.2)
+    u.sq("via3", 3.0, -0.24, 0.2)
+    u.box("m4", 2.8, -0.405, 3.2, 0.665)
+
+
+# =================================================================== cells
+PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
+DL = 6.7                           # capm to capm across a band of lines (vss, bit lines 0.96 apart)
+DC = 3.0                           # capm to capm across a band that holds a met4 strap
+
+# Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
+# are at the centre. Bits: point-symmetric pairs about the centre (between columns 4 and 5,
+# rows 1 and 2); a bit of one unit cannot be, so each bank's sits by the centre (A) or in
+# its row nearest it (B), each the other's mirror image. Letters a/b: fixed unit of bank
+# A/B; digits: a bit of the bank of that row.
+ARRAY = [               # row 3 (top) first
+    "bbb21b2bbb",
+    "aaa21a2aaa",
+    "aaa2012aaa",
+    "bbb2012bbb",
+]
+# row 0: B2 (0,3) (0,6), B0 (0,4), B1 (0,5); row 3: B2 (3,3) (3,6), B1 (3,4), fixed (3,5)
+# row 1: A2 (1,3) (1,6), A0 (1,4), A1 (1,5); row 2: A2 (2,3) (2,6), A1 (2,4), fixed (2,5)
+# Grid rows gj 0 to 5 (0 and 5 dummies). Rows 1 and 3 are turned 180 degrees, so each band
+# between rows holds either lines or a strap:
+#   below 0: vss | 0-1: strap B | 1-2: lines | 2-3: strap A | 3-4: lines | 4-5: strap B | above 5: vss
+ROT = [False, True, False, True, False, True]
+GAPS = [DC, DL, DC, DL, DC]        # capm to capm above grid row gj
+VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
+LINE0, LINEP = 0.84, 0.96          # bit lines (met1) in a band: first from the lower capm, pitch
+BIT_W = {0: 0.42, 1: 0.84, 2: 1.68}  # bit switches, 1:2:4 as the bits (cells/capbank.spice)
+RST_W = 1.5                        # reset switches
+SW_L = 0.15
+
+
+def capbank():
+    """Banks A and B in one array with a ring of dummies; the six bit switches and two
+    resets in a column beside the array's right side, each with its own substrate tap.
+
+    A bit unit's plate takes a met2 jog (band 1-2) or a met2 link down the gap between
+    plate columns (band 3-4) onto its bit's one met1 line in band 1-2, which runs out to
+    the column: B's switches below that band, A's above it, each line's riser short.
+    Straps (met4): A in the band between its rows, out to its reset on the right; B in the
+    bands outside its rows, joined by a spine on the left, the lower one out to its reset.
+    Code lines c0 to c2 and the resets' gates are on the column's right."""
+    c = LAYOUT.create_cell("capbank")
+    ncol, nrow = len(ARRAY[0]), len(ARRAY)
+    gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
+    Y = [0.0]
+    for g in GAPS:
+        Y.append(Y[-1] + CU + g)
+    x_left, x_right = -ENC3, (gw - 1) * PX + CU + ENC3
+    xa = x_left - 1.5                              # bank B's spine, outside the ring
+    xvl = -2.9                                     # vss trunk on the left
+    xr0 = x_right + 1.0                            # first riser (met2) beside the ring
+    xd = x_right + 5.0                             # the switches' diffusion, left edge
+    xc = {0: xd + 2.2, 1: xd + 2.8, 2: xd + 3.4}   # code trunks (met2)
+    xv = xd + 4.4                                  # vss trunk on the right (met1)
+    nets = ["a0", "a1", "a2", "b0", "b1", "b2"]
+    xr = {n: xr0 + 0.6 * k for k, n in enumerate(nets)}
+    taps = []                                      # (net, x on its line, y it comes from)
+    for gj in range(gh):
+        rot = ROT[gj]
+        edge = Y[gj] + (CU if rot else 0)          # the capm edge that faces this row's lines
+        yv = edge + (1 if rot else -1) * VSSD
+        strap = (DC / 2) if 1 <= gj <= nrow else None
+        for gi in range(gw):
+            x, y = gi * PX, Y[gj]
+            active = 1 <= gi <= ncol and 1 <= gj <= nrow
+            pts = mim(c, x, y, hub=strap if active else None, rot=rot)
+            if not active:
+                mim_tie_top(c, x, y, rot)
+                ch = "v"
+            else:
+                ch = ARRAY[nrow - gj][gi - 1]
+            px, py = pts["via2"]
+            if ch in "vab":                        # bottom plate onto this row's vss line
+                stack(c, px, py, "m1", "m3")
+                continue
+            net = ("a" if ARRAY[nrow - gj][0] == "a" else "b") + ch
+            via(c, "via2", px, py)                 # a bit: plate to met2
+            if gj in (1, 2):                       # band 1-2: a jog straight to the line
+                taps.append((net, px, py))
+            else:                                  # band 3-4: a stub to the next gap, then down
+                xg = (x + CU + ENC3 + 0.35) if rot else (x - ENC3 - 0.35)
+                box(c, "m2", min(px, xg) - 0.1, py - 0.1, max(px, xg) + 0.1, py + 0.1)
+                taps.append((net, xg, py))
+        box(c, "m1", xvl - 0.16, yv - 0.16, xv + 0.16, yv + 0.16)   # this row's vss line
+    # ---- bit lines in band 1-2: the lower row's (B) first
+    order = []
+    for pre in ("b", "a"):
+        for (n, _, _) in taps:
+            if n[0] == pre and n not in order:
+                order.append(n)
+    y0 = Y[1] + CU
+    yline = {n: y0 + LINE0 + k * LINEP for k, n in enumerate(order)}
+    for n, yl in yline.items():
+        xs = [px for (m, px, _) in taps if m == n]
+        box(c, "m1", min(xs) - 0.16, yl - 0.13, xr[n] + 0.16, yl + 0.13)
+        for (m, px, py) in taps:
+            if m == n:
+                box(c, "m2", px - 0.1, min(py, yl), px + 0.1, max(py, yl))
+                via(c, "via", px, yl)
+        via(c, "via", xr[n], yl)
+    # ---- straps (met4): A in the band between its rows, B in the bands outside its rows
+    ys = {b: Y[b] + CU + DC / 2 for b in (0, 2, 4)}
+    h = [gi * PX + CU / 2 for gi in (1, ncol)]
+    dx = xd + 0.15                                 # a switch's drain column
+    box(c, "m4", h[0] - 0.2, ys[2] - 0.2, dx + 0.2, ys[2] + 0.2)
+    box(c, "m4", xa - 0.2, ys[0] - 0.2, dx + 0.2, ys[0] + 0.2)
+    box(c, "m4", xa - 0.2, ys[4] - 0.2, h[1] + 0.2, ys[4] + 0.2)
+    box(c, "m4", xa - 0.2, ys[0] - 0.2, xa + 0.2, ys[4] + 0.2)
+    # ---- the column of switches: (net at the drain, gate, W, diffusion's lower edge);
+    # B's bits in row 1's height below band 1-2, A's in row 2's above it
+    column = [
+        ("vb", "phi", RST_W, ys[0] - RST_W / 2),
+        ("b1", "c1", BIT_W[1], Y[1] + 2.4),
+        ("b0", "c0", BIT_W[0], Y[1] + 5.0),
+        ("b2", "c2", BIT_W[2], Y[1] + 7.2),
+        ("a0", "c0", BIT_W[0], Y[2] + 0.8),
+        ("a1", "c1", BIT_W[1], Y[2] + 3.0),
+        ("a2", "c2", BIT_W[2], Y[2] + 5.6),
+        ("va", "phib", RST_W, ys[2] - RST_W / 2),
+    ]
+    gates = {}
+    for net, gate, w, yd in column:
+        dev, p = mos("nfet_01v8", w, SW_L)
+        at = place(c, dev, xd, yd)
+        d, s, g = at(p["sd"][0]), at(p["sd"][1]), at(p["g"])
+        length = SW_L + 2 * SD
+        tap(c, "p", xd + length + 0.275, yd, xd + length + 0.565, yd + w)
+        box(c, "m1", s[0] - 0.115, s[1] - 0.16, xv + 0.16, s[1] + 0.16)   # source to vss
+        if net in ("va", "vb"):                    # a reset: drain up to its bank's strap
+            stack(c, d[0], d[1], "m1", "m4")
+            label(c, "m4", d[0], d[1], net)
+            box(c, "m1", g[0], g[1] - 0.16, xv - 0.4, g[1] + 0.16)
+            label(c, "m1", xv - 0.55, g[1], gate)
+        else:                                      # a bit: drain to its riser, gate to its code
+            box(c, "m1", xr[net] - 0.16, d[1] - 0.13, d[0], d[1] + 0.13)
+            via(c, "via", xr[net], d[1])
+            box(c, "m2", xr[net] - 0.1, min(d[1], yline[net]), xr[net] + 0.1,
+                max(d[1], yline[net]))             # the riser
+            bit = int(gate[1])
+            box(c, "m1", g[0], g[1] - 0.16, xc[bit] + 0.16, g[1] + 0.16)
+            via(c, "via", xc[bit], g[1])
+            gates.setdefault(bit, []).append(g[1])
+    # ---- trunks: vss on both sides, codes from the column's foot
+    y0v, y5v = Y[0] - VSSD, Y[-1] + CU + VSSD
+    box(c, "m1", xv - 0.16, y0v - 0.16, xv + 0.16, y5v + 0.16)
+    box(c, "m1", xvl - 0.16, y0v - 0.16, xvl + 0.16, y5v + 0.16)
+    label(c, "m1", xv, y0v, "vss")
+    yfoot = y0v - 1.0
+    for bit, gy in gates.items():
+        box(c, "m2", xc[bit] - 0.1, yfoot, xc[bit] + 0.1, max(gy))
+        label(c, "m2", xc[bit], yfoot + 0.1, f"c{bit}")
+    # vdd: an n-well tap strip along the bottom (the core's guard; no device uses it)
+    yd = y0v - 2.0
+    tap(c, "n", x_left, yd - 0.145, x_right, yd + 0.145)
+    box(c, "nwell", x_left - 0.18, yd - 0.445, x_right + 0.18, yd + 0.445)
+    box(c, "m1", x_left, yd - 0.16, x_right, yd + 0.16)
+    label(c, "m1", x_left + 1.0, yd, "vdd")
+    return c
+
+
+def test_devices():
+    """A check cell (not a product cell): one device of each flavour the comparator uses
+    most, each tapped; terminals labelled mN_s, mN_d, mN_t (the second finger's source)."""
+    c = LAYOUT.create_cell("prim_test")
+    x = 0.0
+    for i, (fl, w, l, nf) in enumerate((("nfet_01v8", 3.0, 4.0, 1), ("pfet_01v8_lvt", 0.42, 0.5, 2),
+                                        ("nfet_01v8_lvt", 6.0, 2.0, 2), ("pfet_01v8_hvt", 0.84, 0.15, 1))):
+        cell, p = mos(fl, w, l, nf)
+        at = place(c, cell, x, 0)
+        n = f"m{i}"
+        for k, q in enumerate(p["sd"]):
+            q = at(q)
+            label(c, "m1", q[0], q[1], f"{n}_{'sdt'[k]}")
+        g = at(p["g"])
+        label(c, "m1", g[0], g[1], f"{n}_g")
+        length = nf * l + (nf + 1) * SD
+        if fl.startswith("p"):
+            tap(c, "n", x, -1.0, x + length, -0.71)
+            box(c, "nwell", x - 0.18, -1.18, x + length + 0.18, 0.5)
+            label(c, "m1", x + length / 2, -0.855, f"{n}_b")
+        else:
+            tap(c, "p", x, -1.0, x + length, -0.71)
+            if i == 0:
+                label(c, "m1", x + length / 2, -0.855, "vsub")
+        x += length + 3.0
+    return c
+
+
+def write(cell, name):
+    out = os.path.join(ROOT, "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, f"{name}.gds")
+    opts = db.SaveLayoutOptions()
+    opts.add_cell(cell.cell_index())
+    LAYOUT.write(path, opts)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+    return path
+
+
+def png(cell, path, width=900):
+    """A small picture of the cell: plates, capm, met4, diffusion and met1/met2 lines."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    idx = view.load_layout(os.path.join(ROOT, "build", "gds", f"{cell}.gds"), True)
+    colours = {"m3": "#3050ff", "capm": "#c0c0c0", "m4": "#c02020", "diff": "#20a020",
+               "poly": "#d0a000", "m1": "#8020c0", "m2": "#00a0a0", "tap": "#606060"}
+    for name, col in colours.items():
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{L[name][0]}/{L[name][1]}@1"
+        lp.fill_color = int(col[1:], 16)
+        lp.frame_color = int(col[1:], 16)
+        lp.dither_pattern = 1 if name in ("m3",) else 5
+        view.insert_layer(view.end_layers(), lp)
+    view.max_hier()
+    view.zoom_fit()
+    b = view.cellview(idx).cell.dbbox()
+    height = int(width * b.height() / b.width())
+    view.save_image(path, width, height)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+CELLS = {"capbank": capbank, "prim_test": test_devices}
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    make_png = "--png" in args
+    names = [a for a in args if not a.startswith("--")] or ["capbank"]
+    for n in names:
+        write(CELLS[n](), n)
+        if make_png:
+            png(n, os.path.join(ROOT, "docs", f"{n}_layout.png"))

@@ -12,6 +12,24 @@ One pfet_01v8 of W = 0.42, L = 20 as the weak pull-up of the start-up node drew 
 a third of the block's budget, for good. Fix: four L = 20 pieces in series (L = 80 in all), about
 0.1 uA (bias block bench, first cut).
 
+### bias: the start-up pull-up outside its model bin (review R1)
+The four pfet_01v8 pieces of W = 0.42, L = 20 sat at the top edge of their model bin: at ss
+BSIM4's parameter check stops ngspice ("Pclm = -0.00102 is not positive"), so `make sim
+CORNER=ss TEMP=-40 VDD=1.62 CODE=4` and `make sim CORNER=ss_cold` failed; signoff's runs passed
+only because its start-up file sets `ng_nomodcheck`. Fix: the drivers start ngspice with
+signoff's own settings, and the pull-up was resized inside a bin that passes the check at every
+locked corner; `tests/test_models_check.py` runs the whole circuit at the five locked corners
+with the check on (with L = 20 it fails at ss_cold and ss_cold_lowrc, run on 2026-12-22).
+Attempts at the pull-up, each on the bias block bench (2026-12-22):
+1. Eight pieces of L = 10 (L = 80 um, as before), gates on vss: the check passes, about 0.1 uA
+   as before, and the block still drew 1.54 uA at tt against its 1.5 uA budget.
+2. Eight pieces of L = 10, gates on vbn: 1.418 uA at tt, but bias settled only after 1.95 us at
+   ss_cold (the pull-up too weak to start the core quickly). Rejected.
+3. Four pieces of L = 10, gates on vbn (kept): at power-up vbn is at vss and the chain pulls the
+   start node up with the full VSG; once the core runs, vbn rises and the chain all but turns
+   off. 1.431 uA at tt (budget met), settled by 0.56 us at ss_cold; 1.003 uA ss_cold, 2.02 uA
+   ff_hot, 1.40 uA ss_cold_lowrc, 1.50 uA ff_hot_highrc.
+
 ### bias: Rb = 2 R_u gave 0.73 uA a unit
 The beta multiplier's unit current is n UT ln(K)/Rb; with Rb = 2 R_u it was 0.73 uA at tt, for a
 0.5 uA target. Fix: Rb = 3 R_u, 0.46 uA at tt with R_u at L = 93 um (bias block bench, first
@@ -110,6 +128,15 @@ code 1 (codes bench, 2026-12-22, "fewer than four rising edges"). Fix: gear with
 a step in every whole-circuit bench (osc, codes, psrr, startup, testmode). At ff_hot, code 1
 that agrees with 0.25 ns within 0.01 % (see the chopper failure above).
 
+### psrr could pass on an aborted 1.98 V run (review R6)
+The psrr bench ran 1.62 V and then 1.98 V in one deck with no preset measures and no `destroy`:
+a 1.98 V run that aborted left the 1.62 V plot current, and period_shift_pct printed about 0, a
+pass. Fix: one `foreach` over the two supplies, each measure preset to -1 and checked (an error
+ends the run), `destroy all` between the runs. A deliberate test bug
+(`tests/faults/psrr_198_cut.patch`, a `[[fault]]` of the sign-off configuration) cuts the 1.98 V
+run to 3 us: the bench then stops with "fewer than two rising edges at 1.98 V" and supply_shift
+is not measured (a patched copy, 2026-12-22).
+
 ### A failed measure in the codes loop
 At ff_hot the codes bench stopped with "tprev equals what?": a period's meas had failed and kept
 no value for the step. Fix: each code's measures are preset to -1 in that run's plot and checked;
@@ -137,3 +164,30 @@ sources: `make cosim` renames it. `>` inside a `let` in a .control block is take
 redirection: the testmode bench uses `gt`. A meas that looked for an osc edge after the last
 one failed the run (a failed measure voids a signoff run): the bench counts rising edges only up
 to the run's last one, and t5 is the last before sdo_valid rises.
+
+## Layout: capbank
+
+### capbank: the off bits' floating plates pull C(4)/C(0) low
+The extracted bank A misses the committed row ratio_code4 (17/13 = 1.3077 within 1.3046 to
+1.3108). An off bit's bottom plates float and load the ramp through the bit's C_u in series,
+about their own capacitance to ground: each plate (met3, 10.3 x 10.8 um) has about 1.4 fF of
+area and up to 1.7 fF of fringe to the substrate in the kit's extraction rules, and its line
+to the switch adds about 0.09 fF/um. The row needs bit 2's off load x2 <= 6.3 - 0.235 r fF,
+r being the bank's other load at code 4: four floating plates alone exceed it, so no floor
+plan with bottom-plate switches meets it. Attempts (capbank bench on the extracted bank,
+2026-12-22; extra = C - (13 + code) C_u at tt; ratio at tt, ss_cold, ff_hot):
+- a 0.42/0.15 switch under each bit unit, no lines: extra 37.7 fF at code 0, 26.2 at code 4,
+  16.1 at code 7; ratio 1.2992, 1.3001, 1.2981.
+- one switch a bit in a column beside the array (issue 5's floor plan), each bit's plates on
+  one met1 line in each band of lines, lines 0.46 um apart: 74.5, 57.9, 16.5 fF; 1.2933,
+  1.2949, 1.2914. An on bit's line coupled to its off neighbours (code 1 carried 83.9 fF).
+- the lines 0.96 um apart: 72.3, 50.9, 16.5 fF; 1.2918 (tt).
+- the bits of band 3-4 led down the gaps between plate columns to band 1-2, one line a bit
+  (6 lines instead of 10), the switches beside that band: 65.9, 43.5, 16.6 fF; 1.2922,
+  1.2939, 1.2901. Kept. Bank B carries 16 to 23 fF more (two straps and a spine):
+  ratio_b_4_0 1.2876 (tt).
+Not met: the row stays pending with 1.2901 (ff_hot) as its worst figure. The column floor
+plan costs 28 fF at code 0 against switches under the units, and the bank alone now exceeds
+the 54 fF (2 % of C(code 0)) that the architecture allows all non-C_u capacitance on a ramp
+node at codes 0 and 1 (65.9 and 68.3 fF, tt). The least code step of the bank alone is 6 to 7:
+4.86 % (tt; 5.26 % for bare units).
