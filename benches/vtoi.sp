@@ -5,6 +5,14 @@ appraise-rc: vtoi block bench
 * AC: a copy of the chopped OTA alone (phi phase held), open loop, at the loop's operating
 * point: its output is held at the loop's o by a DC level shift from the inverting input
 * through a large inductor (DC feedback only); the AC input drives the inverting input.
+* Transient (review R3): a second bias and vtoi ramp two capacitors of C(code 4) = 17 C_u
+* (MIM, linear) through 0 V probes at vtoi's pins, each reset by capbank's reset switch,
+* with both comparators on the ramps and vth as in the top; the phases come from sources
+* with a 5 ns overlap at each swap (as the latch's), the half period 1.03 C*vth/ichg so
+* that each ramp crosses vth. ichg into each ramp in tenths of its third ramp, from 5 %
+* of the ramp's time to its end, against the ramp's mean (ichg_a0_pct .. ichg_b9_pct,
+* not rows); ichg_dev_pct the largest magnitude. The ramp's own slope also holds the
+* charge the ramp node draws (osc bench).
 vdd vdd 0 {vdd}
 xb vdd 0 vbn vbp vcas bias
 vphi phi 0 {vdd}
@@ -19,12 +27,28 @@ vpon phon 0 0
 vpbo phbo 0 0
 vpbon phbon 0 {vdd}
 xo vdd 0 vbp qo fb phi phib pho phon phbo phbon oo vtoi_ota
-xcoo oo 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
-*    the same 1 pF as the OTA's load in the block
+xcoo oo 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=3
+*    the same 0.6 pF as the OTA's load in the block
 lfb oo lsh 1e9
 vsh lsh fb 0.43
 cfb fb acin 1
 vac acin 0 dc 0 ac 1
+* the transient copy (bench parts: probes, capacitors, phase sources)
+xb2 vdd 0 vbn2 vbp2 vcas2 bias
+vph2 ph2 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
+vphb2 phb2 0 pulse(0 {vdd} 2.5u 1n 1n 2.5u 5u)
+xv2 vdd 0 vbp2 vcas2 ph2 phb2 pa pb vth2 vtoi
+vpa pa ra 0
+vpb pb rb 0
+xcra ra 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=17
+xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=17
+xmra ra phb2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrb rb ph2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcpa vdd 0 vbn2 vbp2 ra vth2 ra2 comparator
+xcpb vdd 0 vbn2 vbp2 rb vth2 rb2 comparator
+* one C_u for C(code 4)
+vcu cu 0 dc 0 ac 1
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 .control
 set num_threads=1
 * ngspice keeps each analysis in its own plot: carry figures across in variables
@@ -42,6 +66,10 @@ echo "ota_out_v = $&x"
 set ov = $&x
 let x = v(xv.vq)
 set vqv = $&x
+let x = v(vth)
+set vthv2 = $&x
+let x = v(vdd)
+set vddv = $&x
 * least VDS - Vdsat (magnitudes) over the loop's devices, phi high
 set worst = 10
 set wname = none
@@ -98,5 +126,64 @@ let g = abs(v(oo))
 let x = 20*log10(g[0])
 echo "ota_gain_db = $&x"
 meas ac ota_ugf_hz when vdb(oo)=0 fall=1
+* the transient: half period from C(code 4), vth and ichg at phi high
+ac lin 1 1meg 1meg
+let x = 17*(abs(imag(i(vcu)))/(2*pi*1e6))
+set cbank = $&x
+let th = 1.03*$cbank*$vthv2/abs($ia0)
+set thv = $&th
+let x = th + 5n
+set thov = $&x
+let x = 2*th
+set tpv = $&x
+alter @vph2[pulse] = [ 0 $vddv 0 1n 1n $thov $tpv ]
+alter @vphb2[pulse] = [ 0 $vddv $thv 1n 1n $thov $tpv ]
+let x = 4*2*th
+set tstv = $&x
+save i(vpa) i(vpb) v(ra) v(rb) v(vth2)
+* the OTA copy's 1e9 H and 1 F (DC feedback for its AC run) held the transient to
+* steps of picoseconds after the first swap; it plays no part in the transient
+alter lfb = 1e-3
+alter cfb = 1e-12
+tran 1n $tstv 0 1n
+let sdev = 0
+foreach k 1 2
+  if $k eq 1
+    set side = a
+    let t0 = 2*2*$thv + 5n
+  else
+    set side = b
+    let t0 = 2*2*$thv + $thv + 5n
+  end
+  let ts = t0 + 0.05*($thv - 5n)
+  let te = t0 + $thv - 5n
+  let tl = te - ts
+  set tsv = $&ts
+  set tev = $&te
+  let im = 0
+  meas tran im avg i(vp{$side}) from=$tsv to=$tev
+  if im eq 0
+    echo "error: no mean current into the ramp of $side"
+    quit 1
+  end
+  foreach j 0 1 2 3 4 5 6 7 8 9
+    let t1 = ts + $j*tl/10
+    let t2 = ts + ($j + 1)*tl/10
+    set t1v = $&t1
+    set t2v = $&t2
+    let ij = 0
+    meas tran ij avg i(vp{$side}) from=$t1v to=$t2v
+    if ij eq 0
+      echo "error: no current into the ramp of $side in tenth $j"
+      quit 1
+    end
+    let dj = 100*(ij/im - 1)
+    echo "ichg_{$side}{$j}_pct = $&dj"
+    if abs(dj) gt sdev
+      let sdev = abs(dj)
+    end
+  end
+end
+echo "ichg_dev_pct = $&sdev"
 .endc
 .end

@@ -19,22 +19,31 @@
 * pho phon phbo phbon out; out rises when inp > inn. pho (phbo) is phi (phib) without
 * the overlap: high only while phi (phib) alone is high; phon, phbon their inverses.
 .subckt vtoi_ota vdd vss vbp inp inn phi phib pho phon phbo phbon out
-xmt tl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-*    tail: one PMOS unit, about 0.46 uA at tt
-xm1 d1 g1 tl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-xm2 d2 g2 tl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-*    LVT input pair, well at VDD (review L2), narrow and long: moderate inversion lifts
-*    the tail node (VSG about 0.75 V) above the follower gate o by more than the pair's
-*    saturation voltage, and at 1.62 V, ss, -40 C the tail still saturates; L = 8 for
-*    the gain; its offset is chopped
+xmt tl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+*    tail: two PMOS units, about 0.9 uA at tt: twice one unit's slew into o at power-up
+*    (first good period 15.10 us at ss_cold against 16.18 us with one unit; startup
+*    bench on a copy, 2026-12-22) and the pair's gm
+
+xm1 d1 g1 tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16
+xm2 d2 g2 tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16
+*    LVT input pair, well at VDD (review L2), W = L = 16 (256 um2 each): near weak
+*    inversion (gm/Id about 12 /V at ff_hot against 6 at W = 1, L = 8), long for the
+*    output resistance. The gain rests on the output side's VSD - Vdsat, about the
+*    pair's |Vt| less the follower's VGS; ro falls steeply as it nears 0.1 V at 85 C.
+*    At W = 1, L = 8 (strong inversion) the gain was 37.2 dB at ff_hot; W = 3, L = 16
+*    36.0; W = 8, L = 8 40.4; W = 16, L = 16 41.8; with the follower at W = 80 44.8
+*    and at W = 160 47.1 dB (vtoi block bench's DC and AC part, ff_hot, 2026-12-22).
+*    A standard-Vt pair (W = 1, L = 8) gave 61 dB but left the tail in triode at
+*    ss_cold (VSD 29 mV). Its offset is chopped
 xml1 x1 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 xml2 x2 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
-xmc1 d1 ng x1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-xmc2 d2 ng x2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xmc1 d1 ng x1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+xmc2 d2 ng x2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 *    self-biased cascode NMOS load: long narrow bottom devices under wide LVT cascodes
-*    on one gate line; the bottom keeps VDS = VGS(bottom) - VGS(cascode) > Vdsat. The
-*    output side has room (o sits near 0.9 V), so the gain rests on the PMOS pair
-*    alone (a plain W=2 L=4 mirror load gave 18 to 39 dB)
+*    on one gate line; the bottom keeps VDS = VGS(bottom) - VGS(cascode) > Vdsat. W = 8
+*    cascodes (VGS about 25 mV below W = 4's) give the bottom 27 mV more VDS (ff_hot).
+*    The output side has room (o sits near 0.75 to 0.85 V), so the gain rests on the
+*    PMOS pair alone (a plain W=2 L=4 mirror load gave 18 to 39 dB)
 * input chopper: with phi g1 = inp (non-inverting side) and g2 = inn; with phib swapped
 xsi1 g1 phi  inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xsi2 g2 phi  inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -91,10 +100,17 @@ xrl29 l30 l29 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl30 l31 l30 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl31 vdd l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 *    32 R_u draw VDD/(32 R_u) = 1.27 uA; independent instances for mismatch
-xcq  vq  vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
-xcth vth vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
-*    1 pF each (review L5): tap tau = 6 R_u * 1 pF = 0.27 us (vq), 8 R_u * 1 pF = 0.35 us
-*    (vth) at tt, <= 0.8 us at ss_cold; and the taps' noise bandwidth (review B4)
+xcq  vq  vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
+xcth vth vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
+*    9 C_u each, 1.85 pF at tt (review R3), the most that the architecture allows
+*    (section 2: 0.5 to 2 pF a tap; section 3: tap tau <= 0.8 us at ss_cold, vth's tau
+*    8 R_u * 9 C_u = 0.78 us there, vq's 6 R_u * 9 C_u = 0.59 us; osc bench's R_u, C_u).
+*    Each comparator draws about 15 fC from vth at a swap (its input pair's tail follows
+*    the ramp that resets) and gives it back as the next ramp nears vth; on 1 pF each,
+*    vth fell 15 mV and vq, one ladder, 6 mV, and ichg followed vq through the loop:
+*    -0.16 % to +0.29 % within a ramp at ss_cold_lowrc (osc bench). Also the taps'
+*    noise bandwidth (review B4). MIM area 18 C_u, 1800 um2 (10 x 10 um units), 8 C_u
+*    more than at 1 pF
 * --- phase inverters for the PMOS switches ----------------------------------
 xinp1 phin  phi  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xinn1 phin  phi  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -120,15 +136,18 @@ xinn4 phbon phbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * --- OTA and follower --------------------------------------------------------
 xota vdd vss vbp vq vs phi phib pho phon phbo phbon o vtoi_ota
 *    non-inverting input on vq: o rises while vs < vq
-xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=5
-*    1 pF at the OTA output: the loop's dominant pole, and holds o through the swaps
-xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
-*    LVT follower, W/L = 80 for deep weak inversion, in its own p-well over deep n-well
-*    with the body on its source: no body effect, so VGS (about 0.38 V at tt) stays well
-*    below the OTA pair's VSG and o leaves the pair's output side saturated. With the
-*    body at vss (VGS 0.46 V at tt, 0.39 V at ff_hot) the pair's output side sat at
-*    VSD 0.36 V against a Vdsat of 0.32 V at ff_hot and the OTA's gain was 27 dB there
-*    (vtoi bench)
+xco o vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=3
+*    0.6 pF at the OTA output: the loop's dominant pole, and holds o through the swaps;
+*    0.6 rather than 1 pF for the slew at power-up (o rises about 0.85 V from VSS on the
+*    tail current): first good period 14.73 us at ss_cold against 15.10 us on 1 pF
+*    (startup bench on a copy, 2026-12-22)
+xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
+*    LVT follower, W/L = 320 for deep weak inversion, in its own p-well over deep
+*    n-well with the body on its source: no body effect. Its VGS sets o and so the OTA
+*    pair's VSD: each doubling of W lowers VGS by about n*UT*ln2 and lifted the OTA's
+*    gain about 2.3 dB at ff_hot (W = 40: 41.8 dB, 80: 44.8, 160: 47.1; vtoi block
+*    bench, 2026-12-22). With the body at vss the pair's output side sat at VSD 0.36 V
+*    against a Vdsat of 0.32 V at ff_hot and the OTA's gain was 27 dB there
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
 xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -140,12 +159,13 @@ xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 * --- swapped mirror: with phi ma is the input device and mb the output; with phib
 * swapped. Both sit under cascodes of one size on one vcas, so both see one VSD.
-xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-*    LVT (review L2), L = 4 for output resistance; W = 8 lowers Vdsat below the VSD
+xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4
+xmb db pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4
+*    LVT (review L2), L = 4 for output resistance; W = 12 lowers Vdsat below the VSD
 *    that Rc sets (0.25 V at ff_hot_highrc): at W = 4 they were in triode at the ff
-*    corners and ichg moved 0.56 % from va = VSS to vth + 50 mV; their mismatch is
-*    chopped by the swap (review B1)
+*    corners and ichg moved 0.56 % from va = VSS to vth + 50 mV; at W = 8 VSD - Vdsat
+*    was 44.5 mV at ff_hot_highrc against the architecture's 50 mV, at W = 12 68.7 mV
+*    (vtoi block bench, 2026-12-22); their mismatch is chopped by the swap (review B1)
 xci pg vcas pi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
 *    input cascode, the steering cascodes' size at their current, gate on vcas for good:
 *    pi = po, so input and output devices have one VSD (a wide-swing cascode mirror;
@@ -160,10 +180,12 @@ xsa2 da phibn po vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 *    currents drop equal voltages; both sets conduct in the overlap, so the mirror
 *    never floats
 * --- steering cascodes: ichg into va while phi, into vb while phib ------------
-xca va ga po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
-xcb vb gb po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2
+xca va ga po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcb vb gb po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 *    PMOS cascodes (review L1): a ramp up to vth + 50 mV leaves ichg within 0.3 %;
-*    the replica in bias sets po about 0.28 V below VDD
+*    the replica in bias sets po about 0.28 V below VDD. Junctions as drawn (review R5):
+*    one finger, each end contacted diffusion 0.29 um beyond the poly, ad = as =
+*    W*0.29, pd = ps = 2*(W + 0.29); the drain's junction loads the ramp node
 xga1n ga phi  vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xga1p ga phin vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xga2  ga phi  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -191,3 +191,60 @@ plan costs 28 fF at code 0 against switches under the units, and the bank alone 
 the 54 fF (2 % of C(code 0)) that the architecture allows all non-C_u capacitance on a ramp
 node at codes 0 and 1 (65.9 and 68.3 fF, tt). The least code step of the bank alone is 6 to 7:
 4.86 % (tt; 5.26 % for bare units).
+
+## vtoi: the ramp's slope, the OTA's gain and margins, start-up, jitter (issue 5, section 1)
+
+### The ramp's slope within a ramp (review R3)
+The osc bench prints each tenth's slope against the ramp's mean (slope_dev_pct, the largest
+of twenty). Attempts (osc bench, --samples 0, 2026-12-22):
+- vcas decoupling 0.4 -> 1.2 pF (bias) with vq 2 pF and vth 3 pF (vtoi): 0.297 % tt, 0.467 %
+  ss_cold, 0.627 % ss_cold_lowrc, 0.382 % ff_hot_highrc. vth at 3 pF breaks the architecture
+  (section 2: 0.5 to 2 pF a tap; section 3: tap tau <= 0.8 us at ss_cold, 1.30 us there).
+- vq and vth at 9 C_u each (1.85 pF at tt, tau 0.78 us at ss_cold): 0.662 % ss_cold_lowrc.
+- the OTA redesign below (gain, margins): 0.305 % tt, 0.520 % ss_cold, 0.448 % ff_hot,
+  0.694 % ss_cold_lowrc, 0.367 % ff_hot_highrc; with its tail doubled and o on 0.6 pF (for
+  start-up): 0.334 % tt, 0.536 % ss_cold, 0.721 % ss_cold_lowrc, 0.400 % ff_hot_highrc.
+Cause of what is left: not ichg. A copy of the osc deck at ss_cold_lowrc (taps at 9 C_u,
+before the OTA redesign) with 0 V probes in front of the comparator's input and the bank:
+the steering cascode's channel current stays within 1453.3 to 1456.1 nA over the ramp's tenths
+(+-0.1 %), while the comparator's input draws 8 nA at the ramp's start and end and 22 nA as va
+passes 0.35 to 0.5 V (its input device turns on while its tail is held from vth, then the tail
+follows the ramp): an input capacitance of 17 to 47 fF against C(code 4) of about 3.1 pF, the
+-0.66 % dip and the +0.41 % end. The vtoi bench (MIM ramps, comparators on them) prints ichg
+itself in tenths: ichg_dev_pct 0.166 % at tt, in the first tenth (the swap), then within
+0.03 %. Not met at the ramp node: the comparator's input capacitance must be held constant over
+the ramp (for example a cascoded or bootstrapped input device); a finding for the comparator.
+
+### vtoi: the OTA's gain at the ff corners (architecture: 46 dB at every corner)
+The gain rests on the output side of the LVT pair; its VSD - Vdsat is about the pair's |Vt|
+less the follower's VGS, 0.125 V at ff_hot (W = 1, L = 8, strong inversion), where ro is still
+low. Attempts (the vtoi block bench's DC and AC part on a copy of the cells, 2026-12-22; gain
+at ff_hot / ff_hot_highrc / ss_cold):
+- pair W = 3, L = 16 and load cascodes W = 8: 36.0 / 37.4 / 47.6 dB (worse: VSD fell).
+- a standard-Vt pair (W = 1, L = 8): 61.2 dB at ff_hot, but the tail in triode at ss_cold
+  (VSD 29 mV) and 34 mV of VDS - Vdsat at ff_hot: rejected.
+- pair W = 8, L = 8: 40.4 / 42.7 / 50.9; W = 16, L = 8: 41.3 at ff_hot_highrc; W = 16,
+  L = 16: 41.8 / 42.8 / 50.9 (near weak inversion, gm/Id twice).
+- W = 16, L = 16 with the follower at W = 80: 44.8 / 45.6 / 51.3; at W = 160 (VGS about 60 mV
+  lower than at W = 40, so the pair's VSD 60 mV higher): 47.1 / 47.7 / 51.7. Kept, with the
+  tail doubled and o on 0.6 pF (start-up): vtoi block bench 50.5 dB tt (2026-12-22); the
+  other corners on the copy: 47.1 ff_hot, 47.9 ff_hot_highrc, 52.3 ss_cold, 52.4
+  ss_cold_lowrc.
+
+### vtoi: least VDS - Vdsat under 50 mV at ff_hot_highrc
+The mirror device xma (W = 8, L = 4) sat 44.5 mV above Vdsat at ff_hot_highrc, where Rc sets
+its VSD to about 0.25 V (the figure first noted on the OTA load's bottom device, 44.7 mV).
+Attempts (the vtoi block bench's DC part on a copy, ff_hot_highrc, 2026-12-22): load
+cascodes W = 8 (the bottom devices' VDS up 27 mV): 44.8 mV, still on xma; Rc = 19 R_u (bias):
+56.6 mV, compliance 0.23 %; the mirror at W = 12, L = 4 with Rc at 18 R_u: 68.7 mV, compliance
+0.20 % (0.28 % before). Kept; least margin 87 mV ff_hot, 99 mV tt, 110 mV ss_cold, 104 mV
+ss_cold_lowrc (OTA load's bottom device; copy), 99 mV tt on the vtoi block bench.
+
+### Start-up by 15 us (architecture, section 3)
+From a 1 us supply ramp the first ramp ends about 7.1 us in at ss_cold against a half period
+of 3.1 us: the OTA's output o rises about 0.85 V on 1 pF from one unit of tail current.
+Attempts (startup bench, ss_cold, t_start_us, 2026-12-22):
+- taps at 9 C_u (before the OTA redesign): 16.45 us (16.23 us with 1 pF taps).
+- the OTA redesign (pair W = 16, L = 16, follower W = 160): 16.18 us (signoff sim).
+- the OTA's tail at two units: 15.10 us (a copy of the startup deck with the cells swapped).
+- and o on 0.6 pF instead of 1 pF: 14.73 us (copy). Kept.
