@@ -58,9 +58,9 @@ xso2n d2 pho   out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xso2p d2 phon  out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xso1n d1 phbo  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xso1p d1 phbon out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-*    output switches are transmission gates: out sits near 0.9 V, where an NMOS alone
-*    has too little VGS at 1.62 V. They open for the overlap of phi and phib (out holds
-*    on its 1 pF): on phi and phib, both diode switches and both output switches
+*    output switches are transmission gates: out sits near 0.75 to 0.85 V, where an
+*    NMOS alone has too little VGS at 1.62 V. They open for the overlap of phi and phib
+*    (out holds on its 0.6 pF): on phi and phib, both diode switches and both output switches
 *    conducted together and tied out to the diode node for the overlap, a 27 mV drop
 *    of out at every swap that took about 1 us to recover
 .ends vtoi_ota

@@ -247,4 +247,24 @@ Attempts (startup bench, ss_cold, t_start_us, 2026-12-22):
 - taps at 9 C_u (before the OTA redesign): 16.45 us (16.23 us with 1 pF taps).
 - the OTA redesign (pair W = 16, L = 16, follower W = 160): 16.18 us (signoff sim).
 - the OTA's tail at two units: 15.10 us (a copy of the startup deck with the cells swapped).
-- and o on 0.6 pF instead of 1 pF: 14.73 us (copy). Kept.
+- and o on 0.6 pF instead of 1 pF: 14.73 us (copy; 14.73 us on signoff sim). Kept.
+At ff_hot_highrc (T = 6.60 us) the first ramp still ends 5.35 us in, 2.05 us later than a half
+period from power-up (startup bench, 2026-12-22): 16.01 us with the first cut's OTA, 15.29 us
+with the kept OTA, 15.22 us with three units of tail (a copy; not kept: 0.46 uA more for
+0.07 us, and 46.9 dB at ff_hot). Not met there; best kept figure 15.29 us. What is left is
+the ladder taps' lag behind the supply ramp (tau up to 0.78 us) and the bias's settling;
+smaller taps would give back the ramp's slope (review R3).
+
+### Jitter: ichg's share per crossing (architecture, section 3: 0.25 mV)
+Jitter block bench at tt (an estimate from .noise, as review R4 rebuilt it), 2026-12-22:
+- the rebuilt bench on the first cut (taps 1 pF): ichg 0.36 mV per crossing.
+- vq 2 pF, vth 3 pF, vcas 1.2 pF: ichg 0.335, vth tap 0.039, comparator 0.250, the taps
+  together 0.336, sum 0.419 mV; jitter 0.0465 %.
+- taps at 9 C_u, the OTA redesign (pair W = L = 16, two units of tail, follower W = 160) and
+  the mirror at W = 12: ichg 0.254, vth tap 0.051, comparator 0.248, taps together 0.257,
+  sum 0.357 mV (budget 0.36); jitter 0.0397 % (stretch row 0.05 %).
+Not met by 0.004 mV. By hand, what is left is mostly the mirror's two devices' white drain
+noise (about 2qI each near weak inversion), which the swap does not chop; the string's 8 R_u
+give about a tenth of it. The lever left is source degeneration of the mirror (its headroom
+then needs a larger Rc in bias); not tried. The comparator's part (0.248 against 0.2 mV) is
+the comparator's.
