@@ -56,7 +56,7 @@ xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=6
 *    cascode gates' switched charge (about 18 fC a swap: on 0.4 pF vcas rose 45 mV at
 *    each swap and po with it, and recovered over the whole half period at
 *    ss_cold_lowrc; osc bench, 2026-12-22, review R3). With 1.2 pF vcas moves 20 mV at a
-*    swap and ichg stays within +-0.1 % over a ramp there (a copy of the osc deck)
+*    swap there (a copy of the osc deck, ss_cold_lowrc, 2026-12-22)
 * --- start-up: st high while vbn is low; off once vbn is up -----------------
 xms1a st  vbn su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xms1b su1 vbn su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10

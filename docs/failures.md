@@ -211,8 +211,12 @@ the steering cascode's channel current stays within 1453.3 to 1456.1 nA over the
 passes 0.35 to 0.5 V (its input device turns on while its tail is held from vth, then the tail
 follows the ramp): an input capacitance of 17 to 47 fF against C(code 4) of about 3.1 pF, the
 -0.66 % dip and the +0.41 % end. The vtoi bench (MIM ramps, comparators on them) prints ichg
-itself in tenths: ichg_dev_pct 0.166 % at tt, in the first tenth (the swap), then within
-0.03 %. Not met at the ramp node: the comparator's input capacitance must be held constant over
+itself in tenths (ichg_dev_pct, kept design, 2026-12-22): 0.166 % tt, 0.258 % ss_cold,
+0.169 % ff_hot, 0.470 % ss_cold_lowrc, 0.173 % ff_hot_highrc, largest in the first tenth (the
+swap) and the last (the comparator's crossing kicks vth and, through the ladder, vq); at tt
+within 0.03 % between. At ss_cold_lowrc the OTA's second unit of tail (kept for start-up)
+costs ichg's flatness: 0.242 % with one unit and o on 1 pF, 0.460 % with two units and o on
+1 pF (copies of the vtoi deck). Not met at the ramp node: the comparator's input capacitance must be held constant over
 the ramp (for example a cascoded or bootstrapped input device); a finding for the comparator.
 
 ### vtoi: the OTA's gain at the ff corners (architecture: 46 dB at every corner)
@@ -227,9 +231,8 @@ at ff_hot / ff_hot_highrc / ss_cold):
   L = 16: 41.8 / 42.8 / 50.9 (near weak inversion, gm/Id twice).
 - W = 16, L = 16 with the follower at W = 80: 44.8 / 45.6 / 51.3; at W = 160 (VGS about 60 mV
   lower than at W = 40, so the pair's VSD 60 mV higher): 47.1 / 47.7 / 51.7. Kept, with the
-  tail doubled and o on 0.6 pF (start-up): vtoi block bench 50.5 dB tt (2026-12-22); the
-  other corners on the copy: 47.1 ff_hot, 47.9 ff_hot_highrc, 52.3 ss_cold, 52.4
-  ss_cold_lowrc.
+  tail doubled and o on 0.6 pF (start-up): vtoi block bench, five corners, 2026-12-22: 50.5
+  dB tt, 52.3 ss_cold, 47.1 ff_hot, 52.4 ss_cold_lowrc, 47.9 ff_hot_highrc. Met.
 
 ### vtoi: least VDS - Vdsat under 50 mV at ff_hot_highrc
 The mirror device xma (W = 8, L = 4) sat 44.5 mV above Vdsat at ff_hot_highrc, where Rc sets
@@ -237,8 +240,9 @@ its VSD to about 0.25 V (the figure first noted on the OTA load's bottom device,
 Attempts (the vtoi block bench's DC part on a copy, ff_hot_highrc, 2026-12-22): load
 cascodes W = 8 (the bottom devices' VDS up 27 mV): 44.8 mV, still on xma; Rc = 19 R_u (bias):
 56.6 mV, compliance 0.23 %; the mirror at W = 12, L = 4 with Rc at 18 R_u: 68.7 mV, compliance
-0.20 % (0.28 % before). Kept; least margin 87 mV ff_hot, 99 mV tt, 110 mV ss_cold, 104 mV
-ss_cold_lowrc (OTA load's bottom device; copy), 99 mV tt on the vtoi block bench.
+0.20 % (0.28 % before). Kept; with the kept OTA the vtoi block bench (five corners, 2026-12-22) gives 99 mV tt,
+110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc (the OTA load's bottom device) and 68.7 mV
+ff_hot_highrc (xma). Met.
 
 ### Start-up by 15 us (architecture, section 3)
 From a 1 us supply ramp the first ramp ends about 7.1 us in at ss_cold against a half period
