@@ -23,13 +23,13 @@ xmt tl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 *    tail: two PMOS units, about 0.9 uA at tt: twice one unit's slew into o at power-up
 *    (first good period 15.10 us at ss_cold against 16.18 us with one unit; startup
 *    bench on a copy, 2026-12-22) and the pair's gm
-
 xm1 d1 g1 tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16
 xm2 d2 g2 tl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16
-*    LVT input pair, well at VDD (review L2), W = L = 16 (256 um2 each): near weak
-*    inversion (gm/Id about 12 /V at ff_hot against 6 at W = 1, L = 8), long for the
-*    output resistance. The gain rests on the output side's VSD - Vdsat, about the
-*    pair's |Vt| less the follower's VGS; ro falls steeply as it nears 0.1 V at 85 C.
+*    LVT input pair, well at VDD (review L2), W = L = 16 (256 um2 each): wide for gm/Id
+*    (12 /V at W = 8, L = 8 against 6 /V at W = 1, L = 8, ff_hot), long for the output
+*    resistance. The gain rests on the output side's VSD - Vdsat, about the pair's |Vt|
+*    less the follower's VGS: 0.125 V at ff_hot for W = 1, L = 8, where its gds was
+*    25 nS and gm/gds 75.
 *    At W = 1, L = 8 (strong inversion) the gain was 37.2 dB at ff_hot; W = 3, L = 16
 *    36.0; W = 8, L = 8 40.4; W = 16, L = 16 41.8; with the follower at W = 80 44.8
 *    and at W = 160 47.1 dB (vtoi block bench's DC and AC part, ff_hot, 2026-12-22).
