@@ -271,4 +271,6 @@ Not met by 0.004 mV. By hand, what is left is mostly the mirror's two devices' w
 noise (about 2qI each near weak inversion), which the swap does not chop; the string's 8 R_u
 give about a tenth of it. The lever left is source degeneration of the mirror (its headroom
 then needs a larger Rc in bias); not tried. The comparator's part (0.248 against 0.2 mV) is
-the comparator's.
+the comparator's. Other corners (jitter block bench, kept design, 2026-12-22; the row is
+judged at tt only): ichg 0.214 / 0.290 / 0.255 mV, comparator 0.223 / 0.474 / 0.546 mV,
+jitter 0.038 / 0.056 / 0.061 % at ss_cold / ff_hot / ff_hot_highrc.
