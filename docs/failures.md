@@ -203,10 +203,10 @@ of twenty). Attempts (osc bench, --samples 0, 2026-12-22):
 - vq and vth at 9 C_u each (1.85 pF at tt, tau 0.78 us at ss_cold): 0.662 % ss_cold_lowrc.
 - the OTA redesign below (gain, margins): 0.305 % tt, 0.520 % ss_cold, 0.448 % ff_hot,
   0.694 % ss_cold_lowrc, 0.367 % ff_hot_highrc; with its tail doubled and o on 0.6 pF (for
-  start-up): 0.334 % tt, 0.536 % ss_cold, 0.486 % ff_hot, 0.721 % ss_cold_lowrc, 0.400 % ff_hot_highrc
-  (kept; T/RC 567.6 tt, 568.4 ss_cold, 558.4 ff_hot, 572.9 ss_cold_lowrc, 553.7
+  start-up): 0.334 % tt, 0.536 % ss_cold, 0.486 % ff_hot, 0.721 % ss_cold_lowrc, 0.400 %
+  ff_hot_highrc (kept; T/RC 567.6 tt, 568.4 ss_cold, 558.4 ff_hot, 572.9 ss_cold_lowrc, 553.7
   ff_hot_highrc, spread 2.46 %).
-Cause of what is left: not ichg. A copy of the osc deck at ss_cold_lowrc (taps at 9 C_u,
+Cause of most of what is left: the comparator's input. A copy of the osc deck at ss_cold_lowrc (taps at 9 C_u,
 before the OTA redesign) with 0 V probes in front of the comparator's input and the bank:
 the steering cascode's channel current stays within 1453.3 to 1456.1 nA over the ramp's tenths
 (+-0.1 %), while the comparator's input draws 8 nA at the ramp's start and end and 22 nA as va
