@@ -240,3 +240,88 @@ to the threshold (cramp) stayed 26 to 28 fF, since o1 sits on the clamp until th
 the Miller charge flows after the crossing, inside the measured t_d, and the threshold tap
 shared by both comparators now faces the low-impedance side. Offset sigma 2.6 mV is above
 the 2 mV aim and within the architecture's 3 mV.
+
+## vtoi: the ramp's slope, the OTA's gain and margins, start-up, jitter (issue 5, section 1)
+
+### The ramp's slope within a ramp (review R3)
+The osc bench prints each tenth's slope against the ramp's mean (slope_dev_pct, the largest
+of twenty). Attempts (osc bench, --samples 0, 2026-12-22):
+- vcas decoupling 0.4 -> 1.2 pF (bias) with vq 2 pF and vth 3 pF (vtoi): 0.297 % tt, 0.467 %
+  ss_cold, 0.627 % ss_cold_lowrc, 0.382 % ff_hot_highrc. vth at 3 pF breaks the architecture
+  (section 2: 0.5 to 2 pF a tap; section 3: tap tau <= 0.8 us at ss_cold, 1.30 us there).
+- vq and vth at 9 C_u each (1.85 pF at tt, tau 0.78 us at ss_cold): 0.662 % ss_cold_lowrc.
+- the OTA redesign below (gain, margins): 0.305 % tt, 0.520 % ss_cold, 0.448 % ff_hot,
+  0.694 % ss_cold_lowrc, 0.367 % ff_hot_highrc; with its tail doubled and o on 0.6 pF (for
+  start-up): 0.334 % tt, 0.536 % ss_cold, 0.486 % ff_hot, 0.721 % ss_cold_lowrc, 0.400 %
+  ff_hot_highrc (kept; T/RC 567.6 tt, 568.4 ss_cold, 558.4 ff_hot, 572.9 ss_cold_lowrc, 553.7
+  ff_hot_highrc, spread 2.46 %).
+Cause of most of what is left: the comparator's input. A copy of the osc deck at ss_cold_lowrc (taps at 9 C_u,
+before the OTA redesign) with 0 V probes in front of the comparator's input and the bank:
+the steering cascode's channel current stays within 1453.3 to 1456.1 nA over the ramp's tenths
+(+-0.1 %), while the comparator's input draws 8 nA at the ramp's start and end and 22 nA as va
+passes 0.35 to 0.5 V (its input device turns on while its tail is held from vth, then the tail
+follows the ramp): an input capacitance of 17 to 47 fF against C(code 4) of about 3.1 pF, the
+-0.66 % dip and the +0.41 % end. The vtoi bench (MIM ramps, comparators on them) prints ichg
+itself in tenths (ichg_dev_pct, kept design, 2026-12-22): 0.166 % tt, 0.258 % ss_cold,
+0.169 % ff_hot, 0.470 % ss_cold_lowrc, 0.173 % ff_hot_highrc, largest in the first tenth (the
+swap) and the last (the comparator's crossing kicks vth and, through the ladder, vq); at tt
+within 0.03 % between. At ss_cold_lowrc the OTA's second unit of tail (kept for start-up)
+costs ichg's flatness: 0.242 % with one unit and o on 1 pF, 0.460 % with two units and o on
+1 pF (copies of the vtoi deck). Not met at the ramp node: the comparator's input capacitance must be held constant over
+the ramp (for example a cascoded or bootstrapped input device); a finding for the comparator.
+
+### vtoi: the OTA's gain at the ff corners (architecture: 46 dB at every corner)
+The gain rests on the output side of the LVT pair; its VSD - Vdsat is about the pair's |Vt|
+less the follower's VGS, 0.125 V at ff_hot (W = 1, L = 8, strong inversion), where ro is still
+low. Attempts (the vtoi block bench's DC and AC part on a copy of the cells, 2026-12-22; gain
+at ff_hot / ff_hot_highrc / ss_cold):
+- pair W = 3, L = 16 and load cascodes W = 8: 36.0 / 37.4 / 47.6 dB (worse: VSD fell).
+- a standard-Vt pair (W = 1, L = 8): 61.2 dB at ff_hot, but the tail in triode at ss_cold
+  (VSD 29 mV) and 34 mV of VDS - Vdsat at ff_hot: rejected.
+- pair W = 8, L = 8: 40.4 / 42.7 / 50.9; W = 16, L = 8: 41.3 at ff_hot_highrc; W = 16,
+  L = 16: 41.8 / 42.8 / 50.9 (near weak inversion, gm/Id twice).
+- W = 16, L = 16 with the follower at W = 80: 44.8 / 45.6 / 51.3; at W = 160 (VGS about 60 mV
+  lower than at W = 40, so the pair's VSD 60 mV higher): 47.1 / 47.7 / 51.7. Kept, with the
+  tail doubled and o on 0.6 pF (start-up): vtoi block bench, five corners, 2026-12-22: 50.5
+  dB tt, 52.3 ss_cold, 47.1 ff_hot, 52.4 ss_cold_lowrc, 47.9 ff_hot_highrc. Met.
+
+### vtoi: least VDS - Vdsat under 50 mV at ff_hot_highrc
+The mirror device xma (W = 8, L = 4) sat 44.5 mV above Vdsat at ff_hot_highrc, where Rc sets
+its VSD to about 0.25 V (the figure first noted on the OTA load's bottom device, 44.7 mV).
+Attempts (the vtoi block bench's DC part on a copy, ff_hot_highrc, 2026-12-22): load
+cascodes W = 8 (the bottom devices' VDS up 27 mV): 44.8 mV, still on xma; Rc = 19 R_u (bias):
+56.6 mV, compliance 0.23 %; the mirror at W = 12, L = 4 with Rc at 18 R_u: 68.7 mV, compliance
+0.20 % (0.28 % before). Kept; with the kept OTA the vtoi block bench (five corners, 2026-12-22) gives 99 mV tt,
+110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc (the OTA load's bottom device) and 68.7 mV
+ff_hot_highrc (xma). Met.
+
+### Start-up by 15 us (architecture, section 3)
+From a 1 us supply ramp the first ramp ends about 7.1 us in at ss_cold against a half period
+of 3.1 us: the OTA's output o rises about 0.85 V on 1 pF from one unit of tail current.
+Attempts (startup bench, ss_cold, t_start_us, 2026-12-22):
+- taps at 9 C_u (before the OTA redesign): 16.45 us (16.23 us with 1 pF taps).
+- the OTA redesign (pair W = 16, L = 16, follower W = 160): 16.18 us (signoff sim).
+- the OTA's tail at two units: 15.10 us (a copy of the startup deck with the cells swapped).
+- and o on 0.6 pF instead of 1 pF: 14.73 us (copy; 14.73 us on signoff sim). Kept.
+At ff_hot_highrc (T = 6.60 us) the first ramp still ends 5.35 us in, 2.05 us later than a half
+period from power-up (startup bench, 2026-12-22): 16.01 us with the first cut's OTA, 15.29 us
+with the kept OTA, 15.22 us with three units of tail (a copy; not kept: 0.46 uA more for
+0.07 us, and 46.9 dB at ff_hot). Not met there; best kept figure 15.29 us. What is left is
+the ladder taps' lag behind the supply ramp (tau up to 0.78 us) and the bias's settling;
+smaller taps would give back the ramp's slope (review R3).
+
+### Jitter: ichg's share per crossing (architecture, section 3: 0.25 mV)
+Jitter block bench at tt (an estimate from .noise, as review R4 rebuilt it), 2026-12-22:
+- the rebuilt bench on the first cut (taps 1 pF): ichg 0.36 mV per crossing.
+- vq 2 pF, vth 3 pF, vcas 1.2 pF: ichg 0.335, vth tap 0.039, comparator 0.250, the taps
+  together 0.336, sum 0.419 mV; jitter 0.0465 %.
+- taps at 9 C_u, the OTA redesign (pair W = L = 16, two units of tail, follower W = 160) and
+  the mirror at W = 12: ichg 0.254, vth tap 0.051, comparator 0.248, taps together 0.257,
+  sum 0.357 mV (budget 0.36); jitter 0.0397 % (stretch row 0.05 %).
+Not met by 0.004 mV. By hand, what is left is mostly the mirror's two devices' white drain
+noise (about 2qI each near weak inversion), which the swap does not chop; the string's 8 R_u
+give about a tenth of it. The lever left is source degeneration of the mirror (its headroom
+then needs a larger Rc in bias); not tried. The comparator's part (0.248 against 0.2 mV) is
+the comparator's. Other corners (jitter block bench, kept design, 2026-12-22; the row is
+judged at tt only): ichg 0.214 / 0.290 / 0.255 mV, comparator 0.223 / 0.474 / 0.546 mV,
+jitter 0.038 / 0.056 / 0.061 % at ss_cold / ff_hot / ff_hot_highrc.
