@@ -14,8 +14,9 @@
 * --- core: NMOS beta multiplier, K = 4, with a 1:1 PMOS mirror --------------
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 *    the NMOS unit as a diode: defines vbn; L = 4 keeps lambda low
-xmn2 vbp vbn ns2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4
-*    K = 4 units: n*UT*ln(K), about 45 mV at 27 C, drops across Rb
+xmn2 vbp vbn ns2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4
+*    K = 4 units: n*UT*ln(K), about 45 mV at 27 C, drops across Rb; mult = m so that
+*    the kit's mismatch sees all four units' area (it scales by 1/sqrt(W*L*mult))
 xrb1 ns2 nrb vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrb2 nrb nrb2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrb3 nrb2 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
