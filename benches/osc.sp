@@ -42,6 +42,7 @@ set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
++ @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state)
 meas tran t1 when v(osc)=$vh rise=2
@@ -156,5 +157,38 @@ foreach k 1 2
   end
 end
 echo "slope_dev_pct = $&sdev"
+* The charge the ramp draws (review R5, large signal): over the third ramp of va, from
+* A's reset opening (tq) to the crossing of vth (tx), the charge that the steering
+* cascode xca delivers into va, over the ramp's swing: c_ramp_ff = Q/(v(tx) - v(tq)).
+* Everything on va takes its share: the bank (C_u and what is not C_u, extracted where
+* drawn), the comparator's input, the cascode's drain and the route estimate.
+* c_other_ff = c_ramp_ff - (13 + code) C_u is what is not C_u; c_other_pct is its part
+* of C(code 0) = 13 C_u (the architecture's budget: 2 %). Preset and checked.
+let tq = -1
+meas tran tq when v(xdut.phib)=$vh fall=3
+let tx = -1
+meas tran tx when v(xdut.va)=v(xdut.vth) rise=1 from=tq
+if tq lt 0 or tx le tq
+  echo "error: no third ramp of va for the charge"
+  quit 1
+end
+let ica = abs(@m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id])
+let qa = -1
+meas tran qa integ ica from=tq to=tx
+let vs0 = 1e9
+meas tran vs0 find v(xdut.va) at=tq
+let vs1 = 1e9
+meas tran vs1 find v(xdut.va) at=tx
+if qa le 0 or vs0 gt 1e8 or vs1 gt 1e8
+  echo "error: the charge of the ramp of va was not measured"
+  quit 1
+end
+let cr = qa/(vs1 - vs0)
+let crff = cr*1e15
+echo "c_ramp_ff = $&crff"
+let cox = (cr - (13 + codev)*$cunit)*1e15
+echo "c_other_ff = $&cox"
+let coxp = 100*cox*1e-15/(13*$cunit)
+echo "c_other_pct = $&coxp"
 .endc
 .end
