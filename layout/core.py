@@ -451,6 +451,264 @@ def test_devices():
     return c
 
 
+# ---------------------------------------------------------------- finger rows (comparator)
+TRACK = 0.5      # pitch of the met2 tracks beside a row: a via's 0.32 pad and 0.14 of space
+COLP = 0.55      # pitch of the met1 columns in the channel left of the rows
+GAP = 0.27       # diffusion to diffusion between islands (difftap.3)
+
+
+def gate_pad(c, xs, l, y):
+    """One poly bar over the gates at xs (centres) at height y (its lower edge), with licons,
+    npc, li, mcons and a met1 bar; returns the bar's centre."""
+    bx0, bx1 = min(xs[0] - l / 2, xs[0] - 0.135), max(xs[-1] + l / 2, xs[-1] + 0.135)
+    box(c, "poly", bx0, y, bx1, y + 0.33)
+    ly = y + 0.165
+    cuts = []
+    for x in xs:
+        if not cuts or x - cuts[-1] >= 0.36:
+            cuts.append(x)
+    for x in cuts:
+        sq(c, "licon", x, ly, 0.17)
+        sq(c, "mcon", x, ly, 0.17)
+    box(c, "npc", cuts[0] - 0.185, ly - 0.185, cuts[-1] + 0.185, ly + 0.185)
+    box(c, "li", cuts[0] - 0.165, ly - 0.085, cuts[-1] + 0.165, ly + 0.085)
+    box(c, "m1", cuts[0] - 0.145, ly - 0.16, cuts[-1] + 0.145, ly + 0.16)
+    return ((cuts[0] + cuts[-1]) / 2, ly)
+
+
+def sd_column(c, cx, w):
+    """A contacted source/drain at centre cx of a diffusion 0..w: licons, li, mcons, met1."""
+    cuts = licons(c, cx - 0.085, 0.06, cx + 0.085, w - 0.06)
+    ylo, yhi = cuts[0][1] - 0.085, cuts[-1][1] + 0.085
+    box(c, "li", cx - 0.085, ylo - 0.1, cx + 0.085, yhi + 0.1)
+    for (_, yy) in cuts:
+        sq(c, "mcon", cx, yy, 0.17)
+    y0, y1 = min(ylo - 0.06, (ylo + yhi) / 2 - 0.2), max(yhi + 0.06, (ylo + yhi) / 2 + 0.2)
+    box(c, "m1", cx - 0.115, y0, cx + 0.115, y1)
+    return y0
+
+
+def island(c, x, w, l, fingers):
+    """One diffusion from x along x, W = w from y = 0, with fingers [(gate net, left net,
+    right net)]; consecutive fingers on one gate net share a gate bar. Returns its length,
+    the source/drain pins [(net, x, lower end of met1)] and gate pins [(net, x, y)]."""
+    nf = len(fingers)
+    length = nf * l + (nf + 1) * SD
+    box(c, "diff", x, 0, x + length, w)
+    sds, gates = [], []
+    nets = [fingers[0][1]] + [f[2] for f in fingers]
+    for i, n in enumerate(nets):
+        cx = x + i * (SD + l) + (0.065 if i == 0 else 0.06) + 0.085
+        sds.append((n, cx, sd_column(c, cx, w)))
+    i = 0
+    while i < nf:
+        j = i
+        while j + 1 < nf and fingers[j + 1][0] == fingers[i][0]:
+            j += 1
+        xs = []
+        for k in range(i, j + 1):
+            x0 = x + SD + k * (SD + l)
+            box(c, "poly", x0, -0.13, x0 + l, w + 0.2)
+            xs.append(x0 + l / 2)
+        gates.append((fingers[i][0],) + gate_pad(c, xs, l, w + 0.2))
+        i = j + 1
+    return length, sds, gates
+
+
+def finger_row(c, y, flavour, rows_devs, order, rail, body, dummy_l=None):
+    """A row of islands at height y: fingers in the order given (device names, one entry a
+    finger), each island's fingers sharing source/drain where the nets allow, a new island
+    where they don't or W changes; a dummy island (gate, source and drain on the body net)
+    at each end. Returns the pins in the cell's frame, the row's extent and its W's top."""
+    implant, marker, well = FLAVOUR[flavour]
+    sub = LAYOUT.create_cell(f"row_{len(_ROWS)}")
+    _ROWS.append(sub)
+    fl = []                                    # (gate, net a, net b, w, l)
+    for name in order:
+        fv, d, g, s, b, W, Lg, nf = rows_devs[name]
+        fl.append((g, d, s, W / nf, Lg))
+    groups = []                                # islands: [(w, l, [(g, left, right)])]
+    left = None
+    for k, (g, d, s, w, l) in enumerate(fl):
+        cur = groups[-1] if groups else None
+        if cur and cur[0] == w and cur[1] == l and left in (d, s) and \
+                (l >= 0.27 or cur[2][-1][0] == g):
+            right = s if left == d else d
+            cur[2].append((g, left, right))
+        else:                                  # a new island: start on the net the next one shares
+            nxt = fl[k + 1] if k + 1 < len(fl) else None
+            first = d
+            if nxt and s in (nxt[1], nxt[2]) and d not in (nxt[1], nxt[2]):
+                first = d
+            elif nxt and d in (nxt[1], nxt[2]):
+                first = s
+            right = s if first == d else d
+            groups.append((w, l, [(g, first, right)]))
+        left = groups[-1][2][-1][2]
+    dl = dummy_l or groups[0][1]
+    isl = [(groups[0][0], dl, [(body, body, body)])] + groups + \
+        [(groups[-1][0], dl, [(body, body, body)])]
+    x = 0.0
+    sds, gates, wmax = [], [], 0
+    for (w, l, f) in isl:
+        n, s_, g_ = island(sub, x, w, l, f)
+        sds += s_
+        gates += g_
+        wmax = max(wmax, w)
+        x += n + GAP
+    length = x - GAP
+    box(sub, implant, -0.125, -0.125, length + 0.125, wmax + 0.125)
+    if marker:
+        box(sub, marker, -0.18, -0.18, length + 0.18, wmax + 0.18)
+    c.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, False, 0, nm(y))))
+    sds = [(n, px, y + py) for (n, px, py) in sds]
+    gates = [(n, px, y + py) for (n, px, py) in gates]
+    return {"sd": sds, "g": gates, "len": length, "w": wmax, "y": y}
+
+
+_ROWS = []
+
+
+def comparator():
+    """The comparator (cells/comparator.spice): rows of fingers from the bottom up, each row
+    with its tap strip below, its source/drain tracks (met2) between the tap and the
+    diffusion and its gate tracks (met2) above; every net that spans rows climbs a met1
+    column in the channel on the left, o1's innermost. Dummies at each row's ends."""
+    # ---- devices as in the schematic: flavour, d, g, s, b, W (w times m), L, fingers
+    DEV = {
+        "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 3.0, 4, 1),
+        "m1": ("nfet_01v8_lvt", "g", "inp", "tail", "vss", 6.0, 2, 2),
+        "m2": ("nfet_01v8_lvt", "o1", "inn", "tail", "vss", 6.0, 2, 2),
+        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 0.42, 8, 1),
+        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 0.42, 8, 1),
+        "c1": ("pfet_01v8_lvt", "o1", "o1", "g", "g", 0.42, 0.5, 1),
+        "c2": ("pfet_01v8_lvt", "g", "g", "o1", "o1", 0.42, 0.5, 1),
+        "m5r": ("pfet_01v8_lvt", "d6", "g", "vdd", "vdd", 0.42, 8, 1),
+        "m6r": ("nfet_01v8", "d6", "d6", "vss", "vss", 0.42, 4, 1),
+        "m6": ("nfet_01v8", "o2", "d6", "vss", "vss", 1.26, 4, 3),
+        "m5": ("pfet_01v8_lvt", "o2", "o1", "vdd", "vdd", 0.42, 3, 1),
+        "m7": ("pfet_01v8_hvt", "out", "o2", "vdd", "vdd", 0.84, 0.15, 1),
+        "m8": ("nfet_01v8", "out", "o2", "vss", "vss", 0.42, 0.15, 1),
+    }
+    # ---- rows, bottom up: fingers in order (input pair A B B A, mirror interdigitated)
+    ROWS = [
+        ["m6", "m6r", "m6", "m6", "m0"],
+        ["m8"],
+        ["m1", "m2", "m2", "m1"],
+        ["m3", "m4", "m5r"],
+        ["c1"],
+        ["c2"],
+        ["m5"],
+        ["m7"],
+    ]
+    PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
+    FIRST = ["o1"]                             # innermost channel columns: o1's wire short
+    c = LAYOUT.create_cell("comparator")
+    for r in ROWS:
+        for n in r:
+            assert DEV[n][0] == DEV[r[0]][0], f"one flavour a row: {r}"
+    count = {}
+    for r in ROWS:
+        for n in r:
+            count[n] = count.get(n, 0) + 1
+    for n, d in DEV.items():
+        assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
+    tracks = {}                                # net: [(y, x_from, x_to)] on met2
+    y = 0.0
+    wells = []                                 # (body, x0, y0, x1, y1)
+    prev_p = None
+    for r in ROWS:
+        fl = DEV[r[0]][0]
+        body = DEV[r[0]][4]
+        pmos = FLAVOUR[fl][2]
+        sdn = []
+        gn = []
+        for n in r:
+            _, d, g, s, b, *_ = DEV[n]
+            assert b == body, f"one body a row: {r}"
+            for m in (d, s):
+                if m != body and m not in sdn:
+                    sdn.append(m)
+            if g not in gn:
+                gn.append(g)
+        sdn.sort(key=lambda m: m not in FIRST)
+        # vertical plan of the row: tap, sd tracks, diffusion, gate tracks
+        if prev_p is not None and (prev_p != (pmos, body)):
+            y += 1.5 if pmos else 0.6          # n-well to n-well 1.27, n-well to ndiff 0.34
+        yt = y + 0.16
+        ysd = [yt + 0.5 + TRACK * k for k in range(len(sdn))][::-1]
+        y0 = (ysd[0] if ysd else yt) + 0.45
+        row = finger_row(c, y0, fl, DEV, r, "vdd" if pmos else "vss", body)
+        length, w = row["len"], row["w"]
+        yg = [y0 + w + 0.95 + TRACK * k for k in range(len(gn))]
+        # tap strip and the body's way to the channel
+        tap(c, "n" if pmos else "p", 0, yt - 0.145, length, yt + 0.145)
+        via(c, "via", 0.2, yt)
+        tracks.setdefault(body, []).append((yt, 0.2, 0.2))
+        for (n, px, py) in row["sd"]:
+            if n == body:                      # straight down to the tap
+                box(c, "m1", px - 0.115, yt, px + 0.115, py + 0.1)
+            else:
+                ty = ysd[sdn.index(n)]
+                box(c, "m1", px - 0.115, ty, px + 0.115, py + 0.1)
+                via(c, "via", px, ty)
+                tracks.setdefault(n, []).append((ty, px, px))
+        for (n, px, py) in row["g"]:
+            if n == body and n not in gn[:0]:
+                if all(DEV[m][2] != n for m in r):   # a dummy: gate to its left source/drain
+                    sx = max(q for (m, q, _) in row["sd"] if q < px)
+                    sx1 = min(q for (m, q, _) in row["sd"] if q > px)
+                    box(c, "m1", sx - 0.115, y0 + 0.2, sx1 + 0.115, py + 0.16)
+                    continue
+            ty = yg[gn.index(n)]
+            box(c, "m1", px - 0.115, py, px + 0.115, ty)
+            via(c, "via", px, ty)
+            tracks.setdefault(n, []).append((ty, px, px))
+        top = (yg[-1] if yg else y0 + w + 0.6) + 0.16
+        if pmos:
+            wells.append([body, -0.4, yt - 0.345, length + 0.18, y0 + w + 0.18])
+        prev_p = (pmos, body)
+        y = top + 0.5
+    # ---- wells: one box a row, joined where the next row has the same body
+    for k, wl in enumerate(wells):
+        if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
+            wl[4] = wells[k + 1][2]
+        box(c, "nwell", *wl[1:])
+    # ---- the channel: a met1 column for each net on more than one track or a port
+    order = sorted(tracks, key=lambda n: (n not in FIRST, n in ("vdd", "vss"), n))
+    xcol = {}
+    k = 0
+    for n in order:
+        ts = tracks[n]
+        if len(set(t[0] for t in ts)) > 1:
+            xcol[n] = -0.8 - COLP * k
+            k += 1
+    for n, ts in tracks.items():
+        for ty in sorted(set(t[0] for t in ts)):
+            xs = [t[1] for t in ts if t[0] == ty] + [t[2] for t in ts if t[0] == ty]
+            if n in xcol:
+                xs.append(xcol[n])
+                via(c, "via", xcol[n], ty)
+            box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
+        if n in xcol:
+            yy = [t[0] for t in ts]
+            box(c, "m1", xcol[n] - 0.13, min(yy) - 0.16, xcol[n] + 0.13, max(yy) + 0.16)
+    # ---- ports, on the top cell's metal
+    for p in PORTS:
+        if p in xcol:
+            yy = [t[0] for t in tracks[p]]
+            label(c, "m1", xcol[p], (min(yy) + max(yy)) / 2, p)
+        elif p in tracks:
+            ty, x0, x1 = tracks[p][0]
+            label(c, "m2", x0, ty, p)
+        else:                                  # a port no device uses: a labelled stub
+            xs = -0.8 - COLP * k
+            k += 1
+            box(c, "m2", xs - 0.1, 0.0, xs + 0.1, 0.6)
+            label(c, "m2", xs, 0.3, p)
+    return c
+
+
 def write(cell, name):
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
@@ -487,7 +745,7 @@ def png(cell, path, width=900):
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
-CELLS = {"capbank": capbank, "prim_test": test_devices}
+CELLS = {"capbank": capbank, "comparator": comparator, "prim_test": test_devices}
 
 if __name__ == "__main__":
     args = sys.argv[1:]
