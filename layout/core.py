@@ -515,11 +515,11 @@ def island(c, x, w, l, fingers):
     return length, sds, gates
 
 
-def finger_row(c, y, flavour, rows_devs, order, rail, body, dummy_l=None):
-    """A row of islands at height y: fingers in the order given (device names, one entry a
+def finger_row(flavour, rows_devs, order, body, dummy_l=None):
+    """A row of islands in its own cell, diffusion from y = 0: fingers in the order given (device names, one entry a
     finger), each island's fingers sharing source/drain where the nets allow, a new island
     where they don't or W changes; a dummy island (gate, source and drain on the body net)
-    at each end. Returns the pins in the cell's frame, the row's extent and its W's top."""
+    at each end. Returns the cell, its pins (in its own frame), its length and largest W."""
     implant, marker, well = FLAVOUR[flavour]
     sub = LAYOUT.create_cell(f"row_{len(_ROWS)}")
     _ROWS.append(sub)
@@ -560,10 +560,14 @@ def finger_row(c, y, flavour, rows_devs, order, rail, body, dummy_l=None):
     box(sub, implant, -0.125, -0.125, length + 0.125, wmax + 0.125)
     if marker:
         box(sub, marker, -0.18, -0.18, length + 0.18, wmax + 0.18)
-    c.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, False, 0, nm(y))))
-    sds = [(n, px, y + py) for (n, px, py) in sds]
-    gates = [(n, px, y + py) for (n, px, py) in gates]
-    return {"sd": sds, "g": gates, "len": length, "w": wmax, "y": y}
+    return {"cell": sub, "sd": sds, "g": gates, "len": length, "w": wmax}
+
+
+def put(c, row, x, y):
+    """Place a finger row with its diffusion's lower left corner at (x, y); its pins move too."""
+    c.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, False, nm(x), nm(y))))
+    row["sd"] = [(n, x + px, y + py) for (n, px, py) in row["sd"]]
+    row["g"] = [(n, x + px, y + py) for (n, px, py) in row["g"]]
 
 
 _ROWS = []
@@ -572,8 +576,10 @@ _ROWS = []
 def comparator():
     """The comparator (cells/comparator.spice): rows of fingers from the bottom up, each row
     with its tap strip below, its source/drain tracks (met2) between the tap and the
-    diffusion and its gate tracks (met2) above; every net that spans rows climbs a met1
-    column in the channel on the left, o1's innermost. Dummies at each row's ends."""
+    diffusion and its gate tracks (met2) above, dummies at its ends. o1 is kept short: its
+    rows sit one above the other, shifted so that their o1 pins line up, joined by one met3
+    spine; its tracks lie next to the diffusion. Every other net that spans rows climbs a
+    met1 column in the channel on the left of the rows."""
     # ---- devices as in the schematic: flavour, d, g, s, b, W (w times m), L, fingers
     DEV = {
         "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 3.0, 4, 1),
@@ -592,59 +598,60 @@ def comparator():
     }
     # ---- rows, bottom up: fingers in order (input pair A B B A, mirror interdigitated)
     ROWS = [
-        ["m6", "m6r", "m6", "m6", "m0"],
         ["m8"],
+        ["m6", "m6r", "m6", "m6", "m0"],
         ["m1", "m2", "m2", "m1"],
         ["m3", "m4", "m5r"],
+        ["m5"],
         ["c1"],
         ["c2"],
-        ["m5"],
         ["m7"],
     ]
     PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
-    FIRST = ["o1"]                             # innermost channel columns: o1's wire short
+    SPINE = "o1"                               # the net on the met3 spine
     c = LAYOUT.create_cell("comparator")
-    for r in ROWS:
-        for n in r:
-            assert DEV[n][0] == DEV[r[0]][0], f"one flavour a row: {r}"
     count = {}
     for r in ROWS:
         for n in r:
+            assert DEV[n][0] == DEV[r[0]][0] and DEV[n][4] == DEV[r[0]][4], f"a row: {r}"
             count[n] = count.get(n, 0) + 1
     for n, d in DEV.items():
         assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
+    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for r in ROWS]
+    # ---- shift the rows that reach o1 so that their o1 pins line up on the spine
+    def centre(row):
+        xs = [q for (n, q, _) in row["sd"] + row["g"] if n == SPINE]
+        return sum(xs) / len(xs) if xs else None
+    xsp = round(max(centre(row) for row in rows if centre(row) is not None), 2)
     tracks = {}                                # net: [(y, x_from, x_to)] on met2
     y = 0.0
     wells = []                                 # (body, x0, y0, x1, y1)
-    prev_p = None
-    for r in ROWS:
-        fl = DEV[r[0]][0]
-        body = DEV[r[0]][4]
+    prev = None
+    for r, row in zip(ROWS, rows):
+        fl, body = DEV[r[0]][0], DEV[r[0]][4]
         pmos = FLAVOUR[fl][2]
-        sdn = []
-        gn = []
+        dx = round(xsp - centre(row), 2) if centre(row) is not None else 0.0
+        sdn, gn = [], []
         for n in r:
-            _, d, g, s, b, *_ = DEV[n]
-            assert b == body, f"one body a row: {r}"
-            for m in (d, s):
-                if m != body and m not in sdn:
-                    sdn.append(m)
-            if g not in gn:
+            _, d, g, s_, *_ = DEV[n]
+            sdn += [m for m in (d, s_) if m != body and m not in sdn]
+            if g not in gn and g != body:
                 gn.append(g)
-        sdn.sort(key=lambda m: m not in FIRST)
+        sdn.sort(key=lambda m: m != SPINE)     # o1 next to the diffusion
+        gn.sort(key=lambda m: m != SPINE)
         # vertical plan of the row: tap, sd tracks, diffusion, gate tracks
-        if prev_p is not None and (prev_p != (pmos, body)):
+        if prev is not None and prev != (pmos, body):
             y += 1.5 if pmos else 0.6          # n-well to n-well 1.27, n-well to ndiff 0.34
         yt = y + 0.16
         ysd = [yt + 0.5 + TRACK * k for k in range(len(sdn))][::-1]
         y0 = (ysd[0] if ysd else yt) + 0.45
-        row = finger_row(c, y0, fl, DEV, r, "vdd" if pmos else "vss", body)
+        put(c, row, dx, y0)
         length, w = row["len"], row["w"]
         yg = [y0 + w + 0.95 + TRACK * k for k in range(len(gn))]
         # tap strip and the body's way to the channel
-        tap(c, "n" if pmos else "p", 0, yt - 0.145, length, yt + 0.145)
-        via(c, "via", 0.2, yt)
-        tracks.setdefault(body, []).append((yt, 0.2, 0.2))
+        tap(c, "n" if pmos else "p", dx, yt - 0.145, dx + length, yt + 0.145)
+        via(c, "via", dx + 0.2, yt)
+        tracks.setdefault(body, []).append((yt, dx + 0.2, dx + 0.2))
         for (n, px, py) in row["sd"]:
             if n == body:                      # straight down to the tap
                 box(c, "m1", px - 0.115, yt, px + 0.115, py + 0.1)
@@ -654,33 +661,33 @@ def comparator():
                 via(c, "via", px, ty)
                 tracks.setdefault(n, []).append((ty, px, px))
         for (n, px, py) in row["g"]:
-            if n == body and n not in gn[:0]:
-                if all(DEV[m][2] != n for m in r):   # a dummy: gate to its left source/drain
-                    sx = max(q for (m, q, _) in row["sd"] if q < px)
-                    sx1 = min(q for (m, q, _) in row["sd"] if q > px)
-                    box(c, "m1", sx - 0.115, y0 + 0.2, sx1 + 0.115, py + 0.16)
-                    continue
+            if n == body:                      # a dummy: gate to its source and drain
+                sx = max(q for (m, q, _) in row["sd"] if q < px)
+                sx1 = min(q for (m, q, _) in row["sd"] if q > px)
+                box(c, "m1", sx - 0.115, y0 + 0.2, sx1 + 0.115, py + 0.16)
+                continue
             ty = yg[gn.index(n)]
             box(c, "m1", px - 0.115, py, px + 0.115, ty)
             via(c, "via", px, ty)
             tracks.setdefault(n, []).append((ty, px, px))
-        top = (yg[-1] if yg else y0 + w + 0.6) + 0.16
         if pmos:
-            wells.append([body, -0.4, yt - 0.345, length + 0.18, y0 + w + 0.18])
-        prev_p = (pmos, body)
-        y = top + 0.5
+            wells.append([body, dx - 0.4, yt - 0.345, dx + length + 0.18, y0 + w + 0.18])
+        prev = (pmos, body)
+        y = (yg[-1] if yg else y0 + w + 0.6) + 0.66
     # ---- wells: one box a row, joined where the next row has the same body
     for k, wl in enumerate(wells):
         if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
             wl[4] = wells[k + 1][2]
+            wl[1] = min(wl[1], wells[k + 1][1])
+            wells[k + 1][1] = wl[1]
+            wl[3] = wells[k + 1][3] = max(wl[3], wells[k + 1][3])
         box(c, "nwell", *wl[1:])
-    # ---- the channel: a met1 column for each net on more than one track or a port
-    order = sorted(tracks, key=lambda n: (n not in FIRST, n in ("vdd", "vss"), n))
+    # ---- the channel: a met1 column for each other net on more than one track
+    order = sorted((n for n in tracks if n != SPINE), key=lambda n: (n in ("vdd", "vss"), n))
     xcol = {}
     k = 0
     for n in order:
-        ts = tracks[n]
-        if len(set(t[0] for t in ts)) > 1:
+        if len(set(t[0] for t in tracks[n])) > 1:
             xcol[n] = -0.8 - COLP * k
             k += 1
     for n, ts in tracks.items():
@@ -689,10 +696,15 @@ def comparator():
             if n in xcol:
                 xs.append(xcol[n])
                 via(c, "via", xcol[n], ty)
+            if n == SPINE:
+                xs.append(xsp)
+                via(c, "via2", xsp, ty)
             box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
+        yy = [t[0] for t in ts]
         if n in xcol:
-            yy = [t[0] for t in ts]
             box(c, "m1", xcol[n] - 0.13, min(yy) - 0.16, xcol[n] + 0.13, max(yy) + 0.16)
+        if n == SPINE:
+            box(c, "m3", xsp - 0.15, min(yy), xsp + 0.15, max(yy))
     # ---- ports, on the top cell's metal
     for p in PORTS:
         if p in xcol:
@@ -730,12 +742,15 @@ def png(cell, path, width=900):
     idx = view.load_layout(os.path.join(ROOT, "build", "gds", f"{cell}.gds"), True)
     colours = {"m3": "#3050ff", "capm": "#c0c0c0", "m4": "#c02020", "diff": "#20a020",
                "poly": "#d0a000", "m1": "#8020c0", "m2": "#00a0a0", "tap": "#606060"}
+    if cell == "comparator":                   # devices: wells, diffusion, poly, li, met1-3
+        colours = {"nwell": "#e8e0a0", "diff": "#20a020", "tap": "#606060", "poly": "#d04000",
+                   "li": "#a0a0ff", "m1": "#8020c0", "m2": "#00a0a0", "m3": "#3050ff"}
     for name, col in colours.items():
         lp = lay.LayerPropertiesNode()
         lp.source = f"{L[name][0]}/{L[name][1]}@1"
         lp.fill_color = int(col[1:], 16)
         lp.frame_color = int(col[1:], 16)
-        lp.dither_pattern = 1 if name in ("m3",) else 5
+        lp.dither_pattern = 1 if name in ("m3",) or (cell == "comparator" and name == "nwell") else 5
         view.insert_layer(view.end_layers(), lp)
     view.max_hier()
     view.zoom_fit()
