@@ -3,9 +3,11 @@
     $PYTHON_EXE layout/core.py [CELL ...]        writes build/gds/CELL.gds (default: capbank)
     $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png; this command
                                                  drew the committed picture
+    $PYTHON_EXE layout/core.py comparator --png  build/gds/comparator.gds and
+                                                 docs/comparator_layout.png (likewise)
 
-The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels);
-the second draws the cells. Lengths in um; the database unit is 1 nm.
+The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels,
+rows of fingers); the second draws the cells. Lengths in um; the database unit is 1 nm.
 """
 import os
 import sys

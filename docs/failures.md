@@ -191,3 +191,31 @@ plan costs 28 fF at code 0 against switches under the units, and the bank alone 
 the 54 fF (2 % of C(code 0)) that the architecture allows all non-C_u capacitance on a ramp
 node at codes 0 and 1 (65.9 and 68.3 fF, tt). The least code step of the bank alone is 6 to 7:
 4.86 % (tt; 5.26 % for bare units).
+
+## Layout: comparator
+
+### comparator: dummy gates left floating, and a dummy's gate strap too near its drain
+First drawing (`signoff run signoff/comparator.toml --only drc,lvs`, 2026-12-22): LVS found
+one nfet_01v8 too many and a net with one gate on it. The strap that ties a dummy's gate to
+its source and drain started at half the row's largest W, above the gate pad of a dummy only
+0.42 um wide, so it never reached the dummy's source. Magic and KLayout also found met1
+spacing 0.135 um (met1.2) between that strap and the dummy's other source/drain at L = 0.5.
+Fix: the strap starts 0.2 um above the diffusion's lower edge and covers both of the dummy's
+source/drain columns (all of a dummy's terminals are on its body net). DRC clean, LVS match.
+
+### comparator: rows shifted by an off-grid amount
+Lining up the rows' o1 pins moved rows by fractions of the 5 nm grid: KLayout's x.1b
+(OFFGRID) on every layer of the moved rows. Fix: the spine's x and each row's shift are
+rounded to 10 nm.
+
+### comparator: o1's wiring on the first cut, and the delay share on the extracted cell
+Delay share 2 t_d/T at code 4 (comparator bench on the extracted comparator, tt,
+`signoff run signoff/comparator.toml`, 2026-12-22); the first cut gives 2.53 % on its
+schematic (signoff/pending, comparator-share):
+- o1's tracks led, like every other net, to a met1 column in the channel left of the rows:
+  o1 carried about 14 fF of wiring (5.1 fF of it to g), all nets 97 fF; share 4.32 %.
+- o1's rows shifted so that their o1 pins line up, joined by one met3 spine, its tracks
+  next to the diffusion: o1 about 7.6 fF (3.6 fF of it to vss, most through the n-well of
+  the clamp whose body is o1); share 3.92 %.
+The first cut's stage 1 integrates on o1 (design review, R2), so o1's few fF of wiring move
+its delay by the square root of the load: the row needs the redesigned comparator.
