@@ -1,50 +1,67 @@
-* comparator: two-stage continuous-time comparator of appraise-rc (first cut).
+* comparator: two-stage continuous-time comparator of appraise-rc.
 * Ports (architecture, section 2): vdd vss vbn vbp inp inn out; out high when inp > inn.
 * inp is the ramp on a timing capacitor (VSS up to about VDD - 0.2 V), inn = vth = VDD/2.
 *
-* Stage 1: NMOS-LVT pair (the only pair with headroom at vth = 0.81 V, VDD = 1.62 V)
-*   on a 0.75 uA tail, PMOS-LVT mirror load. The diode side is on inp, so the ramp node
-*   sees the low-impedance node g and no Miller gain. Two anti-parallel PMOS-LVT diodes
-*   from o1 to g clamp the swing of o1 to about one VSG either side of balance, so o1
-*   starts near its trip point when the ramp arrives and comes back fast after a reset.
-* Stage 2: PMOS common source M5 on o1 into an NMOS sink M6. M6's current is a copy of
-*   a replica M5r of the mirror (gate at g), so the trip point of stage 2 is set by the
-*   ratio of M5 to M5r and M6 to M6r, not by the bias rail.
-* Output: one inverter (hvt PMOS, as the sc_hd cells) gives rail-to-rail levels and
-*   edges of a few ns into a sky130_fd_sc_hd gate input.
-* Current at tt, 1.8 V, 27 C: tail 0.75 + replica 0.37 + stage 2 1.1 uA, about 2.4 uA.
-* vbp is not used by this first cut (kept for the port order).
+* The delay is stage 1 integrating on o1: t_d ~ sqrt(2*C_o1*dV/(gm*slope)), dV being o1's
+* idle distance from stage 2's trip point (design review, "Review of the first cut", R2).
+* Here dV is set by ratios of replica devices at bias-unit currents, not by one PMOS
+* threshold: o1 idles dV above the trip level, held there by a clamp whose gate comes from
+* a replica of the trip device and of the clamp itself.
+*
+* Stage 1: NMOS-LVT pair (the only pair with headroom at vth = 0.81 V, VDD = 1.62 V) on a
+*   tail of two bias units, PMOS-LVT mirror with its diode g on the inn side: while
+*   inp < inn the mirror pushes the whole tail into o1 and o1 idles high, on the clamp.
+*   When inp passes inn, M1 pulls o1 down through the trip point. The inn side is the
+*   low-impedance one, so the threshold tap shared by both comparators sees no Miller
+*   kick; inp carries M1's Miller part, which flows only after the crossing.
+* Clamp: PMOS-LVT follower Mc, source o1, gate vgc, drain vss: it sinks the tail current
+*   once o1 reaches vgc + VSG_c. Replica chain Mr1 (4 copies of M5) and Mr2 (4 copies of
+*   Mc) on half a bias unit: vgc = VDD - VSG_r1 - VSG_r2, so o1 idles at
+*   VDD - VSG_r1(I/2) - VSG_r2(I/2) + VSG_c(2I), against the trip level VDD - VSG_5(I):
+*   dV = [VSG_5(I) - VSG_r1(I/2)] + [VSG_c(2I) - VSG_r2(I/2)], each bracket n*UT*ln of a
+*   current-density ratio (8 and 16) in weak inversion; the thresholds cancel pairwise.
+*   dV from DC sweeps of this cell with the bias cell (o1 idle less o1 at the trip, inp
+*   at 0.4 V, 2026-12-22): 225 mV tt, 232 mV ss_cold_lowrc, 196 mV ff_hot_highrc.
+* Stage 2: PMOS-LVT common source M5 on o1 against one NMOS bias unit M6: o2 low while o1
+*   idles (M5 off), high once o1 falls below VDD - VSG_5(I).
+* Output: two minimum inverters (o2 -> o3 -> out), rail-to-rail edges into a sc_hd gate.
+* Layout: keep o1 short (M1 and M4 drains, Mc source, M5 gate): each fF on o1 lengthens
+*   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
+*   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well.
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
 .subckt comparator vdd vss vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
-xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4
-*    tail: 1.5 NMOS units (vbn unit is W=2 L=4 at 0.5 uA), 0.75 uA; more gm for t_d
-xm1 g inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-*    pair: W*L = 12 um2 gives sigma(dVt) = 5.46 mV*sqrt(2/12) = 2.2 mV; weak inversion
-*    at 0.37 uA a side for the most gm per uA; larger would load the ramp (cin)
-xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    mirror: narrow and long, so it runs in strong inversion with gm well below the
-*    pair's; its large Vt mismatch (10.9 mV*um) then adds under 1 mV at the input
-xc1 o1 o1 g g sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    lower clamp: holds o1 about one VSG below g while inp is below inn (idle);
-*    well at its source g. L = 0.5: L = 0.35 leaks at ff, 85 C and kills stage-1 gain
-xc2 g g o1 o1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    upper clamp: holds o1 one VSG above g after the crossing, for a fast recovery
+xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2
+*    tail: 2 NMOS bias units (the unit is W=2 L=4, 0.5 uA at tt), 1.0 uA; the most
+*    stage-1 current that keeps the comparator within its 2.5 uA
+xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 g inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+*    pair: W*L = 12 um2 a side gives sigma(dVt) = 5.46 mV*um*sqrt(2/12) = 2.2 mV; weak
+*    inversion for the most gm per uA; larger would load the ramp. m=2 for common centroid
+xm3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2
+xm4 o1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*    mirror: carries the whole tail into o1 at idle with o1 only dV + VSG_5 below VDD
+*    (VSD 0.13 V at ff_hot_highrc), so its overdrive stays small (W/L = 4/3); 12 um2 a
+*    side keeps its mismatch near the pair's
+* --- clamp and its replica chain --------------------------------------------
+xmc vss vgc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*    clamp follower: sinks the 1.0 uA tail at idle; L = 1, the same as Mr2 and M5
+xmr2 vgc vgc n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4
+*    4 copies of Mc on half a unit: density 16 times lower than Mc's, the second term of dV
+xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4
+*    4 copies of M5 on half a unit: density 8 times lower than M5's at its trip current
+xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+*    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
 * --- stage 2 -----------------------------------------------------------------
-xm5r d6 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    replica of the mirror (same size as M3): carries the balance current, 0.37 uA
-xm6r d6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    its diode; long L so that the 1:3 copy below is well defined
-xm6 o2 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    stage-2 sink: 3 x replica, about 1.1 uA; sets o2's falling slew (out's rising edge)
-xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    stage-2 input: W/L 2.7 x M5r, so it equals M6 near balance; L = 3 keeps its gate
-*    (about 10 fF) a small part of o1's load; L = 2 tripped late, L = 4 failed at ff_hot
-* --- output inverter ----------------------------------------------------------
-xm7 out o2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-*    hvt pull-up (as the sc_hd cells): off with o2 a little below VDD at ff, 85 C
-xm8 out o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    minimum pull-down; a few ns edges into one nor2_1 input
+xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+*    trip device: weak inversion at one unit, a small gate on o1
+xm6 o2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+*    one bias unit, 0.5 uA: sets the trip current; conducts only while M5 is on
+* --- output inverters ---------------------------------------------------------
+xm7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm8 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    first inverter: minimum, hvt pull-up as the sc_hd cells (off with o2 low at ff, 85 C)
+xm9 out o3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm10 out o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    second inverter: restores the polarity; sub-ns edges into one nor2_1 input
 .ends comparator
