@@ -583,31 +583,35 @@ def comparator():
     spine; its tracks lie next to the diffusion. Every other net that spans rows climbs a
     met1 column in the channel on the left of the rows."""
     # ---- devices as in the schematic: flavour, d, g, s, b, W (w times m), L, fingers
+    # (one finger a copy: m in the schematic is drawn as that many fingers)
     DEV = {
-        "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 3.0, 4, 1),
-        "m1": ("nfet_01v8_lvt", "g", "inp", "tail", "vss", 6.0, 2, 2),
-        "m2": ("nfet_01v8_lvt", "o1", "inn", "tail", "vss", 6.0, 2, 2),
-        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 0.42, 8, 1),
-        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 0.42, 8, 1),
-        "c1": ("pfet_01v8_lvt", "o1", "o1", "g", "g", 0.42, 0.5, 1),
-        "c2": ("pfet_01v8_lvt", "g", "g", "o1", "o1", 0.42, 0.5, 1),
-        "m5r": ("pfet_01v8_lvt", "d6", "g", "vdd", "vdd", 0.42, 8, 1),
-        "m6r": ("nfet_01v8", "d6", "d6", "vss", "vss", 0.42, 4, 1),
-        "m6": ("nfet_01v8", "o2", "d6", "vss", "vss", 1.26, 4, 3),
-        "m5": ("pfet_01v8_lvt", "o2", "o1", "vdd", "vdd", 0.42, 3, 1),
-        "m7": ("pfet_01v8_hvt", "out", "o2", "vdd", "vdd", 0.84, 0.15, 1),
-        "m8": ("nfet_01v8", "out", "o2", "vss", "vss", 0.42, 0.15, 1),
+        "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 4.0, 4, 2),       # tail, 2 bias units
+        "m1": ("nfet_01v8_lvt", "o1", "inp", "tail", "vss", 6.0, 2, 2),    # pair, inp side
+        "m2": ("nfet_01v8_lvt", "g", "inn", "tail", "vss", 6.0, 2, 2),     # pair, inn side
+        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 4.0, 3, 2),        # mirror diode
+        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 4.0, 3, 2),       # mirror out
+        "mc": ("pfet_01v8_lvt", "vss", "vgc", "o1", "vdd", 4.0, 1, 1),     # clamp follower
+        "mr2": ("pfet_01v8_lvt", "vgc", "vgc", "n1", "vdd", 16.0, 1, 4),   # 4 copies of mc
+        "mr1": ("pfet_01v8_lvt", "n1", "n1", "vdd", "vdd", 3.36, 1, 4),    # 4 copies of m5
+        "mb": ("nfet_01v8", "vgc", "vbn", "vss", "vss", 1.0, 4, 1),        # half a bias unit
+        "m5": ("pfet_01v8_lvt", "o2", "o1", "vdd", "vdd", 0.84, 1, 1),     # trip device
+        "m6": ("nfet_01v8", "o2", "vbn", "vss", "vss", 2.0, 4, 1),         # one bias unit
+        "m7": ("pfet_01v8_hvt", "o3", "o2", "vdd", "vdd", 0.84, 0.15, 1),  # inverter 1
+        "m8": ("nfet_01v8", "o3", "o2", "vss", "vss", 0.42, 0.15, 1),
+        "m9": ("pfet_01v8_hvt", "out", "o3", "vdd", "vdd", 0.84, 0.15, 1),  # inverter 2
+        "m10": ("nfet_01v8", "out", "o3", "vss", "vss", 0.42, 0.15, 1),
     }
-    # ---- rows, bottom up: fingers in order (input pair A B B A, mirror interdigitated)
+    # ---- rows, bottom up, fingers left to right: the pair B A A B with o1 (A's drain) in
+    # the middle, the mirror interdigitated likewise, each copy pair (mc in mr2, m5 in mr1)
+    # with the single device at the centre; the rows on o1 one above the other
     ROWS = [
-        ["m8"],
-        ["m6", "m6r", "m6", "m6", "m0"],
-        ["m1", "m2", "m2", "m1"],
-        ["m3", "m4", "m5r"],
-        ["m5"],
-        ["c1"],
-        ["c2"],
-        ["m7"],
+        ["m8", "m10"],
+        ["m6", "m0", "m0", "mb"],
+        ["m2", "m1", "m1", "m2"],
+        ["m3", "m4", "m4", "m3"],
+        ["mr1", "mr1", "m5", "mr1", "mr1"],
+        ["mr2", "mr2", "mc", "mr2", "mr2"],
+        ["m7", "m9"],
     ]
     PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
     SPINE = "o1"                               # the net on the met3 spine
