@@ -565,11 +565,13 @@ def finger_row(flavour, rows_devs, order, body, dummy_l=None):
     return {"cell": sub, "sd": sds, "g": gates, "len": length, "w": wmax}
 
 
-def put(c, row, x, y):
-    """Place a finger row with its diffusion's lower left corner at (x, y); its pins move too."""
-    c.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, False, nm(x), nm(y))))
-    row["sd"] = [(n, x + px, y + py) for (n, px, py) in row["sd"]]
-    row["g"] = [(n, x + px, y + py) for (n, px, py) in row["g"]]
+def put(c, row, x, y, flip=False):
+    """Place a finger row with its diffusion's lower left corner at (x, y), or, flipped
+    upside down, its upper left corner; its pins move too."""
+    sg = -1 if flip else 1
+    c.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, flip, nm(x), nm(y))))
+    row["sd"] = [(n, x + px, y + sg * py) for (n, px, py) in row["sd"]]
+    row["g"] = [(n, x + px, y + sg * py) for (n, px, py) in row["g"]]
 
 
 _ROWS = []
@@ -605,25 +607,26 @@ def comparator():
     # the middle, the mirror interdigitated likewise, each copy pair (mc in mr2, m5 in mr1)
     # with the single device at the centre; the rows on o1 one above the other
     ROWS = [
-        ["m8", "m10"],
-        ["m6", "m0", "m0", "mb"],
-        ["m2", "m1", "m1", "m2"],
+        ["m0", "m0", "mb"],
+        ["^", "m2", "m1", "m1", "m2"],
         ["m3", "m4", "m4", "m3"],
-        ["mr1", "mr1", "m5", "mr1", "mr1"],
         ["mr2", "mr2", "mc", "mr2", "mr2"],
-        ["m7", "m9"],
+        ["^", "mr1", "mr1", "m5", "mr1", "mr1"],
+        ["^", "m7", "m9"],
+        ["m6", "m8", "m10"],
     ]
     PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
     SPINE = "o1"                               # the net on the met3 spine
     c = LAYOUT.create_cell("comparator")
     count = {}
-    for r in ROWS:
+    spec = [(r[0] == "^", [n for n in r if n != "^"]) for r in ROWS]
+    for (_, r) in spec:
         for n in r:
             assert DEV[n][0] == DEV[r[0]][0] and DEV[n][4] == DEV[r[0]][4], f"a row: {r}"
             count[n] = count.get(n, 0) + 1
     for n, d in DEV.items():
         assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
-    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for r in ROWS]
+    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for (_, r) in spec]
     # ---- shift the rows that reach o1 so that their o1 pins line up on the spine
     def centre(row):
         xs = [q for (n, q, _) in row["sd"] + row["g"] if n == SPINE]
@@ -633,7 +636,7 @@ def comparator():
     y = 0.0
     wells = []                                 # (body, x0, y0, x1, y1)
     prev = None
-    for r, row in zip(ROWS, rows):
+    for (flip, r), row in zip(spec, rows):
         fl, body = DEV[r[0]][0], DEV[r[0]][4]
         pmos = FLAVOUR[fl][2]
         dx = round(xsp - centre(row), 2) if centre(row) is not None else 0.0
@@ -643,43 +646,51 @@ def comparator():
             sdn += [m for m in (d, s_) if m != body and m not in sdn]
             if g not in gn and g != body:
                 gn.append(g)
-        sdn.sort(key=lambda m: m != SPINE)     # o1 next to the diffusion
-        gn.sort(key=lambda m: m != SPINE)
-        # vertical plan of the row: tap, sd tracks, diffusion, gate tracks
-        if prev is not None and prev != (pmos, body):
-            y += 1.5 if pmos else 0.6          # n-well to n-well 1.27, n-well to ndiff 0.34
-        yt = y + 0.16
-        ysd = [yt + 0.5 + TRACK * k for k in range(len(sdn))][::-1]
-        y0 = (ysd[0] if ysd else yt) + 0.45
-        put(c, row, dx, y0)
+        sdn.sort(key=lambda m: m == SPINE)     # o1 outermost: the spine ends there
+        gn.sort(key=lambda m: m == SPINE)
         length, w = row["len"], row["w"]
-        yg = [y0 + w + 0.95 + TRACK * k for k in range(len(gn))]
+        # vertical plan of the row, bottom up: tap, sd tracks, diffusion, gate tracks; or,
+        # flipped (sg = -1), gate tracks, diffusion (hanging from y0), sd tracks, tap
+        if prev is not None and prev[:2] != (pmos, body):
+            y += 1.5 if pmos else 0.6          # n-well to n-well 1.27, n-well to ndiff 0.34
+        elif prev is not None and prev[2] and not flip:
+            y += 0.2                           # two tap strips face: implant spacing 0.38
+        sg = -1 if flip else 1
+        if not flip:
+            y0 = y + 0.16 + 0.45 + TRACK * len(sdn)
+        else:
+            y0 = y + (0.16 + TRACK * (len(gn) - 1) + 0.95 if gn else 0.6) + w
+        ysd = [y0 - sg * (0.45 + TRACK * k) for k in range(len(sdn))]
+        yg = [y0 + sg * (w + 0.95 + TRACK * k) for k in range(len(gn))]
+        yt = y0 - sg * (0.45 + TRACK * len(sdn))
+        put(c, row, dx, y0, flip)
         # tap strip and the body's way to the channel
         tap(c, "n" if pmos else "p", dx, yt - 0.145, dx + length, yt + 0.145)
-        via(c, "via", dx + 0.2, yt)
-        tracks.setdefault(body, []).append((yt, dx + 0.2, dx + 0.2))
+        tracks.setdefault(body, []).append((yt, dx + 0.3, dx + length - 0.3))
         for (n, px, py) in row["sd"]:
-            if n == body:                      # straight down to the tap
-                box(c, "m1", px - 0.115, yt, px + 0.115, py + 0.1)
+            if n == body:                      # straight to the tap
+                box(c, "m1", px - 0.115, yt, px + 0.115, py + sg * 0.1)
             else:
                 ty = ysd[sdn.index(n)]
-                box(c, "m1", px - 0.115, ty, px + 0.115, py + 0.1)
+                box(c, "m1", px - 0.115, ty, px + 0.115, py + sg * 0.1)
                 via(c, "via", px, ty)
                 tracks.setdefault(n, []).append((ty, px, px))
         for (n, px, py) in row["g"]:
             if n == body:                      # a dummy: gate to its source and drain
                 sx = max(q for (m, q, _) in row["sd"] if q < px)
                 sx1 = min(q for (m, q, _) in row["sd"] if q > px)
-                box(c, "m1", sx - 0.115, y0 + 0.2, sx1 + 0.115, py + 0.16)
+                box(c, "m1", sx - 0.115, y0 + sg * 0.2, sx1 + 0.115, py + sg * 0.16)
                 continue
             ty = yg[gn.index(n)]
             box(c, "m1", px - 0.115, py, px + 0.115, ty)
             via(c, "via", px, ty)
             tracks.setdefault(n, []).append((ty, px, px))
+        ends = sorted([yt - 0.16, yt + 0.16, y0 + sg * (w + 0.6)] + [v + sg * 0.16 for v in yg])
         if pmos:
-            wells.append([body, dx - 0.4, yt - 0.345, dx + length + 0.18, y0 + w + 0.18])
-        prev = (pmos, body)
-        y = (yg[-1] if yg else y0 + w + 0.6) + 0.66
+            wells.append([body, dx - 0.4, min(yt - 0.345, y0 - w - 0.18),
+                          dx + length + 0.18, max(yt + 0.345, y0 + w + 0.18)])
+        prev = (pmos, body, flip)
+        y = ends[-1] + 0.5
     # ---- wells: one box a row, joined where the next row has the same body
     for k, wl in enumerate(wells):
         if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
@@ -688,42 +699,60 @@ def comparator():
             wells[k + 1][1] = wl[1]
             wl[3] = wells[k + 1][3] = max(wl[3], wells[k + 1][3])
         box(c, "nwell", *wl[1:])
-    # ---- the channel: a met1 column for each other net on more than one track
-    order = sorted((n for n in tracks if n != SPINE), key=lambda n: (n in ("vdd", "vss"), n))
-    xcol = {}
-    k = 0
+    # ---- verticals: each net on more than one track gets one met3 line, o1's at the spine,
+    # the others as near the middle of their pins as the lines already drawn allow
+    # (0.8 apart, KEEP from the spine); a tap strip is met there by a via at any point
+    KEEP = 2.0
+    PRIO = [SPINE, "o2", "g", "o3", "out", "tail"]
+    order = sorted(tracks, key=lambda n: (n in ("vdd", "vss"), PRIO.index(n) if n in PRIO
+                                          else len(PRIO), n))
+    xv, lines = {}, []
     for n in order:
-        if len(set(t[0] for t in tracks[n])) > 1:
-            xcol[n] = -0.8 - COLP * k
-            k += 1
+        ts = tracks[n]
+        yy = [t[0] for t in ts]
+        if len(set(yy)) < 2:
+            continue
+        pins = sorted(t[1] for t in ts if t[1] == t[2])
+        if n == SPINE:
+            x = xsp
+        else:
+            lo = max(t[1] for t in ts)             # within every tap strip if it can
+            hi = min(t[2] for t in ts)
+            pref = pins[len(pins) // 2] if pins else (lo + hi) / 2
+            for k in range(80):
+                x = round(pref + 0.8 * ((k + 1) // 2) * (1 if k % 2 else -1), 2)
+                if all(abs(x - x1) >= (KEEP if m == SPINE else 0.8) or min(yy) > y1b + 0.5
+                       or max(yy) < y1a - 0.5 for (m, x1, y1a, y1b) in lines):
+                    break
+        xv[n] = x
+        lines.append((n, x, min(yy), max(yy)))
     for n, ts in tracks.items():
         for ty in sorted(set(t[0] for t in ts)):
-            xs = [t[1] for t in ts if t[0] == ty] + [t[2] for t in ts if t[0] == ty]
-            if n in xcol:
-                xs.append(xcol[n])
-                via(c, "via", xcol[n], ty)
-            if n == SPINE:
-                xs.append(xsp)
-                via(c, "via2", xsp, ty)
+            here = [t for t in ts if t[0] == ty]
+            xs = [t[1] for t in here if t[1] == t[2]]
+            for (_, a0, a1) in (t for t in here if t[1] != t[2]):   # a tap strip
+                xt = min(max(xv.get(n, a0), a0), a1)
+                via(c, "via", xt, ty)
+                xs.append(xt)
+            if n in xv:
+                xs.append(xv[n])
+                via(c, "via2", xv[n], ty)
             box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
-        yy = [t[0] for t in ts]
-        if n in xcol:
-            box(c, "m1", xcol[n] - 0.13, min(yy) - 0.16, xcol[n] + 0.13, max(yy) + 0.16)
-        if n == SPINE:
-            box(c, "m3", xsp - 0.15, min(yy), xsp + 0.15, max(yy))
+        if n in xv:
+            yy = [t[0] for t in ts]
+            box(c, "m3", xv[n] - 0.15, min(yy), xv[n] + 0.15, max(yy))
     # ---- ports, on the top cell's metal
+    x0 = min(x for (_, x, _, _) in lines) - 1.0
     for p in PORTS:
-        if p in xcol:
+        if p in xv:
             yy = [t[0] for t in tracks[p]]
-            label(c, "m1", xcol[p], (min(yy) + max(yy)) / 2, p)
+            label(c, "m3", xv[p], (min(yy) + max(yy)) / 2, p)
         elif p in tracks:
-            ty, x0, x1 = tracks[p][0]
-            label(c, "m2", x0, ty, p)
+            ty, xa, xb = tracks[p][0]
+            label(c, "m2", xa, ty, p)
         else:                                  # a port no device uses: a labelled stub
-            xs = -0.8 - COLP * k
-            k += 1
-            box(c, "m2", xs - 0.1, 0.0, xs + 0.1, 0.6)
-            label(c, "m2", xs, 0.3, p)
+            box(c, "m2", x0 - 0.1, 0.0, x0 + 0.1, 0.6)
+            label(c, "m2", x0, 0.3, p)
     return c
 
 
