@@ -701,8 +701,8 @@ def comparator():
         box(c, "nwell", *wl[1:])
     # ---- verticals: each net on more than one track gets one met3 line, o1's at the spine,
     # the others as near the middle of their pins as the lines already drawn allow
-    # (0.8 apart, KEEP from the spine); a tap strip is met there by a via at any point
-    KEEP = 2.0
+    # (0.8 apart, or KEEP from the fast nodes); a tap strip is met there by a via anywhere
+    KEEP = {SPINE: 2.0, "o2": 1.6}
     PRIO = [SPINE, "o2", "g", "o3", "out", "tail"]
     order = sorted(tracks, key=lambda n: (n in ("vdd", "vss"), PRIO.index(n) if n in PRIO
                                           else len(PRIO), n))
@@ -721,8 +721,9 @@ def comparator():
             pref = pins[len(pins) // 2] if pins else (lo + hi) / 2
             for k in range(80):
                 x = round(pref + 0.8 * ((k + 1) // 2) * (1 if k % 2 else -1), 2)
-                if all(abs(x - x1) >= (KEEP if m == SPINE else 0.8) or min(yy) > y1b + 0.5
-                       or max(yy) < y1a - 0.5 for (m, x1, y1a, y1b) in lines):
+                if all(abs(x - x1) >= max(0.8, KEEP.get(m, 0), KEEP.get(n, 0))
+                       or min(yy) > y1b + 0.5 or max(yy) < y1a - 0.5
+                       for (m, x1, y1a, y1b) in lines):
                     break
         xv[n] = x
         lines.append((n, x, min(yy), max(yy)))
