@@ -590,10 +590,10 @@ def comparator():
         "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 4.0, 4, 2),       # tail, 2 bias units
         "m1": ("nfet_01v8_lvt", "o1", "inp", "tail", "vss", 6.0, 2, 2),    # pair, inp side
         "m2": ("nfet_01v8_lvt", "g", "inn", "tail", "vss", 6.0, 2, 2),     # pair, inn side
-        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 4.0, 3, 2),        # mirror diode
-        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 4.0, 3, 2),       # mirror out
-        "mc": ("pfet_01v8_lvt", "vss", "vgc", "o1", "vdd", 4.0, 1, 1),     # clamp follower
-        "mr2": ("pfet_01v8_lvt", "vgc", "vgc", "n1", "vdd", 16.0, 1, 4),   # 4 copies of mc
+        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 2.0, 6, 2),        # mirror diode
+        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 2.0, 6, 2),       # mirror out
+        "mc": ("pfet_01v8_lvt", "vss", "vgc", "o1", "vdd", 2.0, 1, 1),     # clamp follower
+        "mr2": ("pfet_01v8_lvt", "vgc", "vgc", "n1", "vdd", 8.0, 1, 4),    # 4 copies of mc
         "mr1": ("pfet_01v8_lvt", "n1", "n1", "vdd", "vdd", 3.36, 1, 4),    # 4 copies of m5
         "mb": ("nfet_01v8", "vgc", "vbn", "vss", "vss", 1.0, 4, 1),        # half a bias unit
         "m5": ("pfet_01v8_lvt", "o2", "o1", "vdd", "vdd", 0.84, 1, 1),     # trip device
