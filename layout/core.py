@@ -627,7 +627,8 @@ def comparator():
     for n, d in DEV.items():
         assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
     rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for (_, r) in spec]
-    # ---- shift the rows that reach o1 so that their o1 pins line up on the spine
+    # ---- shift the rows that reach o1 so that their o1 pins line up on the spine, and
+    # centre the others on it
     def centre(row):
         xs = [q for (n, q, _) in row["sd"] + row["g"] if n == SPINE]
         return sum(xs) / len(xs) if xs else None
@@ -639,7 +640,7 @@ def comparator():
     for (flip, r), row in zip(spec, rows):
         fl, body = DEV[r[0]][0], DEV[r[0]][4]
         pmos = FLAVOUR[fl][2]
-        dx = round(xsp - centre(row), 2) if centre(row) is not None else 0.0
+        dx = round(xsp - (centre(row) if centre(row) is not None else row["len"] / 2), 2)
         sdn, gn = [], []
         for n in r:
             _, d, g, s_, *_ = DEV[n]
@@ -739,6 +740,10 @@ def comparator():
                 xs.append(xv[n])
                 via(c, "via2", xv[n], ty)
             box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
+            xs.sort()
+            for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
+                if 0 < xb - xa < 0.6:
+                    box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
         if n in xv:
             yy = [t[0] for t in ts]
             box(c, "m3", xv[n] - 0.15, min(yy), xv[n] + 0.15, max(yy))
