@@ -219,3 +219,23 @@ schematic (signoff/pending, comparator-share):
   the clamp whose body is o1); share 3.92 %.
 The first cut's stage 1 integrates on o1 (design review, R2), so o1's few fF of wiring move
 its delay by the square root of the load: the row needs the redesigned comparator.
+
+### comparator: the redesigned comparator's delay share grows by a third once drawn
+The redesigned comparator (review R2) gives 1.62 % at tt on its schematic (its first
+commit; 1.68 % with its W = 1, L = 6 mirror), comparator bench `signoff sim
+signoff/comparator.toml comparator --corner tt --schematic`, 2026-12-22. Drawn, every fF on
+o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
+`signoff run signoff/comparator.toml`, 2026-12-22):
+- rows in a stack, every net but o1 on a met1 column in a channel left of the rows, o1 on a
+  met3 spine: o1 5.7 fF, o2 12.1 fF, g 14.4 fF of wiring; share 2.437 %, cin 338 fF (0.72 fF
+  from inp to o1, multiplied by stage 1's gain at 1 MHz).
+- the pair and m5's row flipped (their o1 tracks face the mirror's), the output stage's
+  rows next to m5's: share 2.437 % (o1 5.6 fF), cin 186 fF.
+- the channel replaced by one met3 line a net near its pins, kept 2 um from o1's and 1.6 um
+  from o2's: o1 6.0, o2 5.6, g 12.2 fF; share 2.246 %, cin 165 fF. Trials on that
+  netlist with one node's wiring taken out (`signoff sim` on a copy, not a layout): without
+  o1's (6.0 fF) 1.843 %, without o2's (6.0 fF) 1.967 %, without g's (12.2 fF) 2.120 %; o1
+  and o2 carry most of the rise.
+- the comparator's latest devices (mirror W = 1 L = 6, clamp W = 2): 2.286 %.
+- every row centred on the spine, so that o2's tracks are short: o1 4.8, o2 4.3 fF;
+  share 2.202 %, t_d 53.8 ns, cin 150 fF. Kept: the row (at most 2.5 % at tt) is met.
