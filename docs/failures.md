@@ -231,11 +231,12 @@ o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
   from inp to o1, multiplied by stage 1's gain at 1 MHz).
 - the pair and m5's row flipped (their o1 tracks face the mirror's), the output stage's
   rows next to m5's: share 2.437 % (o1 5.6 fF), cin 186 fF.
-- the channel replaced by one met3 line a net near its pins, kept 2 um from o1's and 1.6 um
-  from o2's: o1 6.0, o2 5.6, g 12.2 fF; share 2.246 %, cin 165 fF. Trials on that
+- the channel replaced by one met3 line a net near its pins, kept 2 um from o1's: o1 6.0,
+  o2 5.9, g 12.2 fF; share 2.246 %, cin 165 fF. Trials on that
   netlist with one node's wiring taken out (`signoff sim` on a copy, not a layout): without
   o1's (6.0 fF) 1.843 %, without o2's (6.0 fF) 1.967 %, without g's (12.2 fF) 2.120 %; o1
   and o2 carry most of the rise.
-- the comparator's latest devices (mirror W = 1 L = 6, clamp W = 2): 2.286 %.
+- o2's line kept 1.6 um from the others (o2 5.6 fF), then the comparator's latest devices
+  (mirror W = 1 L = 6, clamp W = 2): 2.286 %.
 - every row centred on the spine, so that o2's tracks are short: o1 4.8, o2 4.3 fF;
   share 2.202 %, t_d 53.8 ns, cin 150 fF. Kept: the row (at most 2.5 % at tt) is met.
