@@ -455,7 +455,6 @@ def test_devices():
 
 # ---------------------------------------------------------------- finger rows (comparator)
 TRACK = 0.5      # pitch of the met2 tracks beside a row: a via's 0.32 pad and 0.14 of space
-COLP = 0.55      # pitch of the met1 columns in the channel left of the rows
 GAP = 0.27       # diffusion to diffusion between islands (difftap.3)
 
 
@@ -580,10 +579,11 @@ _ROWS = []
 def comparator():
     """The comparator (cells/comparator.spice): rows of fingers from the bottom up, each row
     with its tap strip below, its source/drain tracks (met2) between the tap and the
-    diffusion and its gate tracks (met2) above, dummies at its ends. o1 is kept short: its
-    rows sit one above the other, shifted so that their o1 pins line up, joined by one met3
-    spine; its tracks lie next to the diffusion. Every other net that spans rows climbs a
-    met1 column in the channel on the left of the rows."""
+    diffusion and its gate tracks (met2) above, dummies at its ends; a flipped row ("^")
+    has its gate tracks below and its tap on top. o1 is kept short: its rows sit one above
+    the other, shifted so that their o1 pins line up on one met3 spine, their o1 tracks
+    outermost, facing each other; the other rows are centred on the spine. Every other net
+    on more than one track gets one met3 line near the middle of its pins."""
     # ---- devices as in the schematic: flavour, d, g, s, b, W (w times m), L, fingers
     # (one finger a copy: m in the schematic is drawn as that many fingers)
     DEV = {
