@@ -538,11 +538,7 @@ def finger_row(flavour, rows_devs, order, body, dummy_l=None):
             cur[2].append((g, left, right))
         else:                                  # a new island: start on the net the next one shares
             nxt = fl[k + 1] if k + 1 < len(fl) else None
-            first = d
-            if nxt and s in (nxt[1], nxt[2]) and d not in (nxt[1], nxt[2]):
-                first = d
-            elif nxt and d in (nxt[1], nxt[2]):
-                first = s
+            first = s if nxt and d in (nxt[1], nxt[2]) else d
             right = s if first == d else d
             groups.append((w, l, [(g, first, right)]))
         left = groups[-1][2][-1][2]
