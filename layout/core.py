@@ -456,6 +456,7 @@ def test_devices():
 # ---------------------------------------------------------------- finger rows (comparator)
 TRACK = 0.5      # pitch of the met2 tracks beside a row: a via's 0.32 pad and 0.14 of space
 GAP = 0.27       # diffusion to diffusion between islands (difftap.3)
+SPREAD = 1.0     # the same beside a fast node's diffusion: less coupling from its contacts
 
 
 def gate_pad(c, xs, l, y):
@@ -516,11 +517,12 @@ def island(c, x, w, l, fingers):
     return length, sds, gates
 
 
-def finger_row(flavour, rows_devs, order, body, dummy_l=None):
+def finger_row(flavour, rows_devs, order, body, dummy_l=None, apart=()):
     """A row of islands in its own cell, diffusion from y = 0: fingers in the order given (device names, one entry a
     finger), each island's fingers sharing source/drain where the nets allow, a new island
     where they don't or W changes; a dummy island (gate, source and drain on the body net)
-    at each end. Returns the cell, its pins (in its own frame), its length and largest W."""
+    at each end; an island edge on a net in apart keeps SPREAD from the next island.
+    Returns the cell, its pins (in its own frame), its length and largest W."""
     implant, marker, well = FLAVOUR[flavour]
     sub = LAYOUT.create_cell(f"row_{len(_ROWS)}")
     _ROWS.append(sub)
@@ -547,7 +549,9 @@ def finger_row(flavour, rows_devs, order, body, dummy_l=None):
         [(groups[-1][0], dl, [(body, body, body)])]
     x = 0.0
     sds, gates, wmax = [], [], 0
-    for (w, l, f) in isl:
+    for k, (w, l, f) in enumerate(isl):
+        if k and (f[0][1] in apart or isl[k - 1][2][-1][2] in apart):
+            x += SPREAD - GAP
         n, s_, g_ = island(sub, x, w, l, f)
         sds += s_
         gates += g_
@@ -622,7 +626,7 @@ def comparator():
             count[n] = count.get(n, 0) + 1
     for n, d in DEV.items():
         assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
-    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for (_, r) in spec]
+    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4], apart=(SPINE,)) for (_, r) in spec]
     # ---- shift the rows that reach o1 so that their o1 pins line up on the spine, and
     # centre the others on it
     def centre(row):
