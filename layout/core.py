@@ -544,7 +544,7 @@ def finger_row(flavour, rows_devs, order, body, dummy_l=None, apart=()):
             right = s if first == d else d
             groups.append((w, l, [(g, first, right)]))
         left = groups[-1][2][-1][2]
-    dl = dummy_l or groups[0][1]
+    dl = dummy_l or min(groups[0][1], 1.0)     # a dummy's poly edge is what matters
     isl = [(groups[0][0], dl, [(body, body, body)])] + groups + \
         [(groups[-1][0], dl, [(body, body, body)])]
     x = 0.0
