@@ -290,7 +290,9 @@ o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
 - every row centred on the spine, so that o2's tracks are short: o1 4.8, o2 4.3 fF;
   share 2.202 %, t_d 53.8 ns, cin 150 fF.
 - islands 1 um apart (not 0.27) beside an o1 contact: o1 4.65 fF; share 2.193 %, t_d
-  53.6 ns, cin 151 fF. Kept: the row (at most 2.5 % at tt) is met. The same netlist at the
-  other corners (`signoff sim`, extracted, 2026-12-22, before this last step): ss_cold 2.04,
-  ff_hot 2.32, ss_cold_lowrc 2.67, ff_hot_highrc 1.71 %, a swing of 0.97 % against the 1 %
-  budget (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic).
+  53.6 ns, cin 151 fF; then dummies 1 um long at most (area 1610 to 1205 um2): 2.194 %.
+  Kept: the row (at most 2.5 % at tt) is met. The kept cell at the five locked corners
+  (`signoff sim` of the comparator bench on the extracted cell, with the two rc corners
+  added in a copy of signoff/comparator.toml, 2026-12-22): tt 2.194, ss_cold 2.035, ff_hot
+  2.313, ss_cold_lowrc 2.665, ff_hot_highrc 1.699 %, a swing of 0.97 % against the 1 % budget
+  (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic); t_d 53.6, 61.4, 44.2, 46.6, 56.1 ns.
