@@ -3,9 +3,11 @@
     $PYTHON_EXE layout/core.py [CELL ...]        writes build/gds/CELL.gds (default: capbank)
     $PYTHON_EXE layout/core.py --png capbank     also docs/capbank_layout.png; this command
                                                  drew the committed picture
+    $PYTHON_EXE layout/core.py comparator --png  build/gds/comparator.gds and
+                                                 docs/comparator_layout.png (likewise)
 
-The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels);
-the second draws the cells. Lengths in um; the database unit is 1 nm.
+The first part holds the shared primitives (layers, MOS, taps, vias, MIM unit, labels,
+rows of fingers); the second draws the cells. Lengths in um; the database unit is 1 nm.
 """
 import os
 import sys
@@ -451,6 +453,315 @@ def test_devices():
     return c
 
 
+# ---------------------------------------------------------------- finger rows (comparator)
+TRACK = 0.5      # pitch of the met2 tracks beside a row: a via's 0.32 pad and 0.14 of space
+GAP = 0.27       # diffusion to diffusion between islands (difftap.3)
+SPREAD = 1.0     # the same beside a fast node's diffusion: less coupling from its contacts
+
+
+def gate_pad(c, xs, l, y):
+    """One poly bar over the gates at xs (centres) at height y (its lower edge), with licons,
+    npc, li, mcons and a met1 bar; returns the bar's centre."""
+    bx0, bx1 = min(xs[0] - l / 2, xs[0] - 0.135), max(xs[-1] + l / 2, xs[-1] + 0.135)
+    box(c, "poly", bx0, y, bx1, y + 0.33)
+    ly = y + 0.165
+    cuts = []
+    for x in xs:
+        if not cuts or x - cuts[-1] >= 0.36:
+            cuts.append(x)
+    for x in cuts:
+        sq(c, "licon", x, ly, 0.17)
+        sq(c, "mcon", x, ly, 0.17)
+    box(c, "npc", cuts[0] - 0.185, ly - 0.185, cuts[-1] + 0.185, ly + 0.185)
+    box(c, "li", cuts[0] - 0.165, ly - 0.085, cuts[-1] + 0.165, ly + 0.085)
+    box(c, "m1", cuts[0] - 0.145, ly - 0.16, cuts[-1] + 0.145, ly + 0.16)
+    return ((cuts[0] + cuts[-1]) / 2, ly)
+
+
+def sd_column(c, cx, w):
+    """A contacted source/drain at centre cx of a diffusion 0..w: licons, li, mcons, met1."""
+    cuts = licons(c, cx - 0.085, 0.06, cx + 0.085, w - 0.06)
+    ylo, yhi = cuts[0][1] - 0.085, cuts[-1][1] + 0.085
+    box(c, "li", cx - 0.085, ylo - 0.1, cx + 0.085, yhi + 0.1)
+    for (_, yy) in cuts:
+        sq(c, "mcon", cx, yy, 0.17)
+    y0, y1 = min(ylo - 0.06, (ylo + yhi) / 2 - 0.2), max(yhi + 0.06, (ylo + yhi) / 2 + 0.2)
+    box(c, "m1", cx - 0.115, y0, cx + 0.115, y1)
+    return y0
+
+
+def island(c, x, w, l, fingers):
+    """One diffusion from x along x, W = w from y = 0, with fingers [(gate net, left net,
+    right net)]; consecutive fingers on one gate net share a gate bar. Returns its length,
+    the source/drain pins [(net, x, lower end of met1)] and gate pins [(net, x, y)]."""
+    nf = len(fingers)
+    length = nf * l + (nf + 1) * SD
+    box(c, "diff", x, 0, x + length, w)
+    sds, gates = [], []
+    nets = [fingers[0][1]] + [f[2] for f in fingers]
+    for i, n in enumerate(nets):
+        cx = x + i * (SD + l) + (0.065 if i == 0 else 0.06) + 0.085
+        sds.append((n, cx, sd_column(c, cx, w)))
+    i = 0
+    while i < nf:
+        j = i
+        while j + 1 < nf and fingers[j + 1][0] == fingers[i][0]:
+            j += 1
+        xs = []
+        for k in range(i, j + 1):
+            x0 = x + SD + k * (SD + l)
+            box(c, "poly", x0, -0.13, x0 + l, w + 0.2)
+            xs.append(x0 + l / 2)
+        gates.append((fingers[i][0],) + gate_pad(c, xs, l, w + 0.2))
+        i = j + 1
+    return length, sds, gates
+
+
+def finger_row(flavour, rows_devs, order, body, dummy_l=None, apart=()):
+    """A row of islands in its own cell, diffusion from y = 0: fingers in the order given (device names, one entry a
+    finger), each island's fingers sharing source/drain where the nets allow, a new island
+    where they don't or W changes; a dummy island (gate, source and drain on the body net)
+    at each end; an island edge on a net in apart keeps SPREAD from the next island.
+    Returns the cell, its pins (in its own frame), its length and largest W."""
+    implant, marker, well = FLAVOUR[flavour]
+    sub = LAYOUT.create_cell(f"row_{len(_ROWS)}")
+    _ROWS.append(sub)
+    fl = []                                    # (gate, net a, net b, w, l)
+    for name in order:
+        fv, d, g, s, b, W, Lg, nf = rows_devs[name]
+        fl.append((g, d, s, W / nf, Lg))
+    groups = []                                # islands: [(w, l, [(g, left, right)])]
+    left = None
+    for k, (g, d, s, w, l) in enumerate(fl):
+        cur = groups[-1] if groups else None
+        if cur and cur[0] == w and cur[1] == l and left in (d, s) and \
+                (l >= 0.27 or cur[2][-1][0] == g):
+            right = s if left == d else d
+            cur[2].append((g, left, right))
+        else:                                  # a new island: start on the net the next one shares
+            nxt = fl[k + 1] if k + 1 < len(fl) else None
+            first = s if nxt and d in (nxt[1], nxt[2]) else d
+            right = s if first == d else d
+            groups.append((w, l, [(g, first, right)]))
+        left = groups[-1][2][-1][2]
+    dl = dummy_l or min(groups[0][1], 1.0)     # a dummy's poly edge is what matters
+    isl = [(groups[0][0], dl, [(body, body, body)])] + groups + \
+        [(groups[-1][0], dl, [(body, body, body)])]
+    x = 0.0
+    sds, gates, wmax = [], [], 0
+    for k, (w, l, f) in enumerate(isl):
+        if k and (f[0][1] in apart or isl[k - 1][2][-1][2] in apart):
+            x += SPREAD - GAP
+        n, s_, g_ = island(sub, x, w, l, f)
+        sds += s_
+        gates += g_
+        wmax = max(wmax, w)
+        x += n + GAP
+    length = x - GAP
+    box(sub, implant, -0.125, -0.125, length + 0.125, wmax + 0.125)
+    if marker:
+        box(sub, marker, -0.18, -0.18, length + 0.18, wmax + 0.18)
+    return {"cell": sub, "sd": sds, "g": gates, "len": length, "w": wmax}
+
+
+def put(c, row, x, y, flip=False):
+    """Place a finger row with its diffusion's lower left corner at (x, y), or, flipped
+    upside down, its upper left corner; its pins move too."""
+    sg = -1 if flip else 1
+    c.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, flip, nm(x), nm(y))))
+    row["sd"] = [(n, x + px, y + sg * py) for (n, px, py) in row["sd"]]
+    row["g"] = [(n, x + px, y + sg * py) for (n, px, py) in row["g"]]
+
+
+_ROWS = []
+
+
+def comparator():
+    """The comparator (cells/comparator.spice): rows of fingers from the bottom up, each row
+    with its tap strip below, its source/drain tracks (met2) between the tap and the
+    diffusion and its gate tracks (met2) above, dummies at its ends; a flipped row ("^")
+    has its gate tracks below and its tap on top. o1 is kept short: its rows sit one above
+    the other, shifted so that their o1 pins line up on one met3 spine, their o1 tracks
+    outermost, facing each other; the other rows are centred on the spine. Every other net
+    on more than one track gets one met3 line near the middle of its pins."""
+    # ---- devices as in the schematic: flavour, d, g, s, b, W (w times m), L, fingers
+    # (one finger a copy: m in the schematic is drawn as that many fingers)
+    DEV = {
+        "m0": ("nfet_01v8", "tail", "vbn", "vss", "vss", 4.0, 4, 2),       # tail, 2 bias units
+        "m1": ("nfet_01v8_lvt", "o1", "inp", "tail", "vss", 6.0, 2, 2),    # pair, inp side
+        "m2": ("nfet_01v8_lvt", "g", "inn", "tail", "vss", 6.0, 2, 2),     # pair, inn side
+        "m3": ("pfet_01v8_lvt", "g", "g", "vdd", "vdd", 2.0, 6, 2),        # mirror diode
+        "m4": ("pfet_01v8_lvt", "o1", "g", "vdd", "vdd", 2.0, 6, 2),       # mirror out
+        "mc": ("pfet_01v8_lvt", "vss", "vgc", "o1", "vdd", 2.0, 1, 1),     # clamp follower
+        "mr2": ("pfet_01v8_lvt", "vgc", "vgc", "n1", "vdd", 8.0, 1, 4),    # 4 copies of mc
+        "mr1": ("pfet_01v8_lvt", "n1", "n1", "vdd", "vdd", 3.36, 1, 4),    # 4 copies of m5
+        "mb": ("nfet_01v8", "vgc", "vbn", "vss", "vss", 1.0, 4, 1),        # half a bias unit
+        "m5": ("pfet_01v8_lvt", "o2", "o1", "vdd", "vdd", 0.84, 1, 1),     # trip device
+        "m6": ("nfet_01v8", "o2", "vbn", "vss", "vss", 2.0, 4, 1),         # one bias unit
+        "m7": ("pfet_01v8_hvt", "o3", "o2", "vdd", "vdd", 0.84, 0.15, 1),  # inverter 1
+        "m8": ("nfet_01v8", "o3", "o2", "vss", "vss", 0.42, 0.15, 1),
+        "m9": ("pfet_01v8_hvt", "out", "o3", "vdd", "vdd", 0.84, 0.15, 1),  # inverter 2
+        "m10": ("nfet_01v8", "out", "o3", "vss", "vss", 0.42, 0.15, 1),
+    }
+    # ---- rows, bottom up, fingers left to right: the pair B A A B with o1 (A's drain) in
+    # the middle, the mirror interdigitated likewise, each copy pair (mc in mr2, m5 in mr1)
+    # with the single device at the centre; the rows on o1 one above the other
+    ROWS = [
+        ["m0", "m0", "mb"],
+        ["^", "m2", "m1", "m1", "m2"],
+        ["m3", "m4", "m4", "m3"],
+        ["mr2", "mr2", "mc", "mr2", "mr2"],
+        ["^", "mr1", "mr1", "m5", "mr1", "mr1"],
+        ["^", "m7", "m9"],
+        ["m6", "m8", "m10"],
+    ]
+    PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
+    SPINE = "o1"                               # the net on the met3 spine
+    c = LAYOUT.create_cell("comparator")
+    count = {}
+    spec = [(r[0] == "^", [n for n in r if n != "^"]) for r in ROWS]
+    for (_, r) in spec:
+        for n in r:
+            assert DEV[n][0] == DEV[r[0]][0] and DEV[n][4] == DEV[r[0]][4], f"a row: {r}"
+            count[n] = count.get(n, 0) + 1
+    for n, d in DEV.items():
+        assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
+    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4], apart=(SPINE,)) for (_, r) in spec]
+    # ---- shift the rows that reach o1 so that their o1 pins line up on the spine, and
+    # centre the others on it
+    def centre(row):
+        xs = [q for (n, q, _) in row["sd"] + row["g"] if n == SPINE]
+        return sum(xs) / len(xs) if xs else None
+    xsp = round(max(centre(row) for row in rows if centre(row) is not None), 2)
+    tracks = {}                                # net: [(y, x_from, x_to)] on met2
+    y = 0.0
+    wells = []                                 # (body, x0, y0, x1, y1)
+    prev = None
+    for (flip, r), row in zip(spec, rows):
+        fl, body = DEV[r[0]][0], DEV[r[0]][4]
+        pmos = FLAVOUR[fl][2]
+        dx = round(xsp - (centre(row) if centre(row) is not None else row["len"] / 2), 2)
+        sdn, gn = [], []
+        for n in r:
+            _, d, g, s_, *_ = DEV[n]
+            sdn += [m for m in (d, s_) if m != body and m not in sdn]
+            if g not in gn and g != body:
+                gn.append(g)
+        sdn.sort(key=lambda m: m == SPINE)     # o1 outermost: the spine ends there
+        gn.sort(key=lambda m: m == SPINE)
+        length, w = row["len"], row["w"]
+        # vertical plan of the row, bottom up: tap, sd tracks, diffusion, gate tracks; or,
+        # flipped (sg = -1), gate tracks, diffusion (hanging from y0), sd tracks, tap
+        if prev is not None and prev[:2] != (pmos, body):
+            y += 1.5 if pmos else 0.6          # n-well to n-well 1.27, n-well to ndiff 0.34
+        elif prev is not None and prev[2] and not flip:
+            y += 0.2                           # two tap strips face: implant spacing 0.38
+        sg = -1 if flip else 1
+        if not flip:
+            y0 = y + 0.16 + 0.45 + TRACK * len(sdn)
+        else:
+            y0 = y + (0.16 + TRACK * (len(gn) - 1) + 0.95 if gn else 0.6) + w
+        ysd = [y0 - sg * (0.45 + TRACK * k) for k in range(len(sdn))]
+        yg = [y0 + sg * (w + 0.95 + TRACK * k) for k in range(len(gn))]
+        yt = y0 - sg * (0.45 + TRACK * len(sdn))
+        put(c, row, dx, y0, flip)
+        # tap strip and the body's way to the channel
+        tap(c, "n" if pmos else "p", dx, yt - 0.145, dx + length, yt + 0.145)
+        tracks.setdefault(body, []).append((yt, dx + 0.3, dx + length - 0.3))
+        for (n, px, py) in row["sd"]:
+            if n == body:                      # straight to the tap
+                box(c, "m1", px - 0.115, yt, px + 0.115, py + sg * 0.1)
+            else:
+                ty = ysd[sdn.index(n)]
+                box(c, "m1", px - 0.115, ty, px + 0.115, py + sg * 0.1)
+                via(c, "via", px, ty)
+                tracks.setdefault(n, []).append((ty, px, px))
+        for (n, px, py) in row["g"]:
+            if n == body:                      # a dummy: gate to its source and drain
+                sx = max(q for (m, q, _) in row["sd"] if q < px)
+                sx1 = min(q for (m, q, _) in row["sd"] if q > px)
+                box(c, "m1", sx - 0.115, y0 + sg * 0.2, sx1 + 0.115, py + sg * 0.16)
+                continue
+            ty = yg[gn.index(n)]
+            box(c, "m1", px - 0.115, py, px + 0.115, ty)
+            via(c, "via", px, ty)
+            tracks.setdefault(n, []).append((ty, px, px))
+        ends = sorted([yt - 0.16, yt + 0.16, y0 + sg * (w + 0.6)] + [v + sg * 0.16 for v in yg])
+        if pmos:
+            wells.append([body, dx - 0.4, min(yt - 0.345, y0 - w - 0.18),
+                          dx + length + 0.18, max(yt + 0.345, y0 + w + 0.18)])
+        prev = (pmos, body, flip)
+        y = ends[-1] + 0.5
+    # ---- wells: one box a row, joined where the next row has the same body
+    for k, wl in enumerate(wells):
+        if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
+            wl[4] = wells[k + 1][2]
+            wl[1] = min(wl[1], wells[k + 1][1])
+            wells[k + 1][1] = wl[1]
+            wl[3] = wells[k + 1][3] = max(wl[3], wells[k + 1][3])
+        box(c, "nwell", *wl[1:])
+    # ---- verticals: each net on more than one track gets one met3 line, o1's at the spine,
+    # the others as near the middle of their pins as the lines already drawn allow
+    # (0.8 apart, or KEEP from the fast nodes); a tap strip is met there by a via anywhere
+    KEEP = {SPINE: 2.0, "o2": 1.6}
+    PRIO = [SPINE, "o2", "g", "o3", "out", "tail"]
+    order = sorted(tracks, key=lambda n: (n in ("vdd", "vss"), PRIO.index(n) if n in PRIO
+                                          else len(PRIO), n))
+    xv, lines = {}, []
+    for n in order:
+        ts = tracks[n]
+        yy = [t[0] for t in ts]
+        if len(set(yy)) < 2:
+            continue
+        pins = sorted(t[1] for t in ts if t[1] == t[2])
+        if n == SPINE:
+            x = xsp
+        else:
+            lo = max(t[1] for t in ts)             # within every tap strip if it can
+            hi = min(t[2] for t in ts)
+            pref = pins[len(pins) // 2] if pins else (lo + hi) / 2
+            for k in range(80):
+                x = round(pref + 0.8 * ((k + 1) // 2) * (1 if k % 2 else -1), 2)
+                if all(abs(x - x1) >= max(0.8, KEEP.get(m, 0), KEEP.get(n, 0))
+                       or min(yy) > y1b + 0.5 or max(yy) < y1a - 0.5
+                       for (m, x1, y1a, y1b) in lines):
+                    break
+        xv[n] = x
+        lines.append((n, x, min(yy), max(yy)))
+    for n, ts in tracks.items():
+        for ty in sorted(set(t[0] for t in ts)):
+            here = [t for t in ts if t[0] == ty]
+            xs = [t[1] for t in here if t[1] == t[2]]
+            for (_, a0, a1) in (t for t in here if t[1] != t[2]):   # a tap strip
+                xt = min(max(xv.get(n, a0), a0), a1)
+                via(c, "via", xt, ty)
+                xs.append(xt)
+            if n in xv:
+                xs.append(xv[n])
+                via(c, "via2", xv[n], ty)
+            box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
+            xs.sort()
+            for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
+                if 0 < xb - xa < 0.6:
+                    box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
+        if n in xv:
+            yy = [t[0] for t in ts]
+            box(c, "m3", xv[n] - 0.15, min(yy), xv[n] + 0.15, max(yy))
+    # ---- ports, on the top cell's metal
+    x0 = min(x for (_, x, _, _) in lines) - 1.0
+    for p in PORTS:
+        if p in xv:
+            yy = [t[0] for t in tracks[p]]
+            label(c, "m3", xv[p], (min(yy) + max(yy)) / 2, p)
+        elif p in tracks:
+            ty, xa, xb = tracks[p][0]
+            label(c, "m2", xa, ty, p)
+        else:                                  # a port no device uses: a labelled stub
+            box(c, "m2", x0 - 0.1, 0.0, x0 + 0.1, 0.6)
+            label(c, "m2", x0, 0.3, p)
+    return c
+
+
 def write(cell, name):
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
@@ -472,12 +783,15 @@ def png(cell, path, width=900):
     idx = view.load_layout(os.path.join(ROOT, "build", "gds", f"{cell}.gds"), True)
     colours = {"m3": "#3050ff", "capm": "#c0c0c0", "m4": "#c02020", "diff": "#20a020",
                "poly": "#d0a000", "m1": "#8020c0", "m2": "#00a0a0", "tap": "#606060"}
+    if cell == "comparator":                   # devices: wells, diffusion, poly, li, met1-3
+        colours = {"nwell": "#e8e0a0", "diff": "#20a020", "tap": "#606060", "poly": "#d04000",
+                   "li": "#a0a0ff", "m1": "#8020c0", "m2": "#00a0a0", "m3": "#3050ff"}
     for name, col in colours.items():
         lp = lay.LayerPropertiesNode()
         lp.source = f"{L[name][0]}/{L[name][1]}@1"
         lp.fill_color = int(col[1:], 16)
         lp.frame_color = int(col[1:], 16)
-        lp.dither_pattern = 1 if name in ("m3",) else 5
+        lp.dither_pattern = 1 if name in ("m3",) or (cell == "comparator" and name == "nwell") else 5
         view.insert_layer(view.end_layers(), lp)
     view.max_hier()
     view.zoom_fit()
@@ -487,7 +801,7 @@ def png(cell, path, width=900):
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
-CELLS = {"capbank": capbank, "prim_test": test_devices}
+CELLS = {"capbank": capbank, "comparator": comparator, "prim_test": test_devices}
 
 if __name__ == "__main__":
     args = sys.argv[1:]

@@ -325,3 +325,59 @@ then needs a larger Rc in bias); not tried. The comparator's part (0.248 against
 the comparator's. Other corners (jitter block bench, kept design, 2026-12-22; the row is
 judged at tt only): ichg 0.214 / 0.290 / 0.255 mV, comparator 0.223 / 0.474 / 0.546 mV,
 jitter 0.038 / 0.056 / 0.061 % at ss_cold / ff_hot / ff_hot_highrc.
+
+## Layout: comparator
+
+### comparator: dummy gates left floating, and a dummy's gate strap too near its drain
+First drawing (`signoff run signoff/comparator.toml --only drc,lvs`, 2026-12-22): LVS found
+one nfet_01v8 too many and a net with one gate on it. The strap that ties a dummy's gate to
+its source and drain started at half the row's largest W, above the gate pad of a dummy only
+0.42 um wide, so it never reached the dummy's source. Magic and KLayout also found met1
+spacing 0.135 um (met1.2) between that strap and the dummy's other source/drain at L = 0.5.
+Fix: the strap starts 0.2 um above the diffusion's lower edge and covers both of the dummy's
+source/drain columns (all of a dummy's terminals are on its body net). DRC clean, LVS match.
+
+### comparator: rows shifted by an off-grid amount
+Lining up the rows' o1 pins moved rows by fractions of the 5 nm grid: KLayout's x.1b
+(OFFGRID) on every layer of the moved rows. Fix: the spine's x and each row's shift are
+rounded to 10 nm.
+
+### comparator: o1's wiring on the first cut, and the delay share on the extracted cell
+Delay share 2 t_d/T at code 4 (comparator bench on the extracted comparator, tt,
+`signoff run signoff/comparator.toml`, 2026-12-22); the first cut gives 2.53 % on its
+schematic (signoff/pending, comparator-share):
+- o1's tracks led, like every other net, to a met1 column in the channel left of the rows:
+  o1 carried about 14 fF of wiring (5.1 fF of it to g), all nets 97 fF; share 4.32 %.
+- o1's rows shifted so that their o1 pins line up, joined by one met3 spine, its tracks
+  next to the diffusion: o1 about 7.6 fF (3.6 fF of it to vss, most through the n-well of
+  the clamp whose body is o1); share 3.92 %.
+The first cut's stage 1 integrates on o1 (design review, R2), so o1's few fF of wiring move
+its delay by the square root of the load: the row needs the redesigned comparator.
+
+### comparator: the redesigned comparator's delay share grows by a third once drawn
+The redesigned comparator (review R2) gives 1.62 % at tt on its schematic (its first
+commit; 1.68 % with its W = 1, L = 6 mirror), comparator bench `signoff sim
+signoff/comparator.toml comparator --corner tt --schematic`, 2026-12-22. Drawn, every fF on
+o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
+`signoff run signoff/comparator.toml`, 2026-12-22):
+- rows in a stack, every net but o1 on a met1 column in a channel left of the rows, o1 on a
+  met3 spine: o1 5.7 fF, o2 12.1 fF, g 14.4 fF of wiring; share 2.437 %, cin 338 fF (0.72 fF
+  from inp to o1, multiplied by stage 1's gain at 1 MHz).
+- the pair and m5's row flipped (their o1 tracks face the mirror's), the output stage's
+  rows next to m5's: share 2.437 % (o1 5.6 fF), cin 186 fF.
+- the channel replaced by one met3 line a net near its pins, kept 2 um from o1's: o1 6.0,
+  o2 5.9, g 12.2 fF; share 2.246 %, cin 165 fF. Trials on that
+  netlist with one node's wiring taken out (`signoff sim` on a copy, not a layout): without
+  o1's (6.0 fF) 1.843 %, without o2's (6.0 fF) 1.967 %, without g's (12.2 fF) 2.120 %; o1
+  and o2 carry most of the rise.
+- o2's line kept 1.6 um from the others (o2 5.6 fF), then the comparator's latest devices
+  (mirror W = 1 L = 6, clamp W = 2): 2.286 %.
+- every row centred on the spine, so that o2's tracks are short: o1 4.8, o2 4.3 fF;
+  share 2.202 %, t_d 53.8 ns, cin 150 fF.
+- islands 1 um apart (not 0.27) beside an o1 contact: o1 4.65 fF; share 2.193 %, t_d
+  53.6 ns, cin 151 fF; then dummies 1 um long at most (area 1610 to 1205 um2): 2.194 %.
+  Kept: the row (at most 2.5 % at tt) is met. The kept cell at the five locked corners
+  (`signoff sim` of the comparator bench on the extracted cell, with the two rc corners
+  added in a copy of signoff/comparator.toml, 2026-12-22): tt 2.194, ss_cold 2.035, ff_hot
+  2.313, ss_cold_lowrc 2.665, ff_hot_highrc 1.699 %, a swing of 0.97 % against the 1 % budget
+  (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic); t_d 53.6, 61.4, 44.2, 46.6, 56.1 ns.
