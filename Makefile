@@ -4,6 +4,7 @@
 #                      period, period over unit RC, supply current (osc bench)
 #   make codes CORNER=ff         the period at all eight codes
 #   make testmode CODE=5         the whole circuit with the counter and 32 MHz
+#   make psrr CORNER=tt          the period at 1.62 and 1.98 V and the shift (psrr bench)
 #   make cosim                   the counter as a d_cosim library (Verilator)
 #   make signoff                 the whole sign-off run (signoff run)
 #   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
@@ -30,21 +31,33 @@ RC     ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
-.PHONY: sim codes testmode cosim signoff test trimproc layout extract model
+.PHONY: sim codes testmode psrr cosim signoff test trimproc layout extract model core
 
-sim:
+# The drivers simulate the drawn cells' extracted netlists: drawn and extracted once, again
+# when the script, a drawn cell's schematic or its configuration changes.
+CORE_DONE := $(BUILD)/extracted/.core-done
+core: $(CORE_DONE)
+$(CORE_DONE): layout/core.py cells/capbank.spice cells/comparator.spice cells/units.spice \
+              signoff/capbank.toml signoff/comparator.toml
+	$(MAKE) extract
+	touch $@
+
+sim: core
 	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
-codes:
+codes: core
 	$(PYTHON) scripts/codes.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
 
-testmode: cosim
+psrr: core
+	$(PYTHON) scripts/psrr.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
+
+testmode: cosim core
 	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
 signoff: cosim layout
 	signoff run signoff/appraise_rc.toml
 
-test: cosim layout
+test: cosim core
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/capbank.toml
 	signoff run signoff/comparator.toml
