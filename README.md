@@ -5,7 +5,7 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws 10.5 uA from vdd at tt (the run of the results table below).
+trim centres its passband. It draws 10.2 uA from vdd at tt (the run of the results table below).
 
     T = 2·[C(code)·vth/ichg + t_d],  C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
       = 32·(13 + code)·R_u·C_u + 2·t_d                      (VDD cancels)
@@ -50,65 +50,94 @@ the review table).
 
 ## Results
 
-Every figure below is from the schematic (no cell is drawn yet) and from one run: `.ci/run` on a
-clean clone of 2026-12-22 with an empty HOME, whose `make test` ran the whole `signoff run
-signoff/appraise_rc.toml` (spec check 616 s, .ci/run 10 min 29 s on 8 cores), verdict SIGNOFF OPEN
-(every failing item is on the pending list). Where a row names a corner it is the worst of the
-five locked corners.
+The core (both capacitor banks with their switches, and the comparator) is drawn
+(`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
+latch are simulated from their schematics, and the routes between cells are marked estimates
+in `top/appraise_rc.spice`. Every figure is from one run: the whole `signoff run
+signoff/appraise_rc.toml` of 2026-12-22 (started 22:48 UTC, 14 min 47 s, spec check 838 s on 8
+cores), verdict OPEN for the spec (only model_match, whose model is not built, failed; it is on
+the pending list). Where a row names a corner it is the worst of the five locked corners.
 
 | row of the specification | limit | figure | where |
 |---|---|---|---|
-| period at code 4 (the architecture's target) | 5.00 us ± 2 % | 4.997 us | tt |
-| period over unit RC at code 4 | ±3 % of tt | 568.9 tt, 569.5 ss_cold, 560.4 ff_hot, 574.5 ss_cold_lowrc, 554.9 ff_hot_highrc: spread 2.45 % | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.69 % (5.013 to 4.978 us) | tt, code 4 |
-| least code step | ≥ 4 % | 5.07 % | ss_cold_lowrc |
-| largest code step | ≤ 9 % | 7.45 % | ff_hot_highrc |
-| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.47 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 16.23 us | ss_cold |
-| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0030 | tt, code 4 |
-| test-mode count − 32 MHz × four periods | ±2 counts | 0.80 counts (count 992) | ff_hot_highrc, code 7 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.042 % | tt |
+| period over unit RC at code 4, extracted | ±3 % of tt | 571.0 tt, 568.6 ss_cold, 570.9 ff_hot, 576.4 ss_cold_lowrc, 563.0 ff_hot_highrc: spread 1.40 % | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.17 % | tt, code 4 |
+| least code step | ≥ 4 % | 4.65 % (4.65 to 4.80 % over the corners) | ff_hot |
+| largest code step | ≤ 9 % | 7.29 % | ff_hot_highrc |
+| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.23 us (8.91 us at the fastest corner) | ff_hot_highrc |
+| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0029 | tt, code 4 |
+| test-mode count − 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.040 % | tt |
 | model period against the transistors | ≤ 1 % | not built yet | — |
 | area (from the model) | reported | not built yet | — |
 
-Periods over the codes (same run, codes bench): 3.861 to 5.847 us at tt, 2.781 to 4.202 us at
-ss_cold_lowrc, 5.097 to 7.758 us at ff_hot_highrc; test-mode counts 357 (ss_cold_lowrc, code 0)
-to 992 (ff_hot_highrc, code 7).
+The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
+signoff/comparator.toml`, 2026-12-22): both clean in Magic DRC and the kit's KLayout deck, both
+matching in netgen LVS (capbank 48 devices and 9 ports, 12 787 um2; comparator 15 devices and 7
+ports, 1 205 um2). The comparator's delay share is 2.19 % at tt (row: at most 2.5 %; 2.04 to
+2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted cell). The
+bank's own row, C(code 4)/C(code 0) = 17/13 within ±0.24 %, is not met: 1.2922 at tt, 1.2901 at
+ff_hot (the off bits' floating bottom plates; the design failures say why and what was tried).
 
 What is not met or not built yet is in `signoff/pending`, which CI prints after every run: the
-model, the trim procedure, the layout and extraction of the core, the counter's own bench and
-flow, the datasheet, and block figures still short of the architecture's budgets (the vtoi
-OTA's gain at tt and the ff corners, a device margin at ff_hot_highrc, the comparator delay
-share, the start-up budget, the bias block's current, the jitter budget's ichg part).
+model, the trim procedure, the counter's own bench and flow, the datasheet; the bank's ratio
+row; the ramp's slope within a ramp (review R3) and the charge on a ramp node that is not C_u,
+both over the architecture's aims; the start-up and jitter budgets; the routes between cells,
+which stay estimates until bias, vtoi and the latch are drawn.
 
-### Charge on va and vb (review B3)
+### Charge on va and vb (reviews B3 and R5)
 
-Everything on a ramp node that is not C_u, against 2 % of C(code 0) = 53.6 fF at tt
-(capbank and comparator block benches at tt, 2026-12-22; the wire load is an estimate, placed in
-`top/appraise_rc.spice` and marked there):
+Everything on a ramp node that is not C_u, at code 4 and tt, against the architecture's 2 % of
+C(code 0) = 53.6 fF. The parts are from the block benches on the extracted cells (capbank and
+comparator benches, tt, 2026-12-22); the sum is the charge that the ramp actually draws over its
+swing, less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, 2026-12-22):
 
 | part | fF |
 |---|---|
-| capbank: reset switch, off bits' junctions (code 0) | 3.6 |
-| comparator input (NMOS-LVT pair, small signal at balance) | 28.4 |
-| wiring, estimated | 15 |
-| sum | 47.0 (1.75 % of C(code 0)) |
+| capbank, extracted: straps, reset switch, off bits' floating plates and their lines (code 4; 65.9 at code 0, 16.6 at code 7) | 43.5 |
+| comparator, extracted: charge its input draws from vss to vth (cramp) | 30.0 |
+| route estimate, bank to cascode and comparator (top netlist, marked) | 6 |
+| steering cascode's drain junction and the rest (by difference) | 2.3 |
+| charge the ramp draws, large signal | 81.8 (3.05 % of C(code 0)) |
+
+It is over the 2 % budget (pending, `ramp-charge`): the bank alone, with its switches at the
+bottom plates as in the filter's bank, carries 44 to 66 fF. Its effect on the rows is within
+them: T/RC moves 1.2 % at tt with it, and the corner spread is 1.40 %.
+
+## The drawn core
+
+    make layout      build/gds/capbank.gds and build/gds/comparator.gds (layout/core.py, klayout.db)
+    make extract     signoff extract of both: build/extracted/capbank.spice, comparator.spice
+
+The GDS and the extraction are never committed; `make sim`, `make codes`, `make testmode` and
+`make psrr` draw and extract the core first when it is missing or older than its sources. The
+pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn by
+`$PYTHON_EXE layout/core.py --png capbank` and `$PYTHON_EXE layout/core.py comparator --png`.
+
+- capbank (149 x 86 um): banks A and B interleaved common-centroid in one array of MIM units
+  (W = L = 10 um), each bit symmetric about the centre, a ring of dummy units, each bank's
+  straps over its own units, the bit and reset switches in a column beside the array.
+- comparator (1 205 um2): the input pair B A A B around o1's single shared drain, the mirror
+  interdigitated, dummies at the row ends, o1 on one short met3 line (4.65 fF extracted).
 
 ## From a fresh machine
 
 Tools the project needs, on PATH: `signoff` (the sign-off command: this project's only judge of
-its rows), ngspice 45 (with its vlnggen script and Verilator), python3 with pytest, GNU make and
-a C++ compiler; the sky130A kit under `$PDK_ROOT`. `.ci/run` installs make, g++ and the Python
+its rows; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 (with
+its vlnggen script and Verilator), Magic and Netgen (which signoff runs on the drawn core), a
+Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws the core), python3 with
+pytest, GNU make and a C++ compiler; the sky130A kit under `$PDK_ROOT`. `.ci/run` installs make, g++ and the Python
 packages of `requirements.txt` where they are missing.
 
 The main job, the oscillator at its defaults (tt, 1.8 V, 27 C, code 4, typical RC):
 
     make sim
 
-prints the period, the period over unit RC and the supply current, each saying that it came from
-the schematic. Other corners: `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 RC=high`, or a locked
+prints the period, the period over unit RC and the supply current, each saying which cells came
+from the extracted core and which from the schematic. Other corners: `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 RC=high`, or a locked
 corner by name (`make sim CORNER=ss_cold_lowrc`); `make codes CORNER=ff` tabulates all eight
-codes; `make testmode CODE=5` runs the whole circuit with the counter and a 32 MHz reference and
+codes; `make psrr CORNER=tt` gives the period at 1.62 and 1.98 V and the shift; `make testmode CODE=5` runs the whole circuit with the counter and a 32 MHz reference and
 prints the count next to 32 MHz times four waveform periods. A wrong corner, code, temperature or
 supply, or a missing tool, is refused with a clear error before any run.
 
@@ -116,12 +145,15 @@ The tests, what CI runs:
 
     make test
 
-builds the counter's d_cosim library (`make cosim`), runs the drivers' pytest tests, then the
-whole `signoff run signoff/appraise_rc.toml` (its spec check took 616 s on 8 cores in the run
-above; a 2-core machine was not timed). Its last line is the verdict: only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means every failing item is on the pending list; SIGNOFF FAIL or ERROR fails CI.
+builds the counter's d_cosim library (`make cosim`), draws and extracts the core, runs the
+drivers' pytest tests (among them the specification's example `make sim CORNER=ss TEMP=-40
+VDD=1.62 CODE=4` end to end, and every cell with BSIM4's parameter check on at the five locked
+corners), the core's own sign-off runs (`signoff/capbank.toml`, `signoff/comparator.toml`: DRC,
+LVS, one row each), then the whole `signoff run signoff/appraise_rc.toml`. Each run's last line
+is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
+pending list; SIGNOFF FAIL or ERROR fails CI.
 
-`make trimproc`, `make layout`, `make extract` and `make model` exit with "not built yet".
+`make trimproc` and `make model` exit with "not built yet".
 
 ## Where things are
 
@@ -129,8 +161,9 @@ SIGNOFF OPEN means every failing item is on the pending list; SIGNOFF FAIL or ER
 |---|---|
 | cells/, top/ | the five blocks and the top |
 | benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
+| layout/core.py | the drawn core (capbank, comparator), klayout.db from the kit's layers |
 | rtl/tm_counter.sv, tb/tm_counter_cosim.sv | the test-mode counter and its d_cosim wrapper |
 | scripts/, tests/ | the make drivers and their tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole IP; capbank and comparator alone), the locked limits and the pending list |
 | docs/design-review.md | each finding of the design review and what answers it now |
 | docs/failures.md | each design failure met, with its cause and fix |

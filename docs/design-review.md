@@ -1,15 +1,21 @@
 # appraise-rc: the design review's findings and what answers them
 
 The design review of the plan (its sections Ordinary operation; Limits, errors and mode changes;
-Budgets) names fifteen findings. For each: the bench, test or figure that answers it, and what it
-shows now. Runs named here:
+Budgets) names fifteen findings, and its review of the first cut seven more (R1 to R7, the last
+section here). For each: the bench, test or figure that answers it, and what it shows now. Runs
+named here:
 
-- **signoff run**: `.ci/run` on a clean clone of 2026-12-22 with an empty HOME, whose `make test`
-  ran the whole `signoff run signoff/appraise_rc.toml` on the schematic (spec check 616 s,
-  .ci/run 10 min 29 s on 8 cores), verdict SIGNOFF OPEN;
-- **block benches**: `signoff sim signoff/appraise_rc.toml units bias vtoi capbank comparator
-  srlatch jitter --corner tt,ss_cold,ff_hot,ss_cold_lowrc,ff_hot_highrc` of 2026-12-22, on the
-  same netlists (the comparator bench fed by the bias cell).
+- **signoff run**: the whole `signoff run signoff/appraise_rc.toml` of 2026-12-22 (started
+  22:48 UTC, 14 min 47 s, spec check 838 s on 8 cores) on the extracted core (capbank and
+  comparator drawn; bias, vtoi and the latch from their schematics), spec verdict OPEN (only
+  model_match failed, pending);
+- **first-cut run**: `.ci/run` on a clean clone of 2026-12-22, the whole sign-off run on the
+  first cut's schematic (spec check 616 s, .ci/run 10 min 29 s on 8 cores);
+- **block benches**: `signoff sim signoff/appraise_rc.toml BENCH --corner C` of 2026-12-22 at the
+  five locked corners, on the netlists of the signoff run (the comparator and capbank benches on
+  their extracted cells; the comparator bench fed by the bias cell);
+- **core runs**: `signoff run signoff/capbank.toml` and `signoff run signoff/comparator.toml` of
+  2026-12-22 (DRC, LVS, extraction, one row each).
 
 Status: *answered* where the named figure is within its bound; *open* where it is not, or where
 the part that answers it is not built yet (each open item is a row of `signoff/pending`).
@@ -18,28 +24,40 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 
 | id | answered by | now | status |
 |---|---|---|---|
-| O1 | tm_counter sits on its own vddd/vssd and is not in the osc deck; the osc bench says that it measures vdd with the test mode idle, and `make sim` says so beside the current | idd 10.47 uA on vdd (signoff run, tt). The counter's clock is gated while idle (rtl/tm_counter.sv). Its counting current from OpenROAD's power report and the datasheet's two currents are not built | open: counter-flow, datasheet |
-| O2 | tb/tm_counter_cosim.sv: one input vector {osc, start, rst_n, clk_ref}, one output vector {busy, sdo_valid, sdo}; testmode bench at codes 0 and 7 | count within 0.80 counts of 32 MHz times four waveform periods at all five corners, codes 0 and 7; counts 357 to 992 (signoff run, row testmode_count) | answered |
+| O1 | tm_counter sits on its own vddd/vssd and is not in the osc deck; the osc bench says that it measures vdd with the test mode idle, and `make sim` says so beside the current | idd 10.19 uA on vdd (signoff run, tt). The counter's clock is gated while idle (rtl/tm_counter.sv). Its counting current from OpenROAD's power report and the datasheet's two currents are not built | open: counter-flow, datasheet |
+| O2 | tb/tm_counter_cosim.sv: one input vector {osc, start, rst_n, clk_ref}, one output vector {busy, sdo_valid, sdo}; testmode bench at codes 0 and 7 | count within 0.53 counts of 32 MHz times four waveform periods at all five corners, codes 0 and 7 (signoff run, row testmode_count) | answered |
 | O3 | srlatch: reset-dominant o21bai latch; phi = q OR q delayed, phib = NOT q OR qb delayed; srlatch bench | overlap 0.86 / 0.95 ns at tt, 1.37 / 1.50 ns at ss_cold, 0.64 / 0.72 ns at ff_hot (rising / falling swap), never both low (gap 0 ns); s = r = 1 gives phib high and phi low at every corner (block benches) | answered |
-| O4 | the number itself | the codes bench tabulates every code at every corner; steps 5.07 to 7.45 %; code 7 at ff_hot_highrc 7.76 us (signoff run) | answered |
-| O5 | bias has the vcas port (replica of a steering cascode through Rc = 18 R_u) | idd 10.47 uA (limit 25, stretch 12, both met, signoff run); bias 1.54 uA (budget 1.5) and vtoi with bias 6.41 uA at tt (block benches) | answered; bias-current open |
+| O4 | the number itself | the codes bench tabulates every code at every corner; steps 4.65 to 7.29 % (signoff run) | answered |
+| O5 | bias has the vcas port (replica of a steering cascode through Rc = 18 R_u) | idd 10.19 uA (limit 25, stretch 12, both met, signoff run); bias 1.43 uA at tt against its 1.5 uA budget (bias block bench; review R1 below) | answered |
 
 ## Limits, errors and mode changes
 
 | id | answered by | now | status |
 |---|---|---|---|
 | L1 | two PMOS-LVT steering cascodes from the mirror's output in vtoi, gates switched between vcas and VDD; vtoi bench prints the ichg change from va = VSS to vth + 50 mV | 0.06 % tt, 0.09 % ss_cold and ss_cold_lowrc, 0.17 % ff_hot, 0.28 % ff_hot_highrc: within 0.3 % at every corner (block benches) | answered |
-| L2 | pfet_01v8_lvt mirror and OTA pair, pair wells at VDD, input side of the mirror under a wide-swing cascode (no extra VSG); bias start-up needs no stack above 1.62 V; vtoi and bias benches print the least VDS − Vdsat | bias ≥ 0.26 V at every corner; vtoi 90 mV tt, 98 mV ss_cold, 68 mV ff_hot, 93 mV ss_cold_lowrc, but 44.7 mV at ff_hot_highrc (the OTA load's bottom device) (block benches); startup met at ss_cold (16.23 us) and ss_cold_lowrc (9.99 us) (signoff run) | open: vtoi-margin |
+| L2 | pfet_01v8_lvt mirror and OTA pair, pair wells at VDD, input side of the mirror under a wide-swing cascode (no extra VSG); bias start-up needs no stack above 1.62 V; vtoi and bias benches print the least VDS − Vdsat | bias ≥ 0.26 V at every corner (first cut's block benches); vtoi 99 mV tt, 110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc, 68.7 mV ff_hot_highrc, all ≥ 50 mV (vtoi block bench, five corners); startup met at every corner, worst 15.23 us (signoff run) | answered |
 | L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation | in the RTL and exercised only through the testmode cosimulation; the counter's own bench cases and the trim procedure's dead-part test are not built | open: counter-bench, trimproc |
-| L4 | startup bench: three copies on their own ramps, latch leaning each way, and both capacitors preset at 0.95 VDD (s = r = 1) | every start oscillates within 20 us at all five corners: worst start 12.70 us tt, 16.23 us ss_cold, 9.73 us ff_hot, 9.99 us ss_cold_lowrc, 16.01 us ff_hot_highrc (signoff run, row startup) | answered |
-| L5 | ladder taps vq and vth each decoupled by 1 pF (5 C_u); the startup bench's settled period is five in a row within 0.1 %, else it prints no figure and fails | every corner settles (signoff run, row startup); tap tau about 0.27 us (vq) and 0.35 us (vth) at tt by R and C | answered |
+| L4 | startup bench: three copies on their own ramps, latch leaning each way, and both capacitors preset at 0.95 VDD (s = r = 1) | every start oscillates within 20 us at all five corners: 8.91 to 15.23 us, worst ff_hot_highrc (signoff run, row startup); the 15 us budget is missed by 0.23 us (pending: startup-budget) | answered (row); budget open |
+| L5 | ladder taps vq and vth each decoupled by 9 C_u (1.85 pF, review R3); the startup bench's settled period is five in a row within 0.1 %, else it prints no figure and fails | every corner settles (signoff run, row startup); tap tau 0.78 us at ss_cold by R and C, within the architecture's 0.8 us | answered |
 
 ## Budgets
 
 | id | answered by | now | status |
 |---|---|---|---|
-| B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0030 over 40 fixed seeds (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
-| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | share 2.53 % at tt against 2.5 %, and 1.09 % at ff_hot_highrc: 1.44 % absolute from tt against 1 % (block benches); the row's goal is met, spread 2.45 % (signoff run); the model is not built | open: comparator-share, model |
-| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | cin 28.4 fF (tt) to 30.8 fF (ss_cold) (block benches); all charge that is not C_u 47.0 fF, 1.75 % of C(code 0) at tt, wire load estimated; V_0, the largest of eight ramp starts: −0.28 mV tt to −0.47 mV ff_hot (osc bench, signoff run) | answered on the schematic; the drawn core is open (layout-core) |
-| B4 | jitter bench prints each contribution per crossing, labelled an estimate | at tt: ichg 0.36 mV, vth tap 0.07 mV, comparator 0.10 mV (budget 0.25, 0.1, 0.2): the ichg part is over its share and the sum, 0.38 mV, over the 0.36 mV total; jitter 0.042 % against the 0.05 % stretch (signoff run). At ff_hot the comparator part is 0.30 mV and the estimate 0.052 % (block benches; the row is judged at tt) | open: jitter-budget |
-| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 616 s, .ci/run 10 min 29 s on 8 cores (signoff run), within 30 min | answered |
+| B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0029 over 40 fixed seeds on the extracted core (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
+| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model is not built | open: model |
+| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 81.8 fF, 3.05 % of C(code 0) at tt on the extracted core (osc bench, R5 below) | open: ramp-charge |
+| B4 | jitter bench prints each contribution per crossing, labelled an estimate | rebuilt as review R4 asks: at tt ichg 0.254 mV, vth tap 0.051 mV, comparator 0.258 mV (budget 0.25, 0.1, 0.2), sum 0.364 mV against 0.36 (jitter bench on the extracted core, tt); jitter 0.040 % against the 0.05 % stretch (signoff run) | open: jitter-budget |
+| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 838 s, the whole run 14 min 47 s on 8 cores (signoff run), within 30 min | answered |
+
+## Review of the first cut
+
+| id | answered by | now | status |
+|---|---|---|---|
+| R1 | bias's start-up pull-up: four pfet_01v8 pieces of W = 0.42, L = 10 with gates on vbn (inside their model bin); the drivers start ngspice with signoff's settings; `tests/test_models_check.py` runs every cell with BSIM4's parameter check on at the five locked corners; `tests/test_drivers.py` runs `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4` end to end, both in `make test` | the check passes at every locked corner; bias 1.43 uA at tt, settled by 0.56 us at ss_cold (bias block bench); the example runs (make test) | answered |
+| R2 | comparator redesigned: o1 idles a bias-set step (n·UT·ln K from a replica chain) above stage 2's trip point on a PMOS follower clamp; matched devices as multiples of one size; o1 kept to one short met3 line when drawn | delay share on the extracted comparator 2.19 tt, 2.04 ss_cold, 2.31 ff_hot, 2.67 ss_cold_lowrc, 1.70 ff_hot_highrc %: a swing of 0.97 % against 1.0 % (comparator bench on the extracted cell); T/RC spread 1.40 % against the 2.1 % aim (signoff run) | answered |
+| R3 | vcas held on 1.2 pF, the taps on 1.85 pF each; the osc bench prints each tenth's slope against the ramp's mean and the largest deviation (slope_dev_pct) | 0.41 tt, 0.41 ss_cold, 0.49 ff_hot, 0.53 ss_cold_lowrc, 0.42 ff_hot_highrc % against the 0.3 % aim (osc bench on the extracted core, five corners): the comparator's input charge moves with the ramp's voltage | open: ramp-slope |
+| R4 | jitter bench rebuilt: each spectrum weighted by the cycle-to-cycle transfer and the ramp's window, the comparator's input-referred noise over its integrating window, vq and vth taken together from one ladder, each noise plot checked by name | at tt ichg 0.254, taps 0.256, comparator 0.258 mV, sum 0.364 mV, jitter 0.040 % (an estimate, jitter bench on the extracted core; signoff run) | answered (the stretch row met); the budget's shares open: jitter-budget |
+| R5 | junction areas on vtoi's steering cascodes; the bank's and comparator's wiring from their extraction; the routes between cells as marked estimates sized from the drawn floorplan (6 fF on va, vb; 5 fF on r, s); the osc bench prints the charge the ramp draws (c_ramp_ff, c_other_ff); the README's charge table | 81.8 fF that is not C_u at tt, 3.05 % of C(code 0) against 2 % (osc bench on the extracted core) | open: ramp-charge, core-routes |
+| R6 | psrr: one loop over the two supplies, each measure preset and checked, `destroy all` between the runs; a `[[fault]]` whose patch (a deliberate test bug) cuts the 1.98 V run to 3 us | under the patch the bench stops with "fewer than two rising edges of osc at 1.98 V" and prints no shift; signoff's faults check counts a row without a value as a crash, not a catch, so the fault is judged by the project's `make psrr`, which fails with that message (signoff run `--only faults`, 2026-12-22: pass) | answered |
+| R7 | `unitrc` in `cells/units.spice` (16 R_u and one C_u), used by osc, codes and startup; the gear option set once there | read in the benches | answered |
