@@ -96,7 +96,10 @@ def test_deck_includes_corner_files():
     assert "parameters_fet_ss.spice" in text
     assert "rescap/res_high__cap_high.spice" in text
     assert ".temp -40" in text and ".param vdd=1.62" in text
-    assert set(sources.values()) == {"schematic"}
+    # the drawn core (capbank, comparator) is simulated from its extraction, the rest from
+    # the schematics
+    assert sources == {"bias": "schematic", "vtoi": "schematic", "capbank": "extracted core",
+                       "comparator": "extracted core", "srlatch": "schematic"}
 
 
 def test_missing_bench():
