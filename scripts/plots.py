@@ -1,0 +1,155 @@
+"""The datasheet's plots, drawn from one whole sign-off run's folder.
+
+    python3 scripts/plots.py RUN_DIR "RUN NAME"
+
+RUN_DIR is the spec folder of a whole `signoff run signoff/appraise_rc.toml` (for example
+build/signoff/appraise_rc/spec); RUN NAME is written under each plot, so that every picture
+names the run that made it. Writes, in docs/:
+
+    datasheet_t_over_rc.png   T/(R_u*C_u) at code 4 at the five locked corners (osc bench)
+    datasheet_codes.png       the period against the code at the five corners (codes bench)
+    datasheet_startup.png     osc after a 1 us supply ramp from each power-up state, at the
+                              corner whose start is the slowest (startup bench)
+
+A figure or file that the run did not leave is an error: no plot is drawn from a default.
+"""
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_lowrc", "ff_hot_highrc"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class PlotError(Exception):
+    pass
+
+
+def figures(run_dir, bench, corner):
+    """The 'name = number' lines of one bench's run log at one corner."""
+    path = os.path.join(run_dir, bench, corner, "run.log")
+    if not os.path.isfile(path):
+        raise PlotError(f"the run left no {path}")
+    out = {}
+    with open(path) as f:
+        for line in f:
+            m = FIGURE.match(line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def need(fig, key, where):
+    if key not in fig:
+        raise PlotError(f"{where} printed no {key}")
+    return fig[key]
+
+
+def note(ax, run_name):
+    ax.text(0.0, -0.2, f"run: {run_name}", transform=ax.transAxes, fontsize=7,
+            va="top", color="0.35")
+
+
+def plot_t_over_rc(run_dir, run_name, out):
+    vals = [need(figures(run_dir, "osc", c), "t_over_rc", f"osc at {c}") for c in CORNERS]
+    tt = vals[0]
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.bar(range(len(CORNERS)), vals, color="0.55")
+    for k, v in enumerate(vals):
+        ax.text(k, v + 0.5, f"{v:.1f}\n({100 * (v / tt - 1):+.2f} %)", ha="center", fontsize=7)
+    ax.axhspan(tt * 0.97, tt * 1.03, color="tab:green", alpha=0.12, label="±3 % of tt (limit)")
+    ax.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
+    ax.set_ylim(tt * 0.95, tt * 1.05)
+    ax.set_ylabel("T / (R_u·C_u), code 4")
+    ax.legend(fontsize=7, loc="lower right")
+    ax.set_title("Period over unit RC at the five locked corners (extracted core)", fontsize=9)
+    note(ax, run_name)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_codes(run_dir, run_name, out):
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for c in CORNERS:
+        f = figures(run_dir, "codes", c)
+        periods = [need(f, f"period_c{k}_us", f"codes at {c}") for k in range(8)]
+        ax.plot(range(8), periods, marker="o", ms=3, label=c)
+    ax.set_xlabel("trim code (c2 c1 c0)")
+    ax.set_ylabel("period T (us)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("Period against code: C(code) = (13 + code)·C_u", fontsize=9)
+    note(ax, run_name)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_startup(run_dir, run_name, out):
+    worst, corner = -1.0, None
+    for c in CORNERS:
+        t = need(figures(run_dir, "startup", c), "t_start_us", f"startup at {c}")
+        if t > worst:
+            worst, corner = t, c
+    path = os.path.join(run_dir, "startup", corner, "startup_osc.txt")
+    if not os.path.isfile(path):
+        raise PlotError(f"the run left no {path}")
+    t, v = [], [[], [], []]
+    with open(path) as f:
+        for line in f:
+            cols = line.split()
+            try:
+                nums = [float(x) for x in cols]
+            except ValueError:
+                continue
+            if len(nums) < 6:
+                raise PlotError(f"{path}: a line with fewer than six columns")
+            t.append(nums[0] * 1e6)
+            for k in range(3):
+                v[k].append(nums[2 * k + 1])
+    if not t:
+        raise PlotError(f"{path} holds no data")
+    labels = ["start 1: latch leaning to q high (bank A ramps first)",
+              "start 2: latch leaning to q low (bank B first)",
+              "start 3: both banks charged to 0.95 VDD (s = r = 1 at power-up)"]
+    fig, axes = plt.subplots(3, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    for k, ax in enumerate(axes):
+        ax.plot(t, v[k], lw=0.6, color="tab:blue")
+        ax.set_ylabel("osc (V)", fontsize=7)
+        ax.text(0.01, 0.8, labels[k], transform=ax.transAxes, fontsize=7)
+        ax.tick_params(labelsize=7)
+    axes[-1].set_xlabel("time from the start of the 1 us supply ramp (us)")
+    axes[0].set_title(f"Start-up at {corner}, the slowest corner (first good period by "
+                      f"{worst:.2f} us; limit 20 us)", fontsize=9)
+    note(axes[-1], run_name)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise PlotError("usage: python3 scripts/plots.py RUN_DIR \"RUN NAME\"")
+    run_dir, run_name = sys.argv[1], sys.argv[2]
+    if not os.path.isdir(run_dir):
+        raise PlotError(f"no run folder {run_dir}")
+    docs = os.path.join(ROOT, "docs")
+    plot_t_over_rc(run_dir, run_name, os.path.join(docs, "datasheet_t_over_rc.png"))
+    plot_codes(run_dir, run_name, os.path.join(docs, "datasheet_codes.png"))
+    plot_startup(run_dir, run_name, os.path.join(docs, "datasheet_startup.png"))
+    print("wrote docs/datasheet_t_over_rc.png, docs/datasheet_codes.png, docs/datasheet_startup.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PlotError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)
