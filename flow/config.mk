@@ -1,0 +1,32 @@
+# appraise-rc: OpenROAD flow (ORFS, $(FLOW_HOME)) for the test-mode counter tm_counter
+# on sky130hd at 32 MHz (architecture, section 5; review O1). Run by flow/run_flow.sh,
+# which is the command bench counter_flow: every output goes under build/flow/.
+#
+# Corners: the stock flow repairs one corner unless given a slow and a fast one, so
+# both are named here; synthesis and the power report use the typical library.
+export DESIGN_NAME     = tm_counter
+export DESIGN_NICKNAME = tm_counter
+export PLATFORM        = sky130hd
+
+export TM_FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+TM_ROOT := $(abspath $(TM_FLOW_DIR)/..)
+
+export VERILOG_FILES = $(TM_ROOT)/rtl/tm_counter.sv
+export SDC_FILE      = $(TM_FLOW_DIR)constraint.sdc
+
+# The RTL is SystemVerilog (always_ff, always_latch): Yosys's built-in slang reads it.
+export SYNTH_HDL_FRONTEND = slang
+# The RTL's gate (latch and AND, module tm_clkgate) becomes the library's integrated
+# clock gate sky130_fd_sc_hd__dlclkp before flattening (flow/clkgate_icg.tcl).
+export SYNTH_CANONICALIZE_TCL = $(TM_FLOW_DIR)clkgate_icg.tcl
+
+LIBDIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIBDIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# About 25 flops and a hundred gates: a small core, two straps of the grid each way.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.55
