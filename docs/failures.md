@@ -381,3 +381,45 @@ o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
   added in a copy of signoff/comparator.toml, 2026-12-22): tt 2.194, ss_cold 2.035, ff_hot
   2.313, ss_cold_lowrc 2.665, ff_hot_highrc 1.699 %, a swing of 0.97 % against the 1 % budget
   (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic); t_d 53.6, 61.4, 44.2, 46.6, 56.1 ns.
+
+## The counter's bench and flow (issue 6, section 3)
+
+### counter flow: the RTL's clock gate came out as a latch and an AND gate
+Synthesis read through Yosys's slang frontend names the gate's module after its instance
+(`tm_clkgate$tm_counter.u_cg`), so a techmap keyed on `tm_clkgate` matched nothing and the
+gate became sky130_fd_sc_hd__dlxtn_1 and an and2 (first synthesis of flow/config.mk,
+2026-12-22). Fix: flow/clkgate_icg.tcl gives the gate's instances the plain type
+`tm_clkgate` first and then maps them onto sky130_fd_sc_hd__dlclkp_1, and stops the
+synthesis if an instance is left unmapped; flow/run_flow.sh and flow/report.tcl refuse a
+netlist without exactly one dlclkp or with a latch cell.
+
+### counter bench: the random measurements all had the same period
+The random loop declared its period with an initialiser inside a static initial block; such
+an initialiser runs once, so all 30 "random" measurements had one period (first build of
+tb/tm_counter_tb.sv, Verilator 5.046, 2026-12-22; Verilator's IMPLICITSTATIC warning named
+the line). Fix: the loop's variables are declared, then assigned in each pass.
+
+### counter bench: a counter that arms early passed every L3 case
+Run against a copy of the RTL that arms after 2 gated cycles instead of 4 (a copy in /tmp,
+not a change of the product), the bench of review L3's cases and 30 random periods found no
+fault: no first rise fell in the two cycles between. Fix: the case first_rise_near_arming
+puts the first osc rise 2 to 9 edges after the start, with a first period 20 cycles longer
+than the rest, so that counting from the wrong rise shows; it fails that copy (counts 660
+and 661 against 641, first rise 2 and 4 edges after the start) and passes the RTL. Two other
+copies also fail the bench: the fourth edge taken as the third (37 of 40 cases), and busy
+set by the level of start rather than its edge (start_held_high). These copies were run by
+hand on 2026-12-22 and are not kept as faults of the configuration.
+
+### counter flow: counting current 51.1 uA, the clock tree more than half of it
+Review O1 expects about 0.7 uA a flop. The first routed counter drew 51.12 uA while counting
+(tt, 1.80 V, 32 MHz, osc at 200 kHz; OpenROAD's power report: clock 49.6 uW, flops 34.7 uW,
+logic 7.7 uW; counter_flow by `signoff sim signoff/appraise_rc.toml counter_flow --corner
+tt`, 2026-12-22). Cause: the flow's clock tree of clkbuf_8, four delay buffers that balance
+clk_ref's four flops against the gated domain, and a dummy load. Attempts (flow/report.tcl
+on the routed block, 2026-12-22):
+- clock tree of clkbuf_2 only (CTS_BUF_LIST): 37.86 uA (clock 26.2 uW), setup 5.92 ns, hold
+  0.101 ns, DRC 0 (router).
+- clkbuf_2 only, sink clusters of up to 30, no dummy load, no latency balancing across the
+  gate (CTS_ARGS): 32.96 uA (clock 17.4 uW, flops 34.7 uW), setup 6.00 ns, hold 0.103 ns,
+  DRC 0 (router). Kept in flow/config.mk. The 25 flops' own 34.7 uW (19.3 uA) is the floor
+  of this RTL in sky130_fd_sc_hd__dfrtp_1.
