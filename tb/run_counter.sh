@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # appraise-rc: builds and runs the counter's bench (tb/tm_counter_tb.sv on rtl/tm_counter.sv)
-# with Verilator, the command bench `counter` (review L3). Builds in $SIGNOFF_DIR, or in
+# with Verilator, the command bench `rtl` (review L3). Builds in $SIGNOFF_DIR, or in
 # build/counter_tb when run by hand. Prints each case's line, then "cases = N" and
 # "failures = M". Exits non-zero, printing no figure, when the build or the simulation
 # fails or the bench does not reach its end.
