@@ -1,6 +1,6 @@
 // appraise-rc: bench of the test-mode counter rtl/tm_counter.sv (review L3; architecture,
 // section 5). Verilator, --binary --timing; built and run by tb/run_counter.sh (the
-// command bench `counter`).
+// command bench `rtl`).
 //
 // clk_ref runs at 32 MHz (31.25 ns, rising edges at 15.625 ns + k * 31.25 ns). The bench
 // numbers the rising edges itself and records, at each rising edge of osc and start, how
