@@ -32,16 +32,22 @@ class PlotError(Exception):
 
 
 def figures(run_dir, bench, corner):
-    """The 'name = number' lines of one bench's run log at one corner."""
-    path = os.path.join(run_dir, bench, corner, "run.log")
+    """The 'name = number' lines of one bench's logs at one corner (run.log, and post.log
+    where the bench has a post script)."""
+    folder = os.path.join(run_dir, bench, corner)
+    path = os.path.join(folder, "run.log")
     if not os.path.isfile(path):
         raise PlotError(f"the run left no {path}")
     out = {}
-    with open(path) as f:
-        for line in f:
-            m = FIGURE.match(line)
-            if m:
-                out[m.group(1)] = float(m.group(2))
+    for name in ("run.log", "post.log"):
+        p = os.path.join(folder, name)
+        if not os.path.isfile(p):
+            continue
+        with open(p) as f:
+            for line in f:
+                m = FIGURE.match(line)
+                if m:
+                    out[m.group(1)] = float(m.group(2))
     return out
 
 
@@ -51,9 +57,8 @@ def need(fig, key, where):
     return fig[key]
 
 
-def note(ax, run_name):
-    ax.text(0.0, -0.2, f"run: {run_name}", transform=ax.transAxes, fontsize=7,
-            va="top", color="0.35")
+def note(fig, run_name):
+    fig.text(0.01, 0.005, f"run: {run_name}", fontsize=6.5, va="bottom", color="0.35")
 
 
 def plot_t_over_rc(run_dir, run_name, out):
@@ -69,8 +74,8 @@ def plot_t_over_rc(run_dir, run_name, out):
     ax.set_ylabel("T / (R_u·C_u), code 4")
     ax.legend(fontsize=7, loc="lower right")
     ax.set_title("Period over unit RC at the five locked corners (extracted core)", fontsize=9)
-    note(ax, run_name)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    note(fig, run_name)
     fig.savefig(out)
     plt.close(fig)
 
@@ -86,8 +91,8 @@ def plot_codes(run_dir, run_name, out):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     ax.set_title("Period against code: C(code) = (13 + code)·C_u", fontsize=9)
-    note(ax, run_name)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    note(fig, run_name)
     fig.savefig(out)
     plt.close(fig)
 
@@ -128,8 +133,9 @@ def plot_startup(run_dir, run_name, out):
     axes[-1].set_xlabel("time from the start of the 1 us supply ramp (us)")
     axes[0].set_title(f"Start-up at {corner}, the slowest corner (first good period by "
                       f"{worst:.2f} us; limit 20 us)", fontsize=9)
-    note(axes[-1], run_name)
-    fig.tight_layout()
+    axes[-1].set_xlim(0, 40)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    note(fig, run_name)
     fig.savefig(out)
     plt.close(fig)
 
