@@ -24,7 +24,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 
 | id | answered by | now | status |
 |---|---|---|---|
-| O1 | tm_counter sits on its own vddd/vssd and is not in the osc deck; the osc bench says that it measures vdd with the test mode idle, and `make sim` says so beside the current | idd 10.19 uA on vdd (signoff run, tt). The counter's clock is gated while idle (rtl/tm_counter.sv). Its counting current from OpenROAD's power report and the datasheet's two currents are not built | open: counter-flow, datasheet |
+| O1 | tm_counter sits on its own vddd/vssd and is not in the osc deck; the osc bench says that it measures vdd with the test mode idle, and `make sim` says so beside the current; the counter's OpenROAD flow (`counter_flow` command bench) reports its counting current | idd 10.19 uA on vdd (signoff run, tt). The counter's clock is gated by the library's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) while idle; counting at 32 MHz with osc at 200 kHz it draws 32.96 uA from vddd at tt (OpenROAD's power report, activities set by hand; `counter_flow` bench, 2026-12-22); the datasheet gives both currents | answered |
 | O2 | tb/tm_counter_cosim.sv: one input vector {osc, start, rst_n, clk_ref}, one output vector {busy, sdo_valid, sdo}; testmode bench at codes 0 and 7 | count within 0.53 counts of 32 MHz times four waveform periods at all five corners, codes 0 and 7 (signoff run, row testmode_count) | answered |
 | O3 | srlatch: reset-dominant o21bai latch; phi = q OR q delayed, phib = NOT q OR qb delayed; srlatch bench | overlap 0.86 / 0.95 ns at tt, 1.37 / 1.50 ns at ss_cold, 0.64 / 0.72 ns at ff_hot (rising / falling swap), never both low (gap 0 ns); s = r = 1 gives phib high and phi low at every corner (block benches) | answered |
 | O4 | the number itself | the codes bench tabulates every code at every corner; steps 4.65 to 7.29 % (signoff run) | answered |
@@ -36,7 +36,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | L1 | two PMOS-LVT steering cascodes from the mirror's output in vtoi, gates switched between vcas and VDD; vtoi bench prints the ichg change from va = VSS to vth + 50 mV | 0.06 % tt, 0.09 % ss_cold and ss_cold_lowrc, 0.17 % ff_hot, 0.28 % ff_hot_highrc: within 0.3 % at every corner (block benches) | answered |
 | L2 | pfet_01v8_lvt mirror and OTA pair, pair wells at VDD, input side of the mirror under a wide-swing cascode (no extra VSG); bias start-up needs no stack above 1.62 V; vtoi and bias benches print the least VDS − Vdsat | bias ≥ 0.26 V at every corner (first cut's block benches); vtoi 99 mV tt, 110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc, 68.7 mV ff_hot_highrc, all ≥ 50 mV (vtoi block bench, five corners); startup met at every corner, worst 15.23 us (signoff run) | answered |
-| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation | in the RTL and exercised only through the testmode cosimulation; the counter's own bench cases and the trim procedure's dead-part test are not built | open: counter-bench, trimproc |
+| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation; its own Verilator bench (`rtl` command bench) and the trim procedure's dead-part test | `rtl` bench: 40 cases (osc held low, held high, stopping after two edges; start held, re-pulsed while counting and while shifting; counts 350 and 1000; reset mid-measurement; first osc rise 2 to 9 edges after start; 30 random periods from a fixed seed), 0 failures (`signoff sim ... rtl`, 2026-12-22); trimproc: TRIMPROC_L3 | TRIMPROC_L3_STATUS |
 | L4 | startup bench: three copies on their own ramps, latch leaning each way, and both capacitors preset at 0.95 VDD (s = r = 1) | every start oscillates within 20 us at all five corners: 8.91 to 15.23 us, worst ff_hot_highrc (signoff run, row startup); the 15 us budget is missed by 0.23 us (pending: startup-budget) | answered (row); budget open |
 | L5 | ladder taps vq and vth each decoupled by 9 C_u (1.85 pF, review R3); the startup bench's settled period is five in a row within 0.1 %, else it prints no figure and fails | every corner settles (signoff run, row startup); tap tau 0.78 us at ss_cold by R and C, within the architecture's 0.8 us | answered |
 

@@ -1,0 +1,138 @@
+# appraise-rc datasheet
+
+RC time-constant monitor for the channel filter of a 900 MHz ZigBee low-IF receiver, on SKY130
+(sky130A), 1.8 V. A ping-pong relaxation oscillator whose period is a fixed multiple of R_u·C_u,
+the product of the filter's own unit resistor (res_high_po_0p69) and unit capacitor
+(cap_mim_m3_1); on the production tester a counter measures four periods against 32 MHz, and the
+count picks the filter's 3-bit capacitor trim code.
+
+Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit cbecfbf
+(2026-12-22, 23:15 UTC, empty HOME, 8 cores): the whole `signoff run signoff/appraise_rc.toml`
+with the core (both capacitor banks with their switches, and the comparator) drawn and extracted,
+bias, vtoi and the latch from their schematics, and the routes between cells as marked
+estimates. Its verdict was SIGNOFF OPEN: every miss is on `signoff/pending`. The plots below were
+drawn from Run A's folder by `python3 scripts/plots.py` (the command names the run on each plot).
+
+## 1. What it does
+
+    T = 2·[C(code)·vth/ichg + t_d],   C(code) = (13 + code)·C_u,   vth = VDD/2,   ichg = VDD/(32·R_u)
+      = 32·(13 + code)·R_u·C_u + 2·t_d                                   (VDD cancels)
+
+Two capacitor banks (A and B, each 13 fixed C_u plus binary bits of 1, 2 and 4 C_u switched at
+the bottom plate, as in the filter's bank) are charged in turn by ichg from a V-to-I converter
+that forces VDD/4 across 8 R_u; a comparator on each bank trips at vth = VDD/2 from the same
+ladder, and an SR latch swaps the banks. At code 4 and tt the period is 5.016 us (Run A), about
+200 kHz.
+
+## 2. Pins
+
+| pin | direction | level | what |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | the oscillator's supply (analog) |
+| c2 c1 c0 | in | 1.8 V CMOS | the filter's trim code, c0 the LSB; the monitor's bank follows it |
+| osc | out | 1.8 V CMOS | the oscillator output, about 50 % duty; period T |
+| vddd, vssd | supply | 1.8 V | the test-mode counter's own rail (its 32 MHz edges stay off vdd) |
+| clk_ref | in | vddd CMOS | the tester's 32 MHz reference |
+| rst_n | in | vddd CMOS | asynchronous reset, active low; released away from a clk_ref rising edge |
+| start | in | vddd CMOS | a rising edge (synchronised) starts one measurement; ignored while busy |
+| sdo | out | vddd CMOS | the 12-bit count, MSB first, one bit per clk_ref cycle |
+| sdo_valid | out | vddd CMOS | high for exactly the 12 bit cycles on sdo |
+| busy | out | vddd CMOS | high from the start until the last bit is out |
+
+## 3. Operating conditions
+
+| | min | typ | max |
+|---|---|---|---|
+| supply vdd | 1.62 V | 1.80 V | 1.98 V |
+| temperature | −40 C | 27 C | 85 C |
+| trim code | 0 | 4 | 7 |
+| clk_ref | | 32 MHz | |
+
+## 4. Test mode: the protocol
+
+1. Hold rst_n low, release it (away from a clk_ref rising edge).
+2. Raise start. On its synchronised rising edge busy rises; the counter waits for the first
+   synchronised rising edge of osc and then counts clk_ref edges up to the fourth next rising
+   edge: count = 4·T·32 MHz ± 1 (about 640 at 5 us).
+3. The count is shifted out on sdo, MSB first, one bit per clk_ref cycle, each bit launched on a
+   rising clk_ref edge: sample sdo on the falling edge while sdo_valid is high (12 cycles).
+   busy falls with sdo_valid.
+4. Watchdog: if osc gives no rising edge within 4095 clk_ref cycles (held low or high, or
+   stopping), the measurement ends with 4095; a count that would pass 4095 saturates there. A
+   start while busy is ignored.
+
+The counter's own bench (`rtl` command bench, Verilator) runs 40 cases, among them osc held low,
+held high and stopping after two edges, start held and re-pulsed while counting and shifting,
+counts of 350 and 1000 and 30 random periods against a reference count: 0 failures (Run A). In
+the whole circuit at codes 0 and 7 and all five corners the count shifted out lies within 0.53
+counts of 32 MHz times four waveform-measured periods (Run A, testmode bench).
+
+## 5. The trim procedure
+
+MODEL_TRIMPROC_PLACEHOLDER
+
+## 6. Performance (Run A, extracted core)
+
+| row of the specification | limit | figure | worst corner |
+|---|---|---|---|
+| period over unit RC at code 4 | within ±3 % of tt | 571.0 tt; 568.6 ss_cold, 570.9 ff_hot, 576.4 ss_cold_lowrc, 563.0 ff_hot_highrc: spread 1.40 % | ff_hot_highrc |
+| period change 1.62 to 1.98 V (tt, 27 C, code 4) | ≤ 1 % | 0.17 % (5.020 to 5.012 us) | tt |
+| eight codes monotonic, each step | 4 % to 9 % | 4.65 % to 7.29 % | ff_hot (least), ff_hot_highrc (largest) |
+| supply current while oscillating (vdd, test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
+| oscillation after a 1 us supply ramp | ≤ 20 us | 15.23 us (8.91 us at best) | ff_hot_highrc |
+| mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.88 %) | tt |
+| test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
+| model period against the transistors, code 4 | ≤ 1 % | MODEL_MATCH_PLACEHOLDER | |
+| cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.040 % | tt |
+| area (stretch, reported) | — | AREA_PLACEHOLDER | |
+
+Periods over the codes (Run A, codes bench): 3.933 to 5.822 us at tt, 2.837 to 4.177 us at
+ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts span about 460
+(ss_cold_lowrc) to 860 (ff_hot_highrc).
+
+![T over unit RC at the five corners](datasheet_t_over_rc.png)
+
+![Period against code at the five corners](datasheet_codes.png)
+
+![Start-up from each power-up state at the slowest corner](datasheet_startup.png)
+
+## 7. Supply currents
+
+| | figure | run |
+|---|---|---|
+| vdd while oscillating, test mode idle | 10.19 uA at tt (7.71 ss_cold to 12.65 ff_hot) | Run A, osc bench |
+| vddd while counting (32 MHz, osc at 200 kHz) | 32.96 uA at tt, 1.80 V | `counter_flow` bench (OpenROAD power report, activities set by hand), 2026-12-22 |
+
+The counter's clock is gated by the library's integrated clock gate (sky130_fd_sc_hd__dlclkp_1)
+while idle. Its routed block on sky130hd: 1 494 um2 of standard cells, worst setup slack 6.0 ns
+and hold slack 0.10 ns over five library corners at 32 MHz, no DRC violation (`counter_flow`
+bench, 2026-12-22).
+
+## 8. The model's error budget
+
+MODEL_BUDGET_PLACEHOLDER
+
+## 9. Layout
+
+The drawn core (`make layout`, `layout/core.py`, klayout.db from the kit's layers; Magic DRC and
+the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capbank.toml` and
+`signoff run signoff/comparator.toml`, 2026-12-22):
+
+- capbank, 149 × 86 um (12 787 um2): banks A and B interleaved common-centroid, each bit
+  symmetric about the centre, a ring of dummy units, the bit and reset switches in a column
+  beside the array.
+- comparator, 1 205 um2: input pair B A A B around o1's shared drain, the mirror
+  interdigitated, dummies at the row ends.
+
+![capbank](capbank_layout.png)
+
+![comparator](comparator_layout.png)
+
+## 10. Known limits
+
+What is not met stands in `signoff/pending`, with its figure: the bank's own C(4)/C(0) row
+(1.2901 against 1.3046, the off bits' floating bottom plates), the ramp's slope within a ramp
+(0.41 to 0.53 % against a 0.3 % aim), the charge on a ramp node that is not C_u (81.8 fF, 3.05 %
+of C(code 0) against the architecture's 2 %), the start-up budget (15.23 us against 15 us; the
+row's 20 us is met) and the jitter budget's shares. The routes between cells are estimates
+until bias, vtoi and the latch are drawn.
