@@ -11,7 +11,12 @@
 #   make extract                 extracts both (signoff extract): build/extracted/*.spice
 #   make test                    pytest, the core's own sign-off runs (capbank, comparator:
 #                                DRC, LVS and one row each), then the whole sign-off run (CI)
-#   make trimproc, model: not built yet (signoff/pending says so)
+#   make model CORNER=ss_cold    the period model at one corner: each term and T beside the
+#                                transistors' T (the model bench; build/model_CORNER/)
+#   make trimproc [JOBS=5] [CACHED=1]
+#                                the tester's procedure on the model at the five locked corners:
+#                                count, code, residual (runs the model, JOBS at a time; CACHED=1
+#                                reads the runs that make model left under build/)
 # CORNER is a process (tt ss ff sf fs) or a locked corner (tt ss_cold ff_hot
 # ss_cold_lowrc ff_hot_highrc); TEMP, VDD and RC default to the corner's own.
 
@@ -28,6 +33,8 @@ TEMP   ?=
 VDD    ?=
 CODE   ?= 4
 RC     ?=
+JOBS   ?= 5
+CACHED ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
@@ -78,8 +85,11 @@ extract: layout
 	@for c in $(CORE_CELLS); do test -s $(BUILD)/extracted/$$c.spice || { \
 	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
 
-trimproc model:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
+model: core
+	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
+
+trimproc: core
+	$(PYTHON) scripts/trimproc.py --jobs "$(JOBS)" $(if $(CACHED),--cached)
 
 # The test-mode counter as a d_cosim library, built by ngspice's own vlnggen
 # script (Verilator, no timing: the RTL has no delays; default flags, no

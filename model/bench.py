@@ -1,0 +1,437 @@
+"""appraise-rc: the model's command bench (architecture, section 4 and section 5).
+
+    python3 model/bench.py        (signoff's [[bench]] "model"; scripts/model.py likewise)
+
+At one corner, through $SIGNOFF_HEADER (the kit's models for the corner, the unit devices)
+and $SIGNOFF_NETLIST (the cells, the drawn ones extracted), it runs three ngspice decks,
+written at run time into $SIGNOFF_DIR:
+
+  units.sp   the unit-RC replica (cells/units.spice, unitrc): R_u = V/I of four strings of
+             four R_u in parallel, C_u from the current that a 10 V/us ramp draws (as the
+             osc bench measures them)
+  osc.sp     the whole circuit at code 4 (top/appraise_rc.spice), from a set latch state:
+             the transistors' period T over four periods (as the osc bench), and for ramp A
+             (from phib's third fall) and ramp B (from phi's third fall): the start voltage
+             V_0, the charge Q that the steering cascode delivers up to the crossing of vth,
+             the ramp's swing and time. ichg = Q/time (the cascode's mean current over the
+             ramp), C_p = Q/swing − C(4).
+  cmp.sp     comparators A and B with the bias cell and the latch (the comparator's delay
+             is measured to the latch's swap, the t_d of the model), each driven by an ideal
+             ramp from its V_0 at the slope the model gives, ichg/(C(4) + C_p), against an
+             ideal vth = VDD/2; the capbank loads phi and phib as in the circuit, and 5 fF
+             the latch's inputs (the top netlist's route estimate); and the comparator's
+             static offset V_os from a slow ramp up and down (2 mV/us, as the comparator
+             bench), the mean of the two trip points.
+
+Then the model (model/appraise_model.py) gives T from those figures. It prints each term,
+T_model beside the transistors' T, period_err_pct = 100·|T_model/T − 1| (row model_match),
+the error budget by term, and area_total_um2 (row area; model/area.py). All figures go
+also to $SIGNOFF_DIR/model.json (for make trimproc). It exits non-zero when a run fails or
+a figure is missing.
+
+What the model takes from the whole circuit's run: V_0, and C_p and ichg of each ramp,
+which together carry the ramp's duration; its own parts are the ideal threshold VDD/2,
+C(4) = 17·C_u, the comparator's offset and the delay t_d from the block run, and the period
+as two ramps and two delays. The transistors' T is only compared, never used.
+"""
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import appraise_model as am  # noqa: E402
+import area  # noqa: E402
+
+CODE = 4
+# ngspice's start-up file as signoff writes it for its own runs (known traps: signoff).
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+FIG = re.compile(r"^\s*(m_[A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"${name} is not set: run this bench through signoff or scripts/model.py")
+    return v
+
+
+def run_deck(folder, name, text, timeout):
+    """Write and run one deck; return its m_* figures. Any ngspice error fails the bench."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    t0 = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran longer than {timeout} s ({deck})") from None
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as f:
+        f.write(log)
+    errors = [l for l in log.splitlines() if re.search(r"\berror\b", l, re.I)]
+    if proc.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {proc.returncode}"
+        raise BenchError(f"{name}: ngspice failed: {first} (log {folder}/{name}.log)")
+    figs = {}
+    for line in log.splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1)[2:]] = float(m.group(2))
+    return figs, time.time() - t0
+
+
+def need(figs, names, run):
+    missing = [n for n in names if n not in figs]
+    if missing:
+        raise BenchError(f"{run} gave no {', '.join(missing)}")
+    return [figs[n] for n in names]
+
+
+def fill(template, **values):
+    """The control block with its @name@ fields filled."""
+    for k, v in values.items():
+        template = template.replace(f"@{k}@", v)
+    left = re.findall(r"@\w+@", template)
+    if left:
+        raise BenchError(f"unfilled fields in a deck: {left}")
+    return template
+
+
+def head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def units_deck(header, netlist):
+    lines = head("model: unit R and C (cells/units.spice, unitrc)", header, netlist) + [
+        "vru ru 0 {vdd}",
+        "vcu cu 0 pwl(0 0 100n 1)",
+        "xunits ru cu 0 unitrc",
+        ".control",
+        "tran 1n 100n 0 1n",
+        "let ir = 1",
+        "let ic = 1",
+        "meas tran ir find i(vru) at=50n",
+        "meas tran ic find i(vcu) at=50n",
+        "if ir ge 0 or ic ge 0",
+        "  echo \"missing: unit R or C\"",
+        "  quit 1",
+        "end",
+        "let r = 1",
+        "meas tran r find v(ru) at=50n",
+        "let ru = r/(-ir)",
+        "let cu = -ic/1e7",
+        "echo \"m_r_unit_ohm = $&ru\"",
+        "echo \"m_c_unit_f = $&cu\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+OSC_CONTROL = r"""
+.control
+save v(osc) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
++ @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xvtoi.xcb.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 1n @tstop@ 0 1n
+let vh = @vh@
+let t1 = -1
+let t5 = -1
+meas tran t1 when v(osc)=@vh@ rise=2
+meas tran t5 when v(osc)=@vh@ rise=6
+if t1 le 0 or t5 le t1
+  echo "missing: five rising edges of osc"
+  quit 1
+end
+let period = (t5 - t1)/4
+echo "m_period_s = $&period"
+foreach k 1 2
+  if $k eq 1
+    set side = a
+    set ph = phib
+    set oth = phi
+    set dev = xca
+  else
+    set side = b
+    set ph = phi
+    set oth = phib
+    set dev = xcb
+  end
+  let tq = -1
+  meas tran tq when v(xdut.$ph)=@vh@ fall=3
+  let tx = -1
+  meas tran tx when v(xdut.v{$side})=v(xdut.vth) rise=1 from=tq
+  let tn = -1
+  meas tran tn when v(xdut.$oth)=@vh@ fall=1 from=tx
+  if tq le 0 or tx le tq or tn le tx
+    echo "missing: the third ramp of v$side, its crossing or the swap after it"
+    quit 1
+  end
+  let v0 = 1e9
+  meas tran v0 find v(xdut.v{$side}) at=tq
+  let v1 = 1e9
+  meas tran v1 find v(xdut.v{$side}) at=tx
+  let icas = abs(@m.xdut.xvtoi.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
+  let q = -1
+  meas tran q integ icas from=tq to=tx
+  if v0 gt 1e8 or v1 gt 1e8 or q le 0
+    echo "missing: the start, end or charge of the ramp of v$side"
+    quit 1
+  end
+  let tr = tx - tq
+  let td = tn - tx
+  echo "m_q_{$side}_c = $&q"
+  echo "m_v0_{$side}_v = $&v0"
+  echo "m_v1_{$side}_v = $&v1"
+  echo "m_ramp_{$side}_s = $&tr"
+  echo "m_td_circuit_{$side}_s = $&td"
+end
+.endc
+.end
+"""
+
+
+def osc_deck(header, netlist, tstop, vdd):
+    lines = head("model: the whole circuit at code 4 (as the osc bench)", header, netlist) + [
+        f".include {os.path.join(ROOT, 'top', 'appraise_rc.spice')}",
+        "vdd vdd 0 {vdd}",
+        # code 4: c2 high, c1 and c0 low
+        "vc0 c0 0 0",
+        "vc1 c1 0 0",
+        "vc2 c2 0 {vdd}",
+        "xdut vdd 0 c0 c1 c2 osc appraise_rc",
+        # a set latch state: q high, A ramps, B held (review B5), both ramps at vss
+        ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
+    ]
+    return "\n".join(lines) + fill(OSC_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}")
+
+
+CMP_CONTROL = r"""
+.control
+save inpa inpb r s phi phib inpo outo
+tran 0.1n @tstop@ 0 0.5n
+let vh = @vh@
+let vth = @vth@
+let txa = -1
+let txb = -1
+let tpa = -1
+let tpb = -1
+meas tran txa when v(inpa)=@vth@ rise=1
+meas tran tpa when v(phi)=@vh@ fall=1 from=txa
+meas tran txb when v(inpb)=@vth@ rise=1
+meas tran tpb when v(phib)=@vh@ fall=1 from=txb
+if txa le 0 or tpa le txa or txb le 0 or tpb le txb
+  echo "missing: a crossing or the latch's swap after it"
+  quit 1
+end
+let tda = tpa - txa
+let tdb = tpb - txb
+echo "m_tdraw_a_s = $&tda"
+echo "m_tdraw_b_s = $&tdb"
+tran 1n @toff@ 0 20n
+let tup = -1
+let tdn = -1
+meas tran tup when v(outo)=@vh@ rise=1 from=@t_up0@
+meas tran tdn when v(outo)=@vh@ fall=1 from=@t_dn0@
+if tup le @t_up0@ or tdn le @t_dn0@
+  echo "missing: the offset ramp's trip points"
+  quit 1
+end
+let vup = @vlo@ + @rate@*(tup - @t_up0@)
+let vdn = @vhi@ - @rate@*(tdn - @t_dn0@)
+let vos = (vup + vdn)/2 - @vth@
+let hys = (vup - vdn)/2
+echo "m_v_os_v = $&vos"
+echo "m_hyst_v = $&hys"
+.endc
+.end
+"""
+
+
+def cmp_deck(header, netlist, vdd, side_a, side_b):
+    """Comparators A and B with the bias cell and the latch, on ideal ramps of the model's slope."""
+    vth = am.vth_v(vdd)
+    hold = 4e-6                                 # the bias settles, A held at its V_0
+    ta0 = hold
+    txa = ta0 + (vth - side_a["v0"]) / side_a["slope"]
+    over = 300e-9                                # ramp A goes on 300 ns past vth, then resets
+    vend_a = vth + side_a["slope"] * over
+    tra = txa + over
+    tb0 = txa + 100e-9                           # B starts near the swap, as in the circuit
+    txb = tb0 + (vth - side_b["v0"]) / side_b["slope"]
+    vend_b = vth + side_b["slope"] * over
+    trb = txb + over
+    tstop = trb + 200e-9
+    # offset: inn -10 mV to inn +10 mV and back at 2 mV/us, from 1 us
+    rate, span, t_up0 = 2e3, 0.010, 1e-6
+    t_dn0 = t_up0 + 2 * span / rate
+    toff = t_dn0 + 2 * span / rate + 0.5e-6
+    pa = (f"pwl(0 {side_a['v0']:.6e} {ta0:.6e} {side_a['v0']:.6e} {tra:.6e} {vend_a:.6e} "
+          f"{tra + 5e-9:.6e} 0)")
+    pb = (f"pwl(0 {side_b['v0']:.6e} {tb0:.6e} {side_b['v0']:.6e} {trb:.6e} {vend_b:.6e} "
+          f"{trb + 5e-9:.6e} 0)")
+    po = (f"pwl(0 {vth - span:.6e} {t_up0:.6e} {vth - span:.6e} {t_dn0:.6e} {vth + span:.6e} "
+          f"{t_dn0 + 2 * span / rate:.6e} {vth - span:.6e})")
+    lines = head("model: comparators with the bias cell and the latch (t_d, V_os)", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vcas bias",
+        f"vinn inn 0 {vth:.6e}",
+        f"vina inpa 0 {pa}",
+        f"vinb inpb 0 {pb}",
+        "xcmpa vdd 0 vbn vbp inpa inn r comparator",
+        "xcmpb vdd 0 vbn vbp inpb inn s comparator",
+        "cwr r 0 5f",
+        "cws s 0 5f",
+        "xlat vdd 0 s r phi phib osc srlatch",
+        # the bank loads phi and phib as in the circuit (code 4); its ramp nodes are the
+        # ideal ramps, which the bank's reset switches cannot pull
+        "vc0 c0 0 0",
+        "vc1 c1 0 0",
+        "vc2 c2 0 {vdd}",
+        "xcap vdd 0 phi phib c0 c1 c2 inpa inpb capbank",
+        # the offset: a comparator of its own on the same bias rails
+        f"vino inpo 0 {po}",
+        "xcmpo vdd 0 vbn vbp inpo inn outo comparator",
+        ".ic v(xlat.q)={vdd} v(xlat.qb)=0",
+    ]
+    ctl = fill(CMP_CONTROL, tstop=f"{tstop:.4e}", toff=f"{toff:.4e}", vh=f"{vdd / 2:.6g}",
+                             vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
+                             vlo=f"{vth - span:.6e}", vhi=f"{vth + span:.6e}", rate=f"{rate:g}")
+    return "\n".join(lines) + ctl
+
+
+def main():
+    t_start = time.time()
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    folder = env("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(env("SIGNOFF_VDD"))
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise BenchError(f"missing {p}")
+    with open(netlist) as f:
+        net_text = f.read()
+    for cell in ("bias", "vtoi", "capbank", "comparator", "srlatch"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", net_text, re.M | re.I):
+            raise BenchError(f"$SIGNOFF_NETLIST has no subcircuit {cell}: list it in the bench's cell")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    times = {}
+
+    # 1. the unit R and C
+    u, times["units"] = run_deck(folder, "units", units_deck(header, netlist), 300)
+    r_u, c_u = need(u, ["r_unit_ohm", "c_unit_f"], "the units run")
+    c4 = am.c_code_f(CODE, c_u)
+
+    # 2. the whole circuit at code 4: seven periods, from the expected one with 20 % margin
+    tstop = 7 * 1.2 * am.period_ideal_s(CODE, r_u, c_u)
+    o, times["osc"] = run_deck(folder, "osc", osc_deck(header, netlist, tstop, vdd), 1200)
+    need(o, ["period_s"] + [f"{k}_{s}_{u}" for s in "ab"
+                            for k, u in (("q", "c"), ("v0", "v"), ("v1", "v"), ("ramp", "s"),
+                                         ("td_circuit", "s"))], "the whole-circuit run")
+    sides = {}
+    for s in "ab":
+        q, v0, v1, tr = o[f"q_{s}_c"], o[f"v0_{s}_v"], o[f"v1_{s}_v"], o[f"ramp_{s}_s"]
+        ichg = q / tr
+        c_p = q / (v1 - v0) - c4
+        sides[s] = {"ichg": ichg, "c_p": c_p, "v0": v0, "v1": v1,
+                    "slope": ichg / (c4 + c_p)}
+
+    # 3. comparators, bias and latch on ideal ramps at the model's slope
+    k, times["cmp"] = run_deck(folder, "cmp", cmp_deck(header, netlist, vdd, sides["a"], sides["b"]), 1200)
+    tda, tdb, v_os = need(k, ["tdraw_a_s", "tdraw_b_s", "v_os_v"], "the comparator run")
+
+    figures = {
+        "r_unit_ohm": r_u, "c_unit_f": c_u, "vdd_v": vdd, "v_os_v": v_os,
+        # t_d from the crossing of vth + V_os: the raw delay less the offset's share
+        "t_d_a_s": tda - v_os / sides["a"]["slope"],
+        "t_d_b_s": tdb - v_os / sides["b"]["slope"],
+        "c_p_a_f": sides["a"]["c_p"], "c_p_b_f": sides["b"]["c_p"],
+        "v0_a_v": sides["a"]["v0"], "v0_b_v": sides["b"]["v0"],
+        "ichg_a_a": sides["a"]["ichg"], "ichg_b_a": sides["b"]["ichg"],
+    }
+    m = am.evaluate(figures, CODE)
+    t_tr = o["period_s"]
+    err = am.period_err_pct(m["period_s"], t_tr)
+    parts, a_total = area.area_parts_um2()
+    # the R_u that would put the model's T at the architecture's 5.00 us (code 4)
+    r_5us = am.r_u_for_period_ohm(5.00e-6, CODE, r_u, c_u, vdd, am.inputs(figures)[1])
+
+    p = print
+    p(f"model at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, "
+      f"{os.environ.get('SIGNOFF_TEMP', '?')} C), code {CODE}; netlists from $SIGNOFF_NETLIST")
+    p("terms (each from the run named):")
+    p(f"  R_u          {r_u / 1e3:10.4f} kOhm  units run (unitrc)")
+    p(f"  C_u          {c_u * 1e15:10.3f} fF    units run (unitrc)")
+    p(f"  C(4)         {c4 * 1e15:10.2f} fF    (13 + 4)·C_u")
+    p(f"  vth          {m['vth_v'] * 1e3:10.3f} mV    VDD·16/32 (the ladder)")
+    p(f"  ichg ideal   {m['ichg_ideal_a'] * 1e6:10.5f} uA    VDD/(32·R_u)")
+    p(f"  V_os         {v_os * 1e3:10.4f} mV    comparator run (slow ramp, mean of the trip points)")
+    for s, h in zip("ab", m["halves"]):
+        S = s.upper()
+        p(f"  ramp {S}: ichg {h['ichg_a'] * 1e6:.5f} uA ({100 * (h['ichg_a'] / m['ichg_ideal_a'] - 1):+.3f} % of ideal), "
+          f"C_p {h['c_p_f'] * 1e15:.2f} fF, V_0 {h['v0_v'] * 1e3:+.4f} mV  (whole-circuit run)")
+        p(f"          t_d {h['t_d_s'] * 1e9:.3f} ns (comparator run; in the whole circuit "
+          f"{o[f'td_circuit_{s}_s'] * 1e9:.3f} ns), ramp {h['ramp_s'] * 1e6:.5f} us "
+          f"(in the whole circuit {o[f'ramp_{s}_s'] * 1e6:.5f} us to the tap's vth "
+          f"{o[f'v1_{s}_v'] * 1e3:.3f} mV)")
+    p(f"  T_ideal      {m['period_ideal_s'] * 1e6:10.5f} us    4·8·17·R_u·C_u = 544·R_u·C_u")
+    p(f"  T_model      {m['period_s'] * 1e6:10.5f} us    sum of the two halves")
+    p(f"  T transistor {t_tr * 1e6:10.5f} us    whole-circuit run, four periods (not a model input)")
+    p(f"  R_u for 5.00 us {r_5us / 1e3:7.4f} kOhm  the model solved for T = 5.00 us at this corner "
+      f"(ichg as 1/R_u, the rest as above)")
+    p("error budget, each term alone against T_ideal (% of T_ideal):")
+    for term, v in m["budget_pct"].items():
+        p(f"  {term:8s} {v:+8.4f} %")
+    p("area (model/area.py):")
+    for name, a, how in parts:
+        p(f"  {name:14s} {a:11.1f} um2  {how}")
+    p(f"run times: " + ", ".join(f"{n} {t:.0f} s" for n, t in times.items())
+      + f", whole bench {time.time() - t_start:.0f} s")
+    # the figures (rows model_match and area, and the terms)
+    p(f"period_model_us = {m['period_s'] * 1e6:.6f}")
+    p(f"period_transistor_us = {t_tr * 1e6:.6f}")
+    for term, v in m["budget_pct"].items():
+        p(f"budget_{term.lower()}_pct = {v:.5f}")
+    p(f"r_u_for_5us_kohm = {r_5us / 1e3:.5f}")
+    p(f"td_a_ns = {figures['t_d_a_s'] * 1e9:.4f}")
+    p(f"td_b_ns = {figures['t_d_b_s'] * 1e9:.4f}")
+    p(f"v_os_mv = {v_os * 1e3:.5f}")
+    p(f"period_err_pct = {err:.5f}")
+    p(f"area_total_um2 = {a_total:.1f}")
+
+    record = {
+        "bench": "model", "corner": corner,
+        "process": os.environ.get("SIGNOFF_PROCESS"), "vdd": vdd,
+        "temp": os.environ.get("SIGNOFF_TEMP"),
+        "written": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "folder": folder, "netlist": netlist,
+        "figures": figures, "period_model_s": m["period_s"], "period_transistor_s": t_tr,
+        "period_ideal_s": m["period_ideal_s"], "period_err_pct": err,
+        "budget_pct": m["budget_pct"], "area_total_um2": a_total,
+        "area_parts_um2": {n: a for n, a, _ in parts}, "run_times_s": times,
+    }
+    with open(os.path.join(folder, "model.json"), "w") as f:
+        json.dump(record, f, indent=1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, am.ModelError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)
