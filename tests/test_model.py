@@ -1,6 +1,7 @@
 """The period model (model/appraise_model.py): each equation against a value worked by hand,
 VDD cancelling, the code steps, bad input refused, and the area's parts."""
 import math
+import subprocess
 import os
 import sys
 
@@ -188,3 +189,16 @@ def test_r_u_for_period():
     assert r == pytest.approx(44617.2, rel=1e-5)
     r = am.r_u_for_period_ohm(5.00e-6, 4, R_U, C_U, 1.8, halves(50e-9))
     assert r == pytest.approx(43725.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--corner", "xx"], "unknown corner 'xx'"),
+    (["--corner", "ss_cold", "--temp", "27"], "corner ss_cold is at TEMP=-40"),
+    (["--corner", "tt", "--vdd", "2.5"], "outside the specification's 1.62 to 1.98 V"),
+])
+def test_make_model_refuses_wrong_corner(args, words):
+    # refused before any run (scripts/simlib.py's corner checks)
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model.py")] + args,
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 2
+    assert words in proc.stderr
