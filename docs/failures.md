@@ -381,3 +381,17 @@ o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
   added in a copy of signoff/comparator.toml, 2026-12-22): tt 2.194, ss_cold 2.035, ff_hot
   2.313, ss_cold_lowrc 2.665, ff_hot_highrc 1.699 %, a swing of 0.97 % against the 1 % budget
   (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic); t_d 53.6, 61.4, 44.2, 46.6, 56.1 ns.
+
+## Model and trim procedure (issue 6, sections 1 and 2)
+
+Row model_match (at most 1 %, aim 0.3 %) on the first kept model, model bench at the five
+locked corners (make trimproc's runs, build/model_CORNER, 2026-12-22): tt 0.002 %, ss_cold
+0.033 %, ff_hot 0.012 %, ss_cold_lowrc 0.052 %, ff_hot_highrc 0.033 %; the same bench under
+`signoff sim signoff/appraise_rc.toml model`: tt 0.00156 %, ss_cold_lowrc 0.05154 %. Two
+failures of the bench on the way, both runs that stopped (no figure was taken from them):
+- The decks' control blocks were Python format strings: ngspice's own `{$side}` broke the
+  fill (KeyError). Fix: the bench fills `@name@` fields and refuses a deck with one left.
+- The offset's trip points were taken against a vector `vth` of the first transient's plot;
+  after the second `tran` it no longer exists ("vector vth is not available"), and the
+  offset figure came out empty: the bench stopped on the missing figure. Fix: the value is
+  written into the deck as a number.
