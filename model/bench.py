@@ -307,8 +307,8 @@ def cmp_deck(header, netlist, vdd, side_a, side_b):
         ".ic v(xlat.q)={vdd} v(xlat.qb)=0",
     ]
     ctl = fill(CMP_CONTROL, tstop=f"{tstop:.4e}", toff=f"{toff:.4e}", vh=f"{vdd / 2:.6g}",
-                             vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
-                             vlo=f"{vth - span:.6e}", vhi=f"{vth + span:.6e}", rate=f"{rate:g}")
+               vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
+               vlo=f"{vth - span:.6e}", vhi=f"{vth + span:.6e}", rate=f"{rate:g}")
     return "\n".join(lines) + ctl
 
 
@@ -340,9 +340,9 @@ def main():
     # 2. the whole circuit at code 4: seven periods, from the expected one with 20 % margin
     tstop = 7 * 1.2 * am.period_ideal_s(CODE, r_u, c_u)
     o, times["osc"] = run_deck(folder, "osc", osc_deck(header, netlist, tstop, vdd), 1200)
-    need(o, ["period_s"] + [f"{k}_{s}_{u}" for s in "ab"
-                            for k, u in (("q", "c"), ("v0", "v"), ("v1", "v"), ("ramp", "s"),
-                                         ("td_circuit", "s"))], "the whole-circuit run")
+    need(o, ["period_s"] + [f"{name}_{side}_{unit}" for side in "ab"
+                            for name, unit in (("q", "c"), ("v0", "v"), ("v1", "v"), ("ramp", "s"),
+                                               ("td_circuit", "s"))], "the whole-circuit run")
     sides = {}
     for s in "ab":
         q, v0, v1, tr = o[f"q_{s}_c"], o[f"v0_{s}_v"], o[f"v1_{s}_v"], o[f"ramp_{s}_s"]
