@@ -14,7 +14,8 @@ written at run time into $SIGNOFF_DIR:
              (from phib's third fall) and ramp B (from phi's third fall): the start voltage
              V_0, the charge Q that the steering cascode delivers up to the crossing of vth,
              the ramp's swing and time. ichg = Q/time (the cascode's mean current over the
-             ramp), C_p = Q/swing − C(4).
+             ramp), C_p = Q/swing − C(4). The four periods must agree within 0.5 % and
+             each half lie within 5 % of T/2, else the run fails (a false swap).
   cmp.sp     comparators A and B with the bias cell and the latch (the comparator's delay
              is measured to the latch's swap, the t_d of the model), each driven by an ideal
              ramp from its V_0 at the slope the model gives, ichg/(C(4) + C_p), against an
@@ -50,6 +51,8 @@ import appraise_model as am  # noqa: E402
 import area  # noqa: E402
 
 CODE = 4
+PERIOD_SPREAD_PCT = 0.5    # the four transistor periods agree within this, or the run fails
+HALF_SPREAD = 0.05         # each half within 5 % of T/2 (the mirror's swap gives about 0.5 %)
 # ngspice's start-up file as signoff writes it for its own runs (known traps: signoff).
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
@@ -157,6 +160,25 @@ if t1 le 0 or t5 le t1
 end
 let period = (t5 - t1)/4
 echo "m_period_s = $&period"
+* each of the four periods, for the bench's check that they agree
+let r3 = -1
+let r4 = -1
+let r5 = -1
+meas tran r3 when v(osc)=@vh@ rise=3
+meas tran r4 when v(osc)=@vh@ rise=4
+meas tran r5 when v(osc)=@vh@ rise=5
+if r3 le t1 or r4 le r3 or r5 le r4 or t5 le r5
+  echo "missing: rising edges 3 to 5 of osc"
+  quit 1
+end
+let pk = r3 - t1
+echo "m_period3_s = $&pk"
+let pk = r4 - r3
+echo "m_period4_s = $&pk"
+let pk = r5 - r4
+echo "m_period5_s = $&pk"
+let pk = t5 - r5
+echo "m_period6_s = $&pk"
 foreach k 1 2
   if $k eq 1
     set side = a
@@ -343,6 +365,21 @@ def main():
     need(o, ["period_s"] + [f"{name}_{side}_{unit}" for side in "ab"
                             for name, unit in (("q", "c"), ("v0", "v"), ("v1", "v"), ("ramp", "s"),
                                                ("td_circuit", "s"))], "the whole-circuit run")
+    # the transistors' periods must agree, and each half be one ramp and one swap: a false
+    # swap (a comparator that fires twice) makes the figures meaningless, and fails the run
+    periods = need(o, [f"period{k}_s" for k in (3, 4, 5, 6)], "the whole-circuit run")
+    spread = 100 * (max(periods) / min(periods) - 1)
+    if spread > PERIOD_SPREAD_PCT:
+        raise BenchError(
+            "the whole circuit's four periods disagree by %.2f %% (%s us): the oscillator is not "
+            "regular at this corner (a false swap?); see %s/osc.log" % (
+                spread, ", ".join(f"{p * 1e6:.4f}" for p in periods), folder))
+    for s in "ab":
+        half = o[f"ramp_{s}_s"] + o[f"td_circuit_{s}_s"]
+        if abs(half / (o["period_s"] / 2) - 1) > HALF_SPREAD:
+            raise BenchError(
+                f"ramp {s.upper()}'s half period ({half * 1e6:.4f} us) is not half of T "
+                f"({o['period_s'] * 1e6:.4f} us): the oscillator is not regular at this corner")
     sides = {}
     for s in "ab":
         q, v0, v1, tr = o[f"q_{s}_c"], o[f"v0_{s}_v"], o[f"v1_{s}_v"], o[f"ramp_{s}_s"]
@@ -391,7 +428,8 @@ def main():
           f"{o[f'v1_{s}_v'] * 1e3:.3f} mV)")
     p(f"  T_ideal      {m['period_ideal_s'] * 1e6:10.5f} us    4·8·17·R_u·C_u = 544·R_u·C_u")
     p(f"  T_model      {m['period_s'] * 1e6:10.5f} us    sum of the two halves")
-    p(f"  T transistor {t_tr * 1e6:10.5f} us    whole-circuit run, four periods (not a model input)")
+    p(f"  T transistor {t_tr * 1e6:10.5f} us    whole-circuit run, four periods (not a model input; "
+      f"they agree within {spread:.3f} %)")
     p(f"  R_u for 5.00 us {r_5us / 1e3:7.4f} kOhm  the model solved for T = 5.00 us at this corner "
       f"(ichg as 1/R_u, the rest as above)")
     p("error budget, each term alone against T_ideal (% of T_ideal):")
