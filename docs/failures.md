@@ -398,8 +398,7 @@ failures of the bench on the way, both runs that stopped (no figure was taken fr
 - A false swap at 1 ns steps: `make model CORNER=ss TEMP=-40 VDD=1.62` (typical RC,
   2026-12-22) gave T_model 7.25 us against 4.21 us, because the whole-circuit deck made a
   false swap 36 ns after its third swap (the latch set again with vb at 11 mV): periods 2.43,
-  then 4.81 us,
-  and the third ramps it measured spanned two halves. The same deck at 0.25 ns steps gives
+  then 4.81 us, and the third ramps it measured spanned two halves. The same deck at 0.25 ns steps gives
   regular periods of 4.808 us, and `make sim` at that corner (osc bench) 4.8071 us: the step,
   not the circuit, as in "Trapezoidal steps and long steps". Fix: the model bench fails a run
   whose four periods disagree by more than 0.5 % or whose halves are not within 5 % of T/2,
