@@ -432,6 +432,10 @@ def main():
       f"they agree within {spread:.3f} %)")
     p(f"  R_u for 5.00 us {r_5us / 1e3:7.4f} kOhm  the model solved for T = 5.00 us at this corner "
       f"(ichg as 1/R_u, the rest as above)")
+    p("  note: C_p and ichg come from the whole circuit's ramps (charge over swing, charge over")
+    p("  time), so together they carry each ramp's duration up to the tap's vth; the model's own")
+    p("  parts are vth = VDD/2, V_os and t_d from the comparator run, and T as two ramps and two")
+    p("  delays. The transistors' T is compared, never used.")
     p("error budget, each term alone against T_ideal (% of T_ideal):")
     for term, v in m["budget_pct"].items():
         p(f"  {term:8s} {v:+8.4f} %")
