@@ -423,3 +423,25 @@ on the routed block, 2026-12-22):
   gate (CTS_ARGS): 32.96 uA (clock 17.4 uW, flops 34.7 uW), setup 6.00 ns, hold 0.103 ns,
   DRC 0 (router). Kept in flow/config.mk. The 25 flops' own 34.7 uW (19.3 uA) is the floor
   of this RTL in sky130_fd_sc_hd__dfrtp_1.
+
+## Model and trim procedure (issue 6, sections 1 and 2)
+
+Row model_match (at most 1 %, aim 0.3 %) on the first kept model, model bench at the five
+locked corners (make trimproc's runs, build/model_CORNER, 2026-12-22): tt 0.002 %, ss_cold
+0.033 %, ff_hot 0.012 %, ss_cold_lowrc 0.052 %, ff_hot_highrc 0.033 %; the same bench under
+`signoff sim signoff/appraise_rc.toml model`: tt 0.00156 %, ss_cold_lowrc 0.05154 %. Two
+failures of the bench on the way, both runs that stopped (no figure was taken from them):
+- The decks' control blocks were Python format strings: ngspice's own `{$side}` broke the
+  fill (KeyError). Fix: the bench fills `@name@` fields and refuses a deck with one left.
+- The offset's trip points were taken against a vector `vth` of the first transient's plot;
+  after the second `tran` it no longer exists ("vector vth is not available"), and the
+  offset figure came out empty: the bench stopped on the missing figure. Fix: the value is
+  written into the deck as a number.
+- A false swap at 1 ns steps: `make model CORNER=ss TEMP=-40 VDD=1.62` (typical RC,
+  2026-12-22) gave T_model 7.25 us against 4.21 us, because the whole-circuit deck made a
+  false swap 36 ns after its third swap (the latch set again with vb at 11 mV): periods 2.43,
+  then 4.81 us, and the third ramps it measured spanned two halves. The same deck at 0.25 ns steps gives
+  regular periods of 4.808 us, and `make sim` at that corner (osc bench) 4.8071 us: the step,
+  not the circuit, as in "Trapezoidal steps and long steps". Fix: the model bench fails a run
+  whose four periods disagree by more than 0.5 % or whose halves are not within 5 % of T/2,
+  and says so (now: "the whole circuit's four periods disagree by 97.47 %").
