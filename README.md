@@ -153,7 +153,17 @@ LVS, one row each), then the whole `signoff run signoff/appraise_rc.toml`. Each 
 is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
 pending list; SIGNOFF FAIL or ERROR fails CI.
 
-`make trimproc` and `make model` exit with "not built yet".
+The model and the tester's procedure:
+
+    make model CORNER=ss_cold      each term of T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
+                                   and T beside the transistors' T at one corner (model bench)
+    make trimproc                  the tester's procedure on the model at the five locked corners:
+                                   the code-4 count, reject outside 440 to 900 (4095: dead), the
+                                   chosen code and the filter's residual R·C error after trim
+
+The counter's own bench and flow run as command benches of the sign-off configuration:
+`signoff sim signoff/appraise_rc.toml rtl` (Verilator, `tb/`) and `signoff sim
+signoff/appraise_rc.toml counter_flow` (OpenROAD on sky130hd at 32 MHz, `flow/`).
 
 ## Where things are
 
@@ -163,7 +173,10 @@ pending list; SIGNOFF FAIL or ERROR fails CI.
 | benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
 | layout/core.py | the drawn core (capbank, comparator), klayout.db from the kit's layers |
 | rtl/tm_counter.sv, tb/tm_counter_cosim.sv | the test-mode counter and its d_cosim wrapper |
-| scripts/, tests/ | the make drivers and their tests |
+| model/ | the error-and-noise model (numpy, scipy), its command bench and the trim procedure |
+| tb/, flow/ | the counter's Verilator bench and its OpenROAD flow |
+| scripts/, tests/ | the make drivers, the datasheet's plots and the tests |
 | signoff/ | the sign-off configurations (the whole IP; capbank and comparator alone), the locked limits and the pending list |
 | docs/design-review.md | each finding of the design review and what answers it now |
 | docs/failures.md | each design failure met, with its cause and fix |
+| docs/datasheet.md | the datasheet, with its plots (docs/*.png) |

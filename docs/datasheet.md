@@ -69,7 +69,24 @@ counts of 32 MHz times four waveform-measured periods (Run A, testmode bench).
 
 ## 5. The trim procedure
 
-MODEL_TRIMPROC_PLACEHOLDER
+On the tester (`make trimproc` runs it on the model): measure the count at code 4 (four periods
+at 32 MHz). A count outside 440 to 900 rejects the part (a dead oscillator reads 4095, the
+watchdog's value). Otherwise the count gives the part's R·C against typical (count/640), and the
+chosen code is the one whose C(code) = (13 + code)·C_u brings the filter's R·C nearest its typical
+value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. Run B (`make trimproc`,
+2026-12-23 00:00 UTC, the model at the five locked corners on the extracted core):
+
+| corner | R·C / typical | count | code | filter's R·C error after trim |
+|---|---|---|---|---|
+| tt | 1.000 | 642 | 4 | +0.00 % |
+| ss_cold | 1.237 | 791 | 1 | +1.86 % |
+| ff_hot | 0.782 | 502 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
+| ss_cold_lowrc | 0.712 | 461 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.6) |
+| ff_hot_highrc | 1.358 | 859 | 0 | +3.83 % |
+
+The bank's range, 13/17 to 20/17 of code 4, centres the filter within half a step for R·C from
+about 0.85 to 1.31 of typical (architecture, section 1); at the low-RC corners the residual
+grows, as the table shows.
 
 ## 6. Performance (Run A, extracted core)
 
@@ -82,9 +99,9 @@ MODEL_TRIMPROC_PLACEHOLDER
 | oscillation after a 1 us supply ramp | ≤ 20 us | 15.23 us (8.91 us at best) | ff_hot_highrc |
 | mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.88 %) | tt |
 | test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| model period against the transistors, code 4 | ≤ 1 % | MODEL_MATCH_PLACEHOLDER | |
+| model period against the transistors, code 4 | ≤ 1 % | MODEL_MATCH_FIG | ss_cold_lowrc |
 | cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.040 % | tt |
-| area (stretch, reported) | — | AREA_PLACEHOLDER | |
+| area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 494 um2 apart | tt |
 
 Periods over the codes (Run A, codes bench): 3.933 to 5.822 us at tt, 2.837 to 4.177 us at
 ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts span about 460
@@ -110,7 +127,23 @@ bench, 2026-12-22).
 
 ## 8. The model's error budget
 
-MODEL_BUDGET_PLACEHOLDER
+The model (`model/`, `make model CORNER=...`): T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg +
+t_d], its inputs from block runs at the same corner inside one command bench (R_u and C_u from
+the units' replica; t_d and V_os from the comparators with the bias cell and the latch, driven by
+ideal ramps; ichg, C_p and V_0 from the whole circuit's ramps). C_p and ichg come from the same
+whole-circuit run as the transistors' period (the ramp's charge over its swing and over its
+time), so the match tests mostly the delay, the threshold and the period's build from two ramps.
+Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run B's model runs):
+
+| corner | delay 2·t_d | C_p | offset V_os | V_0 | ichg | model against transistors |
+|---|---|---|---|---|---|---|
+| tt | +2.45 % | +2.67 % | −0.18 % | +0.04 % | −0.00 % | 0.002 % |
+| ss_cold | +2.29 % | +2.33 % | −0.17 % | +0.05 % | +0.00 % | 0.032 % |
+| ff_hot | +2.64 % | +3.04 % | −0.26 % | +0.05 % | −0.52 % | 0.012 % |
+| ss_cold_lowrc | +3.01 % | +3.03 % | −0.17 % | +0.06 % | −0.03 % | 0.052 % |
+| ff_hot_highrc | +1.94 % | +2.33 % | −0.26 % | +0.04 % | −0.58 % | 0.033 % |
+
+MODEL_SIGMA_JITTER_PLACEHOLDER
 
 ## 9. Layout
 

@@ -36,7 +36,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | L1 | two PMOS-LVT steering cascodes from the mirror's output in vtoi, gates switched between vcas and VDD; vtoi bench prints the ichg change from va = VSS to vth + 50 mV | 0.06 % tt, 0.09 % ss_cold and ss_cold_lowrc, 0.17 % ff_hot, 0.28 % ff_hot_highrc: within 0.3 % at every corner (block benches) | answered |
 | L2 | pfet_01v8_lvt mirror and OTA pair, pair wells at VDD, input side of the mirror under a wide-swing cascode (no extra VSG); bias start-up needs no stack above 1.62 V; vtoi and bias benches print the least VDS − Vdsat | bias ≥ 0.26 V at every corner (first cut's block benches); vtoi 99 mV tt, 110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc, 68.7 mV ff_hot_highrc, all ≥ 50 mV (vtoi block bench, five corners); startup met at every corner, worst 15.23 us (signoff run) | answered |
-| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation; its own Verilator bench (`rtl` command bench) and the trim procedure's dead-part test | `rtl` bench: 40 cases (osc held low, held high, stopping after two edges; start held, re-pulsed while counting and while shifting; counts 350 and 1000; reset mid-measurement; first osc rise 2 to 9 edges after start; 30 random periods from a fixed seed), 0 failures (`signoff sim ... rtl`, 2026-12-22); trimproc: TRIMPROC_L3 | TRIMPROC_L3_STATUS |
+| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation; its own Verilator bench (`rtl` command bench) and the trim procedure's dead-part test | `rtl` bench: 40 cases (osc held low, held high, stopping after two edges; start held, re-pulsed while counting and while shifting; counts 350 and 1000; reset mid-measurement; first osc rise 2 to 9 edges after start; 30 random periods from a fixed seed), 0 failures (`signoff sim ... rtl`, 2026-12-22); trimproc: a count of 4095 (dead part), 350 and 1000 are rejected and each corner's count comes from the model (tests/test_trimproc.py, in `make test`); `make trimproc` at the five corners, 2026-12-23 00:00 UTC: counts 461 to 859, codes 7 to 0 | answered |
 | L4 | startup bench: three copies on their own ramps, latch leaning each way, and both capacitors preset at 0.95 VDD (s = r = 1) | every start oscillates within 20 us at all five corners: 8.91 to 15.23 us, worst ff_hot_highrc (signoff run, row startup); the 15 us budget is missed by 0.23 us (pending: startup-budget) | answered (row); budget open |
 | L5 | ladder taps vq and vth each decoupled by 9 C_u (1.85 pF, review R3); the startup bench's settled period is five in a row within 0.1 %, else it prints no figure and fails | every corner settles (signoff run, row startup); tap tau 0.78 us at ss_cold by R and C, within the architecture's 0.8 us | answered |
 
@@ -45,7 +45,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | id | answered by | now | status |
 |---|---|---|---|
 | B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0029 over 40 fixed seeds on the extracted core (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
-| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model is not built | open: model |
+| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model (model bench) gives the delay's part of T at each corner, +1.94 % (ff_hot_highrc) to +3.01 % (ss_cold_lowrc), and matches the transistors within 0.052 % (`make trimproc`'s model runs, 2026-12-22 23:56 to 23:58 UTC) | answered |
 | B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 81.8 fF, 3.05 % of C(code 0) at tt on the extracted core (osc bench, R5 below) | open: ramp-charge |
 | B4 | jitter bench prints each contribution per crossing, labelled an estimate | rebuilt as review R4 asks: at tt ichg 0.254 mV, vth tap 0.051 mV, comparator 0.258 mV (budget 0.25, 0.1, 0.2), sum 0.364 mV against 0.36 (jitter bench on the extracted core, tt); jitter 0.040 % against the 0.05 % stretch (signoff run) | open: jitter-budget |
 | B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 838 s, the whole run 14 min 47 s on 8 cores (signoff run), within 30 min | answered |
