@@ -126,8 +126,10 @@ pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn b
 Tools the project needs, on PATH: `signoff` (the sign-off command: this project's only judge of
 its rows; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 (with
 its vlnggen script and Verilator), Magic and Netgen (which signoff runs on the drawn core), a
-Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws the core), python3 with
-pytest, GNU make and a C++ compiler; the sky130A kit under `$PDK_ROOT`. `.ci/run` installs make, g++ and the Python
+Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws the core), Yosys,
+OpenROAD and KLayout with the OpenROAD flow scripts under `$FLOW_HOME` (the counter's flow),
+python3 with pytest, numpy, scipy and matplotlib, GNU make and a C++ compiler; the sky130A kit
+under `$PDK_ROOT`. `.ci/run` installs make, g++ and the Python
 packages of `requirements.txt` where they are missing.
 
 The main job, the oscillator at its defaults (tt, 1.8 V, 27 C, code 4, typical RC):
