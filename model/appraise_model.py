@@ -248,3 +248,137 @@ def period_err_pct(period_model_s, period_transistor_s):
     """100·|T_model/T_transistor − 1|, in %."""
     return 100.0 * abs(_positive("T_model", period_model_s)
                        / _positive("T_transistor", period_transistor_s) - 1.0)
+
+
+# --- mismatch: σ(T)/T at code 4 from its terms (architecture, section 3) ---------------------
+# Each device's σ has the kit's form A/sqrt(W·L·mult) (W, L in um). The terms enter T through
+# the period's own equation, half by half: a comparator's V_os moves its ramp's end by
+# V_os·(C + C_p)/ichg; the ladder's units move vth and vq, the string's ichg; the bank's C_u
+# move C(code); the OTA's offset moves ichg, with the opposite sign in the other half (its
+# chopper swaps with phi), so it cancels to first order but for the halves' difference.
+def pelgrom_sigma(coef, w_um, l_um, mult=1.0):
+    """One device's σ, coef/sqrt(W·L·mult): in V for a Vt (coef in V·um), else relative."""
+    return _positive("Pelgrom coefficient", coef) / math.sqrt(
+        _positive("W", w_um) * _positive("L", l_um) * _positive("mult", mult))
+
+
+def pair_offset_sigma_v(a_vt_v_um, w_um, l_um, mult=1.0):
+    """σ of a differential pair's offset: its two devices' Vt, sqrt(2)·A_vt/sqrt(W·L·mult), in V."""
+    return math.sqrt(2.0) * pelgrom_sigma(a_vt_v_um, w_um, l_um, mult)
+
+
+def r_unit_sigma_rel(body_pelgrom, w_um, l_um, r_end_ohm, end_mm, r_unit_ohm):
+    """σ(R_u)/R_u: the body's Pelgrom term on its share of R_u, and the end's on its share."""
+    r = _positive("R_u", r_unit_ohm)
+    r_end = _positive("R_end", r_end_ohm)
+    if r_end >= r:
+        raise ModelError(f"R_end = {r_end:g} Ω is not below R_u = {r:g} Ω")
+    body = pelgrom_sigma(body_pelgrom, w_um, l_um) * (r - r_end) / r
+    end = _positive("end mismatch", end_mm) * r_end / r
+    return math.hypot(body, end)
+
+
+def c_unit_sigma_rel(coef, w_um, l_um, mult=1.0):
+    """σ(C_u)/C_u = coef/sqrt(W·L·mult)."""
+    return pelgrom_sigma(coef, w_um, l_um, mult)
+
+
+def _half_terms(code, c_u_f, vdd_v, halves):
+    """Per half: the ramp's time, its dT/dV_os = (C + C_p)/ichg, and its C and C_p; and T."""
+    if len(halves) != 2:
+        raise ModelError(f"a period has two halves, not {len(halves)}")
+    c = c_code_f(code, c_u_f)
+    vth = vth_v(vdd_v)
+    out = []
+    for h in halves:
+        ramp = ramp_time_s(c, h["c_p_f"], vth, h["v_os_v"], h["v0_v"], h["ichg_a"])
+        swing = vth + h["v_os_v"] - h["v0_v"]
+        out.append({"ramp_s": ramp, "dt_dvos_s_v": (c + h["c_p_f"]) / h["ichg_a"],
+                    "vth_share": vth / swing, "c_share": c / (c + h["c_p_f"])})
+    return out, period_s(code, c_u_f, vdd_v, halves)
+
+
+def sigma_comparators_rel(sigma_vos_v, code, c_u_f, vdd_v, halves):
+    """σ(T)/T from the two comparators' offsets, independent: sqrt(Σ (σ_Vos·(C + C_p)/ichg)²)/T."""
+    s = _positive("σ(V_os)", sigma_vos_v)
+    hs, t = _half_terms(code, c_u_f, vdd_v, halves)
+    return math.sqrt(sum((s * h["dt_dvos_s_v"]) ** 2 for h in hs)) / t
+
+
+def sigma_ladder_string_rel(sigma_r_rel, code, c_u_f, vdd_v, halves):
+    """σ(T)/T from the 32 ladder units and the 8 string units, each of σ(R_u)/R_u.
+
+    δln T = a·δln vth − b·δln ichg, a = Σ ramp·vth/(vth + V_os − V_0)/T, b = Σ ramp/T;
+    vth = VDD·S16/S32, vq = VDD·S8/S32, ichg = vq/S_string (S_k: the sum of the lowest k
+    ladder units). A ladder unit's weight: (a − 3b)/32 in units 1 to 8, (a + b)/32 in 9 to
+    16, (b − a)/32 in 17 to 32; a string unit's b/8. With a = b = 1: sqrt(1/16 + 1/8)·σ_R.
+    """
+    s = _positive("σ(R_u)/R_u", sigma_r_rel)
+    hs, t = _half_terms(code, c_u_f, vdd_v, halves)
+    a = sum(h["ramp_s"] * h["vth_share"] for h in hs) / t
+    b = sum(h["ramp_s"] for h in hs) / t
+    var = (8 * (a - 3 * b) ** 2 + 8 * (a + b) ** 2 + 16 * (b - a) ** 2) / 32 ** 2 + 8 * (b / 8) ** 2
+    return s * math.sqrt(var)
+
+
+def sigma_banks_rel(sigma_c_rel, code, c_u_f, vdd_v, halves):
+    """σ(T)/T from the banks' C_u: each half's C(code) is 13 + code independent units,
+    δln C = σ_C/sqrt(13 + code), weighted by ramp·C/(C + C_p)/T; the two banks independent."""
+    s = _positive("σ(C_u)/C_u", sigma_c_rel)
+    hs, t = _half_terms(code, c_u_f, vdd_v, halves)
+    n = B_BASE + check_code(code)
+    return math.sqrt(sum((h["ramp_s"] * h["c_share"] * s / math.sqrt(n)) ** 2 for h in hs)) / t
+
+
+def sigma_ota_rel(sigma_vota_v, code, c_u_f, vdd_v, halves):
+    """σ(T)/T from the OTA's offset V, chopped with phi: ichg·(1 + x) in half A, ichg·(1 − x)
+    in half B, x = V/vq. T(x) = r_A/(1 + x) + r_B/(1 − x) + t_d: first order (r_B − r_A)·x,
+    second order (r_A + r_B)·x² (of σ sqrt(2)·σ_x²); the two combined, over T."""
+    sx = _positive("σ(V_ota)", sigma_vota_v) / vq_v(vdd_v)
+    hs, t = _half_terms(code, c_u_f, vdd_v, halves)
+    ra, rb = hs[0]["ramp_s"], hs[1]["ramp_s"]
+    return math.hypot((rb - ra) * sx, (ra + rb) * math.sqrt(2.0) * sx ** 2) / t
+
+
+def sigma_replica_rel(sigma_r_rel, sigma_c_rel):
+    """σ of R_u·C_u as the unit-RC replica measures it (architecture, section 4): 16 R_u, four
+    strings of four in parallel (σ_R/4), and one C_u (σ_C)."""
+    return math.hypot(_positive("σ(R_u)/R_u", sigma_r_rel) / 4, _positive("σ(C_u)/C_u", sigma_c_rel))
+
+
+def sigma_budget_pct(code, c_u_f, vdd_v, halves, sigma_vos_v, sigma_r_rel, sigma_c_rel, sigma_vota_v):
+    """The mismatch budget in %: each term's σ(T)/T, their RSS ('period'), and with the
+    unit-RC replica's own σ ('t_over_rc', the figure of the mismatch row)."""
+    out = {
+        "comparators": 100 * sigma_comparators_rel(sigma_vos_v, code, c_u_f, vdd_v, halves),
+        "ladder_string": 100 * sigma_ladder_string_rel(sigma_r_rel, code, c_u_f, vdd_v, halves),
+        "banks": 100 * sigma_banks_rel(sigma_c_rel, code, c_u_f, vdd_v, halves),
+        "ota": 100 * sigma_ota_rel(sigma_vota_v, code, c_u_f, vdd_v, halves),
+    }
+    out["period"] = math.sqrt(sum(v ** 2 for v in out.values()))
+    out["replica"] = 100 * sigma_replica_rel(sigma_r_rel, sigma_c_rel)
+    out["t_over_rc"] = math.hypot(out["period"], out["replica"])
+    return out
+
+
+# --- jitter: cycle-to-cycle, from the per-crossing noise voltages (architecture, section 3) ----
+def ramp_slope_v_s(code, c_u_f, halves):
+    """The ramps' slope at the crossing, ichg/(C(code) + C_p), the mean of the two halves, in V/s."""
+    c = c_code_f(code, c_u_f)
+    if len(halves) != 2:
+        raise ModelError(f"a period has two halves, not {len(halves)}")
+    return sum(_positive("ichg", h["ichg_a"]) / _positive("C(code) + C_p", c + h["c_p_f"])
+               for h in halves) / 2
+
+
+def jitter_cc_s(v_taps_v, v_cmp_v, slope_v_s):
+    """σ of J = T(n) − T(n−1): four crossings, each of rms noise sqrt(v_taps² + v_cmp²) in V at
+    the comparator's input (v_taps: ichg and vth together, as the jitter bench runs them,
+    so ichg's own figure is inside it), over the slope: σ_J = 2·sqrt(v_taps² + v_cmp²)/slope, in s."""
+    v = math.hypot(_positive("v_taps", v_taps_v), _positive("v_cmp", v_cmp_v))
+    return 2 * v / _positive("slope", slope_v_s)
+
+
+def jitter_cc_pct(v_taps_v, v_cmp_v, slope_v_s, period_s_):
+    """100·σ_J/T."""
+    return 100 * jitter_cc_s(v_taps_v, v_cmp_v, slope_v_s) / _positive("T", period_s_)

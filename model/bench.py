@@ -9,7 +9,8 @@ written at run time into $SIGNOFF_DIR:
   units.sp   the unit-RC replica (cells/units.spice, unitrc): R_u = V/I of four strings of
              four R_u in parallel, C_u from the current that a 10 V/us ramp draws (as the
              osc bench measures them)
-  osc.sp     the whole circuit at code 4 (top/appraise_rc.spice), from a set latch state:
+  osc.sp     the whole circuit at code 4 (top/appraise_rc.spice), from a set latch state, at
+             0.5 ns steps (OSC_STEP_S):
              the transistors' period T over four periods (as the osc bench), and for ramp A
              (from phib's third fall) and ramp B (from phi's third fall): the start voltage
              V_0, the charge Q that the steering cascode delivers up to the crossing of vth,
@@ -26,7 +27,10 @@ written at run time into $SIGNOFF_DIR:
 
 Then the model (model/appraise_model.py) gives T from those figures. It prints each term,
 T_model beside the transistors' T, period_err_pct = 100·|T_model/T − 1| (row model_match),
-the error budget by term, and area_total_um2 (row area; model/area.py). All figures go
+the error budget by term, the mismatch σ from its terms (sigma_model_pct, the kit's
+coefficients and the cells' sizes) beside the sign-off run's mismatch figure, the jitter
+from the jitter bench's per-crossing noise voltages (jitter_model_pct) beside its figure
+(both named as runs of their own, not this one), and area_total_um2 (row area; model/area.py). All figures go
 also to $SIGNOFF_DIR/model.json (for make trimproc). It exits non-zero when a run fails or
 a figure is missing.
 
@@ -53,6 +57,11 @@ import area  # noqa: E402
 CODE = 4
 PERIOD_SPREAD_PCT = 0.5    # the four transistor periods agree within this, or the run fails
 HALF_SPREAD = 0.05         # each half within 5 % of T/2 (the mirror's swap gives about 0.5 %)
+# The whole-circuit deck's largest step and print step: 0.5 ns. At 1 ns (the osc bench's step)
+# the deck made a false swap at ss, -40 C, 1.62 V, typical RC; at 0.5 ns its four periods agree
+# within 0.008 % there (4.80776 us; osc bench 4.8071 us) in 84 s of the bench's 107 s
+# (make model, 2026-12-22; design failures, model section).
+OSC_STEP_S = 0.5e-9
 # ngspice's start-up file as signoff writes it for its own runs (known traps: signoff).
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
@@ -148,7 +157,7 @@ OSC_CONTROL = r"""
 .control
 save v(osc) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xvtoi.xcb.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n @tstop@ 0 1n
+tran @step@ @tstop@ 0 @step@
 let vh = @vh@
 let t1 = -1
 let t5 = -1
@@ -237,7 +246,8 @@ def osc_deck(header, netlist, tstop, vdd):
         # a set latch state: q high, A ramps, B held (review B5), both ramps at vss
         ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
     ]
-    return "\n".join(lines) + fill(OSC_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}")
+    return "\n".join(lines) + fill(OSC_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}",
+                                step=f"{OSC_STEP_S:.3g}")
 
 
 CMP_CONTROL = r"""
@@ -334,6 +344,91 @@ def cmp_deck(header, netlist, vdd, side_a, side_b):
     return "\n".join(lines) + ctl
 
 
+# --- mismatch and jitter: the inputs and the transistor figures they are printed against ---------
+# The kit whose mismatch the sign-off run samples: the combined models ($SIGNOFF_HEADER
+# includes them), each device's σ in the form coefficient/sqrt(W·L·mult).
+KIT_GLOBAL = os.path.join("sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
+KIT_RES = os.path.join("sky130A", "libs.tech", "combined", "continuous", "models_resistors.spice")
+# The transistor figure of the mismatch row: the bench cannot run 40 samples itself.
+SIGMA_TRANSISTOR_PCT = 0.29
+SIGMA_TRANSISTOR_RUN = ("whole sign-off run of 2026-12-22, osc bench, row mismatch (sigma/mean of "
+                        "T/(R_u·C_u) 0.0029, tt, 40 fixed seeds), not this run")
+# The jitter bench's per-crossing noise voltages and its figure (benches/jitter.sp on the
+# extracted core, tt, 2026-12-22): taken as named inputs, not run here.
+JITTER_RUN = "jitter bench on the extracted core, tt, 2026-12-22, not this run"
+JIT_ICHG_V, JIT_TAPS_V, JIT_CMP_V, JITTER_TRANSISTOR_PCT = 0.254e-3, 0.256e-3, 0.258e-3, 0.040
+
+
+def number_in(path, pattern, what):
+    """The first number that pattern's group 1 matches in a file; a missing one fails."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path} (for {what})")
+    with open(path) as f:
+        m = re.search(pattern, f.read(), re.M)
+    if not m:
+        raise BenchError(f"{path} gives no {what}")
+    return float(m.group(1))
+
+
+def device_size(cell_file, inst):
+    """W, L and mult of one device of a cell file (mult 1 when not given), in um."""
+    path = os.path.join(ROOT, "cells", cell_file)
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    with open(path) as f:
+        m = re.search(rf"^{inst}\s.*$", f.read(), re.M | re.I)
+    if not m:
+        raise BenchError(f"cells/{cell_file} has no device {inst}")
+    line = m.group(0)
+    size = {}
+    for k in ("w", "l", "mult"):
+        g = re.search(rf"\s{k}=([0-9.eE+-]+)", line)
+        size[k] = float(g.group(1)) if g else (1.0 if k == "mult" else None)
+    if size["w"] is None or size["l"] is None:
+        raise BenchError(f"cells/{cell_file}, {inst}: no w or l")
+    return size["w"], size["l"], size["mult"]
+
+
+def mismatch_inputs(r_u):
+    """σ of each term from the kit's coefficients and the cells' sizes: (dict, lines saying which)."""
+    pdk = env("PDK_ROOT")
+    glob = os.path.join(pdk, KIT_GLOBAL)
+    res = os.path.join(pdk, KIT_RES)
+    num = r"\s*=\s*([0-9.eE+-]+)"
+    a_n = number_in(glob, r"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt" + num, "the NMOS-LVT Vt coefficient")
+    a_p = number_in(glob, r"sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt" + num, "the PMOS-LVT Vt coefficient")
+    a_c = number_in(glob, r"sw_mm_cmim" + num, "the MIM capacitor's coefficient")
+    a_r = number_in(glob, r"sw_mm_sky130_fd_pr__res_high_po" + num, "the high-po resistor's coefficient")
+    a_h = number_in(glob, r"sw_mm_sky130_fd_pr__res_generic_po_head" + num, "the poly head's coefficient")
+    rhead_ps = number_in(res, r"rhead_ps" + num, "the poly head's resistance")
+    units = os.path.join(ROOT, "cells", "units.spice")
+    ru_l = number_in(units, r"^\.param\s+ru_l" + num, "R_u's length")
+    cu_w = number_in(units, r"^\.param\s+cu_w" + num, "C_u's side")
+    cw, cl, cm = device_size("comparator.spice", "xm1")
+    ow, ol, om = device_size("vtoi.spice", "xm1")
+    # the resistor as the kit draws it: body w 0.69 (less 1 nm), l + 0.247; one head of w + 0.156
+    w_body, l_body, w_head = 0.689, ru_l + 0.247, 0.689 + 0.1558
+    r_head = rhead_ps / w_head
+    s = {
+        "sigma_vos_v": am.pair_offset_sigma_v(a_n, cw, cl, cm),
+        "sigma_vota_v": am.pair_offset_sigma_v(a_p, ow, ol, om),
+        "sigma_r_rel": am.r_unit_sigma_rel(a_r, w_body, l_body, r_head, a_h / (w_head ** 0.5), r_u),
+        "sigma_c_rel": am.c_unit_sigma_rel(a_c, cu_w, cu_w),
+    }
+    how = [
+        f"V_os   sigma {s['sigma_vos_v'] * 1e3:.3f} mV: the comparator's input pair alone (cells' xm1/xm2, "
+        f"W·L·mult {cw:g}·{cl:g}·{cm:g} um2), sqrt(2)·{a_n * 1e3:.3f} mV·um/sqrt(W·L·mult); "
+        f"its mirror and stage 2 left out",
+        f"V_ota  sigma {s['sigma_vota_v'] * 1e3:.3f} mV: the OTA's input pair alone (vtoi's xm1/xm2, "
+        f"{ow:g}·{ol:g}·{om:g} um2), sqrt(2)·{a_p * 1e3:.3f} mV·um/sqrt(W·L·mult); its loads left out",
+        f"R_u    sigma {100 * s['sigma_r_rel']:.4f} %: body {a_r:g}/sqrt({w_body:g}·{l_body:.3f}) and one head "
+        f"({r_head:.0f} Ohm, {a_h:g}/sqrt({w_head:.3f}))",
+        f"C_u    sigma {100 * s['sigma_c_rel']:.4f} %: {a_c:g}/sqrt({cu_w:g}·{cu_w:g}) (the kit's MIM, "
+        f"its edge tolerance left out)",
+    ]
+    return s, how
+
+
 def main():
     t_start = time.time()
     header = env("SIGNOFF_HEADER")
@@ -408,6 +503,13 @@ def main():
     # the R_u that would put the model's T at the architecture's 5.00 us (code 4)
     r_5us = am.r_u_for_period_ohm(5.00e-6, CODE, r_u, c_u, vdd, am.inputs(figures)[1])
 
+    # the mismatch σ from its terms and the jitter from the noise terms (architecture, section 3)
+    halves = am.inputs(figures)[1]
+    sig_in, sig_how = mismatch_inputs(r_u)
+    sig = am.sigma_budget_pct(CODE, c_u, vdd, halves, **sig_in)
+    slope = am.ramp_slope_v_s(CODE, c_u, halves)
+    jit = am.jitter_cc_pct(JIT_TAPS_V, JIT_CMP_V, slope, m["period_s"])
+
     p = print
     p(f"model at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, "
       f"{os.environ.get('SIGNOFF_TEMP', '?')} C), code {CODE}; netlists from $SIGNOFF_NETLIST")
@@ -439,6 +541,29 @@ def main():
     p("error budget, each term alone against T_ideal (% of T_ideal):")
     for term, v in m["budget_pct"].items():
         p(f"  {term:8s} {v:+8.4f} %")
+    p("mismatch, sigma of T at code 4 from its terms (the kit's coefficients, the cells' sizes):")
+    for line in sig_how:
+        p(f"  {line}")
+    p("  each term's sigma(T)/T through the period's equation (both halves, both comparators):")
+    for term, label in (("comparators", "comparators' V_os (two, independent)"),
+                        ("ladder_string", "ladder (32 R_u) and string (8 R_u)"),
+                        ("banks", "banks' C_u (17 a bank)"),
+                        ("ota", "OTA's offset through ichg (chopped: second order)"),
+                        ("period", "T, all terms (RSS)"),
+                        ("replica", "the unit-RC replica (16 R_u, one C_u)"),
+                        ("t_over_rc", "T/(R_u·C_u), as the mismatch row")):
+        p(f"    {label:52s} {sig[term]:.4f} %")
+    p(f"  sigma_model_pct {sig['t_over_rc']:.3f} % against the transistors' "
+      f"{SIGMA_TRANSISTOR_PCT:.2f} %: transistor figure from the {SIGMA_TRANSISTOR_RUN}")
+    p("jitter, cycle-to-cycle, from the noise terms: per-crossing noise voltages from the "
+      f"{JITTER_RUN}:")
+    p(f"  ichg {JIT_ICHG_V * 1e3:.3f} mV (inside the taps' figure), taps (ichg and vth together) "
+      f"{JIT_TAPS_V * 1e3:.3f} mV, comparator {JIT_CMP_V * 1e3:.3f} mV; slope {slope * 1e-6:.5f} V/us "
+      f"and T from this run's model")
+    p(f"  sigma_J = 2·sqrt(v_taps² + v_cmp²)/slope = {am.jitter_cc_s(JIT_TAPS_V, JIT_CMP_V, slope) * 1e9:.4f} ns")
+    p(f"  jitter_model_pct {jit:.4f} % against the jitter bench's {JITTER_TRANSISTOR_PCT:.3f} %: "
+      f"both from the {JITTER_RUN}'s noise voltages" + ("" if corner == "tt" else
+      f" (at tt; this corner is {corner})"))
     p("area (model/area.py):")
     for name, a, how in parts:
         p(f"  {name:14s} {a:11.1f} um2  {how}")
@@ -453,6 +578,8 @@ def main():
     p(f"td_a_ns = {figures['t_d_a_s'] * 1e9:.4f}")
     p(f"td_b_ns = {figures['t_d_b_s'] * 1e9:.4f}")
     p(f"v_os_mv = {v_os * 1e3:.5f}")
+    p(f"sigma_model_pct = {sig['t_over_rc']:.5f}")
+    p(f"jitter_model_pct = {jit:.5f}")
     p(f"period_err_pct = {err:.5f}")
     p(f"area_total_um2 = {a_total:.1f}")
 
@@ -465,6 +592,10 @@ def main():
         "figures": figures, "period_model_s": m["period_s"], "period_transistor_s": t_tr,
         "period_ideal_s": m["period_ideal_s"], "period_err_pct": err,
         "budget_pct": m["budget_pct"], "area_total_um2": a_total,
+        "sigma_inputs": sig_in, "sigma_pct": sig, "sigma_transistor_pct": SIGMA_TRANSISTOR_PCT,
+        "sigma_transistor_run": SIGMA_TRANSISTOR_RUN, "jitter_model_pct": jit,
+        "jitter_inputs_v": {"ichg": JIT_ICHG_V, "taps": JIT_TAPS_V, "cmp": JIT_CMP_V},
+        "jitter_transistor_pct": JITTER_TRANSISTOR_PCT, "jitter_run": JITTER_RUN, "osc_step_s": OSC_STEP_S,
         "area_parts_um2": {n: a for n, a, _ in parts}, "run_times_s": times,
     }
     with open(os.path.join(folder, "model.json"), "w") as f:

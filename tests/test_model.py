@@ -202,3 +202,141 @@ def test_make_model_refuses_wrong_corner(args, words):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert proc.returncode == 2
     assert words in proc.stderr
+
+
+# --- mismatch σ from its terms, worked by hand ----------------------------------------------------
+H = {"c_p_f": 80e-15, "v_os_v": 1e-3, "v0_v": -0.3e-3, "ichg_a": 1.27e-6, "t_d_s": 55e-9}
+T_H = 5.1941836e-6     # test_period_two_halves: each ramp 2.5420918 us, each half 2.5970918 us
+
+
+def ideal_halves():
+    # no C_p, V_os, V_0; t_d of 1 fs (none is refused): T = 544·R_u·C_u
+    h = {"c_p_f": 0.0, "v_os_v": 0.0, "v0_v": 0.0, "ichg_a": am.ichg_a(1.8, R_U), "t_d_s": 1e-15}
+    return [h, dict(h)]
+
+
+def test_pair_offset_sigma():
+    # sqrt(2)·5.456 mV·um/sqrt(3·2·2 um²) = 1.41421·5.456/3.46410 mV = 2.22740 mV
+    assert am.pair_offset_sigma_v(5.456e-3, 3, 2, 2) == pytest.approx(2.227403e-3, rel=1e-6)
+
+
+def test_r_unit_sigma():
+    # body 0.02/sqrt(0.5·200) = 0.2 % on 9 of 10 kΩ: 0.18 %; end 5 % on 1 of 10 kΩ: 0.5 %;
+    # sqrt(0.18² + 0.5²) = 0.531413 %
+    assert am.r_unit_sigma_rel(0.02, 0.5, 200, 1e3, 0.05, 10e3) == pytest.approx(5.314132e-3, rel=1e-6)
+
+
+def test_c_unit_sigma():
+    # 0.0047/sqrt(10·10) = 0.047 %
+    assert am.c_unit_sigma_rel(0.0047, 10, 10) == pytest.approx(4.7e-4, rel=1e-12)
+
+
+def test_sigma_comparators():
+    # dT/dV_os = (3502 + 80) fF/1.27 uA = 2.8204724 us/V; σ 2 mV: 5.6409449 ns a half;
+    # two comparators, independent: sqrt(2)·5.6409449 = 7.9775008 ns; over T: 0.15358527 %
+    s = am.sigma_comparators_rel(2e-3, 4, C_U, 1.8, [H, H])
+    assert s == pytest.approx(7.9775008e-9 / T_H, rel=1e-6)
+
+
+def test_sigma_ladder_string_ideal():
+    # a = b = 1: ladder 8·(−2)² + 8·2² + 0 = 64 over 32² = 1/16; string 8·(1/8)² = 1/8;
+    # sqrt(3/16) = 0.4330127 of σ_R: 0.4 % gives 0.1732051 %
+    s = am.sigma_ladder_string_rel(0.004, 4, C_U, 1.8, ideal_halves())
+    assert s == pytest.approx(0.4330127 * 0.004, rel=1e-6)
+
+
+def test_sigma_ladder_string_worked():
+    # a = 2·2.5420918·(0.9/0.9013)/5.1941836 = 0.9774107, b = 2·2.5420918/5.1941836 = 0.9788225;
+    # [8(a − 3b)² + 8(a + b)² + 16(b − a)²]/1024 + b²/8 = 0.0598809 + 0.1197617 = 0.1796426,
+    # sqrt = 0.4238426; σ_R 0.4 %: 0.1695370 %
+    s = am.sigma_ladder_string_rel(0.004, 4, C_U, 1.8, [H, H])
+    assert s == pytest.approx(1.6953705e-3, rel=1e-5)
+
+
+def test_sigma_banks():
+    # ideal: each bank 17 C_u, σ_C/sqrt(17) a half, half of T each, two banks: σ_C/sqrt(34);
+    # 0.3 %/5.8309519 = 0.0514496 %
+    assert am.sigma_banks_rel(0.003, 4, C_U, 1.8, ideal_halves()) == pytest.approx(
+        0.003 / math.sqrt(34), rel=1e-6)
+    # with C_p: the share 3502/3582 of each ramp 2.5420918 us: sqrt(2)·2.5420918·0.9776661·
+    # 0.003/sqrt(17)/5.1941836 = 0.0492353 %
+    assert am.sigma_banks_rel(0.003, 4, C_U, 1.8, [H, H]) == pytest.approx(4.923527e-4, rel=1e-5)
+
+
+def test_sigma_ota_chopped():
+    # equal halves: first order cancels; (r_A + r_B)/T·sqrt(2)·(σ/vq)², σ 1 mV, vq 0.45 V:
+    # 1·1.41421·(2.2222e-3)² = 6.98377e-6
+    s = am.sigma_ota_rel(1e-3, 4, C_U, 1.8, ideal_halves())
+    assert s == pytest.approx(math.sqrt(2) * (1e-3 / 0.45) ** 2, rel=1e-6)
+    # halves 1 % apart in ichg: ramps differ by about 1 % of T/2, first order 0.5 %·σ_x
+    hb = dict(ideal_halves()[0], ichg_a=am.ichg_a(1.8, R_U) * 1.01)
+    s = am.sigma_ota_rel(1e-3, 4, C_U, 1.8, [ideal_halves()[0], hb])
+    ra = 0.5
+    rb = 0.5 / 1.01
+    t = ra + rb
+    want = math.hypot((rb - ra) * 1e-3 / 0.45, (ra + rb) * math.sqrt(2) * (1e-3 / 0.45) ** 2) / t
+    assert s == pytest.approx(want, rel=1e-6)
+
+
+def test_sigma_replica():
+    # 16 R_u as four strings of four in parallel: σ_R/4; one C_u: sqrt(0.1² + 0.3²) % = 0.316228 %
+    assert am.sigma_replica_rel(0.004, 0.003) == pytest.approx(3.162278e-3, rel=1e-6)
+
+
+def test_sigma_budget_rss():
+    b = am.sigma_budget_pct(4, C_U, 1.8, ideal_halves(), sigma_vos_v=2e-3, sigma_r_rel=0.004,
+                            sigma_c_rel=0.003, sigma_vota_v=1e-3)
+    parts = [b[k] for k in ("comparators", "ladder_string", "banks", "ota")]
+    assert b["period"] == pytest.approx(math.sqrt(sum(p * p for p in parts)), rel=1e-12)
+    assert b["t_over_rc"] == pytest.approx(math.hypot(b["period"], b["replica"]), rel=1e-12)
+    # comparators, ideal halves: sqrt(2)·2 mV/(2·0.9 V) = 0.157135 %
+    assert b["comparators"] == pytest.approx(100 * math.sqrt(2) * 2e-3 / 1.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: am.pair_offset_sigma_v(-5e-3, 3, 2, 2), "Pelgrom coefficient"),
+    (lambda: am.pair_offset_sigma_v(5e-3, 0, 2, 2), "W = 0"),
+    (lambda: am.r_unit_sigma_rel(0.02, 0.5, 200, 20e3, 0.05, 10e3), "is not below R_u"),
+    (lambda: am.c_unit_sigma_rel(0.0047, 10, float("nan")), "L = nan"),
+    (lambda: am.sigma_comparators_rel(0.0, 4, C_U, 1.8, [H, H]), "σ\\(V_os\\)"),
+    (lambda: am.sigma_ladder_string_rel(0.004, 4, C_U, 1.8, [H]), "two halves"),
+    (lambda: am.sigma_banks_rel(0.003, 8, C_U, 1.8, [H, H]), "outside the 3-bit trim"),
+    (lambda: am.sigma_ota_rel(-1e-3, 4, C_U, 1.8, [H, H]), "σ\\(V_ota\\)"),
+    (lambda: am.sigma_replica_rel(0.004, None), "not a number"),
+])
+def test_sigma_refuses_bad_input(call, words):
+    with pytest.raises(am.ModelError, match=words):
+        call()
+
+
+# --- jitter from the noise terms, worked by hand --------------------------------------------------
+def test_jitter_cc():
+    # v = sqrt(0.256² + 0.258²) mV = 0.3634556 mV; slope 0.4 V/us: σ_J = 2·0.3634556 mV/0.4 V/us
+    # = 1.817278 ns; over T = 5 us: 0.0363456 %
+    assert am.jitter_cc_s(0.256e-3, 0.258e-3, 0.4e6) == pytest.approx(1.817278e-9, rel=1e-6)
+    assert am.jitter_cc_pct(0.256e-3, 0.258e-3, 0.4e6, 5e-6) == pytest.approx(0.0363456, rel=1e-6)
+
+
+def test_jitter_as_the_jitter_bench():
+    # the jitter bench's own period 2·C·vth/ichg and slope ichg/C: 100·v/vth = 0.0403840 %
+    # (its printed jitter_pct 0.040 at tt, jitter bench on the extracted core, 2026-12-22)
+    c, i = am.c_code_f(4, C_U), am.ichg_a(1.8, R_U)
+    t = 2 * c * 0.9 / i
+    assert am.jitter_cc_pct(0.256e-3, 0.258e-3, i / c, t) == pytest.approx(0.0403840, rel=1e-5)
+
+
+def test_ramp_slope():
+    # 1.27 uA/(3502 + 80) fF = 354.5505 V/ms, both halves alike
+    assert am.ramp_slope_v_s(4, C_U, [H, H]) == pytest.approx(1.27e-6 / 3.582e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: am.jitter_cc_s(-0.256e-3, 0.258e-3, 0.4e6), "v_taps"),
+    (lambda: am.jitter_cc_s(0.256e-3, "x", 0.4e6), "not a number"),
+    (lambda: am.jitter_cc_s(0.256e-3, 0.258e-3, 0.0), "slope"),
+    (lambda: am.jitter_cc_pct(0.256e-3, 0.258e-3, 0.4e6, -5e-6), "T = "),
+    (lambda: am.ramp_slope_v_s(4, C_U, [H, H, H]), "two halves"),
+])
+def test_jitter_refuses_bad_input(call, words):
+    with pytest.raises(am.ModelError, match=words):
+        call()
