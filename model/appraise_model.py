@@ -12,6 +12,13 @@ The two halves of a period are two ramps, A and B, each with its own C_p, V_0, i
 (the mirror's two devices swap with phi) and t_d; `period_s` adds the two halves, and
 with equal halves that is the 2·[...] above.
 
+Mismatch (σ(T)/T at code 4): each term through the equation above, half by half: the two
+comparators' V_os, the ladder's and string's R_u (vth, vq and the string), the banks' C_u,
+the OTA's offset through ichg (chopped with phi), and the unit-RC replica's own R_u and C_u
+for σ of T/(R_u·C_u); the terms independent, combined as a root sum of squares.
+Jitter (cycle-to-cycle): σ_J = 2·sqrt(v_taps² + v_cmp²)/slope, four crossings of rms noise
+v in V at the comparator's input, slope = ichg/(C(code) + C_p).
+
 Units: SI throughout (s, F, V, A, Ω); each function's name ends in its unit.
 """
 import math

@@ -561,9 +561,9 @@ def main():
       f"{JIT_TAPS_V * 1e3:.3f} mV, comparator {JIT_CMP_V * 1e3:.3f} mV; slope {slope * 1e-6:.5f} V/us "
       f"and T from this run's model")
     p(f"  sigma_J = 2·sqrt(v_taps² + v_cmp²)/slope = {am.jitter_cc_s(JIT_TAPS_V, JIT_CMP_V, slope) * 1e9:.4f} ns")
-    p(f"  jitter_model_pct {jit:.4f} % against the jitter bench's {JITTER_TRANSISTOR_PCT:.3f} %: "
-      f"both from the {JITTER_RUN}'s noise voltages" + ("" if corner == "tt" else
-      f" (at tt; this corner is {corner})"))
+    p(f"  jitter_model_pct {jit:.4f} % against the jitter bench's {JITTER_TRANSISTOR_PCT:.3f} %: the "
+      f"noise voltages and that figure from the {JITTER_RUN}" + ("" if corner == "tt" else
+      f" (tt's noise; this corner is {corner})"))
     p("area (model/area.py):")
     for name, a, how in parts:
         p(f"  {name:14s} {a:11.1f} um2  {how}")

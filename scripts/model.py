@@ -89,6 +89,10 @@ def main():
           f"T {rec['period_transistor_s'] * 1e6:.5f} us: {rec['period_err_pct']:.3f} % apart "
           f"(row model_match: at most 1 %); run in {os.path.relpath(folder, simlib.ROOT)}, "
           f"{rec['wall_s']:.0f} s")
+    print(f"sigma of T/(R_u·C_u) from its terms {rec['sigma_pct']['t_over_rc']:.3f} % beside "
+          f"{rec['sigma_transistor_pct']:.2f} % ({rec['sigma_transistor_run']}); jitter from the noise "
+          f"terms {rec['jitter_model_pct']:.4f} % beside {rec['jitter_transistor_pct']:.3f} % "
+          f"({rec['jitter_run']})")
 
 
 if __name__ == "__main__":

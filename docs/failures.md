@@ -445,3 +445,25 @@ failures of the bench on the way, both runs that stopped (no figure was taken fr
   not the circuit, as in "Trapezoidal steps and long steps". Fix: the model bench fails a run
   whose four periods disagree by more than 0.5 % or whose halves are not within 5 % of T/2,
   and says so (now: "the whole circuit's four periods disagree by 97.47 %").
+- The false swap, fixed by the step (three steps tried, model bench, 2026-12-22):
+  1 ns (the osc bench's step): the false swap above at ss, -40 C, 1.62 V, typical RC, and the
+  bench stopped. 0.25 ns: regular periods of 4.808 us at that corner (the deck alone, not the
+  whole bench). 0.5 ns, kept (the whole-circuit deck's largest and print step, OSC_STEP_S in
+  the model bench): `make model CORNER=ss TEMP=-40 VDD=1.62` gives four periods within
+  0.008 % (4.80776 us; `make sim` 4.8071 us), T_model 4.80542 us, period_err_pct 0.049 %,
+  107 s for the bench (84 s of it the whole circuit). At the locked corners, the model bench
+  under `signoff sim signoff/appraise_rc.toml model` at 0.5 ns: tt 0.05529 % (T 5.01562 us;
+  110 s), ff_hot_highrc 0.03956 % (T 6.71567 us; 146 s, the longest period, a little over
+  the 2 min aimed at). At 1 ns tt had given 0.00156 %: the finer step moves the transistors'
+  T by about 0.05 %, well inside the row's 1 % and the 0.3 % aimed at.
+- Mismatch and jitter from the model (issue 6, section 1), first figures, model bench,
+  2026-12-22: sigma_model_pct (σ of T/(R_u·C_u) from its terms) 0.221 % at tt, against
+  0.29 % of the transistors (the mismatch row of the whole sign-off run of 2026-12-22, tt,
+  40 fixed seeds; not a run of the model bench). The model's terms at tt: the comparators'
+  offsets from their input pairs alone, on the kit's Pelgrom coefficient (2.23 mV each),
+  ladder and string (R_u σ 0.27 %), banks (C_u σ 0.047 %), the chopped OTA (second order,
+  0.001 %), the unit-RC replica. The model sits 0.07 % below the transistors: it leaves out
+  the comparator's mirror and stage 2 (the comparator's own DC trip runs gave σ 2.6 mV
+  against the pair's 2.23 mV, comparator cell notes), the OTA's loads, the mirror and the
+  bias. jitter_model_pct 0.0395 % at tt against the jitter bench's 0.040 % (extracted core,
+  tt, 2026-12-22), from that bench's per-crossing noise voltages taken as named inputs.
