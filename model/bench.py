@@ -30,9 +30,9 @@ T_model beside the transistors' T, period_err_pct = 100·|T_model/T − 1| (row 
 the error budget by term, the mismatch σ from its terms (sigma_model_pct, the kit's
 coefficients and the cells' sizes) beside the sign-off run's mismatch figure, the jitter
 from the jitter bench's per-crossing noise voltages (jitter_model_pct) beside its figure
-(both named as runs of their own, not this one), and area_total_um2 (row area; model/area.py). All figures go
-also to $SIGNOFF_DIR/model.json (for make trimproc). It exits non-zero when a run fails or
-a figure is missing.
+(both named as runs of their own, not this one), and area_total_um2 (row area;
+model/area.py). All figures go also to $SIGNOFF_DIR/model.json (for make trimproc). It
+exits non-zero when a run fails or a figure is missing.
 
 What the model takes from the whole circuit's run: V_0, and C_p and ichg of each ramp,
 which together carry the ramp's duration; its own parts are the ideal threshold VDD/2,

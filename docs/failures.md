@@ -455,7 +455,9 @@ failures of the bench on the way, both runs that stopped (no figure was taken fr
   under `signoff sim signoff/appraise_rc.toml model` at 0.5 ns: tt 0.05529 % (T 5.01562 us;
   110 s), ff_hot_highrc 0.03956 % (T 6.71567 us; 146 s, the longest period, a little over
   the 2 min aimed at). At 1 ns tt had given 0.00156 %: the finer step moves the transistors'
-  T by about 0.05 %, well inside the row's 1 % and the 0.3 % aimed at.
+  T by about 0.05 %, well inside the row's 1 % and the 0.3 % aimed at. The other locked
+  corners, same command and date: ss_cold 0.04917 % (126 s), ff_hot 0.07808 % (101 s),
+  ss_cold_lowrc 0.07393 % (91 s); the four periods agreed within 0.035 % at every corner.
 - Mismatch and jitter from the model (issue 6, section 1), first figures, model bench,
   2026-12-22: sigma_model_pct (σ of T/(R_u·C_u) from its terms) 0.221 % at tt, against
   0.29 % of the transistors (the mismatch row of the whole sign-off run of 2026-12-22, tt,
