@@ -99,7 +99,7 @@ grows, as the table shows.
 | oscillation after a 1 us supply ramp | ≤ 20 us | 15.23 us (8.91 us at best) | ff_hot_highrc |
 | mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.88 %) | tt |
 | test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| model period against the transistors, code 4 | ≤ 1 % | MODEL_MATCH_FIG | ss_cold_lowrc |
+| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.04 to 0.08 % over the corners) | ff_hot |
 | cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.040 % | tt |
 | area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 494 um2 apart | tt |
 
@@ -133,7 +133,10 @@ the units' replica; t_d and V_os from the comparators with the bias cell and the
 ideal ramps; ichg, C_p and V_0 from the whole circuit's ramps). C_p and ichg come from the same
 whole-circuit run as the transistors' period (the ramp's charge over its swing and over its
 time), so the match tests mostly the delay, the threshold and the period's build from two ramps.
-Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run B's model runs):
+Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run B's model runs, 1 ns steps;
+the model bench now takes 0.5 ns steps in its whole-circuit run, which moves the transistors'
+T by about 0.05 %: model_match 0.04 to 0.08 % at the five corners under `signoff sim`,
+2026-12-23):
 
 | corner | delay 2·t_d | C_p | offset V_os | V_0 | ichg | model against transistors |
 |---|---|---|---|---|---|---|
@@ -143,7 +146,19 @@ Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run B's model run
 | ss_cold_lowrc | +3.01 % | +3.03 % | −0.17 % | +0.06 % | −0.03 % | 0.052 % |
 | ff_hot_highrc | +1.94 % | +2.33 % | −0.26 % | +0.04 % | −0.58 % | 0.033 % |
 
-MODEL_SIGMA_JITTER_PLACEHOLDER
+The model also gives the mismatch σ and the jitter from its terms (model bench at the five
+corners under `signoff sim`, 2026-12-23):
+
+- σ of T/(R_u·C_u) at code 4: 0.221 % at tt (0.210 to 0.236 % over the corners), against the
+  transistors' 0.29 % (40 fixed seeds, the whole sign-off run). Its terms at tt: the
+  comparators' input pairs 0.19 %, the ladder and the string 0.11 %, the banks 0.008 %, the
+  OTA 0.001 % (chopped). The offsets are from the kit's Pelgrom coefficients and the pairs'
+  W·L·mult; the comparator's mirror and stage 2, the OTA's loads and the bias are left out,
+  which is most of the gap.
+- cycle-to-cycle jitter: 0.0395 % at tt against the jitter bench's 0.040 % (0.036 to 0.044 %
+  over the corners), from the per-crossing noise voltages of the jitter bench at tt
+  (taps with ichg 0.256 mV, comparator 0.258 mV), so at the other corners it carries tt's
+  noise.
 
 ## 9. Layout
 
