@@ -53,10 +53,11 @@ the review table).
 The core (both capacitor banks with their switches, and the comparator) is drawn
 (`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
 latch are simulated from their schematics, and the routes between cells are marked estimates
-in `top/appraise_rc.spice`. Every figure is from one run: the whole `signoff run
-signoff/appraise_rc.toml` of 2026-12-22 (started 22:48 UTC, 14 min 47 s, spec check 838 s on 8
-cores), verdict OPEN for the spec (only model_match, whose model is not built, failed; it is on
-the pending list). Where a row names a corner it is the worst of the five locked corners.
+in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
+figure is from one run: `.ci/run` on a clean clone of commit 109254b (2026-12-23, 00:08 UTC,
+empty HOME, 21 min 49 s on 8 cores), whose whole `signoff run signoff/appraise_rc.toml` (spec
+check 923 s) gave SIGNOFF PASS, 12 of 12 rows. Where a row names a corner it is the worst of the
+five locked corners.
 
 | row of the specification | limit | figure | where |
 |---|---|---|---|
@@ -69,22 +70,26 @@ the pending list). Where a row names a corner it is the worst of the five locked
 | mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0029 | tt, code 4 |
 | test-mode count − 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
 | cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.040 % | tt |
-| model period against the transistors | ≤ 1 % | not built yet | — |
-| area (from the model) | reported | not built yet | — |
+| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.040 to 0.078 %) | ff_hot |
+| area (from the model; stretch, reported) | — | 22 607 um2 (capbank 12 787 and two comparators 2 409 drawn; vtoi, bias, latch by device area) | tt |
+| the counter's own bench (rows of the project) | 0 failures | 0 of 40 cases | — |
+| the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation | setup 6.0 ns, hold 0.103 ns, 0 violations; 1 494 um2, 32.96 uA counting | five library corners |
 
 The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
-signoff/comparator.toml`, 2026-12-22): both clean in Magic DRC and the kit's KLayout deck, both
-matching in netgen LVS (capbank 48 devices and 9 ports, 12 787 um2; comparator 15 devices and 7
-ports, 1 205 um2). The comparator's delay share is 2.19 % at tt (row: at most 2.5 %; 2.04 to
-2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted cell). The
-bank's own row, C(code 4)/C(code 0) = 17/13 within ±0.24 %, is not met: 1.2922 at tt, 1.2901 at
-ff_hot (the off bits' floating bottom plates; the design failures say why and what was tried).
+signoff/comparator.toml`, in the same `.ci/run`): both clean in Magic DRC and the kit's KLayout
+deck, both matching in netgen LVS (capbank 48 devices and 9 ports, 12 787 um2; comparator 15
+devices and 7 ports, 1 205 um2). The comparator's delay share is 2.19 % at tt (row: at most
+2.5 %; 2.04 to 2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted
+cell, 2026-12-22): SIGNOFF PASS. The bank's own row, C(code 4)/C(code 0) = 17/13 within ±0.24 %,
+is not met: 1.2922 at tt, 1.2901 at ff_hot (the off bits' floating bottom plates; the design
+failures say why and what was tried): SIGNOFF OPEN.
 
-What is not met or not built yet is in `signoff/pending`, which CI prints after every run: the
-model, the trim procedure, the counter's own bench and flow, the datasheet; the bank's ratio
-row; the ramp's slope within a ramp (review R3) and the charge on a ramp node that is not C_u,
-both over the architecture's aims; the start-up and jitter budgets; the routes between cells,
-which stay estimates until bias, vtoi and the latch are drawn.
+What is not met is in `signoff/pending`, which CI prints after every run, each with its figure:
+the bank's ratio row; the ramp's slope within a ramp (review R3) and the charge on a ramp node
+that is not C_u, both over the architecture's aims; the start-up and jitter budgets; the routes
+between cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
+(`docs/datasheet.md`) gives the trim procedure's output, the model's error budget and the two
+supply currents.
 
 ### Charge on va and vb (reviews B3 and R5)
 

@@ -6,12 +6,16 @@ the product of the filter's own unit resistor (res_high_po_0p69) and unit capaci
 (cap_mim_m3_1); on the production tester a counter measures four periods against 32 MHz, and the
 count picks the filter's 3-bit capacitor trim code.
 
-Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit cbecfbf
-(2026-12-22, 23:15 UTC, empty HOME, 8 cores): the whole `signoff run signoff/appraise_rc.toml`
-with the core (both capacitor banks with their switches, and the comparator) drawn and extracted,
-bias, vtoi and the latch from their schematics, and the routes between cells as marked
-estimates. Its verdict was SIGNOFF OPEN: every miss is on `signoff/pending`. The plots below were
-drawn from Run A's folder by `python3 scripts/plots.py` (the command names the run on each plot).
+Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit 109254b
+(2026-12-23, 00:08 UTC, empty HOME, 8 cores, 21 min 49 s): the whole `signoff run
+signoff/appraise_rc.toml` with the core (both capacitor banks with their switches, and the
+comparator) drawn and extracted, bias, vtoi and the latch from their schematics, and the routes
+between cells as marked estimates, with the model, the counter's bench and its flow. Its verdict
+was SIGNOFF PASS (12 of 12 rows); the capacitor bank's own configuration stays OPEN on its ratio
+row (section 10). The plots below were drawn by `python3 scripts/plots.py` from the folder of the
+same sign-off run on the design of commit cbecfbf (2026-12-22, 23:15 UTC), whose figures are the
+same as Run A's on every analog row (the commits between them touch the model, the counter's
+bench and flow, and the documents, not the circuit); each plot names its run.
 
 ## 1. What it does
 
@@ -99,7 +103,7 @@ grows, as the table shows.
 | oscillation after a 1 us supply ramp | ≤ 20 us | 15.23 us (8.91 us at best) | ff_hot_highrc |
 | mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.88 %) | tt |
 | test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.04 to 0.08 % over the corners) | ff_hot |
+| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.040 to 0.078 % over the corners) | ff_hot |
 | cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.040 % | tt |
 | area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 494 um2 apart | tt |
 
@@ -118,12 +122,12 @@ ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts s
 | | figure | run |
 |---|---|---|
 | vdd while oscillating, test mode idle | 10.19 uA at tt (7.71 ss_cold to 12.65 ff_hot) | Run A, osc bench |
-| vddd while counting (32 MHz, osc at 200 kHz) | 32.96 uA at tt, 1.80 V | `counter_flow` bench (OpenROAD power report, activities set by hand), 2026-12-22 |
+| vddd while counting (32 MHz, osc at 200 kHz) | 32.96 uA at tt, 1.80 V | Run A, `counter_flow` bench (OpenROAD's power report, activities set by hand) |
 
 The counter's clock is gated by the library's integrated clock gate (sky130_fd_sc_hd__dlclkp_1)
 while idle. Its routed block on sky130hd: 1 494 um2 of standard cells, worst setup slack 6.0 ns
-and hold slack 0.10 ns over five library corners at 32 MHz, no DRC violation (`counter_flow`
-bench, 2026-12-22).
+and hold slack 0.10 ns over five library corners at 32 MHz, no DRC violation (Run A,
+`counter_flow` bench).
 
 ## 8. The model's error budget
 
@@ -133,21 +137,17 @@ the units' replica; t_d and V_os from the comparators with the bias cell and the
 ideal ramps; ichg, C_p and V_0 from the whole circuit's ramps). C_p and ichg come from the same
 whole-circuit run as the transistors' period (the ramp's charge over its swing and over its
 time), so the match tests mostly the delay, the threshold and the period's build from two ramps.
-Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run B's model runs, 1 ns steps;
-the model bench now takes 0.5 ns steps in its whole-circuit run, which moves the transistors'
-T by about 0.05 %: model_match 0.04 to 0.08 % at the five corners under `signoff sim`,
-2026-12-23):
+Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run A, model bench):
 
 | corner | delay 2·t_d | C_p | offset V_os | V_0 | ichg | model against transistors |
 |---|---|---|---|---|---|---|
-| tt | +2.45 % | +2.67 % | −0.18 % | +0.04 % | −0.00 % | 0.002 % |
-| ss_cold | +2.29 % | +2.33 % | −0.17 % | +0.05 % | +0.00 % | 0.032 % |
-| ff_hot | +2.64 % | +3.04 % | −0.26 % | +0.05 % | −0.52 % | 0.012 % |
-| ss_cold_lowrc | +3.01 % | +3.03 % | −0.17 % | +0.06 % | −0.03 % | 0.052 % |
-| ff_hot_highrc | +1.94 % | +2.33 % | −0.26 % | +0.04 % | −0.58 % | 0.033 % |
+| tt | +2.45 % | +2.63 % | −0.18 % | +0.06 % | −0.05 % | 0.055 % |
+| ss_cold | +2.28 % | +2.34 % | −0.17 % | +0.04 % | +0.00 % | 0.049 % |
+| ff_hot | +2.62 % | +3.03 % | −0.26 % | +0.06 % | −0.55 % | 0.078 % |
+| ss_cold_lowrc | +3.01 % | +3.04 % | −0.17 % | +0.06 % | −0.03 % | 0.074 % |
+| ff_hot_highrc | +1.94 % | +2.33 % | −0.26 % | +0.04 % | −0.57 % | 0.040 % |
 
-The model also gives the mismatch σ and the jitter from its terms (model bench at the five
-corners under `signoff sim`, 2026-12-23):
+The model also gives the mismatch σ and the jitter from its terms (Run A, model bench):
 
 - σ of T/(R_u·C_u) at code 4: 0.221 % at tt (0.210 to 0.236 % over the corners), against the
   transistors' 0.29 % (40 fixed seeds, the whole sign-off run). Its terms at tt: the

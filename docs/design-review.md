@@ -5,10 +5,10 @@ Budgets) names fifteen findings, and its review of the first cut seven more (R1 
 section here). For each: the bench, test or figure that answers it, and what it shows now. Runs
 named here:
 
-- **signoff run**: the whole `signoff run signoff/appraise_rc.toml` of 2026-12-22 (started
-  22:48 UTC, 14 min 47 s, spec check 838 s on 8 cores) on the extracted core (capbank and
-  comparator drawn; bias, vtoi and the latch from their schematics), spec verdict OPEN (only
-  model_match failed, pending);
+- **signoff run**: `.ci/run` on a clean clone of commit 109254b (2026-12-23, 00:08 UTC, 21 min
+  49 s on 8 cores), its whole `signoff run signoff/appraise_rc.toml` (spec check 923 s) on the
+  extracted core (capbank and comparator drawn; bias, vtoi and the latch from their
+  schematics), SIGNOFF PASS, 12 of 12 rows;
 - **first-cut run**: `.ci/run` on a clean clone of 2026-12-22, the whole sign-off run on the
   first cut's schematic (spec check 616 s, .ci/run 10 min 29 s on 8 cores);
 - **block benches**: `signoff sim signoff/appraise_rc.toml BENCH --corner C` of 2026-12-22 at the
@@ -45,10 +45,10 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | id | answered by | now | status |
 |---|---|---|---|
 | B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0029 over 40 fixed seeds on the extracted core (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
-| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model (model bench) gives the delay's part of T at each corner, +1.94 % (ff_hot_highrc) to +3.01 % (ss_cold_lowrc), and matches the transistors within 0.052 % (`make trimproc`'s model runs, 2026-12-22 23:56 to 23:58 UTC) | answered |
+| B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model (model bench) gives the delay's part of T at each corner, +1.94 % (ff_hot_highrc) to +3.01 % (ss_cold_lowrc), and matches the transistors within 0.078 % (signoff run, model_match) | answered |
 | B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 81.8 fF, 3.05 % of C(code 0) at tt on the extracted core (osc bench, R5 below) | open: ramp-charge |
 | B4 | jitter bench prints each contribution per crossing, labelled an estimate | rebuilt as review R4 asks: at tt ichg 0.254 mV, vth tap 0.051 mV, comparator 0.258 mV (budget 0.25, 0.1, 0.2), sum 0.364 mV against 0.36 (jitter bench on the extracted core, tt); jitter 0.040 % against the 0.05 % stretch (signoff run) | open: jitter-budget |
-| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 838 s, the whole run 14 min 47 s on 8 cores (signoff run), within 30 min | answered |
+| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 923 s, `.ci/run` 21 min 49 s on 8 cores (signoff run), within 30 min | answered |
 
 ## Review of the first cut
 
