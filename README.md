@@ -96,19 +96,20 @@ supply currents.
 Everything on a ramp node that is not C_u, at code 4 and tt, against the architecture's 2 % of
 C(code 0) = 53.6 fF. The parts are from the block benches on the extracted cells (capbank and
 comparator benches, tt, 2026-12-22); the sum is the charge that the ramp actually draws over its
-swing, less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, 2026-12-22):
+swing, less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, in the
+`.ci/run` of 109254b named above):
 
 | part | fF |
 |---|---|
 | capbank, extracted: straps, reset switch, off bits' floating plates and their lines (code 4; 65.9 at code 0, 16.6 at code 7) | 43.5 |
 | comparator, extracted: charge its input draws from vss to vth (cramp) | 30.0 |
 | route estimate, bank to cascode and comparator (top netlist, marked) | 6 |
-| steering cascode's drain junction and the rest (by difference) | 2.3 |
-| charge the ramp draws, large signal | 81.8 (3.05 % of C(code 0)) |
+| steering cascode's drain junction and the rest (by difference) | 5.1 |
+| charge the ramp draws, large signal | 84.6 (3.16 % of C(code 0)) |
 
 It is over the 2 % budget (pending, `ramp-charge`): the bank alone, with its switches at the
 bottom plates as in the filter's bank, carries 44 to 66 fF. Its effect on the rows is within
-them: T/RC moves 1.2 % at tt with it, and the corner spread is 1.40 %.
+them: the corner spread of T/RC is 1.40 %.
 
 ## The drawn core
 

@@ -180,7 +180,7 @@ the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capban
 
 What is not met stands in `signoff/pending`, with its figure: the bank's own C(4)/C(0) row
 (1.2901 against 1.3046, the off bits' floating bottom plates), the ramp's slope within a ramp
-(0.41 to 0.53 % against a 0.3 % aim), the charge on a ramp node that is not C_u (81.8 fF, 3.05 %
+(0.42 to 0.54 % against a 0.3 % aim), the charge on a ramp node that is not C_u (84.6 fF, 3.16 %
 of C(code 0) against the architecture's 2 %), the start-up budget (15.23 us against 15 us; the
 row's 20 us is met) and the jitter budget's shares. The routes between cells are estimates
 until bias, vtoi and the latch are drawn.

@@ -46,7 +46,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | B1 | chopped OTA (pair inputs and load sides swap with phi), mirror devices swapped with phi; mismatch row; vtoi bench prints the half-period current asymmetry | mismatch sigma/mean 0.0029 over 40 fixed seeds on the extracted core (limit 0.01, signoff run); systematic asymmetry below 0.001 % at every corner (block benches) | answered |
 | B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (2.04 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.40 % (signoff run); the model (model bench) gives the delay's part of T at each corner, +1.94 % (ff_hot_highrc) to +3.01 % (ss_cold_lowrc), and matches the transistors within 0.078 % (signoff run, model_match) | answered |
-| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 81.8 fF, 3.05 % of C(code 0) at tt on the extracted core (osc bench, R5 below) | open: ramp-charge |
+| B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 84.6 fF, 3.16 % of C(code 0) at tt on the extracted core (osc bench, signoff run; R5 below) | open: ramp-charge |
 | B4 | jitter bench prints each contribution per crossing, labelled an estimate | rebuilt as review R4 asks: at tt ichg 0.254 mV, vth tap 0.051 mV, comparator 0.258 mV (budget 0.25, 0.1, 0.2), sum 0.364 mV against 0.36 (jitter bench on the extracted core, tt); jitter 0.040 % against the 0.05 % stretch (signoff run) | open: jitter-budget |
 | B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 923 s, `.ci/run` 21 min 49 s on 8 cores (signoff run), within 30 min | answered |
 
@@ -56,8 +56,8 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | R1 | bias's start-up pull-up: four pfet_01v8 pieces of W = 0.42, L = 10 with gates on vbn (inside their model bin); the drivers start ngspice with signoff's settings; `tests/test_models_check.py` runs every cell with BSIM4's parameter check on at the five locked corners; `tests/test_drivers.py` runs `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4` end to end, both in `make test` | the check passes at every locked corner; bias 1.43 uA at tt, settled by 0.56 us at ss_cold (bias block bench); the example runs (make test) | answered |
 | R2 | comparator redesigned: o1 idles a bias-set step (n·UT·ln K from a replica chain) above stage 2's trip point on a PMOS follower clamp; matched devices as multiples of one size; o1 kept to one short met3 line when drawn | delay share on the extracted comparator 2.19 tt, 2.04 ss_cold, 2.31 ff_hot, 2.67 ss_cold_lowrc, 1.70 ff_hot_highrc %: a swing of 0.97 % against 1.0 % (comparator bench on the extracted cell); T/RC spread 1.40 % against the 2.1 % aim (signoff run) | answered |
-| R3 | vcas held on 1.2 pF, the taps on 1.85 pF each; the osc bench prints each tenth's slope against the ramp's mean and the largest deviation (slope_dev_pct) | 0.41 tt, 0.41 ss_cold, 0.49 ff_hot, 0.53 ss_cold_lowrc, 0.42 ff_hot_highrc % against the 0.3 % aim (osc bench on the extracted core, five corners): the comparator's input charge moves with the ramp's voltage | open: ramp-slope |
+| R3 | vcas held on 1.2 pF, the taps on 1.85 pF each; the osc bench prints each tenth's slope against the ramp's mean and the largest deviation (slope_dev_pct) | 0.42 tt, 0.42 ss_cold, 0.49 ff_hot, 0.54 ss_cold_lowrc, 0.43 ff_hot_highrc % against the 0.3 % aim (osc bench on the extracted core, five corners, signoff run): the comparator's input charge moves with the ramp's voltage | open: ramp-slope |
 | R4 | jitter bench rebuilt: each spectrum weighted by the cycle-to-cycle transfer and the ramp's window, the comparator's input-referred noise over its integrating window, vq and vth taken together from one ladder, each noise plot checked by name | at tt ichg 0.254, taps 0.256, comparator 0.258 mV, sum 0.364 mV, jitter 0.040 % (an estimate, jitter bench on the extracted core; signoff run) | answered (the stretch row met); the budget's shares open: jitter-budget |
-| R5 | junction areas on vtoi's steering cascodes; the bank's and comparator's wiring from their extraction; the routes between cells as marked estimates sized from the drawn floorplan (6 fF on va, vb; 5 fF on r, s); the osc bench prints the charge the ramp draws (c_ramp_ff, c_other_ff); the README's charge table | 81.8 fF that is not C_u at tt, 3.05 % of C(code 0) against 2 % (osc bench on the extracted core) | open: ramp-charge, core-routes |
+| R5 | junction areas on vtoi's steering cascodes; the bank's and comparator's wiring from their extraction; the routes between cells as marked estimates sized from the drawn floorplan (6 fF on va, vb; 5 fF on r, s); the osc bench prints the charge the ramp draws (c_ramp_ff, c_other_ff); the README's charge table | 84.6 fF that is not C_u at tt, 3.16 % of C(code 0) against 2 % (osc bench on the extracted core, signoff run) | open: ramp-charge, core-routes |
 | R6 | psrr: one loop over the two supplies, each measure preset and checked, `destroy all` between the runs; a `[[fault]]` whose patch (a deliberate test bug) cuts the 1.98 V run to 3 us | under the patch the bench stops with "fewer than two rising edges of osc at 1.98 V" and prints no shift; signoff's faults check counts a row without a value as a crash, not a catch, so the fault is judged by the project's `make psrr`, which fails with that message (signoff run `--only faults`, 2026-12-22: pass) | answered |
 | R7 | `unitrc` in `cells/units.spice` (16 R_u and one C_u), used by osc, codes and startup; the gear option set once there | read in the benches | answered |
