@@ -47,7 +47,6 @@ core: $(CORE_DONE)
 $(CORE_DONE): layout/core.py cells/capbank.spice cells/comparator.spice cells/units.spice \
               signoff/capbank.toml signoff/comparator.toml
 	$(MAKE) extract
-	touch $@
 
 sim: core
 	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
@@ -84,6 +83,7 @@ extract: layout
 	signoff extract signoff/comparator.toml comparator
 	@for c in $(CORE_CELLS); do test -s $(BUILD)/extracted/$$c.spice || { \
 	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
+	touch $(CORE_DONE)
 
 model: core
 	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
