@@ -77,14 +77,15 @@ On the tester (`make trimproc` runs it on the model): measure the count at code 
 at 32 MHz). A count outside 440 to 900 rejects the part (a dead oscillator reads 4095, the
 watchdog's value). Otherwise the count gives the part's R·C against typical (count/640), and the
 chosen code is the one whose C(code) = (13 + code)·C_u brings the filter's R·C nearest its typical
-value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. Run B (`make trimproc`,
-2026-12-23 00:00 UTC, the model at the five locked corners on the extracted core):
+value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. Run B (`make trimproc`
+from a fresh clone of commit 9fda031, 2026-12-23 00:38 UTC, the model at the five locked
+corners on the extracted core):
 
 | corner | R·C / typical | count | code | filter's R·C error after trim |
 |---|---|---|---|---|
 | tt | 1.000 | 642 | 4 | +0.00 % |
 | ss_cold | 1.237 | 791 | 1 | +1.86 % |
-| ff_hot | 0.782 | 502 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
+| ff_hot | 0.782 | 501 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
 | ss_cold_lowrc | 0.712 | 461 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.6) |
 | ff_hot_highrc | 1.358 | 859 | 0 | +3.83 % |
 

@@ -36,7 +36,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 |---|---|---|---|
 | L1 | two PMOS-LVT steering cascodes from the mirror's output in vtoi, gates switched between vcas and VDD; vtoi bench prints the ichg change from va = VSS to vth + 50 mV | 0.06 % tt, 0.09 % ss_cold and ss_cold_lowrc, 0.17 % ff_hot, 0.28 % ff_hot_highrc: within 0.3 % at every corner (block benches) | answered |
 | L2 | pfet_01v8_lvt mirror and OTA pair, pair wells at VDD, input side of the mirror under a wide-swing cascode (no extra VSG); bias start-up needs no stack above 1.62 V; vtoi and bias benches print the least VDS − Vdsat | bias ≥ 0.26 V at every corner (first cut's block benches); vtoi 99 mV tt, 110 mV ss_cold, 87 mV ff_hot, 104 mV ss_cold_lowrc, 68.7 mV ff_hot_highrc, all ≥ 50 mV (vtoi block bench, five corners); startup met at every corner, worst 15.23 us (signoff run) | answered |
-| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation; its own Verilator bench (`rtl` command bench) and the trim procedure's dead-part test | `rtl` bench: 40 cases (osc held low, held high, stopping after two edges; start held, re-pulsed while counting and while shifting; counts 350 and 1000; reset mid-measurement; first osc rise 2 to 9 edges after start; 30 random periods from a fixed seed), 0 failures (`signoff sim ... rtl`, 2026-12-22); trimproc: a count of 4095 (dead part), 350 and 1000 are rejected and each corner's count comes from the model (tests/test_trimproc.py, in `make test`); `make trimproc` at the five corners, 2026-12-23 00:00 UTC: counts 461 to 859, codes 7 to 0 | answered |
+| L3 | tm_counter: start's synchronised rising edge, ignored while busy; watchdog ending with 4095; saturation; its own Verilator bench (`rtl` command bench) and the trim procedure's dead-part test | `rtl` bench: 40 cases (osc held low, held high, stopping after two edges; start held, re-pulsed while counting and while shifting; counts 350 and 1000; reset mid-measurement; first osc rise 2 to 9 edges after start; 30 random periods from a fixed seed), 0 failures (`signoff sim ... rtl`, 2026-12-22); trimproc: a count of 4095 (dead part), 350 and 1000 are rejected and each corner's count comes from the model (tests/test_trimproc.py, in `make test`); `make trimproc` from a fresh clone of 9fda031 at the five corners, 2026-12-23 00:38 UTC: counts 461 to 859, codes 7 to 0 | answered |
 | L4 | startup bench: three copies on their own ramps, latch leaning each way, and both capacitors preset at 0.95 VDD (s = r = 1) | every start oscillates within 20 us at all five corners: 8.91 to 15.23 us, worst ff_hot_highrc (signoff run, row startup); the 15 us budget is missed by 0.23 us (pending: startup-budget) | answered (row); budget open |
 | L5 | ladder taps vq and vth each decoupled by 9 C_u (1.85 pF, review R3); the startup bench's settled period is five in a row within 0.1 %, else it prints no figure and fails | every corner settles (signoff run, row startup); tap tau 0.78 us at ss_cold by R and C, within the architecture's 0.8 us | answered |
 
