@@ -4,7 +4,6 @@
 
 Runs the osc bench once for each code, a few at a time (one ngspice thread each).
 """
-import argparse
 import concurrent.futures
 import os
 
@@ -12,11 +11,7 @@ import simlib
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", default="")
-    ap.add_argument("--vdd", default="")
-    ap.add_argument("--rc", default="")
+    ap = simlib.corner_parser(__doc__)
     ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     a = ap.parse_args()
     c = simlib.corner(a.corner, a.temp, a.vdd, a.rc)

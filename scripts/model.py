@@ -9,7 +9,6 @@ corner and the unit devices, and a netlist of the cells (the drawn ones extracte
 under build/model_TAG/ with the bench's own runs and its figures (model.json, which make
 trimproc can read). Corners and their checks are those of scripts/simlib.py.
 """
-import argparse
 import json
 import os
 import subprocess
@@ -75,11 +74,7 @@ def run_corner(name, c, quiet=False):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", default="")
-    ap.add_argument("--vdd", default="")
-    ap.add_argument("--rc", default="")
+    ap = simlib.corner_parser(__doc__)
     a = ap.parse_args()
     c = simlib.corner(a.corner, a.temp, a.vdd, a.rc)
     print(f"corner {c['process']}, {c['vdd']:g} V, {c['temp']:g} C, RC {c['rc']}, code 4")

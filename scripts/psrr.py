@@ -7,17 +7,12 @@ the corner gives the process, temperature and RC. Each figure says whether it ca
 schematic or the extracted core. A run that gives too few edges at either supply is an error
 (review R6), never a figure.
 """
-import argparse
 
 import simlib
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", default="")
-    ap.add_argument("--vdd", default="")
-    ap.add_argument("--rc", default="")
+    ap = simlib.corner_parser(__doc__)
     a = ap.parse_args()
     if a.vdd.strip():
         raise simlib.DriverError("make psrr runs at both ends of the supply range (1.62 and 1.98 V);"

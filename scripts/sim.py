@@ -5,18 +5,12 @@
 Runs the osc bench (benches/osc.sp) and says, for each figure, whether it came from the
 schematic or the extracted core.
 """
-import argparse
 
 import simlib
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", default="")
-    ap.add_argument("--vdd", default="")
-    ap.add_argument("--code", default="4")
-    ap.add_argument("--rc", default="")
+    ap = simlib.corner_parser(__doc__, code=True)
     a = ap.parse_args()
     c = simlib.corner(a.corner, a.temp, a.vdd, a.rc)
     k = simlib.code(a.code)

@@ -7,6 +7,7 @@ section (included directly, which avoids the 12 s .lib call), the unit definitio
 the cells, then the bench. A cell with a layout key in signoff/appraise_rc.toml is taken
 from its extracted netlist; every figure says which netlist made it.
 """
+import argparse
 import os
 import re
 import shutil
@@ -36,6 +37,19 @@ NAMED = {
 
 class DriverError(Exception):
     """A bad argument or a missing tool or file: said plainly, nothing is run."""
+
+
+def corner_parser(doc, code=False):
+    """The make drivers' arguments: --corner --temp --vdd --rc (and --code), as the Makefile
+    passes CORNER, TEMP, VDD, RC (and CODE); simlib.corner and simlib.code check them."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", default="")
+    ap.add_argument("--vdd", default="")
+    ap.add_argument("--rc", default="")
+    if code:
+        ap.add_argument("--code", default="4")
+    return ap
 
 
 def corner(name, temp=None, vdd=None, rc=None):

@@ -6,19 +6,13 @@ Runs the testmode bench (benches/testmode.sp; the counter in d_cosim, built by
 `make cosim`) and prints the count shifted out next to 32 MHz times four periods
 measured on the waveform.
 """
-import argparse
 import os
 
 import simlib
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", default="")
-    ap.add_argument("--vdd", default="")
-    ap.add_argument("--rc", default="")
-    ap.add_argument("--code", default="4")
+    ap = simlib.corner_parser(__doc__, code=True)
     a = ap.parse_args()
     c = simlib.corner(a.corner, a.temp, a.vdd, a.rc)
     k = simlib.code(a.code)
