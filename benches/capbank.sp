@@ -35,6 +35,7 @@ xrs vdd 0 phir phibr vdd vdd vdd var vbr capbank
 * ---- leakage at va = 1.0 V, reset off, all bits off
 vlk val 0 pwl(0 0 10n 0 20n 1.0)
 xlk vdd 0 vdd 0 0 0 0 val vbl capbank
+.csparam vddv={vdd}
 .save v(va) v(vbb) v(cr) v(var) v(vdd) i(vlk)
 .control
 set num_threads=1
@@ -51,9 +52,10 @@ while code < 8
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4)
-  let vb0 = b0*1.8
-  let vb1 = b1*1.8
-  let vb2 = b2*1.8
+  * the code pins at the corner's supply (review R14: they were at 1.8 V at every corner)
+  let vb0 = b0*vddv
+  let vb1 = b1*vddv
+  let vb2 = b2*vddv
   alter vc0 dc = $&vb0
   alter vc1 dc = $&vb1
   alter vc2 dc = $&vb2
@@ -65,6 +67,11 @@ while code < 8
   meas tran tcr when v(cr)=$&vthv cross=1
   let tvb = -1
   meas tran tvb when v(vbb)=$&vthv cross=1
+  * each crossing must lie after the current starts at 200 ns (review R14: unchecked before)
+  if tva le 200n or tcr le 200n or tvb le 200n
+    echo "error: code $&code: a ramp (va, vb or the lone C_u) did not cross vth after 200 ns"
+    quit 1
+  end
   meas tran vb0 find v(vbb) at=199n
   meas tran v0 find v(va) at=199n
   meas tran vcr0 find v(cr) at=199n
@@ -86,7 +93,12 @@ while code < 8
     echo "c_unit_ff = $&cuff"
     meas tran vr_on find v(var) at=2099n
     meas tran vr_off find v(var) at=2200n
+    let t_rst = -1
     meas tran t_rst when v(var)=0.01 fall=1
+    if t_rst le 100n
+      echo "error: the reset never pulled C(code 7) below 10 mV"
+      quit 1
+    end
     let reset_mv = abs(vr_on)*1e3
     let reset_off_mv = vr_off*1e3
     let reset_ns = (t_rst - 100.1n)*1e9

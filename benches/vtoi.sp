@@ -1,7 +1,8 @@
 appraise-rc: vtoi block bench
 * DC: ichg into va with phi high (va at VSS and at vth + 50 mV), the same into vb with
 * phib high (the half-period asymmetry), the loop's tracking error vs - vq, margins.
-* Least VDS - Vdsat over the block's devices that carry ichg or bias the loop (phi high).
+* Least VDS - Vdsat over the block's devices that carry ichg or bias the loop (phi high), at va = VSS
+* and at va = vth + 50 mV, the input cascode included.
 * AC: a copy of the chopped OTA alone (phi phase held), open loop, at the loop's operating
 * point: its output is held at the loop's o by a DC level shift from the inverting input
 * through a large inductor (DC feedback only); the AC input drives the inverting input.
@@ -70,28 +71,35 @@ let x = v(vth)
 set vthv2 = $&x
 let x = v(vdd)
 set vddv = $&x
-* least VDS - Vdsat (magnitudes) over the loop's devices, phi high
+* least VDS - Vdsat (magnitudes) over the loop's devices, phi high, at both ends of the
+* ramp's range: va = VSS and va = vth + 50 mV (review R14: it was taken at va = VSS only, and
+* left out the mirror's input cascode xci). The devices: the OTA's tail, pair and loads, the
+* mirror (ma, mb) and its input cascode, the steering cascode on va, the follower.
 set worst = 10
 set wname = none
-foreach d xv.xota.xmt xv.xota.xm1 xv.xota.xm2 xv.xma xv.xmb xv.xca
-  let x = abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if x < $worst
-    set worst = $&x
-    set wname = $d
+foreach lev 0 $vtop
+  alter vva dc = $lev
+  op
+  foreach d xv.xota.xmt xv.xota.xm1 xv.xota.xm2 xv.xma xv.xmb xv.xci xv.xca
+    let x = abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if x < $worst
+      set worst = $&x
+      set wname = "$d at va = $lev V"
+    end
   end
-end
-foreach d xv.xota.xml1 xv.xota.xml2
-  let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-  if x < $worst
-    set worst = $&x
-    set wname = $d
+  foreach d xv.xota.xml1 xv.xota.xml2
+    let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+    if x < $worst
+      set worst = $&x
+      set wname = "$d at va = $lev V"
+    end
   end
-end
-foreach d xv.xota.xmc1 xv.xota.xmc2 xv.xmf
-  let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if x < $worst
-    set worst = $&x
-    set wname = $d
+  foreach d xv.xota.xmc1 xv.xota.xmc2 xv.xmf
+    let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if x < $worst
+      set worst = $&x
+      set wname = "$d at va = $lev V"
+    end
   end
 end
 echo "least_vds_minus_vdsat_v = $worst"
