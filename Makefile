@@ -38,7 +38,24 @@ CACHED ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
-.PHONY: sim codes testmode psrr cosim signoff test trimproc layout extract model core
+.PHONY: sim codes testmode psrr cosim signoff test trimproc layout extract model core pydeps
+
+# The Python packages of requirements.txt (review R13): every target that runs Python (and
+# signoff, whose model bench and start-up post-processing run python3) first makes sure that
+# $(PYTHON) imports them, and installs them with pip when it does not; where pip cannot, it
+# stops and names the command that installs them. PYTHON is python3 unless given;
+# requirements.txt names each package by the name that Python imports.
+pydeps:
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null || { \
+	    echo "pydeps: '$(PYTHON)' is missing or older than Python 3.11 (the drivers read TOML with tomllib)" >&2; exit 1; }
+	@$(PYTHON) -c 'import importlib.util as u, re, sys; \
+	    names = [re.split(r"[^A-Za-z0-9_.-]", l.strip())[0] for l in open("requirements.txt") if l.strip() and not l.startswith("#")]; \
+	    sys.exit(any(u.find_spec(n) is None for n in names))' || { \
+	    echo "pydeps: installing the packages of requirements.txt into $(PYTHON) ($$($(PYTHON) -c 'import sys; print(sys.prefix)'))"; \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt || { \
+	    echo "pydeps: pip could not install them. Install them with: $(PYTHON) -m pip install -r requirements.txt" >&2; \
+	    echo "pydeps: (where this Python is managed by the system: python3 -m venv .venv && . .venv/bin/activate, then make again)" >&2; \
+	    exit 1; }; }
 
 # The drivers simulate the drawn cells' extracted netlists: drawn and extracted once, again
 # when the script, a drawn cell's schematic or its configuration changes.
@@ -48,22 +65,22 @@ $(CORE_DONE): layout/core.py cells/capbank.spice cells/comparator.spice cells/un
               signoff/capbank.toml signoff/comparator.toml
 	$(MAKE) extract
 
-sim: core
+sim: core pydeps
 	$(PYTHON) scripts/sim.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
-codes: core
+codes: core pydeps
 	$(PYTHON) scripts/codes.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
 
-psrr: core
+psrr: core pydeps
 	$(PYTHON) scripts/psrr.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
 
-testmode: cosim core
+testmode: cosim core pydeps
 	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
-signoff: cosim layout
+signoff: cosim layout pydeps
 	signoff run signoff/appraise_rc.toml
 
-test: cosim core
+test: cosim core pydeps
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/capbank.toml
 	signoff run signoff/comparator.toml
@@ -85,10 +102,10 @@ extract: layout
 	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
 	touch $(CORE_DONE)
 
-model: core
+model: core pydeps
 	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
 
-trimproc: core
+trimproc: core pydeps
 	$(PYTHON) scripts/trimproc.py --jobs "$(JOBS)" $(if $(CACHED),--cached)
 
 # The test-mode counter as a d_cosim library, built by ngspice's own vlnggen
