@@ -25,14 +25,29 @@
 // runs in d_cosim (Verilator) through tb/tm_counter_cosim.sv, and its current
 // is reported by the OpenROAD flow, not by the analog benches.
 //
-// Clocking: clk_ref clocks only the start synchroniser and busy (4 flops).
-// Everything else (osc synchroniser, count/shift register, phase, aux) runs
-// on gclk, an explicit latch-based clock gate enabled by busy, so that the
-// bulk of the flops sees no clock while the test mode is idle.
+// Clocking (review O1, R11): clk_ref clocks only the start synchroniser and
+// busy (4 flops). The rest runs on three gated clocks, each from one instance
+// of the same latch-based gate tm_clkgate (the flow maps it onto the library's
+// integrated gate), so that while counting only the flops that must see every
+// clk_ref edge do:
+//   gclk_run  enabled by busy: the osc synchroniser and count[2:0] (6 flops),
+//             every cycle of a measurement.
+//   gclk_hi   enabled by busy and (count[2:0] = 7, the carry into count[3],
+//             or an osc rise, which may clear the count, or shifting):
+//             count[11:3] (9 flops), one cycle in eight while counting.
+//   gclk_ctl  enabled by busy and (an osc rise, or shifting, or the count at
+//             4095, which is the watchdog or the saturation): counting,
+//             shifting and aux (6 flops), one cycle an osc period while
+//             counting (one in 160 at 5 us).
+// Each enable is true in every cycle in which its flops' next state differs
+// from their state (the next state is computed once, below, for all of them),
+// so the gating changes no behaviour; the bench checks that at every edge.
+// While the test mode is idle (busy low) none of the three gates passes an
+// edge.
 //
 // Flops: 3 start + 1 busy + 3 osc + 12 count + 4 aux + 2 phase = 25, plus the
-// gate's latch. The count register is also the watchdog's timer and the
-// shift register.
+// three gates' latches. The count register is also the watchdog's timer and
+// the shift register (no second register).
 
 module tm_counter (
     input  logic clk_ref,   // tester reference, 32 MHz
@@ -71,16 +86,19 @@ module tm_counter (
     else if (!busy)     busy <= start_rise;
     else if (last_bit)  busy <= 1'b0;
 
-  // ------------------------------------------------------------- clock gate
-  logic gclk;
-  tm_clkgate u_cg (.clk(clk_ref), .en(busy), .gclk(gclk));
+  // ------------------------------------------------------------ clock gates
+  logic gclk_run, gclk_hi, gclk_ctl;
+  logic en_hi, en_ctl;
+  tm_clkgate u_cg_run (.clk(clk_ref), .en(busy),   .gclk(gclk_run));
+  tm_clkgate u_cg_hi  (.clk(clk_ref), .en(en_hi),  .gclk(gclk_hi));
+  tm_clkgate u_cg_ctl (.clk(clk_ref), .en(en_ctl), .gclk(gclk_ctl));
 
-  // ------------------------------------------------------------------ gclk
+  // -------------------------------------------------------------- gclk_run
   // osc synchroniser (two flops) and its edge detector (third flop).
   logic osc_s1, osc_s2, osc_s3;
   logic osc_rise;
 
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge gclk_run or negedge rst_n)
     if (!rst_n) begin
       osc_s1 <= 1'b0;
       osc_s2 <= 1'b0;
@@ -103,52 +121,87 @@ module tm_counter (
   // The edge that ends the last bit leaves count = 0, aux = 0 and both phase
   // bits low, which is the wait state for the next start.
   logic        counting, shifting;
+  logic [2:0]  count_lo;               // on gclk_run
+  logic [11:3] count_hi;               // on gclk_hi
   logic [11:0] count;
   logic [3:0]  aux;
   logic        count_full, armed;
 
+  assign count      = {count_hi, count_lo};
   assign count_full = &count;          // 4095: saturated, or watchdog expired
   assign armed      = |count[11:2];    // at least 4 gated cycles since start
   assign last_bit   = shifting & (aux == 4'd11);
 
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      counting <= 1'b0;
-      shifting <= 1'b0;
-      count    <= 12'd0;
-      aux      <= 4'd0;
-    end else if (shifting) begin
-      count <= {count[10:0], 1'b0};     // next bit onto sdo
-      aux   <= last_bit ? 4'd0 : aux + 4'd1;
-      if (last_bit) shifting <= 1'b0;
+  // Next state of the whole gated part, as if it saw every edge while busy.
+  logic        counting_d, shifting_d;
+  logic [11:0] count_d;
+  logic [3:0]  aux_d;
+
+  always_comb begin
+    counting_d = counting;
+    shifting_d = shifting;
+    count_d    = count;
+    aux_d      = aux;
+    if (shifting) begin
+      count_d = {count[10:0], 1'b0};    // next bit onto sdo
+      aux_d   = last_bit ? 4'd0 : aux + 4'd1;
+      if (last_bit) shifting_d = 1'b0;
     end else if (counting) begin
       if (count_full) begin             // saturated: result is 4095 anyway
-        counting <= 1'b0;
-        shifting <= 1'b1;
-        aux      <= 4'd0;
+        counting_d = 1'b0;
+        shifting_d = 1'b1;
+        aux_d      = 4'd0;
       end else begin
-        count <= count + 12'd1;
+        count_d = count + 12'd1;
         if (osc_rise) begin
           if (aux[1:0] == 2'd3) begin   // fourth edge after the first: done
-            counting <= 1'b0;
-            shifting <= 1'b1;
-            aux      <= 4'd0;
+            counting_d = 1'b0;
+            shifting_d = 1'b1;
+            aux_d      = 4'd0;
           end else begin
-            aux <= aux + 4'd1;
+            aux_d = aux + 4'd1;
           end
         end
       end
     end else begin                      // wait for the first edge
       if (count_full) begin             // watchdog: no edge in 4095 cycles
-        shifting <= 1'b1;
-        aux      <= 4'd0;
+        shifting_d = 1'b1;
+        aux_d      = 4'd0;
       end else if (armed && osc_rise) begin
-        counting <= 1'b1;
-        count    <= 12'd0;
-        aux      <= 4'd0;
+        counting_d = 1'b1;
+        count_d    = 12'd0;
+        aux_d      = 4'd0;
       end else begin
-        count <= count + 12'd1;
+        count_d = count + 12'd1;
       end
+    end
+  end
+
+  // The gates' enables: true whenever their flops' next state may differ.
+  // count[11:3] changes only on a carry out of count[2:0] (counting or the
+  // watchdog), on the clear at the first osc rise, and while shifting;
+  // counting, shifting and aux only on an osc rise, at 4095 and while
+  // shifting.
+  assign en_hi  = busy & (shifting | osc_rise | (&count_lo));
+  assign en_ctl = busy & (shifting | osc_rise | count_full);
+
+  always_ff @(posedge gclk_run or negedge rst_n)
+    if (!rst_n) count_lo <= 3'd0;
+    else        count_lo <= count_d[2:0];
+
+  always_ff @(posedge gclk_hi or negedge rst_n)
+    if (!rst_n) count_hi <= 9'd0;
+    else        count_hi <= count_d[11:3];
+
+  always_ff @(posedge gclk_ctl or negedge rst_n)
+    if (!rst_n) begin
+      counting <= 1'b0;
+      shifting <= 1'b0;
+      aux      <= 4'd0;
+    end else begin
+      counting <= counting_d;
+      shifting <= shifting_d;
+      aux      <= aux_d;
     end
 
   assign sdo       = count[11];
