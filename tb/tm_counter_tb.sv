@@ -19,6 +19,13 @@
 // sdo_valid is high, MSB first; sdo_valid must last exactly 12 cycles and busy must be
 // high throughout and fall with it.
 //
+// The clock gates (review R11): the counter computes one next state for all of its gated
+// flops and gives each group its own gate. At every falling clk_ref edge while busy the
+// bench compares each group's next state with its state: a group whose gate is closed
+// must not be due to change (the case gates_cover_every_change, over every measurement
+// of the bench). It also counts the gated clocks' edges while the counter is idle (none
+// may come) and while counting (printed: the share of edges each gate passes).
+//
 // Each case prints "case NAME: pass" or "case NAME: FAIL (why)"; the last lines are
 // "cases = N" and "failures = M". A case that fails stays in.
 
@@ -80,6 +87,45 @@ module tm_counter_tb;
     end
   end
   /* verilator lint_on BLKSEQ */
+
+  // ------------------------------------------------------- the clock gates' monitor
+  // Sampled on the falling edge, when the gates take their enables (their latches are
+  // open while clk_ref is low) and the state is settled.
+  int gate_checks, gate_misses;
+  string gate_miss_first;
+  int cnt_cycles, cnt_run, cnt_hi, cnt_ctl;  // falling edges while counting, gates open
+  bit busy_at_fall;
+  initial gate_miss_first = "";
+  always @(negedge clk_ref) begin
+    busy_at_fall <= busy;
+    if (busy) begin
+      gate_checks <= gate_checks + 1;
+      if (!dut.en_hi && dut.count_d[11:3] != dut.count_hi) begin
+        gate_misses <= gate_misses + 1;
+        if (gate_miss_first == "")
+          gate_miss_first <= $sformatf("edge %0d: count[11:3] due %0d with its gate closed",
+                                       nedge + 1, dut.count_d[11:3]);
+      end
+      if (!dut.en_ctl && {dut.counting_d, dut.shifting_d, dut.aux_d}
+                         != {dut.counting, dut.shifting, dut.aux}) begin
+        gate_misses <= gate_misses + 1;
+        if (gate_miss_first == "")
+          gate_miss_first <= $sformatf("edge %0d: counting, shifting or aux due with its gate closed",
+                                       nedge + 1);
+      end
+      if (dut.counting) begin
+        cnt_cycles <= cnt_cycles + 1;
+        cnt_run <= cnt_run + 1;  // enabled by busy itself
+        cnt_hi <= cnt_hi + int'(dut.en_hi);
+        cnt_ctl <= cnt_ctl + int'(dut.en_ctl);
+      end
+    end
+  end
+  // A gated clock's edge while the counter was idle at the falling edge before it.
+  int idle_run, idle_hi, idle_ctl;
+  always @(posedge dut.gclk_run) if (!busy_at_fall) idle_run <= idle_run + 1;
+  always @(posedge dut.gclk_hi)  if (!busy_at_fall) idle_hi <= idle_hi + 1;
+  always @(posedge dut.gclk_ctl) if (!busy_at_fall) idle_ctl <= idle_ctl + 1;
 
   // --------------------------------------------------------------------- stimulus
   // Wait for a number of falling edges, then an offset (ps) into the low phase.
@@ -193,7 +239,8 @@ module tm_counter_tb;
 
   // A measurement against a periodic osc: count checked against the reference and, when
   // ideal > 0, against 4*T*32 MHz within +-1.
-  task automatic periodic_case(string name, longint t_osc, longint first, real ideal);
+  task automatic periodic_case(string name, longint t_osc, longint first, real ideal,
+                               int max_cycles = WATCHDOG + 200);
     bit got;
     string why = "";
     new_case();
@@ -201,12 +248,51 @@ module tm_counter_tb;
       run_osc(first, t_osc, t_osc / 2, 12);
       pulse_start(2);
     join_none
-    wait_result(WATCHDOG + 200, got);
+    wait_result(max_cycles, got);
     wait fork;
     if (got && ideal > 0.0 && (real'(results[0].value) - ideal > 1.0 ||
                                ideal - real'(results[0].value) > 1.0))
       why = $sformatf("count %0d not within 1 of 4*T*f = %.3f; ", results[0].value, ideal);
     judge(name, ref_count(n_start), 1, 100, got, why);
+  endtask
+
+  // The first osc rise `d` edges after the start (d from d_lo to d_hi), a first period 20
+  // cycles longer than the others: one verdict for the sweep.
+  task automatic first_rise_sweep(string name, int d_lo, int d_hi);
+    bit got;
+    string why = "";
+    longint t_osc = 640 * TCLK / 4 + 6000;
+    for (int d = d_lo; d <= d_hi; d++) begin
+      new_case();
+      after_falls(1, 3000);
+      set_start(1'b1);
+      n_start = nedge;
+      fork
+        begin
+          #(longint'(d) * TCLK + 5000);
+          set_osc(1'b1);
+          #(t_osc / 2);
+          set_osc(1'b0);
+          run_osc(t_osc - t_osc / 2 + 20 * TCLK, t_osc, t_osc / 2, 10);
+        end
+        begin
+          after_falls(2, 3000);
+          set_start(1'b0);
+        end
+      join_none
+      wait_result(2 * WATCHDOG + 200, got);
+      wait fork;
+      if (osc_rise.size() == 0 || osc_rise[0] != n_start + d)
+        why = {why, $sformatf("stimulus: first rise not %0d edges after the start; ", d)};
+      else if (!got || results[0].value != ref_count(n_start) || results[0].nbits != 12
+               || !results[0].busy_ok || results.size() != 1 || busy_rises != 1)
+        why = {why, $sformatf("rise %0d edges after the start: count %0d, reference %0d; ",
+                              d, got ? results[0].value : -1, ref_count(n_start))};
+      $display("  %s, rise %0d edges after the start: count %0d, reference %0d",
+               name, d, got ? results[0].value : -1, ref_count(n_start));
+      repeat (20) @(negedge clk_ref);
+    end
+    verdict(name, why == "", why);
   endtask
 
   // ------------------------------------------------------------------------ random
@@ -369,39 +455,40 @@ module tm_counter_tb;
     // period is 20 cycles longer than the others, so that counting from the wrong rise
     // shows as a count 20 too high.
     reset_dut();
-    why = "";
-    t_osc = 640 * TCLK / 4 + 6000;
-    for (int d = 2; d <= 9; d++) begin
-      new_case();
-      after_falls(1, 3000);
-      set_start(1'b1);
-      n_start = nedge;
-      fork
-        begin
-          #(longint'(d) * TCLK + 5000);
-          set_osc(1'b1);
-          #(t_osc / 2);
-          set_osc(1'b0);
-          run_osc(t_osc - t_osc / 2 + 20 * TCLK, t_osc, t_osc / 2, 10);
-        end
-        begin
-          after_falls(2, 3000);
-          set_start(1'b0);
-        end
-      join_none
-      wait_result(WATCHDOG + 200, got);
-      wait fork;
-      if (osc_rise.size() == 0 || osc_rise[0] != n_start + d)
-        why = {why, $sformatf("stimulus: first rise not %0d edges after the start; ", d)};
-      else if (!got || results[0].value != ref_count(n_start) || results[0].nbits != 12
-               || !results[0].busy_ok || results.size() != 1 || busy_rises != 1)
-        why = {why, $sformatf("rise %0d edges after the start: count %0d, reference %0d; ",
-                              d, got ? results[0].value : -1, ref_count(n_start))};
-      $display("  first_rise_near_arming, rise %0d edges after the start: count %0d, reference %0d",
-               d, got ? results[0].value : -1, ref_count(n_start));
-      repeat (20) @(negedge clk_ref);
-    end
-    verdict("first_rise_near_arming", why == "", why);
+    first_rise_sweep("first_rise_near_arming", 2, 9);
+
+    // The first osc rise clears the count: count[11:3] must clear too, though its gate
+    // opens on a carry out of count[2:0] only in the cycles between (review R11). The
+    // first rise comes 100 to 107 edges after the start, so that the clear meets
+    // count[11:3] = 12 at each of the eight values of count[2:0].
+    first_rise_sweep("first_rise_clears_high_bits", 100, 107);
+
+    // The first osc rise next to the watchdog's end: rises 4092 to 4097 edges after the
+    // start; up to 4095 the rise starts the count, after it the watchdog ends with 4095
+    // (on the edge where the control flops' gate opens for both).
+    first_rise_sweep("first_rise_at_watchdog", 4092, 4097);
+
+    // The fourth rise at each value of count[2:0]: counts of 640 to 647, so that the
+    // edge that ends the count meets the carry into count[3] (gate u_cg_hi) in one of
+    // them and not in the others.
+    reset_dut();
+    for (int n = 640; n <= 647; n++)
+      periodic_case($sformatf("fourth_rise_count_%0d", n), longint'(n) * TCLK / 4,
+                    9 * TCLK + 3000 + (longint'(n) - 64'd640) * 64'd3100, real'(n));
+
+    // Saturation next to the fourth rise: counts of 4093 to 4097; from 4095 on the result
+    // is 4095, ended either by the fourth rise or by the full count while counting.
+    for (int n = 4093; n <= 4097; n++)
+      periodic_case($sformatf("saturation_count_%0d", n), longint'(n) * TCLK / 4,
+                    9 * TCLK + 5000, 0.0, 2 * WATCHDOG + 200);
+
+    // osc rising 1 ps before and 1 ps after clk_ref's rising edge (the synchroniser takes
+    // the rise on that edge or the next): every rise of a period of exactly 160 cycles
+    // keeps its place against clk_ref.
+    periodic_case("osc_rise_1ps_before_clock_edge", 160 * TCLK,
+                  9 * TCLK + (TCLK / 2 - 1 + TCLK - ($time % TCLK)) % TCLK, 640.0);
+    periodic_case("osc_rise_1ps_after_clock_edge", 160 * TCLK,
+                  9 * TCLK + (TCLK / 2 + 1 + TCLK - ($time % TCLK)) % TCLK, 640.0);
 
     // Random periods from a fixed seed, back to back without a reset: osc free-running
     // from before the start at a random phase; 24 counts in 300..1100, 6 in 40..4400.
@@ -429,6 +516,22 @@ module tm_counter_tb;
       wait fork;
       judge(name, ref_count(n_start), 1, 20, got);
     end
+
+    // The clock gates over every measurement above.
+    why = "";
+    if (gate_checks == 0) why = "no cycle while busy was checked; ";
+    if (gate_misses != 0)
+      why = {why, $sformatf("%0d cycles due to change behind a closed gate, first at %s; ",
+                            gate_misses, gate_miss_first)};
+    verdict("gates_cover_every_change", why == "", why);
+    $display("  gates_cover_every_change: %0d cycles while busy checked", gate_checks);
+    verdict("no_gated_edge_while_idle", idle_run + idle_hi + idle_ctl == 0,
+            $sformatf("gated clock edges while idle: %0d u_cg_run, %0d u_cg_hi, %0d u_cg_ctl",
+                      idle_run, idle_hi, idle_ctl));
+    if (cnt_cycles > 0)
+      $display("  while counting (%0d cycles): u_cg_run passed %.4f of the edges, u_cg_hi %.4f, u_cg_ctl %.5f",
+               cnt_cycles, real'(cnt_run) / real'(cnt_cycles), real'(cnt_hi) / real'(cnt_cycles),
+               real'(cnt_ctl) / real'(cnt_cycles));
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
