@@ -35,6 +35,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list sky130_fd_sc_hd__clkbuf_2 -sink_clustering_size 30 \
     -sink_clustering_max_diameter 200 -dont_use_dummy_load -no_insertion_delay
+# With the gates of review R11 (three integrated gates, each driving six to nine flops)
+# the builder still puts a root and two leaf buffers on every clock net: flow/cts_post.tcl
+# keeps clk_ref's root only (the gates and the root drive their sinks directly).
+export POST_CTS_TCL = $(TM_FLOW_DIR)cts_post.tcl
 
 # About 25 flops and a hundred gates: a small core, two straps of the grid each way.
 export CORE_UTILIZATION = 30

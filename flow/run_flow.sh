@@ -6,7 +6,8 @@
 #   setup_slack_ns, hold_slack_ns   worst over five library corners (flow/report.tcl)
 #   drc_violations                  the detailed router's count plus the KLayout deck's
 #   area_um2                        standard-cell area
-#   counting_current_ua             tt, 1.80 V, counting at 32 MHz, osc at 200 kHz
+#   counting_current_ua             tt, 1.80 V, counting at 32 MHz, osc at 200 kHz (the
+#                                   activities are stated in flow/report.tcl and printed)
 # and the flow's run time. The flow's `make lvs` fails as installed and is not run.
 # Exits non-zero, printing no figure, when a step fails or a report is missing.
 set -euo pipefail
@@ -58,7 +59,7 @@ t3=$(date +%s)
 for f in setup_slack_ns hold_slack_ns area_um2 counting_current_ua; do
   grep -qE "^$f = -?[0-9]" "$WORK/report.log" || fail "the report printed no $f"
 done
-grep -E '^(registers on|integrated clock gates|corner )' "$WORK/report.log"
+grep -E '^(registers on|integrated clock gates|flops on|gate |counting current with|corner )' "$WORK/report.log"
 echo "DRC: detailed router $route_drc, KLayout deck (front and back end) $klayout_drc"
 echo "run time: flow $((t1 - t0)) s, KLayout DRC $((t2 - t1)) s, report $((t3 - t2)) s, on $JOBS threads"
 grep -E '^(setup_slack_ns|hold_slack_ns|area_um2|counting_current_ua) = ' "$WORK/report.log"
