@@ -30,8 +30,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # Clock tree for the least counting current (review O1): the flow's default tree of
 # clkbuf_8, with delay buffers that balance clk_ref's four flops against the gated
 # domain and a dummy load, made the clock 54 % of 51.1 uA (counter_flow, 2026-12-22).
-# Here: clkbuf_2 only, no dummy load, no latency balancing across the gate (the only
-# crossing, last_bit into busy, has 31 ns of setup and gains hold from the gate's delay).
+# Here: clkbuf_2 only, no dummy load, no latency balancing across the gates (the paths
+# between clk_ref and the gated clocks have most of the 31.25 ns for setup, and hold is
+# repaired and checked at five library corners in flow/report.tcl).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list sky130_fd_sc_hd__clkbuf_2 -sink_clustering_size 30 \
     -sink_clustering_max_diameter 200 -dont_use_dummy_load -no_insertion_delay

@@ -37,8 +37,8 @@
 //             count[11:3] (9 flops), one cycle in eight while counting.
 //   gclk_ctl  enabled by busy and (an osc rise, or shifting, or the count at
 //             4095, which is the watchdog or the saturation): counting,
-//             shifting and aux (6 flops), one cycle an osc period while
-//             counting (one in 160 at 5 us).
+//             shifting and aux (6 flops), while counting one cycle in each
+//             osc period (one in 160 at 5 us).
 // Each enable is true in every cycle in which its flops' next state differs
 // from their state (the next state is computed once, below, for all of them),
 // so the gating changes no behaviour; the bench checks that at every edge.
