@@ -19,10 +19,23 @@ for σ of T/(R_u·C_u); the terms independent, combined as a root sum of squares
 Jitter (cycle-to-cycle): σ_J = 2·sqrt(v_taps² + v_cmp²)/slope, four crossings of rms noise
 v in V at the comparator's input, slope = ichg/(C(code) + C_p).
 
+The inputs, each from a block run at the corner (model/bench.py):
+
+    ichg     = (vth + V_os − V_0)/∫ dv/I(v)   over V_0 … vth + V_os: the mean current that
+               charges a constant C over the ramp's range in the same time, from the vtoi
+               block's DC sweep I(v) of the held ramp pin (each phase its own)
+    C_p      = [C_bank(code) − C(code)] + Q_cmp/(vth − V_0) + Q_jct/Δv + C_route
+               (the extracted bank's own parasitic, the comparator's input charge, the
+               steering cascode's drain, the top netlist's route figure)
+    V_0      = v(t_1) − (v(t_2) − v(t_1))·(t_1 − t_0)/(t_2 − t_1): the ramp's straight line
+               taken back to the reset's release t_0 (capbank block with the latch)
+    C_bank   = I·(t_x − t_0)/(vth − V_0): a constant current from the release to vth
+
 Units: SI throughout (s, F, V, A, Ω); each function's name ends in its unit.
 """
 import math
 
+import numpy as np
 from scipy.optimize import brentq
 
 B_BASE = 13            # fixed units of each bank (architecture, section 1)
@@ -142,6 +155,74 @@ def period_ideal_s(code, r_u_ohm, c_u_f):
     return 4 * N_STRING * c_code_f(code, c_u_f) * _positive("R_u", r_u_ohm)
 
 
+# --- the inputs from the block runs ------------------------------------------------------------
+def inverse_current_integral_v_a(v_v, i_a, v0_v, v1_v):
+    """∫ dv/I(v) from v0 to v1, in V/A (= s per F of a constant C), I(v) sampled at v_v.
+
+    The sweep must span v0 … v1; I is taken linear between the samples and 1/I integrated
+    by the trapezoidal rule on the samples and the two ends. A constant I gives
+    (v1 − v0)/I exactly.
+    """
+    v = np.asarray(v_v, dtype=float)
+    i = np.asarray(i_a, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 2:
+        raise ModelError("I(v): give two sweeps of one length, at least two points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise ModelError("I(v) holds a value that is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise ModelError("I(v): the voltages must rise")
+    if np.any(i <= 0):
+        raise ModelError("I(v): the current must stay above zero over the sweep")
+    a, b = _finite("V_0", v0_v), _finite("the ramp's end", v1_v)
+    if b <= a:
+        raise ModelError(f"the ramp's end {b:g} V is not above its start {a:g} V")
+    if a < v[0] - 1e-12 or b > v[-1] + 1e-12:
+        raise ModelError(f"the sweep {v[0]:g} … {v[-1]:g} V does not span the ramp {a:g} … {b:g} V")
+    inner = (v > a) & (v < b)
+    vv = np.concatenate(([a], v[inner], [b]))
+    ii = np.interp(vv, v, i)
+    inv = 1.0 / ii
+    return float(np.sum((inv[1:] + inv[:-1]) * np.diff(vv)) / 2.0)
+
+
+def ichg_mean_a(v_v, i_a, v0_v, v1_v):
+    """The ramp's ichg: (v1 − v0)/∫ dv/I(v), the constant current that charges a constant C
+    from v0 to v1 in the same time as I(v) does, in A."""
+    return (_finite("the ramp's end", v1_v) - _finite("V_0", v0_v)) / inverse_current_integral_v_a(
+        v_v, i_a, v0_v, v1_v)
+
+
+def intercept_v(t0_s, t1_s, v1_v, t2_s, v2_v):
+    """The straight line through (t1, v1) and (t2, v2), taken back to t0: the ramp's V_0, in V."""
+    t0, t1, t2 = _finite("t0", t0_s), _finite("t1", t1_s), _finite("t2", t2_s)
+    if not t0 <= t1 < t2:
+        raise ModelError(f"the times must run t0 ≤ t1 < t2, not {t0:g}, {t1:g}, {t2:g}")
+    a, b = _finite("v1", v1_v), _finite("v2", v2_v)
+    return a - (b - a) * (t1 - t0) / (t2 - t1)
+
+
+def c_from_ramp_f(i_a, dt_s, dv_v):
+    """C = I·Δt/ΔV: a constant current's ramp, in F."""
+    return _positive("I", i_a) * _positive("Δt", dt_s) / _positive("ΔV", dv_v)
+
+
+def charge_up_down_c(q_up_c, q_down_c):
+    """The charge a node draws over a swing, from the current into it on a ramp up and on
+    the same ramp down (the DC part alike in both, the charging part of opposite sign):
+    (q_down − q_up)/2, where q is the charge the ramp's source takes in; in C."""
+    q = (_finite("q_down", q_down_c) - _finite("q_up", q_up_c)) / 2.0
+    if q <= 0:
+        raise ModelError(f"the node's charge {q:g} C from the up and down ramps is not above zero")
+    return q
+
+
+def c_p_f(c_bank_f, c_code_f_, c_cmp_f, c_jct_f, c_route_f):
+    """C_p = [C_bank(code) − C(code)] + C_cmp + C_jct + C_route: all charge on the ramp node
+    that is not C(code), as capacitances over the ramp's swing, in F."""
+    return (_positive("C_bank", c_bank_f) - _positive("C(code)", c_code_f_)
+            + _finite("C_cmp", c_cmp_f) + _finite("C_jct", c_jct_f) + _finite("C_route", c_route_f))
+
+
 # --- the error budget by term ------------------------------------------------------------
 TERMS = ("delay", "C_p", "offset", "V_0", "ichg")
 
@@ -185,12 +266,14 @@ NEEDED = {
     "v_os_v": "comparator offset run (comparator with the bias cell)",
     "t_d_a_s": "comparator and latch delay run, ramp A (comparator, bias, latch)",
     "t_d_b_s": "comparator and latch delay run, ramp B (comparator, bias, latch)",
-    "c_p_a_f": "whole-circuit run, ramp A (charge over swing, less C(code))",
-    "c_p_b_f": "whole-circuit run, ramp B (charge over swing, less C(code))",
-    "v0_a_v": "whole-circuit run, ramp A's start voltage",
-    "v0_b_v": "whole-circuit run, ramp B's start voltage",
-    "ichg_a_a": "whole-circuit run, ramp A's cascode current",
-    "ichg_b_a": "whole-circuit run, ramp B's cascode current",
+    "c_p_a_f": "bank A's parasitic (capbank run), the comparator's input charge (comparator "
+               "run), the cascode's drain (device run) and the top's route figure",
+    "c_p_b_f": "bank B's parasitic (capbank run), the comparator's input charge (comparator "
+               "run), the cascode's drain (device run) and the top's route figure",
+    "v0_a_v": "capbank run with the latch, ramp A's start",
+    "v0_b_v": "capbank run with the latch, ramp B's start",
+    "ichg_a_a": "vtoi run (with the bias cell), phi high: DC sweep of va",
+    "ichg_b_a": "vtoi run (with the bias cell), phib high: DC sweep of vb",
 }
 
 

@@ -1,44 +1,67 @@
-"""appraise-rc: the model's command bench (architecture, section 4 and section 5).
+"""appraise-rc: the model's command bench (architecture, section 4 and section 5; review R8).
 
     python3 model/bench.py        (signoff's [[bench]] "model"; scripts/model.py likewise)
 
-At one corner, through $SIGNOFF_HEADER (the kit's models for the corner, the unit devices)
-and $SIGNOFF_NETLIST (the cells, the drawn ones extracted), it runs three ngspice decks,
-written at run time into $SIGNOFF_DIR:
+The model predicts the period from BLOCK runs at the corner; the whole circuit is run only
+to give the transistors' period, which is compared with the prediction and never used.
+Every deck goes through $SIGNOFF_HEADER (the kit's models for the corner, the unit devices)
+and $SIGNOFF_NETLIST (the cells, the drawn ones extracted), written at run time into
+$SIGNOFF_DIR. Nothing of top/appraise_rc.spice is simulated in a block run: the top's route
+capacitors (cwa, cwb on the ramp nodes; cwr, cws on the latch's inputs) are read as text.
 
-  units.sp   the unit-RC replica (cells/units.spice, unitrc): R_u = V/I of four strings of
-             four R_u in parallel, C_u from the current that a 10 V/us ramp draws (as the
-             osc bench measures them)
-  osc.sp     the whole circuit at code 4 (top/appraise_rc.spice), from a set latch state, at
-             0.5 ns steps (OSC_STEP_S):
-             the transistors' period T over four periods (as the osc bench), and for ramp A
-             (from phib's third fall) and ramp B (from phi's third fall): the start voltage
-             V_0, the charge Q that the steering cascode delivers up to the crossing of vth,
-             the ramp's swing and time. ichg = Q/time (the cascode's mean current over the
-             ramp), C_p = Q/swing − C(4). The four periods must agree within 0.5 % and
-             each half lie within 5 % of T/2, else the run fails (a false swap).
-  cmp.sp     comparators A and B with the bias cell and the latch (the comparator's delay
-             is measured to the latch's swap, the t_d of the model), each driven by an ideal
-             ramp from its V_0 at the slope the model gives, ichg/(C(4) + C_p), against an
-             ideal vth = VDD/2; the capbank loads phi and phib as in the circuit, and 5 fF
-             the latch's inputs (the top netlist's route estimate); and the comparator's
-             static offset V_os from a slow ramp up and down (2 mV/us, as the comparator
-             bench), the mean of the two trip points.
+    T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]   (halves A and B, each its own)
 
-Then the model (model/appraise_model.py) gives T from those figures. It prints each term,
-T_model beside the transistors' T, period_err_pct = 100·|T_model/T − 1| (row model_match),
-the error budget by term, the mismatch σ from its terms (sigma_model_pct, the kit's
-coefficients and the cells' sizes) beside the sign-off run's mismatch figure, the jitter
-from the jitter bench's per-crossing noise voltages (jitter_model_pct) beside its figure
-(both named as runs of their own, not this one), and area_total_um2 (row area;
-model/area.py). All figures go also to $SIGNOFF_DIR/model.json (for make trimproc). It
-exits non-zero when a run fails or a figure is missing.
+Each input and the block run it comes from:
 
-What the model takes from the whole circuit's run: V_0, and C_p and ichg of each ramp,
-which together carry the ramp's duration; its own parts are the ideal threshold VDD/2,
-C(4) = 17·C_u, the comparator's offset and the delay t_d from the block run, and the period
-as two ramps and two delays. The transistors' T is only compared, never used.
+  R_u, C_u   units.sp: the unit-RC replica (cells/units.spice, unitrc): R_u = V/I of four
+             strings of four R_u, C_u from the current that a 10 V/us ramp draws
+  C(code)    (13 + code)·C_u
+  vth        VDD·16/32, the ladder (the vtoi run prints the ladder's own tap beside it)
+  ichg       vtoi.sp: the vtoi cell with the bias cell, DC sweeps of the held ramp pin, va
+             with phi high and vb with phib high (the chopped OTA and the swapped mirror in
+             each phase), over V_0 … vth + V_os; ichg = (vth + V_os − V_0)/∫ dv/I(v), the
+             constant current that charges a constant C over that range in the same time
+             (I moves by a few 0.01 % over the ramp at tt)
+  C_p        the sum of four parts, each over the ramp's swing:
+             - capbank.sp: the extracted bank A and bank B at each code, their reset released
+               by the latch's phases and a constant current into the ramp node up to vth:
+               C_bank = I·(t_x − t_0)/(vth − V_0); the bank's part is C_bank − C(code)
+             - cmpq.sp: the comparator cell with the bias cell on an ideal ramp from 0 to vth
+               at the model's slope (the bank's C and ichg): the charge its input draws
+             - jct.sp: the steering cascode alone (pfet_01v8_lvt as xca/xcb in
+               cells/vtoi.spice, its size and junctions read from there), gate on the bias
+               cell's vcas, source fed ichg, drain ramped up and down between 0 and vth: the
+               charge its drain draws, from the two ramps' difference
+             - the top's route capacitor on the ramp node, cwa (A) and cwb (B), read as text
+  V_0        capbank.sp: the ramp's straight line (100 and 200 ns after the reset opens)
+             taken back to the moment the reset opens (the other phase's fall), with the
+             phases made by the srlatch cell from set and reset pulses, and ichg into each
+             ramp node shared between the two in the overlap (I·phi/(phi + phib))
+  V_os       cmpos.sp: the comparator with the bias cell on a slow ramp up and down
+             (2 mV/us), the mean of the two trip points
+  t_d        cmp_cN.sp: comparators A and B with the bias cell and the latch, each driven
+             by an ideal ramp from its V_0 at the slope the model gives, ichg/(C(code) + C_p),
+             against vth; the crossing to the latch's swap, less V_os/slope; the capbank
+             loads phi and phib as at that code, the top's cwr and cws the latch's inputs
+
+The whole circuit (osc.sp, top/appraise_rc.spice at code 4 from a set latch state, 0.5 ns
+steps) gives only the transistors' period over four periods and its regularity check: the
+four periods within 0.5 %, each half within 5 % of T/2, else the run fails.
+APPRAISE_MODEL_NO_TRANSISTOR=1 skips it (make trimproc wants the model's period alone): the
+bench then says so and prints no period_err_pct, so the row model_match cannot pass on it.
+APPRAISE_MODEL_CODES=all (make model) predicts codes 0 to 7 (the bank and the delay run at
+each code); the default is code 4 alone. APPRAISE_MODEL_JOBS (default 2) is how many
+ngspice runs go at once (one thread each).
+
+It prints each term with its run, T_model beside the transistors' T, period_err_pct =
+100·|T_model/T − 1| (row model_match), the error budget by term (each from the block runs),
+the mismatch σ from its terms (the kit's coefficients and the cells' sizes) beside the
+sign-off run's mismatch figure, the jitter from the jitter bench's per-crossing noise
+voltages beside its figure (both named as runs of their own, not this one), and
+area_total_um2 (row area; model/area.py). All figures go also to $SIGNOFF_DIR/model.json.
+It exits non-zero when a run fails or a figure is missing.
 """
+import concurrent.futures
 import datetime
 import json
 import os
@@ -62,10 +85,17 @@ HALF_SPREAD = 0.05         # each half within 5 % of T/2 (the mirror's swap give
 # within 0.008 % there (4.80776 us; osc bench 4.8071 us) in 84 s of the bench's 107 s
 # (make model, 2026-12-22; design failures, model section).
 OSC_STEP_S = 0.5e-9
+# The vtoi run's DC sweep of the held ramp pin: from 20 mV below VSS to 100 mV above vth, in
+# 5 mV steps (the ramp's range V_0 … vth + V_os lies inside it at every corner).
+SWEEP_LO_V, SWEEP_ABOVE_VTH_V, SWEEP_STEP_V = -0.02, 0.10, 0.005
+# The capbank run: V_0 from the ramp's line 100 and 200 ns after the reset opens.
+V0_T1_S, V0_T2_S = 100e-9, 200e-9
 # ngspice's start-up file as signoff writes it for its own runs (known traps: signoff).
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 FIG = re.compile(r"^\s*(m_[A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+TOP = os.path.join(ROOT, "top", "appraise_rc.spice")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class BenchError(Exception):
@@ -126,6 +156,46 @@ def head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}"]
 
 
+def spice_number(text):
+    """A SPICE value with its suffix (6f, 5meg, 1.2e-15), as a float."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not m:
+        raise BenchError(f"'{text}' is not a SPICE value")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def route_figures(path=TOP):
+    """The top netlist's route capacitors, read as text: {'cwa': F, 'cwb': F, 'cwr': F, 'cws': F}.
+
+    Each must be one capacitor from its node to vss (va, vb, r, s); a missing or other one
+    fails the bench (the model would leave out a load it does not see)."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path} (for the route figures)")
+    with open(path) as f:
+        text = f.read()
+    out = {}
+    for name, node in (("cwa", "va"), ("cwb", "vb"), ("cwr", "r"), ("cws", "s")):
+        m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M | re.I)
+        if not m:
+            raise BenchError(f"{path} has no route capacitor {name}")
+        if m.group(1).lower() != node or m.group(2).lower() != "vss":
+            raise BenchError(f"{path}: {name} is not from {node} to vss")
+        out[name] = spice_number(m.group(3))
+    return out
+
+
+def device_line(cell_file, inst):
+    """The instance line of one device of a cell file (its model and sizes), as text."""
+    path = os.path.join(ROOT, "cells", cell_file)
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    with open(path) as f:
+        m = re.search(rf"^{inst}\s.*$", f.read(), re.M | re.I)
+    if not m:
+        raise BenchError(f"cells/{cell_file} has no device {inst}")
+    return m.group(0)
+
+
 def units_deck(header, netlist):
     lines = head("model: unit R and C (cells/units.spice, unitrc)", header, netlist) + [
         "vru ru 0 {vdd}",
@@ -153,12 +223,369 @@ def units_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+# --- the vtoi block: I(v) of the held ramp pin in each phase --------------------------------
+VTOI_CONTROL = r"""
+.control
+op
+let x = v(vth)
+echo "m_vth_tap_v = $&x"
+dc vva @lo@ @hi@ @step@
+wrdata vtoi_a.dat i(vva)
+alter vphi dc = 0
+alter vphib dc = @vdd@
+dc vvb @lo@ @hi@ @step@
+wrdata vtoi_b.dat i(vvb)
+echo "m_vtoi_done = 1"
+.endc
+.end
+"""
+
+
+def vtoi_deck(header, netlist, vdd):
+    """vtoi with the bias cell: va swept with phi high (vb held at VSS), then vb with phib high."""
+    lines = head("model: vtoi with the bias cell, DC sweeps of the ramp pins", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xb vdd 0 vbn vbp vcas bias",
+        "vphi phi 0 {vdd}",
+        "vphib phib 0 0",
+        "vva va 0 0",
+        "vvb vb 0 0",
+        "xv vdd 0 vbp vcas phi phib va vb vth vtoi",
+    ]
+    hi = am.vth_v(vdd) + SWEEP_ABOVE_VTH_V
+    return "\n".join(lines) + fill(VTOI_CONTROL, lo=f"{SWEEP_LO_V:g}", hi=f"{hi:.4f}",
+                                   step=f"{SWEEP_STEP_V:g}", vdd=f"{vdd:g}")
+
+
+def read_sweep(folder, name):
+    """(v, i) of one wrdata file: the swept voltage and the current into the pin's source."""
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"the vtoi run wrote no {path}")
+    v, i = [], []
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if not w:
+                continue
+            if len(w) != 2:
+                raise BenchError(f"{path}: unparsed line '{line.strip()}'")
+            v.append(float(w[0]))
+            i.append(float(w[1]))
+    if len(v) < 10:
+        raise BenchError(f"{path} holds {len(v)} points, not a sweep")
+    return v, i
+
+
+# --- the steering cascode's drain: its charge over the ramp -----------------------------------
+JCT_CONTROL = r"""
+.control
+tran 1n @tstop@ 0 2n
+let qu = 0
+let qd = 0
+meas tran qu integ i(vdn) from=@t1@ to=@t2@
+meas tran qd integ i(vdn) from=@t3@ to=@t4@
+if qu eq 0 or qd eq 0
+  echo "missing: the drain's charge on the ramps"
+  quit 1
+end
+echo "m_q_up_c = $&qu"
+echo "m_q_down_c = $&qd"
+.endc
+.end
+"""
+
+
+def jct_deck(header, netlist, vdd, ichg, slope):
+    """The steering cascode alone: gate on the bias cell's vcas, source fed ichg, drain ramped
+    0 → vth → 0 at the ramp's slope."""
+    line = device_line("vtoi.spice", "xca")
+    w = line.split()
+    if len(w) < 6 or w[1].lower() != "va" or w[3].lower() != "po":
+        raise BenchError(f"cells/vtoi.spice, xca: not 'xca va ga po vdd model ...': {line}")
+    dev = " ".join(["xd", "dn", "vcas", "ps", "vdd"] + w[5:])
+    vth = am.vth_v(vdd)
+    t1 = 3e-6
+    tr = vth / slope
+    t2 = t1 + tr
+    t3 = t2 + 1e-6
+    t4 = t3 + tr
+    tstop = t4 + 0.5e-6
+    lines = head("model: the steering cascode's drain charge (xca of cells/vtoi.spice)", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xb vdd 0 vbn vbp vcas bias",
+        f"ich 0 ps {ichg:.6e}",
+        dev,
+        f"vdn dn 0 pwl(0 0 {t1:.6e} 0 {t2:.6e} {vth:.6e} {t3:.6e} {vth:.6e} {t4:.6e} 0)",
+    ]
+    return "\n".join(lines) + fill(JCT_CONTROL, tstop=f"{tstop:.4e}", t1=f"{t1:.6e}", t2=f"{t2:.6e}",
+                                   t3=f"{t3:.6e}", t4=f"{t4:.6e}"), vth
+
+
+# --- the comparator's input charge over the ramp ---------------------------------------------
+CMPQ_CONTROL = r"""
+.control
+tran 1n @tstop@ 0 2n
+let q = 0
+meas tran q integ i(vinp) from=@t1@ to=@t2@
+if q eq 0
+  echo "missing: the comparator's input charge"
+  quit 1
+end
+let q = -q
+echo "m_q_cmp_c = $&q"
+.endc
+.end
+"""
+
+
+def cmpq_deck(header, netlist, vdd, slope):
+    """The comparator with the bias cell, inp on an ideal ramp from VSS to vth + 50 mV (held
+    at VSS for 4 us first, as a reset ramp node), inn on an ideal vth."""
+    vth = am.vth_v(vdd)
+    t1 = 4e-6
+    t2 = t1 + vth / slope
+    t3 = t1 + (vth + 0.05) / slope
+    tstop = t3 + 0.3e-6
+    lines = head("model: the comparator's input charge (comparator with the bias cell)", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vcas bias",
+        f"vinn inn 0 {vth:.6e}",
+        f"vinp inp 0 pwl(0 0 {t1:.6e} 0 {t3:.6e} {vth + 0.05:.6e})",
+        "xcmp vdd 0 vbn vbp inp inn out comparator",
+    ]
+    return "\n".join(lines) + fill(CMPQ_CONTROL, tstop=f"{tstop:.4e}", t1=f"{t1:.6e}",
+                                   t2=f"{t2:.6e}"), vth
+
+
+# --- the capbank: C_bank(code) and V_0, with the latch's phases --------------------------------
+CAPBANK_CONTROL = r"""
+.control
+tran 1n @tend@ 0 1n
+* the latch's phases before and after each pulse: the bench proves the phase it sets
+let pa0 = 9
+let pb0 = 9
+let pa1 = 9
+let pb1 = 9
+let pa2 = 9
+let pb2 = 9
+meas tran pa0 find v(phi) at=@tc0@
+meas tran pb0 find v(phib) at=@tc0@
+meas tran pa1 find v(phi) at=@tc1@
+meas tran pb1 find v(phib) at=@tc1@
+meas tran pa2 find v(phi) at=@tc2@
+meas tran pb2 find v(phib) at=@tc2@
+echo "m_phi_before_a_v = $&pa0"
+echo "m_phib_before_a_v = $&pb0"
+echo "m_phi_ramp_a_v = $&pa1"
+echo "m_phib_ramp_a_v = $&pb1"
+echo "m_phi_ramp_b_v = $&pa2"
+echo "m_phib_ramp_b_v = $&pb2"
+* ramp A from phib's fall (A's reset opens), ramp B from phi's fall
+let t0a = -1
+meas tran t0a when v(phib)=@vh@ fall=1 from=@ts@
+let txa = -1
+meas tran txa when v(va)=@vth@ rise=1 from=t0a
+let t0b = -1
+meas tran t0b when v(phi)=@vh@ fall=1 from=@tr@
+let txb = -1
+meas tran txb when v(vb)=@vth@ rise=1 from=t0b
+if t0a le @ts@ or txa le t0a or t0b le @tr@ or txb le t0b or t0b le txa
+  echo "missing: a reset's release or a ramp's crossing of vth"
+  quit 1
+end
+let v1a = 9
+let v2a = 9
+let v1b = 9
+let v2b = 9
+let t = t0a + @t1@
+meas tran v1a find v(va) at=t
+let t = t0a + @t2@
+meas tran v2a find v(va) at=t
+let t = t0b + @t1@
+meas tran v1b find v(vb) at=t
+let t = t0b + @t2@
+meas tran v2b find v(vb) at=t
+if v1a eq 9 or v2a eq 9 or v1b eq 9 or v2b eq 9
+  echo "missing: a ramp's start"
+  quit 1
+end
+echo "m_t0_a_s = $&t0a"
+echo "m_tx_a_s = $&txa"
+echo "m_v1_a_v = $&v1a"
+echo "m_v2_a_v = $&v2a"
+echo "m_t0_b_s = $&t0b"
+echo "m_tx_b_s = $&txb"
+echo "m_v1_b_v = $&v1b"
+echo "m_v2_b_v = $&v2b"
+.endc
+.end
+"""
+
+
+def pulses(times, vdd, width=20e-9, edge=0.2e-9):
+    """A PWL of logic pulses of the given width starting at the given times."""
+    pts = ["0 0"]
+    for t in times:
+        pts += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd:g}", f"{t + width:.6e} {vdd:g}",
+                f"{t + width + edge:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def capbank_deck(header, netlist, vdd, ichg, c_u, code):
+    """The extracted capbank at one code with the srlatch cell making its phases from set and
+    reset pulses: r at 50 ns (phib high), then s and r in turn every half period h, three
+    ramps of each bank; A's third ramp (from the third s) and B's third (from the third r)
+    are measured, as the circuit's ramps are, in the steady swing of ramps and resets (the
+    first ramp after the operating point starts up to 1.3 mV off: the off bits' floating
+    plates settle over microseconds). ichg goes into va while phi, into vb while phib,
+    shared in the overlap."""
+    vth = am.vth_v(vdd)
+    # a half period: the bank and 80 fF to vth, and 60 ns on (about the delay t_d)
+    h = (am.c_code_f(code, c_u) + 80e-15) * vth / ichg + 60e-9
+    t_s = [400e-9 + 2 * k * h for k in range(3)]
+    t_r = [50e-9] + [t + h for t in t_s]
+    ta, tb = t_s[2], t_r[3]
+    tend = tb + h
+    lines = head(f"model: the capbank with the latch at code {code} (C_bank, V_0)", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        f"vs s 0 {pulses(t_s, vdd)}",
+        f"vr r 0 {pulses(t_r, vdd)}",
+        "xlat vdd 0 s r phi phib osc srlatch",
+        f"vc0 c0 0 {vdd * (code & 1):g}",
+        f"vc1 c1 0 {vdd * ((code >> 1) & 1):g}",
+        f"vc2 c2 0 {vdd * ((code >> 2) & 1):g}",
+        "xcap vdd 0 phi phib c0 c1 c2 va vb capbank",
+        # ichg shared between the two ramp nodes as the steering cascodes share it: all into
+        # va while phi alone is high, all into vb while phib alone is high
+        f"bia 0 va i={ichg:.6e}*v(phi)/max(v(phi) + v(phib), 0.1)",
+        f"bib 0 vb i={ichg:.6e}*v(phib)/max(v(phi) + v(phib), 0.1)",
+    ]
+    return "\n".join(lines) + fill(
+        CAPBANK_CONTROL, tend=f"{tend:.6e}", tc0=f"{ta - 20e-9:.6e}", tc1=f"{ta + 100e-9:.6e}",
+        tc2=f"{tb + 100e-9:.6e}", vh=f"{vdd / 2:.6g}", vth=f"{vth:.6e}", ts=f"{ta - 10e-9:.6e}",
+        tr=f"{tb - 10e-9:.6e}", t1=f"{V0_T1_S:.3e}", t2=f"{V0_T2_S:.3e}")
+
+
+# --- the comparators with the bias cell and the latch: t_d; the comparator's offset: V_os -----
+CMP_CONTROL = r"""
+.control
+save inpa inpb r s phi phib
+tran 0.1n @tstop@ 0 0.5n
+let txa = -1
+let txb = -1
+let tpa = -1
+let tpb = -1
+meas tran txa when v(inpa)=@vth@ rise=1
+meas tran tpa when v(phi)=@vh@ fall=1 from=txa
+meas tran txb when v(inpb)=@vth@ rise=1
+meas tran tpb when v(phib)=@vh@ fall=1 from=txb
+if txa le 0 or tpa le txa or txb le 0 or tpb le txb
+  echo "missing: a crossing or the latch's swap after it"
+  quit 1
+end
+let tda = tpa - txa
+let tdb = tpb - txb
+echo "m_tdraw_a_s = $&tda"
+echo "m_tdraw_b_s = $&tdb"
+.endc
+.end
+"""
+
+
+def cmp_deck(header, netlist, vdd, code, side_a, side_b, routes):
+    """Comparators A and B with the bias cell and the latch, on ideal ramps at the model's slope
+    from the model's V_0; the capbank loads phi and phib as at this code; the top's route
+    figures cwr and cws load the latch's inputs."""
+    vth = am.vth_v(vdd)
+    hold = 4e-6                                 # the bias settles, A held at its V_0
+    ta0 = hold
+    txa = ta0 + (vth - side_a["v0"]) / side_a["slope"]
+    over = 300e-9                                # ramp A goes on 300 ns past vth, then resets
+    vend_a = vth + side_a["slope"] * over
+    tra = txa + over
+    tb0 = txa + 100e-9                           # B starts near the swap, as in the circuit
+    txb = tb0 + (vth - side_b["v0"]) / side_b["slope"]
+    vend_b = vth + side_b["slope"] * over
+    trb = txb + over
+    tstop = trb + 200e-9
+    pa = (f"pwl(0 {side_a['v0']:.6e} {ta0:.6e} {side_a['v0']:.6e} {tra:.6e} {vend_a:.6e} "
+          f"{tra + 5e-9:.6e} 0)")
+    pb = (f"pwl(0 {side_b['v0']:.6e} {tb0:.6e} {side_b['v0']:.6e} {trb:.6e} {vend_b:.6e} "
+          f"{trb + 5e-9:.6e} 0)")
+    lines = head(f"model: comparators with the bias cell and the latch at code {code} (t_d)",
+                 header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vcas bias",
+        f"vinn inn 0 {vth:.6e}",
+        f"vina inpa 0 {pa}",
+        f"vinb inpb 0 {pb}",
+        "xcmpa vdd 0 vbn vbp inpa inn r comparator",
+        "xcmpb vdd 0 vbn vbp inpb inn s comparator",
+        f"cwr r 0 {routes['cwr']:.4e}",
+        f"cws s 0 {routes['cws']:.4e}",
+        "xlat vdd 0 s r phi phib osc srlatch",
+        # the bank loads phi and phib as in the circuit; its ramp nodes are the ideal ramps,
+        # which the bank's reset switches cannot pull
+        f"vc0 c0 0 {vdd * (code & 1):g}",
+        f"vc1 c1 0 {vdd * ((code >> 1) & 1):g}",
+        f"vc2 c2 0 {vdd * ((code >> 2) & 1):g}",
+        "xcap vdd 0 phi phib c0 c1 c2 inpa inpb capbank",
+        ".ic v(xlat.q)={vdd} v(xlat.qb)=0",
+    ]
+    return "\n".join(lines) + fill(CMP_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}",
+                                   vth=f"{vth:.6e}")
+
+
+CMPOS_CONTROL = r"""
+.control
+save inpo outo
+tran 1n @toff@ 0 20n
+let tup = -1
+let tdn = -1
+meas tran tup when v(outo)=@vh@ rise=1 from=@t_up0@
+meas tran tdn when v(outo)=@vh@ fall=1 from=@t_dn0@
+if tup le @t_up0@ or tdn le @t_dn0@
+  echo "missing: the offset ramp's trip points"
+  quit 1
+end
+let vup = @vlo@ + @rate@*(tup - @t_up0@)
+let vdn = @vhi@ - @rate@*(tdn - @t_dn0@)
+let vos = (vup + vdn)/2 - @vth@
+let hys = (vup - vdn)/2
+echo "m_v_os_v = $&vos"
+echo "m_hyst_v = $&hys"
+.endc
+.end
+"""
+
+
+def cmpos_deck(header, netlist, vdd):
+    """The comparator's static offset with the bias cell: inp from vth − 10 mV to vth + 10 mV
+    and back at 2 mV/us (as the comparator bench), the mean of the two trip points."""
+    vth = am.vth_v(vdd)
+    rate, span, t_up0 = 2e3, 0.010, 1e-6
+    t_dn0 = t_up0 + 2 * span / rate
+    toff = t_dn0 + 2 * span / rate + 0.5e-6
+    po = (f"pwl(0 {vth - span:.6e} {t_up0:.6e} {vth - span:.6e} {t_dn0:.6e} {vth + span:.6e} "
+          f"{t_dn0 + 2 * span / rate:.6e} {vth - span:.6e})")
+    lines = head("model: the comparator's offset (comparator with the bias cell)", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vcas bias",
+        f"vinn inn 0 {vth:.6e}",
+        f"vino inpo 0 {po}",
+        "xcmpo vdd 0 vbn vbp inpo inn outo comparator",
+    ]
+    return "\n".join(lines) + fill(CMPOS_CONTROL, toff=f"{toff:.4e}", vh=f"{vdd / 2:.6g}",
+                                   vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
+                                   vlo=f"{vth - span:.6e}", vhi=f"{vth + span:.6e}", rate=f"{rate:g}")
+
+
+# --- the whole circuit: the transistors' period only (compared, never used) -------------------
 OSC_CONTROL = r"""
 .control
 save v(osc) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
-+ @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xvtoi.xcb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran @step@ @tstop@ 0 @step@
-let vh = @vh@
 let t1 = -1
 let t5 = -1
 meas tran t1 when v(osc)=@vh@ rise=2
@@ -188,17 +615,16 @@ let pk = r5 - r4
 echo "m_period5_s = $&pk"
 let pk = t5 - r5
 echo "m_period6_s = $&pk"
+* each half: from the reset's release to the ramp's crossing of the tap, and on to the swap
 foreach k 1 2
   if $k eq 1
     set side = a
     set ph = phib
     set oth = phi
-    set dev = xca
   else
     set side = b
     set ph = phi
     set oth = phib
-    set dev = xcb
   end
   let tq = -1
   meas tran tq when v(xdut.$ph)=@vh@ fall=3
@@ -210,22 +636,8 @@ foreach k 1 2
     echo "missing: the third ramp of v$side, its crossing or the swap after it"
     quit 1
   end
-  let v0 = 1e9
-  meas tran v0 find v(xdut.v{$side}) at=tq
-  let v1 = 1e9
-  meas tran v1 find v(xdut.v{$side}) at=tx
-  let icas = abs(@m.xdut.xvtoi.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
-  let q = -1
-  meas tran q integ icas from=tq to=tx
-  if v0 gt 1e8 or v1 gt 1e8 or q le 0
-    echo "missing: the start, end or charge of the ramp of v$side"
-    quit 1
-  end
   let tr = tx - tq
   let td = tn - tx
-  echo "m_q_{$side}_c = $&q"
-  echo "m_v0_{$side}_v = $&v0"
-  echo "m_v1_{$side}_v = $&v1"
   echo "m_ramp_{$side}_s = $&tr"
   echo "m_td_circuit_{$side}_s = $&td"
 end
@@ -235,8 +647,8 @@ end
 
 
 def osc_deck(header, netlist, tstop, vdd):
-    lines = head("model: the whole circuit at code 4 (as the osc bench)", header, netlist) + [
-        f".include {os.path.join(ROOT, 'top', 'appraise_rc.spice')}",
+    lines = head("model: the whole circuit at code 4 (the transistors' period)", header, netlist) + [
+        f".include {TOP}",
         "vdd vdd 0 {vdd}",
         # code 4: c2 high, c1 and c0 low
         "vc0 c0 0 0",
@@ -247,101 +659,7 @@ def osc_deck(header, netlist, tstop, vdd):
         ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
     ]
     return "\n".join(lines) + fill(OSC_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}",
-                                step=f"{OSC_STEP_S:.3g}")
-
-
-CMP_CONTROL = r"""
-.control
-save inpa inpb r s phi phib inpo outo
-tran 0.1n @tstop@ 0 0.5n
-let vh = @vh@
-let vth = @vth@
-let txa = -1
-let txb = -1
-let tpa = -1
-let tpb = -1
-meas tran txa when v(inpa)=@vth@ rise=1
-meas tran tpa when v(phi)=@vh@ fall=1 from=txa
-meas tran txb when v(inpb)=@vth@ rise=1
-meas tran tpb when v(phib)=@vh@ fall=1 from=txb
-if txa le 0 or tpa le txa or txb le 0 or tpb le txb
-  echo "missing: a crossing or the latch's swap after it"
-  quit 1
-end
-let tda = tpa - txa
-let tdb = tpb - txb
-echo "m_tdraw_a_s = $&tda"
-echo "m_tdraw_b_s = $&tdb"
-tran 1n @toff@ 0 20n
-let tup = -1
-let tdn = -1
-meas tran tup when v(outo)=@vh@ rise=1 from=@t_up0@
-meas tran tdn when v(outo)=@vh@ fall=1 from=@t_dn0@
-if tup le @t_up0@ or tdn le @t_dn0@
-  echo "missing: the offset ramp's trip points"
-  quit 1
-end
-let vup = @vlo@ + @rate@*(tup - @t_up0@)
-let vdn = @vhi@ - @rate@*(tdn - @t_dn0@)
-let vos = (vup + vdn)/2 - @vth@
-let hys = (vup - vdn)/2
-echo "m_v_os_v = $&vos"
-echo "m_hyst_v = $&hys"
-.endc
-.end
-"""
-
-
-def cmp_deck(header, netlist, vdd, side_a, side_b):
-    """Comparators A and B with the bias cell and the latch, on ideal ramps of the model's slope."""
-    vth = am.vth_v(vdd)
-    hold = 4e-6                                 # the bias settles, A held at its V_0
-    ta0 = hold
-    txa = ta0 + (vth - side_a["v0"]) / side_a["slope"]
-    over = 300e-9                                # ramp A goes on 300 ns past vth, then resets
-    vend_a = vth + side_a["slope"] * over
-    tra = txa + over
-    tb0 = txa + 100e-9                           # B starts near the swap, as in the circuit
-    txb = tb0 + (vth - side_b["v0"]) / side_b["slope"]
-    vend_b = vth + side_b["slope"] * over
-    trb = txb + over
-    tstop = trb + 200e-9
-    # offset: inn -10 mV to inn +10 mV and back at 2 mV/us, from 1 us
-    rate, span, t_up0 = 2e3, 0.010, 1e-6
-    t_dn0 = t_up0 + 2 * span / rate
-    toff = t_dn0 + 2 * span / rate + 0.5e-6
-    pa = (f"pwl(0 {side_a['v0']:.6e} {ta0:.6e} {side_a['v0']:.6e} {tra:.6e} {vend_a:.6e} "
-          f"{tra + 5e-9:.6e} 0)")
-    pb = (f"pwl(0 {side_b['v0']:.6e} {tb0:.6e} {side_b['v0']:.6e} {trb:.6e} {vend_b:.6e} "
-          f"{trb + 5e-9:.6e} 0)")
-    po = (f"pwl(0 {vth - span:.6e} {t_up0:.6e} {vth - span:.6e} {t_dn0:.6e} {vth + span:.6e} "
-          f"{t_dn0 + 2 * span / rate:.6e} {vth - span:.6e})")
-    lines = head("model: comparators with the bias cell and the latch (t_d, V_os)", header, netlist) + [
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vbn vbp vcas bias",
-        f"vinn inn 0 {vth:.6e}",
-        f"vina inpa 0 {pa}",
-        f"vinb inpb 0 {pb}",
-        "xcmpa vdd 0 vbn vbp inpa inn r comparator",
-        "xcmpb vdd 0 vbn vbp inpb inn s comparator",
-        "cwr r 0 5f",
-        "cws s 0 5f",
-        "xlat vdd 0 s r phi phib osc srlatch",
-        # the bank loads phi and phib as in the circuit (code 4); its ramp nodes are the
-        # ideal ramps, which the bank's reset switches cannot pull
-        "vc0 c0 0 0",
-        "vc1 c1 0 0",
-        "vc2 c2 0 {vdd}",
-        "xcap vdd 0 phi phib c0 c1 c2 inpa inpb capbank",
-        # the offset: a comparator of its own on the same bias rails
-        f"vino inpo 0 {po}",
-        "xcmpo vdd 0 vbn vbp inpo inn outo comparator",
-        ".ic v(xlat.q)={vdd} v(xlat.qb)=0",
-    ]
-    ctl = fill(CMP_CONTROL, tstop=f"{tstop:.4e}", toff=f"{toff:.4e}", vh=f"{vdd / 2:.6g}",
-               vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
-               vlo=f"{vth - span:.6e}", vhi=f"{vth + span:.6e}", rate=f"{rate:g}")
-    return "\n".join(lines) + ctl
+                                   step=f"{OSC_STEP_S:.3g}")
 
 
 # --- mismatch and jitter: the inputs and the transistor figures they are printed against ---------
@@ -429,6 +747,46 @@ def mismatch_inputs(r_u):
     return s, how
 
 
+def parse_codes(raw):
+    """APPRAISE_MODEL_CODES: empty or '4' (code 4 alone), 'all' (0 to 7), or a list '0,4,7'."""
+    if raw in (None, "", "4"):
+        return [CODE]
+    if raw == "all":
+        return list(am.CODES)
+    try:
+        codes = sorted({int(c) for c in raw.split(",")})
+    except ValueError:
+        raise BenchError(f"APPRAISE_MODEL_CODES={raw!r}: give 'all' or codes such as 0,4,7") from None
+    for c in codes:
+        if c not in am.CODES:
+            raise BenchError(f"APPRAISE_MODEL_CODES: code {c} lies outside 0 to 7")
+    if CODE not in codes:
+        codes = sorted(codes + [CODE])
+    return codes
+
+
+class Runner:
+    """The bench's ngspice runs, at most `jobs` at once (one thread each)."""
+
+    def __init__(self, folder, jobs):
+        self.folder = folder
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+        self.times = {}
+
+    def submit(self, name, text, timeout=1200):
+        return self.pool.submit(self._run, name, text, timeout)
+
+    def _run(self, name, text, timeout):
+        figs, t = run_deck(self.folder, name, text, timeout)
+        self.times[name] = t
+        return figs
+
+    def run_all(self, decks):
+        """{name: figures} of several decks run together; the first failure fails the bench."""
+        futs = {n: self.submit(n, t) for n, t in decks.items()}
+        return {n: f.result() for n, f in futs.items()}
+
+
 def main():
     t_start = time.time()
     header = env("SIGNOFF_HEADER")
@@ -436,6 +794,14 @@ def main():
     folder = env("SIGNOFF_DIR")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(env("SIGNOFF_VDD"))
+    codes = parse_codes(os.environ.get("APPRAISE_MODEL_CODES"))
+    skip_tr = os.environ.get("APPRAISE_MODEL_NO_TRANSISTOR", "") == "1"
+    try:
+        jobs = int(os.environ.get("APPRAISE_MODEL_JOBS", "2"))
+    except ValueError:
+        raise BenchError("APPRAISE_MODEL_JOBS must be a whole number") from None
+    if jobs < 1:
+        raise BenchError("APPRAISE_MODEL_JOBS must be 1 or more")
     for p in (header, netlist):
         if not os.path.isfile(p):
             raise BenchError(f"missing {p}")
@@ -444,101 +810,163 @@ def main():
     for cell in ("bias", "vtoi", "capbank", "comparator", "srlatch"):
         if not re.search(rf"^\.subckt\s+{cell}\s", net_text, re.M | re.I):
             raise BenchError(f"$SIGNOFF_NETLIST has no subcircuit {cell}: list it in the bench's cell")
+    if re.search(r"^\.subckt\s+appraise_rc\s", net_text, re.M | re.I):
+        raise BenchError("$SIGNOFF_NETLIST holds the top appraise_rc: the block runs must not see it")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    times = {}
+    routes = route_figures()
+    run = Runner(folder, jobs)
+    vth = am.vth_v(vdd)
 
-    # 1. the unit R and C
-    u, times["units"] = run_deck(folder, "units", units_deck(header, netlist), 300)
+    # 0. unit R and C (a second), then the whole circuit (compared only), started first of
+    #    the rest as it is the longest run: seven periods from the expected one, 20 % margin
+    u = run.run_all({"units": units_deck(header, netlist)})["units"]
     r_u, c_u = need(u, ["r_unit_ohm", "c_unit_f"], "the units run")
-    c4 = am.c_code_f(CODE, c_u)
+    osc_future = None
+    if not skip_tr:
+        tstop = 7 * 1.2 * am.period_ideal_s(CODE, r_u, c_u)
+        osc_future = run.submit("osc", osc_deck(header, netlist, tstop, vdd))
 
-    # 2. the whole circuit at code 4: seven periods, from the expected one with 20 % margin
-    tstop = 7 * 1.2 * am.period_ideal_s(CODE, r_u, c_u)
-    o, times["osc"] = run_deck(folder, "osc", osc_deck(header, netlist, tstop, vdd), 1200)
-    need(o, ["period_s"] + [f"{name}_{side}_{unit}" for side in "ab"
-                            for name, unit in (("q", "c"), ("v0", "v"), ("v1", "v"), ("ramp", "s"),
-                                               ("td_circuit", "s"))], "the whole-circuit run")
-    # the transistors' periods must agree, and each half be one ramp and one swap: a false
-    # swap (a comparator that fires twice) makes the figures meaningless, and fails the run
-    periods = need(o, [f"period{k}_s" for k in (3, 4, 5, 6)], "the whole-circuit run")
-    spread = 100 * (max(periods) / min(periods) - 1)
-    if spread > PERIOD_SPREAD_PCT:
-        raise BenchError(
-            "the whole circuit's four periods disagree by %.2f %% (%s us): the oscillator is not "
-            "regular at this corner (a false swap?); see %s/osc.log" % (
-                spread, ", ".join(f"{p * 1e6:.4f}" for p in periods), folder))
-    for s in "ab":
-        half = o[f"ramp_{s}_s"] + o[f"td_circuit_{s}_s"]
-        if abs(half / (o["period_s"] / 2) - 1) > HALF_SPREAD:
+    # 1. the vtoi block's I(v) in each phase; the comparator's offset
+    s1 = run.run_all({"vtoi": vtoi_deck(header, netlist, vdd), "cmpos": cmpos_deck(header, netlist, vdd)})
+    (vth_tap,) = need(s1["vtoi"], ["vth_tap_v"], "the vtoi run")
+    v_os, hyst = need(s1["cmpos"], ["v_os_v", "hyst_v"], "the comparator's offset run")
+    sweep = {"a": read_sweep(folder, "vtoi_a.dat"), "b": read_sweep(folder, "vtoi_b.dat")}
+    # a first ichg (at VSS … vth) for the decks that need a current or a slope before V_0
+    ichg0 = am.ichg_mean_a(*sweep["a"], 0.0, vth)
+    slope0 = ichg0 / am.c_code_f(CODE, c_u)
+
+    # 2. the bank at each code (C_bank, V_0), the cascode's drain, the comparator's input
+    decks = {f"capbank_c{c}": capbank_deck(header, netlist, vdd, ichg0, c_u, c) for c in codes}
+    jtext, _ = jct_deck(header, netlist, vdd, ichg0, slope0)
+    qtext, _ = cmpq_deck(header, netlist, vdd, slope0)
+    decks.update({"jct": jtext, "cmpq": qtext})
+    s2 = run.run_all(decks)
+    q_up, q_dn = need(s2["jct"], ["q_up_c", "q_down_c"], "the cascode's run")
+    c_jct = am.charge_up_down_c(q_up, q_dn) / vth
+    (q_cmp,) = need(s2["cmpq"], ["q_cmp_c"], "the comparator's input charge run")
+    c_cmp = q_cmp / vth
+    bank = {}
+    for c in codes:
+        f = s2[f"capbank_c{c}"]
+        bank[c] = {}
+        for s in "ab":
+            t0, tx, v1, v2 = need(f, [f"t0_{s}_s", f"tx_{s}_s", f"v1_{s}_v", f"v2_{s}_v"],
+                                  f"the capbank run at code {c}")
+            v0 = am.intercept_v(t0, t0 + V0_T1_S, v1, t0 + V0_T2_S, v2)
+            c_bank = am.c_from_ramp_f(ichg0, tx - t0, vth - v0)
+            cp = am.c_p_f(c_bank, am.c_code_f(c, c_u), c_cmp, c_jct, routes["cw" + s])
+            ichg = am.ichg_mean_a(*sweep[s], v0, vth + v_os)
+            bank[c][s] = {"v0": v0, "c_bank": c_bank, "c_p": cp, "ichg": ichg,
+                          "slope": ichg / (am.c_code_f(c, c_u) + cp)}
+
+    # 3. the comparators' delay with the latch at each code's slope
+    s3 = run.run_all({f"cmp_c{c}": cmp_deck(header, netlist, vdd, c, bank[c]["a"], bank[c]["b"], routes)
+                      for c in codes})
+    halves_of, t_model = {}, {}
+    for c in codes:
+        tda, tdb = need(s3[f"cmp_c{c}"], ["tdraw_a_s", "tdraw_b_s"], f"the comparator run at code {c}")
+        for s, td in zip("ab", (tda, tdb)):
+            # t_d from the crossing of vth + V_os: the raw delay less the offset's share
+            bank[c][s]["t_d"] = td - v_os / bank[c][s]["slope"]
+            bank[c][s]["t_d_raw"] = td
+        halves_of[c] = [{"c_p_f": bank[c][s]["c_p"], "v_os_v": v_os, "v0_v": bank[c][s]["v0"],
+                         "ichg_a": bank[c][s]["ichg"], "t_d_s": bank[c][s]["t_d"]} for s in "ab"]
+        t_model[c] = am.period_s(c, c_u, vdd, halves_of[c])
+
+    # 4. the transistors' period (compared, never used)
+    o = None
+    if osc_future is not None:
+        o = osc_future.result()
+        need(o, ["period_s"] + [f"{n}_{s}_s" for s in "ab" for n in ("ramp", "td_circuit")],
+             "the whole-circuit run")
+        periods = need(o, [f"period{k}_s" for k in (3, 4, 5, 6)], "the whole-circuit run")
+        spread = 100 * (max(periods) / min(periods) - 1)
+        if spread > PERIOD_SPREAD_PCT:
             raise BenchError(
-                f"ramp {s.upper()}'s half period ({half * 1e6:.4f} us) is not half of T "
-                f"({o['period_s'] * 1e6:.4f} us): the oscillator is not regular at this corner")
-    sides = {}
-    for s in "ab":
-        q, v0, v1, tr = o[f"q_{s}_c"], o[f"v0_{s}_v"], o[f"v1_{s}_v"], o[f"ramp_{s}_s"]
-        ichg = q / tr
-        c_p = q / (v1 - v0) - c4
-        sides[s] = {"ichg": ichg, "c_p": c_p, "v0": v0, "v1": v1,
-                    "slope": ichg / (c4 + c_p)}
+                "the whole circuit's four periods disagree by %.2f %% (%s us): the oscillator is not "
+                "regular at this corner (a false swap?); see %s/osc.log" % (
+                    spread, ", ".join(f"{p * 1e6:.4f}" for p in periods), folder))
+        for s in "ab":
+            half = o[f"ramp_{s}_s"] + o[f"td_circuit_{s}_s"]
+            if abs(half / (o["period_s"] / 2) - 1) > HALF_SPREAD:
+                raise BenchError(
+                    f"ramp {s.upper()}'s half period ({half * 1e6:.4f} us) is not half of T "
+                    f"({o['period_s'] * 1e6:.4f} us): the oscillator is not regular at this corner")
+    run.pool.shutdown()
 
-    # 3. comparators, bias and latch on ideal ramps at the model's slope
-    k, times["cmp"] = run_deck(folder, "cmp", cmp_deck(header, netlist, vdd, sides["a"], sides["b"]), 1200)
-    tda, tdb, v_os = need(k, ["tdraw_a_s", "tdraw_b_s", "v_os_v"], "the comparator run")
-
+    b4 = bank[CODE]
     figures = {
         "r_unit_ohm": r_u, "c_unit_f": c_u, "vdd_v": vdd, "v_os_v": v_os,
-        # t_d from the crossing of vth + V_os: the raw delay less the offset's share
-        "t_d_a_s": tda - v_os / sides["a"]["slope"],
-        "t_d_b_s": tdb - v_os / sides["b"]["slope"],
-        "c_p_a_f": sides["a"]["c_p"], "c_p_b_f": sides["b"]["c_p"],
-        "v0_a_v": sides["a"]["v0"], "v0_b_v": sides["b"]["v0"],
-        "ichg_a_a": sides["a"]["ichg"], "ichg_b_a": sides["b"]["ichg"],
+        "t_d_a_s": b4["a"]["t_d"], "t_d_b_s": b4["b"]["t_d"],
+        "c_p_a_f": b4["a"]["c_p"], "c_p_b_f": b4["b"]["c_p"],
+        "v0_a_v": b4["a"]["v0"], "v0_b_v": b4["b"]["v0"],
+        "ichg_a_a": b4["a"]["ichg"], "ichg_b_a": b4["b"]["ichg"],
     }
     m = am.evaluate(figures, CODE)
-    t_tr = o["period_s"]
-    err = am.period_err_pct(m["period_s"], t_tr)
-    parts, a_total = area.area_parts_um2()
-    # the R_u that would put the model's T at the architecture's 5.00 us (code 4)
-    r_5us = am.r_u_for_period_ohm(5.00e-6, CODE, r_u, c_u, vdd, am.inputs(figures)[1])
-
-    # the mismatch σ from its terms and the jitter from the noise terms (architecture, section 3)
     halves = am.inputs(figures)[1]
+    t_tr = o["period_s"] if o else None
+    err = am.period_err_pct(m["period_s"], t_tr) if o else None
+    parts, a_total = area.area_parts_um2()
+    r_5us = am.r_u_for_period_ohm(5.00e-6, CODE, r_u, c_u, vdd, halves)
     sig_in, sig_how = mismatch_inputs(r_u)
     sig = am.sigma_budget_pct(CODE, c_u, vdd, halves, **sig_in)
     slope = am.ramp_slope_v_s(CODE, c_u, halves)
     jit = am.jitter_cc_pct(JIT_TAPS_V, JIT_CMP_V, slope, m["period_s"])
+    i_move = {s: 100 * (max(sweep[s][1]) / min(sweep[s][1]) - 1) for s in "ab"}
 
     p = print
     p(f"model at corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, "
-      f"{os.environ.get('SIGNOFF_TEMP', '?')} C), code {CODE}; netlists from $SIGNOFF_NETLIST")
-    p("terms (each from the run named):")
+      f"{os.environ.get('SIGNOFF_TEMP', '?')} C), code {CODE}; netlists from $SIGNOFF_NETLIST; "
+      f"every input from a block run")
+    p("terms (each from the block run named):")
     p(f"  R_u          {r_u / 1e3:10.4f} kOhm  units run (unitrc)")
     p(f"  C_u          {c_u * 1e15:10.3f} fF    units run (unitrc)")
-    p(f"  C(4)         {c4 * 1e15:10.2f} fF    (13 + 4)·C_u")
-    p(f"  vth          {m['vth_v'] * 1e3:10.3f} mV    VDD·16/32 (the ladder)")
+    p(f"  C(4)         {m['c_code_f'] * 1e15:10.2f} fF    (13 + 4)·C_u")
+    p(f"  vth          {m['vth_v'] * 1e3:10.3f} mV    VDD·16/32 (the ladder; the vtoi run's tap "
+      f"{vth_tap * 1e3:.3f} mV)")
     p(f"  ichg ideal   {m['ichg_ideal_a'] * 1e6:10.5f} uA    VDD/(32·R_u)")
-    p(f"  V_os         {v_os * 1e3:10.4f} mV    comparator run (slow ramp, mean of the trip points)")
+    p(f"  V_os         {v_os * 1e3:10.4f} mV    comparator offset run (slow ramp, mean of the trip "
+      f"points; hysteresis {hyst * 1e3:.3f} mV)")
+    p(f"  C_cmp        {c_cmp * 1e15:10.3f} fF    comparator input charge run ({q_cmp * 1e15:.2f} fC "
+      f"from VSS to vth)")
+    p(f"  C_jct        {c_jct * 1e15:10.3f} fF    steering cascode run (its drain's charge, VSS to vth)")
+    p(f"  C_route      {routes['cwa'] * 1e15:.2f} fF (A), {routes['cwb'] * 1e15:.2f} fF (B)  "
+      f"top/appraise_rc.spice's cwa, cwb, read as text")
     for s, h in zip("ab", m["halves"]):
         S = s.upper()
-        p(f"  ramp {S}: ichg {h['ichg_a'] * 1e6:.5f} uA ({100 * (h['ichg_a'] / m['ichg_ideal_a'] - 1):+.3f} % of ideal), "
-          f"C_p {h['c_p_f'] * 1e15:.2f} fF, V_0 {h['v0_v'] * 1e3:+.4f} mV  (whole-circuit run)")
-        p(f"          t_d {h['t_d_s'] * 1e9:.3f} ns (comparator run; in the whole circuit "
-          f"{o[f'td_circuit_{s}_s'] * 1e9:.3f} ns), ramp {h['ramp_s'] * 1e6:.5f} us "
-          f"(in the whole circuit {o[f'ramp_{s}_s'] * 1e6:.5f} us to the tap's vth "
-          f"{o[f'v1_{s}_v'] * 1e3:.3f} mV)")
+        bs = b4[s]
+        p(f"  ramp {S}: ichg {h['ichg_a'] * 1e6:.5f} uA ({100 * (h['ichg_a'] / m['ichg_ideal_a'] - 1):+.3f} % "
+          f"of ideal; vtoi run, {'phi' if s == 'a' else 'phib'} high, I moves {i_move[s]:.3f} % over "
+          f"the sweep)")
+        p(f"          C_bank {bs['c_bank'] * 1e15:.2f} fF (capbank run; its own part "
+          f"{(bs['c_bank'] - m['c_code_f']) * 1e15:.2f} fF), C_p {h['c_p_f'] * 1e15:.2f} fF, "
+          f"V_0 {h['v0_v'] * 1e3:+.4f} mV (capbank run with the latch)")
+        line = (f"          t_d {h['t_d_s'] * 1e9:.3f} ns (comparator run at {bs['slope'] * 1e-6:.5f} V/us; "
+                f"raw {bs['t_d_raw'] * 1e9:.3f} ns), ramp {h['ramp_s'] * 1e6:.5f} us")
+        if o:
+            line += (f"; the transistors' half: ramp {o[f'ramp_{s}_s'] * 1e6:.5f} us to the tap, "
+                     f"then {o[f'td_circuit_{s}_s'] * 1e9:.3f} ns")
+        p(line)
     p(f"  T_ideal      {m['period_ideal_s'] * 1e6:10.5f} us    4·8·17·R_u·C_u = 544·R_u·C_u")
     p(f"  T_model      {m['period_s'] * 1e6:10.5f} us    sum of the two halves")
-    p(f"  T transistor {t_tr * 1e6:10.5f} us    whole-circuit run, four periods (not a model input; "
-      f"they agree within {spread:.3f} %)")
+    if o:
+        p(f"  T transistor {t_tr * 1e6:10.5f} us    whole-circuit run, four periods (compared, not a model "
+          f"input; they agree within {spread:.3f} %)")
+    else:
+        p("  T transistor  not run: APPRAISE_MODEL_NO_TRANSISTOR=1 (the model's period alone was asked);")
+        p("               no period_err_pct is printed, so the row model_match cannot pass on this run")
     p(f"  R_u for 5.00 us {r_5us / 1e3:7.4f} kOhm  the model solved for T = 5.00 us at this corner "
       f"(ichg as 1/R_u, the rest as above)")
-    p("  note: C_p and ichg come from the whole circuit's ramps (charge over swing, charge over")
-    p("  time), so together they carry each ramp's duration up to the tap's vth; the model's own")
-    p("  parts are vth = VDD/2, V_os and t_d from the comparator run, and T as two ramps and two")
-    p("  delays. The transistors' T is compared, never used.")
-    p("error budget, each term alone against T_ideal (% of T_ideal):")
+    if len(codes) > 1:
+        p("the model at each code (the bank, V_0 and the delay run at that code; ichg over that ramp):")
+        for c in codes:
+            ha, hb = halves_of[c]
+            p(f"  code {c}: T_model {t_model[c] * 1e6:.5f} us  (C_p A {ha['c_p_f'] * 1e15:.2f} fF, "
+              f"B {hb['c_p_f'] * 1e15:.2f} fF; t_d A {ha['t_d_s'] * 1e9:.3f} ns, B {hb['t_d_s'] * 1e9:.3f} ns; "
+              f"V_0 A {ha['v0_v'] * 1e3:+.3f} mV, B {hb['v0_v'] * 1e3:+.3f} mV)")
+    p("error budget, each term alone against T_ideal (% of T_ideal; every term from the block runs):")
     for term, v in m["budget_pct"].items():
         p(f"  {term:8s} {v:+8.4f} %")
     p("mismatch, sigma of T at code 4 from its terms (the kit's coefficients, the cells' sizes):")
@@ -567,11 +995,15 @@ def main():
     p("area (model/area.py):")
     for name, a, how in parts:
         p(f"  {name:14s} {a:11.1f} um2  {how}")
-    p(f"run times: " + ", ".join(f"{n} {t:.0f} s" for n, t in times.items())
-      + f", whole bench {time.time() - t_start:.0f} s")
+    p("run times: " + ", ".join(f"{n} {t:.0f} s" for n, t in sorted(run.times.items()))
+      + f"; whole bench {time.time() - t_start:.0f} s ({jobs} runs at once)")
     # the figures (rows model_match and area, and the terms)
     p(f"period_model_us = {m['period_s'] * 1e6:.6f}")
-    p(f"period_transistor_us = {t_tr * 1e6:.6f}")
+    if o:
+        p(f"period_transistor_us = {t_tr * 1e6:.6f}")
+    for c in codes:
+        if c != CODE:
+            p(f"period_model_c{c}_us = {t_model[c] * 1e6:.6f}")
     for term, v in m["budget_pct"].items():
         p(f"budget_{term.lower()}_pct = {v:.5f}")
     p(f"r_u_for_5us_kohm = {r_5us / 1e3:.5f}")
@@ -580,7 +1012,8 @@ def main():
     p(f"v_os_mv = {v_os * 1e3:.5f}")
     p(f"sigma_model_pct = {sig['t_over_rc']:.5f}")
     p(f"jitter_model_pct = {jit:.5f}")
-    p(f"period_err_pct = {err:.5f}")
+    if o:
+        p(f"period_err_pct = {err:.5f}")
     p(f"area_total_um2 = {a_total:.1f}")
 
     record = {
@@ -588,15 +1021,21 @@ def main():
         "process": os.environ.get("SIGNOFF_PROCESS"), "vdd": vdd,
         "temp": os.environ.get("SIGNOFF_TEMP"),
         "written": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "folder": folder, "netlist": netlist,
+        "folder": folder, "netlist": netlist, "transistor_run": bool(o),
         "figures": figures, "period_model_s": m["period_s"], "period_transistor_s": t_tr,
+        "period_model_codes_s": {str(c): t_model[c] for c in codes},
         "period_ideal_s": m["period_ideal_s"], "period_err_pct": err,
+        "block_figures": {"vth_tap_v": vth_tap, "hyst_v": hyst, "c_cmp_f": c_cmp, "c_jct_f": c_jct,
+                          "routes_f": routes, "ichg_sweep_move_pct": i_move,
+                          "bank": {str(c): bank[c] for c in codes}},
+        "transistor_halves_s": ({s: [o[f"ramp_{s}_s"], o[f"td_circuit_{s}_s"]] for s in "ab"}
+                                if o else None),
         "budget_pct": m["budget_pct"], "area_total_um2": a_total,
         "sigma_inputs": sig_in, "sigma_pct": sig, "sigma_transistor_pct": SIGMA_TRANSISTOR_PCT,
         "sigma_transistor_run": SIGMA_TRANSISTOR_RUN, "jitter_model_pct": jit,
         "jitter_inputs_v": {"ichg": JIT_ICHG_V, "taps": JIT_TAPS_V, "cmp": JIT_CMP_V},
         "jitter_transistor_pct": JITTER_TRANSISTOR_PCT, "jitter_run": JITTER_RUN, "osc_step_s": OSC_STEP_S,
-        "area_parts_um2": {n: a for n, a, _ in parts}, "run_times_s": times,
+        "area_parts_um2": {n: a for n, a, _ in parts}, "run_times_s": run.times,
     }
     with open(os.path.join(folder, "model.json"), "w") as f:
         json.dump(record, f, indent=1)

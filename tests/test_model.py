@@ -153,6 +153,81 @@ def test_evaluate_halves():
     assert m["budget_pct"]["total"] == pytest.approx(100 * ((a + b) / (544 * R_U * C_U) - 1), rel=1e-9)
 
 
+# --- the inputs from the block runs, worked by hand ------------------------------------------------
+def test_inverse_current_constant():
+    # I = 1.32 uA flat: ∫ dv/I from 0 to 0.9 V = 0.9/1.32e-6 = 681 818.18 V/A; ichg = 1.32 uA
+    v = [-0.02 + 0.005 * k for k in range(205)]
+    i = [1.32e-6] * len(v)
+    assert am.inverse_current_integral_v_a(v, i, 0.0, 0.9) == pytest.approx(681818.1818, rel=1e-9)
+    assert am.ichg_mean_a(v, i, 0.0, 0.9) == pytest.approx(1.32e-6, rel=1e-12)
+
+
+def test_inverse_current_two_points():
+    # two samples, I = 1 uA at 0 V and 2 uA at 1 V, integrated between them by the trapezoid
+    # on 1/I: (1/1u + 1/2u)/2·1 V = 750 000 V/A; ichg = 1 V/750 000 = 1.33333 uA
+    assert am.inverse_current_integral_v_a([0.0, 1.0], [1e-6, 2e-6], 0.0, 1.0) == pytest.approx(
+        750000.0, rel=1e-12)
+    assert am.ichg_mean_a([0.0, 1.0], [1e-6, 2e-6], 0.0, 1.0) == pytest.approx(1.333333e-6, rel=1e-6)
+
+
+def test_inverse_current_between_samples():
+    # the same line, from 0.25 to 0.75 V: I = 1.25 and 1.75 uA at the ends (linear between the
+    # samples), trapezoid (1/1.25u + 1/1.75u)/2·0.5 V = (800 000 + 571 428.57)/4 = 342 857.14 V/A
+    assert am.inverse_current_integral_v_a([0.0, 1.0], [1e-6, 2e-6], 0.25, 0.75) == pytest.approx(
+        342857.142857, rel=1e-9)
+
+
+def test_inverse_current_falling_current():
+    # a current that falls 0.1 % over the ramp, 1.32 uA to 1.31868 uA, 0 to 0.9 V in 0.45 V
+    # steps: (1/1.32u + 2/1.31934u + 1/1.31868u)·0.45/2 V = 682 159.3 V/A: 0.05 % more time
+    v = [0.0, 0.45, 0.9]
+    i = [1.32e-6, 1.31934e-6, 1.31868e-6]
+    x = (1 / 1.32e-6 + 2 / 1.31934e-6 + 1 / 1.31868e-6) * 0.45 / 2
+    assert am.inverse_current_integral_v_a(v, i, 0.0, 0.9) == pytest.approx(x, rel=1e-12)
+    assert x == pytest.approx(682159.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("v, i, a, b, words", [
+    ([0.0, 0.5], [1e-6, 1e-6], 0.0, 0.9, "does not span"),
+    ([0.0, 1.0], [1e-6, 0.0], 0.0, 0.9, "above zero"),
+    ([1.0, 0.0], [1e-6, 1e-6], 0.0, 0.9, "must rise"),
+    ([0.0, 1.0], [1e-6, 1e-6], 0.5, 0.4, "not above its start"),
+    ([0.0, 1.0], [1e-6], 0.0, 0.9, "two sweeps of one length"),
+])
+def test_inverse_current_refuses(v, i, a, b, words):
+    with pytest.raises(am.ModelError, match=words):
+        am.inverse_current_integral_v_a(v, i, a, b)
+
+
+def test_intercept():
+    # a ramp of 0.37 mV/ns: 36.5 mV at 100 ns and 73.5 mV at 200 ns after the release;
+    # back to 0: 36.5 − 37.0 = −0.5 mV
+    assert am.intercept_v(0.0, 100e-9, 36.5e-3, 200e-9, 73.5e-3) == pytest.approx(-0.5e-3, abs=1e-12)
+    # the same with the release at 1 us
+    assert am.intercept_v(1e-6, 1.1e-6, 36.5e-3, 1.2e-6, 73.5e-3) == pytest.approx(-0.5e-3, abs=1e-12)
+    with pytest.raises(am.ModelError, match="t0 ≤ t1 < t2"):
+        am.intercept_v(0.0, 200e-9, 0.0, 100e-9, 0.0)
+
+
+def test_c_from_ramp():
+    # 1.32 uA for 2.4 us over 0.9005 V: 3.168 pC/0.9005 V = 3518.045 fF
+    assert am.c_from_ramp_f(1.32e-6, 2.4e-6, 0.9005) == pytest.approx(3518.045e-15, rel=1e-6)
+
+
+def test_charge_up_down():
+    # the source takes in 2.9 pC on the way up and 2.904 pC on the way down: (2.904 − 2.9)/2
+    # = 2 fC drawn by the node over the swing
+    assert am.charge_up_down_c(2.9e-12, 2.904e-12) == pytest.approx(2e-15, rel=1e-9)
+    with pytest.raises(am.ModelError, match="not above zero"):
+        am.charge_up_down_c(2.904e-12, 2.9e-12)
+
+
+def test_c_p_sum():
+    # bank 3546.4 fF at C(4) = 3502.76 fF: 43.64 fF, + 29.98 + 2.09 + 6 = 81.71 fF
+    assert am.c_p_f(3546.4e-15, 3502.76e-15, 29.98e-15, 2.09e-15, 6e-15) == pytest.approx(
+        81.71e-15, rel=1e-9)
+
+
 # --- area -------------------------------------------------------------------------------------------
 def test_device_area_worked(tmp_path):
     # nfet 2 x 4 (8 um²) x3, one res_high_po_0p69 of L = 10 (6.9 um²), one MIM 10 x 10 (100 um²),
