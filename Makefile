@@ -11,12 +11,15 @@
 #   make extract                 extracts both (signoff extract): build/extracted/*.spice
 #   make test                    pytest, the core's own sign-off runs (capbank, comparator:
 #                                DRC, LVS and one row each), then the whole sign-off run (CI)
-#   make model CORNER=ss_cold    the period model at one corner: each term and T beside the
-#                                transistors' T (the model bench; build/model_CORNER/)
-#   make trimproc [JOBS=5] [CACHED=1]
+#   make model CORNER=ss_cold [MODEL_CODES=4]
+#                                the period model at one corner from block runs: each term and T
+#                                beside the transistors' T (the model bench; build/model_CORNER/),
+#                                and codes 0 to 7 beside the codes bench (MODEL_CODES=4: code 4 alone)
+#   make trimproc [JOBS=5] [TEMP=27] [CACHED=1]
 #                                the tester's procedure on the model at the five locked corners:
-#                                count, code, residual (runs the model, JOBS at a time; CACHED=1
-#                                reads the runs that make model left under build/)
+#                                count, code, residual; and trimmed at TEMP (27 C) at each process
+#                                and R·C, the filter's R·C error at -40, 27 and 85 C (runs the
+#                                model, JOBS at a time; CACHED=1 reads runs left under build/)
 # CORNER is a process (tt ss ff sf fs) or a locked corner (tt ss_cold ff_hot
 # ss_cold_lowrc ff_hot_highrc); TEMP, VDD and RC default to the corner's own.
 
@@ -86,10 +89,10 @@ extract: layout
 	touch $(CORE_DONE)
 
 model: core
-	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
+	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)" $(if $(MODEL_CODES),--codes "$(MODEL_CODES)")
 
 trimproc: core
-	$(PYTHON) scripts/trimproc.py --jobs "$(JOBS)" $(if $(CACHED),--cached)
+	$(PYTHON) scripts/trimproc.py --jobs "$(JOBS)" --temp "$(TEMP)" $(if $(CACHED),--cached)
 
 # The test-mode counter as a d_cosim library, built by ngspice's own vlnggen
 # script (Verilator, no timing: the RTL has no delays; default flags, no

@@ -2,8 +2,10 @@
 oscillator's 4095, counts of 350 and 1000), the code and residual worked by hand, the refusal
 of missing figures, and each locked corner's count from the model.
 
-The last group runs make trimproc's own model runs at the five locked corners (scripts/
-trimproc.py, TRIMPROC_JOBS at a time, default 5: about three minutes on 5 free cores)."""
+The last group runs make trimproc's own model runs (scripts/trimproc.py, TRIMPROC_JOBS at a
+time, default 3, each without the whole circuit): the five locked corners and the five process
+and R·C pairs at the tester's 27 C, about three minutes on 3 free cores. Bad input (a TEMP out
+of the specification's range, an unknown corner) is refused before any run."""
 import json
 import os
 import re
@@ -112,10 +114,31 @@ def test_cached_run_without_period(tmp_path, monkeypatch):
         trimproc.cached("tt")
 
 
+# --- bad input is refused before any run -------------------------------------------------------
+@pytest.mark.parametrize("args, words", [
+    (["--temp", "90"], "TEMP=90 C lies outside the specification's -40 to 85 C"),
+    (["--temp", "warm"], "TEMP='warm' is not a number"),
+    (["--corners", "tt,ss_hot"], "unknown corner ss_hot"),
+    (["--jobs", "0"], "--jobs must be 1 or more"),
+])
+def test_trimproc_refuses(args, words):
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trimproc.py")] + args,
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 2
+    assert words in proc.stderr
+
+
+def test_make_trimproc_refuses_temp():
+    proc = subprocess.run(["make", "-s", "trimproc", "TEMP=-55"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    assert proc.returncode != 0
+    assert "TEMP=-55 C lies outside" in proc.stderr
+
+
 # --- each corner's count from the model (runs the model at the five corners) ---------------------
 @pytest.fixture(scope="module")
 def trimproc_run():
-    jobs = os.environ.get("TRIMPROC_JOBS", "5")
+    jobs = os.environ.get("TRIMPROC_JOBS", "3")
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trimproc.py"), "--jobs", jobs],
                           cwd=ROOT, capture_output=True, text=True)
     return proc
@@ -124,6 +147,14 @@ def trimproc_run():
 def test_trimproc_runs(trimproc_run):
     assert trimproc_run.returncode == 0, trimproc_run.stderr
     assert "model runs made now" in trimproc_run.stdout
+    assert "the whole circuit was not run" in trimproc_run.stdout
+
+
+def _table(out, n):
+    lines = out.splitlines()
+    start = [i for i, l in enumerate(lines) if l.startswith(f"table {n}:")]
+    assert len(start) == 1, out
+    return lines[start[0] + 2:]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -133,9 +164,34 @@ def test_corner_count_from_model(trimproc_run, corner):
         rec = json.load(f)
     count = round(4 * rec["period_model_s"] * 32e6)
     assert trim.COUNT_MIN <= count <= trim.COUNT_MAX
-    line = [l for l in trimproc_run.stdout.splitlines() if l.startswith(corner + " ")]
+    line = [l for l in _table(trimproc_run.stdout, 1) if l.startswith(corner + " ")]
     assert len(line) == 1, trimproc_run.stdout
     words = line[0].split()
-    assert int(words[3]) == count
+    assert int(words[2]) == count
     r = trim.procedure(count)
-    assert int(words[7]) == r["code"]
+    assert int(words[5]) == r["code"]
+
+
+PAIRS = {"tt": "typ", "ss": "high", "ff": "low"}
+
+
+@pytest.mark.parametrize("process, rc", [("tt", "typ"), ("ss", "high"), ("ff", "low"), ("ss", "low"),
+                                         ("ff", "high")])
+def test_tester_temperature_table(trimproc_run, process, rc):
+    # the code chosen at 27 C and 1.8 V from that run's count, and the residual at 27 C
+    # from the replica's R_u·C_u: RC/ref·(13 + code)/17 − 1
+    assert trimproc_run.returncode == 0, trimproc_run.stderr
+    with open(os.path.join(ROOT, "build", f"model_{process}_27C_1.8V_rc{rc}"
+                           if (process, rc) != ("tt", "typ") else "build/model_tt", "model.json")) as f:
+        rec = json.load(f)
+    assert float(rec["temp"]) == 27 and float(rec["vdd"]) == 1.8
+    assert rec["period_transistor_s"] is None
+    count = round(4 * rec["period_model_s"] * 32e6)
+    line = [l for l in _table(trimproc_run.stdout, 2) if l.startswith(f"{process}/{rc} ")]
+    assert len(line) == 1, trimproc_run.stdout
+    words = line[0].split()
+    assert int(words[2]) == count
+    code = trim.procedure(count)["code"]
+    assert int(words[3]) == code
+    k27 = float(words[5])
+    assert float(words[8].rstrip("%")) == pytest.approx(trim.residual_pct(k27, code), abs=0.01)
