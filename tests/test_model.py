@@ -415,3 +415,51 @@ def test_ramp_slope():
 def test_jitter_refuses_bad_input(call, words):
     with pytest.raises(am.ModelError, match=words):
         call()
+
+
+# --- the bench's reading of the top netlist's route figures (text only) ---------------------------
+def _bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "model", "bench.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_spice_number():
+    b = _bench()
+    assert b.spice_number("6f") == pytest.approx(6e-15, rel=1e-12)
+    assert b.spice_number("5meg") == pytest.approx(5e6, rel=1e-12)
+    assert b.spice_number("1.5e-15") == pytest.approx(1.5e-15, rel=1e-12)
+    assert b.spice_number("2.2pF") == pytest.approx(2.2e-12, rel=1e-12)
+    with pytest.raises(b.BenchError, match="not a SPICE value"):
+        b.spice_number("{cw}")
+
+
+def test_route_figures_of_the_top():
+    # top/appraise_rc.spice: cwa va vss 6f, cwb vb vss 6f, cwr r vss 5f, cws s vss 5f
+    r = _bench().route_figures()
+    assert r == pytest.approx({"cwa": 6e-15, "cwb": 6e-15, "cwr": 5e-15, "cws": 5e-15}, rel=1e-12)
+
+
+def test_route_figures_refused(tmp_path):
+    b = _bench()
+    p = tmp_path / "top.spice"
+    p.write_text("cwa va vss 6f\ncwb vb vss 6f\ncwr r vss 5f\n")
+    with pytest.raises(b.BenchError, match="no route capacitor cws"):
+        b.route_figures(str(p))
+    p.write_text("cwa vb vss 6f\ncwb vb vss 6f\ncwr r vss 5f\ncws s vss 5f\n")
+    with pytest.raises(b.BenchError, match="cwa is not from va to vss"):
+        b.route_figures(str(p))
+
+
+@pytest.mark.parametrize("raw, codes", [("", [4]), ("4", [4]), ("all", list(range(8))), ("0,7", [0, 4, 7])])
+def test_bench_codes(raw, codes):
+    assert _bench().parse_codes(raw) == codes
+
+
+@pytest.mark.parametrize("raw, words", [("8", "outside 0 to 7"), ("x", "give 'all'")])
+def test_bench_codes_refused(raw, words):
+    b = _bench()
+    with pytest.raises(b.BenchError, match=words):
+        b.parse_codes(raw)
