@@ -847,9 +847,11 @@ def main():
     c_jct = am.charge_up_down_c(q_up, q_dn) / vth
     (q_cmp,) = need(s2["cmpq"], ["q_cmp_c"], "the comparator's input charge run")
     c_cmp = q_cmp / vth
-    bank = {}
+    bank, phases = {}, {}
     for c in codes:
         f = s2[f"capbank_c{c}"]
+        phases[c] = need(f, ["phi_before_a_v", "phib_before_a_v", "phi_ramp_a_v", "phib_ramp_a_v",
+                             "phi_ramp_b_v", "phib_ramp_b_v"], f"the capbank run at code {c}")
         bank[c] = {}
         for s in "ab":
             t0, tx, v1, v2 = need(f, [f"t0_{s}_s", f"tx_{s}_s", f"v1_{s}_v", f"v2_{s}_v"],
@@ -934,6 +936,10 @@ def main():
     p(f"  C_jct        {c_jct * 1e15:10.3f} fF    steering cascode run (its drain's charge, VSS to vth)")
     p(f"  C_route      {routes['cwa'] * 1e15:.2f} fF (A), {routes['cwb'] * 1e15:.2f} fF (B)  "
       f"top/appraise_rc.spice's cwa, cwb, read as text")
+    ph = phases[CODE]
+    p(f"  the capbank run's phases as the latch made them (code {CODE}; the deck fails otherwise): "
+      f"phi/phib before A's ramp {ph[0]:.2f}/{ph[1]:.2f} V, during A's {ph[2]:.2f}/{ph[3]:.2f} V, "
+      f"during B's {ph[4]:.2f}/{ph[5]:.2f} V")
     for s, h in zip("ab", m["halves"]):
         S = s.upper()
         bs = b4[s]
