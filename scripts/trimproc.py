@@ -69,8 +69,10 @@ def cached(name, c=None):
     c = c or simlib.corner(name)
     path = os.path.join(simlib.ROOT, "build", f"model_{_tag(name, c)}", "model.json")
     if not os.path.isfile(path):
+        how = (f"CORNER={name}" if name in simlib.NAMED and _tag(name, c) == name else
+               f"CORNER={c['process']} TEMP={c['temp']:g} VDD={c['vdd']:g} RC={c['rc']}")
         raise simlib.DriverError(f"no model run at {name}: {path} is missing "
-                                 f"(run 'make model CORNER={name}', or make trimproc without CACHED)")
+                                 f"(run 'make model {how}', or make trimproc without CACHED)")
     with open(path) as f:
         rec = json.load(f)
     try:
