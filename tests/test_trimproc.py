@@ -172,17 +172,14 @@ def test_corner_count_from_model(trimproc_run, corner):
     assert int(words[5]) == r["code"]
 
 
-PAIRS = {"tt": "typ", "ss": "high", "ff": "low"}
-
-
 @pytest.mark.parametrize("process, rc", [("tt", "typ"), ("ss", "high"), ("ff", "low"), ("ss", "low"),
                                          ("ff", "high")])
 def test_tester_temperature_table(trimproc_run, process, rc):
     # the code chosen at 27 C and 1.8 V from that run's count, and the residual at 27 C
     # from the replica's R_u·C_u: RC/ref·(13 + code)/17 − 1
     assert trimproc_run.returncode == 0, trimproc_run.stderr
-    with open(os.path.join(ROOT, "build", f"model_{process}_27C_1.8V_rc{rc}"
-                           if (process, rc) != ("tt", "typ") else "build/model_tt", "model.json")) as f:
+    run = "model_tt" if (process, rc) == ("tt", "typ") else f"model_{process}_27C_1.8V_rc{rc}"
+    with open(os.path.join(ROOT, "build", run, "model.json")) as f:
         rec = json.load(f)
     assert float(rec["temp"]) == 27 and float(rec["vdd"]) == 1.8
     assert rec["period_transistor_s"] is None
