@@ -1,6 +1,8 @@
 appraise-rc: code bench (period at all eight codes, least and largest step)
 * The whole circuit at this corner, code 0 to 7 in turn, each transient from a set latch
 * state. Steps are (T(k+1) - T(k))/T(k); a least step of 4 % also proves monotonic.
+* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
+* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
 .param code=0
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
@@ -20,9 +22,15 @@ set num_threads=1
 * unit RC first, in a short transient from the start state (a plain op has no .ic, and
 * the latch then has no defined state): R_u = V/I of four strings of four in parallel;
 * C_u from the current that a 10 V/us ramp draws
-tran 1n 100n 0 1n
+let ir = 1
+let ic = 1
+tran 0.5n 100n 0 0.5n
 meas tran ir find i(vru) at=50n
 meas tran ic find i(vcu) at=50n
+if ir ge 0 or ic ge 0
+  echo "error: unit R or C not measured"
+  quit 1
+end
 let x = vddv/(-ir)
 set runit = $&x
 let x = -ic/1e7
@@ -36,24 +44,58 @@ set first = 1
 foreach kk 0 1 2 3 4 5 6 7
   alterparam code = $kk
   reset
-  * five periods of 36 (13 + code) unit RC each, with a margin of 30 %
-  let tstop = 5*1.3*36*(13 + $kk)*$runit*$cunit
+  * six periods (rising edges 2 to 6 at about 2T to 6T) of 36 (13 + code) unit RC
+  * each, 6.5 of them in all
+  let tstop = 6.5*36*(13 + $kk)*$runit*$cunit
   set tstopv = $&tstop
-  tran 1n $tstopv 0 1n
-  * a failed meas keeps no value here: both are preset to -1 in this run's plot
-  let t1 = -1
-  let t3 = -1
-  meas tran t1 when v(osc)=$vh rise=2
-  meas tran t3 when v(osc)=$vh rise=4
-  if t1 < 0
-    echo "error: code $kk gave fewer than two rising edges of osc"
+  tran 0.5n $tstopv 0 0.5n
+  * rising edges 2 to 6 of osc (the first period, from the set state, is skipped), each
+  * preset to -1 in this run's plot and checked. Review R10 (no false swap): the four
+  * periods agree within 0.5 % of each other and each half (osc high from a rising
+  * edge to the next falling edge, osc low from there on) lies within 5 % of half
+  * their mean; else an error and no figure.
+  let rt = vector(7)*0 - 1
+  foreach k 2 3 4 5 6
+    let tq = -1
+    meas tran tq when v(osc)=$vh rise=$k
+    if tq lt 0
+      echo "error: code $kk gave fewer than $k rising edges of osc"
+      quit 1
+    end
+    let rt[$k] = tq
+  end
+  let tk = (rt[6] - rt[2])/4
+  let pmin = tk
+  let pmax = tk
+  foreach k 2 3 4 5
+    let pk = rt[$k + 1] - rt[$k]
+    if pk lt pmin
+      let pmin = pk
+    end
+    if pk gt pmax
+      let pmax = pk
+    end
+    let tfr = rt[$k]
+    let tq = -1
+    meas tran tq when v(osc)=$vh fall=1 from=tfr
+    if tq le tfr or tq ge rt[$k + 1]
+      echo "error: code $kk: osc did not fall between its rising edge $k and the next"
+      quit 1
+    end
+    let hh = (tq - tfr)/(tk/2) - 1
+    let hl = (rt[$k + 1] - tq)/(tk/2) - 1
+    if abs(hh) gt 0.05 or abs(hl) gt 0.05
+      let x = 100*hh
+      echo "error: code $kk: the period from rising edge $k splits $&x % from T/2 (a false swap)"
+      quit 1
+    end
+  end
+  let x = 100*(pmax/pmin - 1)
+  echo "period_spread_c{$kk}_pct = $&x"
+  if x gt 0.5
+    echo "error: code $kk: the four periods differ by $&x %, more than 0.5 % (a false swap)"
     quit 1
   end
-  if t3 < 0
-    echo "error: code $kk gave fewer than four rising edges of osc"
-    quit 1
-  end
-  let tk = (t3 - t1)/2
   let x = tk*1e6
   echo "period_c{$kk}_us = $&x"
   if $first = 0

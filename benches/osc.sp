@@ -6,6 +6,8 @@ appraise-rc: oscillator bench (period, unit RC, period over unit RC, supply curr
 * Start: a set latch state (q high: A ramps, B held), both ramps at vss (review B5).
 * Unit RC is measured in the same deck on its own source: 16 independent R_u (four
 * strings of four in parallel) and one C_u, at this corner and temperature.
+* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
+* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
 .param code=4
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
@@ -27,32 +29,91 @@ set num_threads=1
 * unit RC first, in a short transient from the start state (a plain op has no .ic, and
 * the latch then has no defined state): R_u = V/I of four strings of four in parallel;
 * C_u from the current that a 10 V/us ramp draws
-tran 1n 100n 0 1n
+let ir = 1
+let ic = 1
+tran 0.5n 100n 0 0.5n
 meas tran ir find i(vru) at=50n
 meas tran ic find i(vcu) at=50n
+if ir ge 0 or ic ge 0
+  echo "error: unit R or C not measured"
+  quit 1
+end
 let x = vddv/(-ir)
 set runit = $&x
 let x = -ic/1e7
 set cunit = $&x
 echo "r_unit = $runit"
 echo "c_unit = $cunit"
-* transient long enough for seven periods, from the expected period (with 20 % margin)
-let tstop = 7*1.2*32*(13 + codev)*$runit*$cunit
+* transient to the sixth rising edge of osc (at about 6T) with a margin: 6.5 periods of
+* 36 (13 + code) unit RC, about 7 of the periods seen at the corners (T/(R_u C_u) is 563 to
+* 577 at code 4 against 36 x 17 = 612)
+let tstop = 6.5*36*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n $tstopv 0 1n
-* periods between rising edges of osc, skipping the first (start from a set state)
-meas tran t1 when v(osc)=$vh rise=2
-meas tran t5 when v(osc)=$vh rise=6
+tran 0.5n $tstopv 0 0.5n
+* periods between rising edges of osc, skipping the first (start from a set state):
+* the four from the second rising edge to the sixth. Review R10 (no false swap): the
+* four agree within 0.5 % of each other and each half (osc high from a rising edge to
+* the next falling edge, osc low from there to the next rising edge) lies within 5 %
+* of half their mean; else an error and no figure. Each measure preset and checked.
+let rt = vector(7)*0 - 1
+foreach k 2 3 4 5 6
+  let tq = -1
+  meas tran tq when v(osc)=$vh rise=$k
+  if tq lt 0
+    echo "error: osc rose fewer than $k times"
+    quit 1
+  end
+  let rt[$k] = tq
+end
+let t1 = rt[2]
+let t5 = rt[6]
+let pmean = (t5 - t1)/4
+let pmin = pmean
+let pmax = pmean
+foreach k 2 3 4 5
+  let pk = rt[$k + 1] - rt[$k]
+  if pk lt pmin
+    let pmin = pk
+  end
+  if pk gt pmax
+    let pmax = pk
+  end
+  let tfr = rt[$k]
+  let tq = -1
+  meas tran tq when v(osc)=$vh fall=1 from=tfr
+  if tq le tfr or tq ge rt[$k + 1]
+    echo "error: osc did not fall between its rising edge $k and the next"
+    quit 1
+  end
+  let hh = (tq - tfr)/(pmean/2) - 1
+  let hl = (rt[$k + 1] - tq)/(pmean/2) - 1
+  if abs(hh) gt 0.05 or abs(hl) gt 0.05
+    let x = 100*hh
+    echo "error: the period from rising edge $k splits $&x % from T/2 (a false swap)"
+    quit 1
+  end
+end
+let pspread = 100*(pmax/pmin - 1)
+echo "period_spread_pct = $&pspread"
+if pspread gt 0.5
+  echo "error: the four periods differ by $&pspread %, more than 0.5 % (a false swap)"
+  quit 1
+end
 let period = (t5 - t1)/4
 let period_us = period*1e6
 echo "period_us = $&period_us"
 let ratio = period/($runit*$cunit)
 echo "t_over_rc = $&ratio"
+let iavg = 1
 meas tran iavg avg i(vdd) from=t1 to=t5
+if iavg ge 0
+  echo "error: the supply current was not measured"
+  quit 1
+end
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
 * V_0, the start voltage of each ramp (review B3): va where phib falls (bank A's reset
@@ -66,7 +127,12 @@ foreach k 2 3 4 5
     echo "error: phib fell fewer than $k times"
     quit 1
   end
+  let vq0 = 1e9
   meas tran vq0 find v(xdut.va) at=tq
+  if vq0 gt 1e8
+    echo "error: va not found at the start of its ramp $k"
+    quit 1
+  end
   let x = vq0*1e3
   echo "va_start{$k}_mv = $&x"
   if abs(x) gt abs($v0)
@@ -78,7 +144,12 @@ foreach k 2 3 4 5
     echo "error: phi fell fewer than $k times"
     quit 1
   end
+  let vq0 = 1e9
   meas tran vq0 find v(xdut.vb) at=tq
+  if vq0 gt 1e8
+    echo "error: vb not found at the start of its ramp $k"
+    quit 1
+  end
   let x = vq0*1e3
   echo "vb_start{$k}_mv = $&x"
   if abs(x) gt abs($v0)

@@ -18,6 +18,8 @@ appraise-rc: test mode, the whole circuit with the counter in d_cosim
 * it. The counter's own supply vddd/vssd is not modelled: its logic is ideal
 * (d_cosim), its current is reported by the OpenROAD flow.
 
+* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
+* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
 .param code=4
 * trim bits at logic levels: bit k = floor(code/2^k) mod 2
 .param bit0 = {floor(code/1) - 2*floor(code/2)}
@@ -71,7 +73,7 @@ aadone [d_done] [done] tm_dac_slow
 .model tm_dac_slow dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40n t_fall=40n
 
 * gear integration: cells/units.spice sets it for every run
-.tran 1n {tstop} 0 1n
+.tran 0.5n {tstop} 0 0.5n
 
 .control
 set num_threads=1
@@ -135,6 +137,51 @@ if ok gt 0
   if t1 lt 0
     echo "testmode: fewer than five osc rising edges before sdo_valid"
     let ok = 0
+  end
+end
+
+* Review R10 (no false swap): the four counted periods agree within 0.5 % of each
+* other and each half (osc high from a rising edge to the next falling edge, osc low
+* from there on) lies within 5 % of half their mean; else an error and no figure (a
+* false swap moves the count and this waveform reference together).
+if ok gt 0
+  let rt = vector(5)
+  let rt[0] = t1
+  let rt[1] = t2
+  let rt[2] = t3
+  let rt[3] = t4
+  let rt[4] = t5
+  let tm = (t5 - t1)/4
+  let pmin = tm
+  let pmax = tm
+  foreach k 0 1 2 3
+    let pk = rt[$k + 1] - rt[$k]
+    if pk lt pmin
+      let pmin = pk
+    end
+    if pk gt pmax
+      let pmax = pk
+    end
+    let tfr = rt[$k]
+    let tq = -1
+    meas tran tq when v(osc)=$&vh fall=1 from=tfr
+    if tq le tfr or tq ge rt[$k + 1]
+      echo "error: osc did not fall within counted period $k"
+      quit 1
+    end
+    let hh = (tq - tfr)/(tm/2) - 1
+    let hl = (rt[$k + 1] - tq)/(tm/2) - 1
+    if abs(hh) gt 0.05 or abs(hl) gt 0.05
+      let x = 100*hh
+      echo "error: counted period $k splits $&x % from T/2 (a false swap)"
+      quit 1
+    end
+  end
+  let x = 100*(pmax/pmin - 1)
+  echo "period_spread_pct = $&x"
+  if x gt 0.5
+    echo "error: the four counted periods differ by $&x %, more than 0.5 % (a false swap)"
+    quit 1
   end
 end
 
