@@ -22,16 +22,19 @@ def main():
                 for k in simlib.CODES}
         results = {k: f.result() for k, f in runs.items()}
     print(f"corner {c['process']}, {c['vdd']:g} V, {c['temp']:g} C, RC {c['rc']}")
-    print("code  period_us  T/(R_u*C_u)  step_pct")
+    print("code  period_us  T/(R_u*C_u)  step_pct  spread_pct")
     prev = None
     for k in simlib.CODES:
         fig, sources, folder = results[k]
-        if "period_us" not in fig:
-            raise simlib.DriverError(f"code {k}: the osc bench printed no period (log: {folder}/run.log)")
-        step = "" if prev is None else f"{100 * (fig['period_us'] / prev - 1):8.2f}"
-        print(f"{k:4d}  {fig['period_us']:9.4f}  {fig['t_over_rc']:11.2f}  {step}")
+        for key in ("period_us", "t_over_rc", "period_spread_pct"):
+            if key not in fig:
+                raise simlib.DriverError(f"code {k}: the osc bench printed no {key} (log: {folder}/run.log)")
+        step = " " * 8 if prev is None else f"{100 * (fig['period_us'] / prev - 1):8.2f}"
+        print(f"{k:4d}  {fig['period_us']:9.4f}  {fig['t_over_rc']:11.2f}  {step}  {fig['period_spread_pct']:10.4f}")
         prev = fig["period_us"]
     print(f"from the {simlib.source_note(results[0][1])}")
+    print("spread_pct: the four periods averaged at each code agree within it (at most 0.5 %, each"
+          " half within 5 % of T/2, or the osc bench stops: no false swap)")
 
 
 if __name__ == "__main__":

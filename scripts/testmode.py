@@ -20,13 +20,15 @@ def main():
     if not os.path.isfile(lib):
         raise simlib.DriverError(f"{lib} is missing: run 'make cosim'")
     fig, sources, folder = simlib.run("testmode", c, {"code": k}, tag=f"testmode_{a.corner}_{k}")
-    for key in ("count", "count_ideal", "count_err"):
+    for key in ("count", "count_ideal", "count_err", "period_spread_pct"):
         if key not in fig:
             raise simlib.DriverError(f"the testmode bench printed no {key} (log: {folder}/run.log)")
     print(f"corner {c['process']}, {c['vdd']:g} V, {c['temp']:g} C, RC {c['rc']}, code {k}")
     print(f"count shifted out          {fig['count']:.0f}")
     print(f"32 MHz x four periods      {fig['count_ideal']:.2f}   (from the osc waveform)")
     print(f"difference                 {fig['count_err']:.2f} counts")
+    print(f"four counted periods agree {fig['period_spread_pct']:.4f} %   (at most 0.5 %, each half"
+          f" within 5 % of T/2: no false swap)")
     print(f"analog part from the {simlib.source_note(sources)}; counter: RTL in d_cosim")
 
 
