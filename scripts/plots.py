@@ -98,11 +98,12 @@ def plot_codes(run_dir, run_name, out):
 
 
 def plot_startup(run_dir, run_name, out):
-    worst, corner = -1.0, None
+    worst, corner, figs = -1.0, None, None
     for c in CORNERS:
-        t = need(figures(run_dir, "startup", c), "t_start_us", f"startup at {c}")
+        fc = figures(run_dir, "startup", c)
+        t = need(fc, "t_start_us", f"startup at {c}")
         if t > worst:
-            worst, corner = t, c
+            worst, corner, figs = t, c, fc
     path = os.path.join(run_dir, "startup", corner, "startup_osc.txt")
     if not os.path.isfile(path):
         raise PlotError(f"the run left no {path}")
@@ -121,18 +122,29 @@ def plot_startup(run_dir, run_name, out):
                 v[k].append(nums[2 * k + 1])
     if not t:
         raise PlotError(f"{path} holds no data")
-    labels = ["start 1: latch leaning to q high (bank A ramps first)",
-              "start 2: latch leaning to q low (bank B first)",
-              "start 3: both banks charged to 0.95 VDD (s = r = 1 at power-up)"]
+    # what each start did, from the bench's own figures (review R9): which bank ramped
+    # first once the start state was set, and the start's time
+    how = ["start 1: latch set once the comparators are up",
+           "start 2: latch cleared once the comparators are up",
+           "start 3: both banks held near VDD until the comparators are up (s = r = 1)"]
+    labels = []
+    for k in range(3):
+        first = need(figs, f"start{k + 1}_first", f"startup at {corner}")
+        if first not in (0.0, 1.0):
+            raise PlotError(f"startup at {corner}: start{k + 1}_first = {first:g} is neither 0 nor 1")
+        ts = need(figs, f"t_start{k + 1}_us", f"startup at {corner}")
+        labels.append(f"{how[k]}: bank {'A' if first == 1.0 else 'B'} ramped first; "
+                      f"within 2 % at {ts:.2f} us")
     fig, axes = plt.subplots(3, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     for k, ax in enumerate(axes):
         ax.plot(t, v[k], lw=0.6, color="tab:blue")
         ax.set_ylabel("osc (V)", fontsize=7)
-        ax.text(0.01, 0.8, labels[k], transform=ax.transAxes, fontsize=7)
+        ax.text(0.01, 0.8, labels[k], transform=ax.transAxes, fontsize=6)
         ax.tick_params(labelsize=7)
     axes[-1].set_xlabel("time from the start of the 1 us supply ramp (us)")
-    axes[0].set_title(f"Start-up at {corner}, the slowest corner (first good period by "
-                      f"{worst:.2f} us; limit 20 us)", fontsize=9)
+    good = need(figs, "t_good_us", f"startup at {corner}")
+    axes[0].set_title(f"Start-up at {corner}, the slowest corner: within 2 % by {worst:.2f} us "
+                      f"(limit 20 us); five periods within 0.1 % by {good:.2f} us", fontsize=8)
     axes[-1].set_xlim(0, 40)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     note(fig, run_name)
