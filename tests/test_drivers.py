@@ -119,3 +119,86 @@ def test_cli_refuses(script, args, words):
     assert p.returncode == 2
     assert words in p.stderr
     assert not os.path.exists(os.path.join(ROOT, "build", "sim", "sim_nokit_4"))
+
+
+# --- the start-up bench's post-processing (review R9, R10) ----------------------------
+# Synthetic waveforms in the files that benches/startup.sp writes: a clean run gives every
+# figure; starts 1 and 2 beginning alike, a comparator that lets go only after the forcing
+# window, or a false swap among the settled periods each give an "error:" line, no
+# t_start_us and a non-zero exit.
+
+POST = os.path.join(ROOT, "benches", "startup_post.py")
+VDD = 1.8
+
+
+def _square(t, t0, period, glitch=None):
+    """osc: low until t0, then high for the first half of each period from t0."""
+    out = []
+    for x in t:
+        v = VDD if x >= t0 and ((x - t0) % period) < period / 2 else 0.0
+        if glitch and glitch[0] <= x < glitch[1]:
+            v = VDD - v
+        out.append(v)
+    return out
+
+
+def _write(path, t, cols):
+    with open(path, "w") as f:
+        for i, x in enumerate(t):
+            f.write(" ".join(f"{x:.6e} {c[i]:.6e}" for c in cols) + "\n")
+
+
+def _startup_run(folder, firsts=(1, 0, 1), release=1.3e-6, glitch=None):
+    step = 5e-9
+    t = [k * step for k in range(int(60e-6 / step))]
+    tset, tpulse = 1e-6, 1e-6
+    (folder / "startup_set.txt").write_text(f"{tset:e} {tpulse:e}\n")
+    oscs = [_square(t, 2e-6 + n * 0.3e-6, 5e-6, glitch if n == 1 else None) for n in range(3)]
+    _write(folder / "startup_osc.txt", t, oscs)
+    since = [release, release, tset + tpulse]
+    ramps = []
+    for n in range(3):
+        up = [0.36e6 * max(0.0, x - since[n]) for x in t]
+        zero = [0.0] * len(t)
+        ramps += [up, zero] if firsts[n] else [zero, up]
+    _write(folder / "startup_ramps.txt", t, ramps)
+    # s and r follow the supply until the comparators let go at `release`
+    sr = [[VDD if x < release else 0.0 for x in t] for _ in range(6)]
+    _write(folder / "startup_sr.txt", t, sr)
+
+
+def _post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, POST], capture_output=True, text=True, env=env)
+
+
+def test_startup_post_clean(tmp_path):
+    _startup_run(tmp_path)
+    p = _post(tmp_path)
+    assert p.returncode == 0, p.stdout
+    assert "start1_first = 1" in p.stdout and "start2_first = 0" in p.stdout
+    assert "t_start_us = " in p.stdout and "t_good_us = " in p.stdout
+    assert "error" not in p.stdout
+
+
+@pytest.mark.parametrize("kw, words", [
+    ({"firsts": (0, 0, 1)}, "starts 1 and 2 both begin with bank B"),
+    ({"firsts": (1, 1, 1)}, "starts 1 and 2 both begin with bank A"),
+    ({"firsts": (0, 1, 1)}, "against the states forced"),
+    ({"release": 1.99e-6}, "after the forcing window"),
+    ({"glitch": (50.0e-6, 50.04e-6)}, "the last five periods differ by"),
+    ({"glitch": (49.801e-6, 50.2e-6)}, "from T/2 (a false swap)"),
+])
+def test_startup_post_fails(tmp_path, kw, words):
+    _startup_run(tmp_path, **kw)
+    p = _post(tmp_path)
+    assert p.returncode != 0
+    assert words in p.stdout
+    assert "t_start_us" not in p.stdout and "t_good_us" not in p.stdout
+
+
+def test_startup_post_missing_file(tmp_path):
+    _startup_run(tmp_path)
+    os.remove(tmp_path / "startup_sr.txt")
+    p = _post(tmp_path)
+    assert p.returncode != 0 and "error: the deck wrote no startup_sr.txt" in p.stdout
