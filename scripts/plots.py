@@ -126,7 +126,7 @@ def plot_startup(run_dir, run_name, out):
     # first once the start state was set, and the start's time
     how = ["start 1: latch set once the comparators are up",
            "start 2: latch cleared once the comparators are up",
-           "start 3: both banks held near VDD until the comparators are up (s = r = 1)"]
+           "start 3: both banks held near VDD as the comparators come up (s = r = 1)"]
     labels = []
     for k in range(3):
         first = need(figs, f"start{k + 1}_first", f"startup at {corner}")
@@ -135,7 +135,7 @@ def plot_startup(run_dir, run_name, out):
         ts = need(figs, f"t_start{k + 1}_us", f"startup at {corner}")
         labels.append(f"{how[k]}: bank {'A' if first == 1.0 else 'B'} ramped first; "
                       f"within 2 % at {ts:.2f} us")
-    fig, axes = plt.subplots(3, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    fig, axes = plt.subplots(3, 1, figsize=(6, 4.4), dpi=100, sharex=True)
     for k, ax in enumerate(axes):
         ax.plot(t, v[k], lw=0.6, color="tab:blue")
         ax.set_ylabel("osc (V)", fontsize=7)
@@ -144,7 +144,8 @@ def plot_startup(run_dir, run_name, out):
     axes[-1].set_xlabel("time from the start of the 1 us supply ramp (us)")
     good = need(figs, "t_good_us", f"startup at {corner}")
     axes[0].set_title(f"Start-up at {corner}, the slowest corner: within 2 % by {worst:.2f} us "
-                      f"(limit 20 us); five periods within 0.1 % by {good:.2f} us", fontsize=8)
+                      f"(limit 20 us);\nfive periods within 0.1 % by {good:.2f} us "
+                      f"(architecture's budget 15 us)", fontsize=8)
     axes[-1].set_xlim(0, 40)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     note(fig, run_name)
