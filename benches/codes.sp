@@ -75,6 +75,14 @@ foreach kk 0 1 2 3 4 5 6 7
     if pk gt pmax
       let pmax = pk
     end
+  end
+  let x = 100*(pmax/pmin - 1)
+  echo "period_spread_c{$kk}_pct = $&x"
+  if x gt 0.5
+    echo "error: code $kk: the four periods differ by $&x %, more than 0.5 % (a false swap)"
+    quit 1
+  end
+  foreach k 2 3 4 5
     let tfr = rt[$k]
     let tq = -1
     meas tran tq when v(osc)=$vh fall=1 from=tfr
@@ -89,12 +97,6 @@ foreach kk 0 1 2 3 4 5 6 7
       echo "error: code $kk: the period from rising edge $k splits $&x % from T/2 (a false swap)"
       quit 1
     end
-  end
-  let x = 100*(pmax/pmin - 1)
-  echo "period_spread_c{$kk}_pct = $&x"
-  if x gt 0.5
-    echo "error: code $kk: the four periods differ by $&x %, more than 0.5 % (a false swap)"
-    quit 1
   end
   let x = tk*1e6
   echo "period_c{$kk}_us = $&x"

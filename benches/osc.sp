@@ -82,6 +82,14 @@ foreach k 2 3 4 5
   if pk gt pmax
     let pmax = pk
   end
+end
+let pspread = 100*(pmax/pmin - 1)
+echo "period_spread_pct = $&pspread"
+if pspread gt 0.5
+  echo "error: the four periods differ by $&pspread %, more than 0.5 % (a false swap)"
+  quit 1
+end
+foreach k 2 3 4 5
   let tfr = rt[$k]
   let tq = -1
   meas tran tq when v(osc)=$vh fall=1 from=tfr
@@ -96,12 +104,6 @@ foreach k 2 3 4 5
     echo "error: the period from rising edge $k splits $&x % from T/2 (a false swap)"
     quit 1
   end
-end
-let pspread = 100*(pmax/pmin - 1)
-echo "period_spread_pct = $&pspread"
-if pspread gt 0.5
-  echo "error: the four periods differ by $&pspread %, more than 0.5 % (a false swap)"
-  quit 1
 end
 let period = (t5 - t1)/4
 let period_us = period*1e6

@@ -81,6 +81,18 @@ foreach vsup 1.62 1.98
     if pk gt pmax
       let pmax = pk
     end
+  end
+  let x = 100*(pmax/pmin - 1)
+  if $tlov < 0
+    echo "period_spread_162_pct = $&x"
+  else
+    echo "period_spread_198_pct = $&x"
+  end
+  if x gt 0.5
+    echo "error: at $vsup V the four periods differ by $&x %, more than 0.5 % (a false swap)"
+    quit 1
+  end
+  foreach k 2 3 4 5
     let tfr = rt[$k]
     let tq = -1
     meas tran tq when v(osc)=$&vh fall=1 from=tfr
@@ -95,16 +107,6 @@ foreach vsup 1.62 1.98
       echo "error: at $vsup V the period from rising edge $k splits $&x % from T/2 (a false swap)"
       quit 1
     end
-  end
-  let x = 100*(pmax/pmin - 1)
-  if $tlov < 0
-    echo "period_spread_162_pct = $&x"
-  else
-    echo "period_spread_198_pct = $&x"
-  end
-  if x gt 0.5
-    echo "error: at $vsup V the four periods differ by $&x %, more than 0.5 % (a false swap)"
-    quit 1
   end
   let x = tk*1e6
   if $tlov < 0

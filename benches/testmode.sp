@@ -162,6 +162,14 @@ if ok gt 0
     if pk gt pmax
       let pmax = pk
     end
+  end
+  let x = 100*(pmax/pmin - 1)
+  echo "period_spread_pct = $&x"
+  if x gt 0.5
+    echo "error: the four counted periods differ by $&x %, more than 0.5 % (a false swap)"
+    quit 1
+  end
+  foreach k 0 1 2 3
     let tfr = rt[$k]
     let tq = -1
     meas tran tq when v(osc)=$&vh fall=1 from=tfr
@@ -176,12 +184,6 @@ if ok gt 0
       echo "error: counted period $k splits $&x % from T/2 (a false swap)"
       quit 1
     end
-  end
-  let x = 100*(pmax/pmin - 1)
-  echo "period_spread_pct = $&x"
-  if x gt 0.5
-    echo "error: the four counted periods differ by $&x %, more than 0.5 % (a false swap)"
-    quit 1
   end
 end
 
