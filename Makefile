@@ -9,8 +9,9 @@
 #   make signoff                 the whole sign-off run (signoff run)
 #   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
 #   make extract                 extracts both (signoff extract): build/extracted/*.spice
-#   make test                    pytest, the core's own sign-off runs (capbank, comparator:
-#                                DRC, LVS and one row each), then the whole sign-off run (CI)
+#   make test                    pytest and the core's own sign-off runs (capbank, comparator:
+#                                DRC, LVS and one row each) beside the whole sign-off run (CI;
+#                                scripts/run_tests.sh)
 #   make model CORNER=ss_cold [MODEL_CODES=4]
 #                                the period model at one corner from block runs: each term and T
 #                                beside the transistors' T (the model bench; build/model_CORNER/),
@@ -84,10 +85,7 @@ signoff: cosim layout pydeps
 	signoff run signoff/appraise_rc.toml
 
 test: cosim core pydeps
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/capbank.toml
-	signoff run signoff/comparator.toml
-	signoff run signoff/appraise_rc.toml
+	PYTHON="$(PYTHON)" bash scripts/run_tests.sh
 
 # The core's cells from layout/core.py (klayout.db); the GDS is never committed.
 layout:
