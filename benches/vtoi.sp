@@ -77,11 +77,16 @@ set vddv = $&x
 * mirror (ma, mb) and its input cascode, the steering cascode on va, the follower.
 set worst = 10
 set wname = none
+set side = bottom
 foreach lev 0 $vtop
   alter vva dc = $lev
   op
+  set lw = 10
   foreach d xv.xota.xmt xv.xota.xm1 xv.xota.xm2 xv.xma xv.xmb xv.xci xv.xca
     let x = abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if x < $lw
+      set lw = $&x
+    end
     if x < $worst
       set worst = $&x
       set wname = "$d at va = $lev V"
@@ -89,6 +94,9 @@ foreach lev 0 $vtop
   end
   foreach d xv.xota.xml1 xv.xota.xml2
     let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+    if x < $lw
+      set lw = $&x
+    end
     if x < $worst
       set worst = $&x
       set wname = "$d at va = $lev V"
@@ -96,11 +104,18 @@ foreach lev 0 $vtop
   end
   foreach d xv.xota.xmc1 xv.xota.xmc2 xv.xmf
     let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if x < $lw
+      set lw = $&x
+    end
     if x < $worst
       set worst = $&x
       set wname = "$d at va = $lev V"
     end
   end
+  echo "least_margin_{$side}_v = $lw"
+  let x = abs(@m.xv.xci.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "xci_margin_{$side}_v = $&x"
+  set side = top
 end
 echo "least_vds_minus_vdsat_v = $worst"
 echo "least_margin_device: $wname"
