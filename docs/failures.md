@@ -421,8 +421,9 @@ on the routed block, 2026-12-22):
   0.101 ns, DRC 0 (router).
 - clkbuf_2 only, sink clusters of up to 30, no dummy load, no latency balancing across the
   gate (CTS_ARGS): 32.96 uA (clock 17.4 uW, flops 34.7 uW), setup 6.00 ns, hold 0.103 ns,
-  DRC 0 (router). Kept in flow/config.mk. The 25 flops' own 34.7 uW (19.3 uA) is the floor
-  of this RTL in sky130_fd_sc_hd__dfrtp_1.
+  DRC 0 (router). Kept in flow/config.mk then. The 25 flops' own 34.7 uW (19.3 uA) was the
+  floor of that RTL, with every flop on one gated clock; review R11 (below) splits the flops
+  over three gates, and while counting they now draw 17.7 uW.
 
 ## Model and trim procedure (issue 6, sections 1 and 2)
 
@@ -469,3 +470,107 @@ failures of the bench on the way, both runs that stopped (no figure was taken fr
   against the pair's 2.23 mV, comparator cell notes), the OTA's loads, the mirror and the
   bias. jitter_model_pct 0.0395 % at tt against the jitter bench's 0.040 % (extracted core,
   tt, 2026-12-22), from that bench's per-crossing noise voltages taken as named inputs.
+
+
+## The predicting model, benches that prove, the counter's current (review R8 to R15)
+
+### model: model_match could not fail (review R8)
+The model bench took ichg = Q/t_ramp, C_p = Q/swing − C(4) and V_0 from the same whole-circuit
+run that it was compared with, so it replayed the transistors' own ramps (0.055 % at tt, `make
+model CORNER=tt`, 2026-12-23, before the change). Fix: every input from block runs at the
+corner (model/bench.py: the unit-RC replica; vtoi with the bias cell, DC sweeps of the held
+ramp pin in each phase, for ichg; the extracted capbank with the latch for C_bank(code) and
+V_0; the comparator's input charge; the steering cascode's drain alone; the top netlist's route
+capacitors read as text; the comparators with the bias cell and the latch on ideal ramps of the
+predicted slope for t_d, and a slow ramp for V_os); the whole circuit is run only for the
+transistors' T. With 5 MOhm from va and from vb to vss in the top netlist alone
+(tests/faults/top_leak.patch, a deliberate test bug applied to a copy), the transistors' T rose
+7.41 % (5.01562 to 5.38736 us) and the model's did not move (5.010523 us both;
+tests/test_model_leak.py, 125 s, 2026-12-23). model_match on the predicting model, `signoff sim
+signoff/appraise_rc.toml model` at the five locked corners, 2026-12-23: tt 0.102 %, ss_cold
+0.099 %, ff_hot 0.184 %, ss_cold_lowrc 0.110 %, ff_hot_highrc 0.154 %, the model short of the
+transistors at every corner.
+
+### model: V_0 from the first ramp after the operating point
+The capbank block's first cut measured bank A's ramp 350 ns after its first reset: V_0 of A
++0.474 mV against B's −0.553 mV, A's line curving (its intercept drifted +0.6 mV over 100 ns),
+T_model 5.00612 us, 0.19 % short of the transistors (tt, the bench run by hand, 2026-12-23).
+Cause: the off bits' floating bottom plates settle over microseconds after the operating point
+(A held in reset 2 us or 5 us first gave −0.37 or −0.84 mV). Fix: set and reset pulses on the
+latch drive three ramps of each bank and the third is measured, as in the running oscillator:
+V_0 of A −0.525 mV, B −0.550 mV, T_model 5.01052 us (0.10 % short).
+
+### model: ichg from DC sweeps, against the swap's dynamics (a note, kept)
+The model's ichg is the DC sweep's: it meets the row at every corner. A vtoi-block transient at
+tt (ideal 3.58 and 3.60 pF loads, ideal phases overlapping 1.4 ns, switch resets; a deck by
+hand, not kept) gave a mean ramp current 0.060 % below the DC figure (1.31905 against 1.31984
+uA): the swap's recovery (review R3), most of the model's 0.10 % at tt. The rest is likely the
+threshold tap, which the comparators' charge leaves about 0.6 mV above VDD/2 at the crossing
+(read once from an old whole-circuit run for this diagnosis only; no model input).
+
+### startup: starts 1 and 2 were one waveform (review R9)
+An .ic on the latch under uic at 0 V supply sets nothing: starts 1 and 2 came up B first, edge
+for edge. First fix tried: a 50 ns pulse on the latch's s (start 1) or r (start 2) at 1.0 us;
+both starts still began with B (tt and ss_cold, 2026-12-23). Cause: until the bias is up both
+comparators' outputs follow the supply (s = r = 1 until 1.13 us at tt, 1.31 us at ss_cold), and
+the dominant reset holds q low whatever s is. Fix: a 100 Ohm switch from the copy's own supply
+forces s (start 1), r (start 2) or both ramp nodes (start 3) from 1 to 2 us, across the
+comparators' release, and the post script checks that the release falls inside that window,
+prints which bank ramps first and fails when starts 1 and 2 begin alike. Starts 1 and 2 now
+begin with A and B at all five locked corners (startup bench, signoff sim, 2026-12-23).
+
+### Whole-circuit benches: the step and the period checks (review R10)
+osc at tt, three steps (signoff sim, 2026-12-23): 1 ns 5.01557 us, ramp_lag_a 2.90 ns, va_start
+−0.340 mV, c_other 84.65 fF, 47.8 s; 0.5 ns 5.01562 us, 1.07 ns, −0.591 mV, 83.28 fF, 87.5 s;
+0.25 ns 5.01661 us, 1.42 ns, −0.600 mV, 83.41 fF, 176.8 s. 1 ns is not equal to the finer steps
+in the ramp's start and charge, so every whole-circuit bench (osc, codes, psrr, startup,
+testmode) steps at 0.5 ns, and each checks that its four periods agree within 0.5 % and that each
+half lies within 5 % of T/2, else it stops with an error and no figure (the false swap is
+planted by tests/faults/osc_false_swap.patch, a fault of the configuration). The
+specification's example `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4` at 0.5 ns: 4.8078 us,
+spread 0.0094 %, 75 s; at 1 ns with the new checks it also ran clean (4.80714 us): the osc deck
+did not repeat the model bench's false swap there. A false start on the way: psrr's "no such
+vector i(vru)", its `save v(osc)` placed before the unit-RC transient; moved after it.
+
+### counter flow: three clock gates still drew 23.6 uA, the clock buffers 12.5 uW of it (review R11)
+With the flops split over three integrated gates (u_cg_run: busy, the osc synchroniser and
+count[2:0]; u_cg_hi: count[11:3] on a carry, an osc rise or the shift; u_cg_ctl: aux and the
+phase bits on an osc rise, the shift or 4095), only 10 flops see every clk_ref edge while
+counting. The routed block drew 23.58 uA (42.45 uW: flops 18.4, clock 16.6, logic 7.4 uW; tt,
+1.80 V, osc 200 kHz; flow/run_flow.sh by hand, 2026-12-23). Cause: the tree builder gives
+every clock net a root and two leaf clkbuf_2, even nets of 6 to 9 sinks within 40 um: 12
+buffers, 12.5 uW. No CTS option tried changed that (-wire_unit, -distance_between_buffers,
+-sink_clustering_levels 0 or 1, -num_static_layers 0), and set_dont_touch on the clock nets
+stops CTS (ODB-0372). Fix: flow/cts_post.tcl (POST_CTS_TCL) keeps clk_ref's root and removes
+the other 11 clock buffers, then repairs timing again: 19.81 uA by the power engine's own
+propagation, setup 5.82 ns, hold 0.127 ns, DRC 0.
+
+### counter report: the power engine counts a gate's enable toggles as clock edges
+OpenSTA in OpenROAD 26Q2 propagates a gated clock as the AND of clock and enable: clk_ref's
+transitions times the enable's duty plus the enable's transitions times 0.5, which gave
+u_cg_hi 12.6 M transitions/s instead of 8.4 M (counter_flow, 2026-12-23). The integrated gate
+latches its enable and passes only whole clk_ref pulses. Fix: flow/report.tcl annotates each
+gated clock with clk_ref's transitions times the enable's duty, checks that the annotation
+took, and prints both figures, 19.23 uA (judged, row counter_counting_current) and 19.81 uA
+(the engine's); it also sets each enable's duty at the gate's GATE pin (propagated,
+osc_s2 & ~osc_s3 would count as a quarter of the cycles, not one in 160). Both are under the
+architecture's 20 uA, by 4 % and 1 %.
+
+### vtoi: the input cascode out of saturation at ff (review R14, found, not yet redesigned)
+Once the vtoi bench's margins took in the mirror's input cascode xci and both ends of the
+ramp's range (review R14), xci's VDS − Vdsat came out −37 mV at ff_hot and +3.5 mV at
+ff_hot_highrc (vtoi bench, signoff sim, 2026-12-23), against the architecture's 50 mV; 100 mV
+at tt, 406 mV at ss_cold. Cause: xci's VSD is the mirror's VSG less the output side's VSD
+(I3·Rc, 0.24 V at ff_hot_highrc), and the LVT mirror's VSG is smallest at ff, 85 C. Its effect
+is inside the rows: ichg's compliance 0.12 % (ff_hot) and 0.20 % (ff_hot_highrc) against 0.3 %,
+and ichg's share of T −0.56 and −0.61 % at those corners against about 0 at tt (model bench's
+error budget). Not redesigned in this round (it moves every figure that the model reads);
+pending as vtoi-margins.
+
+### make on a Python without the packages (review R13)
+`make trimproc` on a fresh clone stopped with "No module named 'scipy'" unless .ci/run had run
+first. Fix: every make target that runs Python first checks that $(PYTHON) imports the packages
+of requirements.txt and installs them with pip where it does not (a new venv: 14 s, 2026-12-23);
+where pip cannot (Debian's own python3, an externally managed environment), make stops and
+names the command that installs them and the venv that avoids the refusal
+(tests/test_pydeps.py runs the refusing branch on a venv without pip).
