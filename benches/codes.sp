@@ -44,18 +44,18 @@ set first = 1
 foreach kk 0 1 2 3 4 5 6 7
   alterparam code = $kk
   reset
-  * six periods (rising edges 2 to 6 at about 2T to 6T) of 36 (13 + code) unit RC
-  * each, 6.5 of them in all
-  let tstop = 6.5*36*(13 + $kk)*$runit*$cunit
+  * rising edges 1 to 5 come at about T to 5T (T at most 34 (13 + code) unit RC, at
+  * ss_cold_lowrc): 5.6 times 36 (13 + code) unit RC, about 5.9 T at the longest
+  let tstop = 5.6*36*(13 + $kk)*$runit*$cunit
   set tstopv = $&tstop
   tran 0.5n $tstopv 0 0.5n
-  * rising edges 2 to 6 of osc (the first period, from the set state, is skipped), each
+  * rising edges 1 to 5 of osc (the first period, from the set state, is skipped), each
   * preset to -1 in this run's plot and checked. Review R10 (no false swap): the four
   * periods agree within 0.5 % of each other and each half (osc high from a rising
   * edge to the next falling edge, osc low from there on) lies within 5 % of half
   * their mean; else an error and no figure.
   let rt = vector(7)*0 - 1
-  foreach k 2 3 4 5 6
+  foreach k 1 2 3 4 5
     let tq = -1
     meas tran tq when v(osc)=$vh rise=$k
     if tq lt 0
@@ -64,10 +64,10 @@ foreach kk 0 1 2 3 4 5 6 7
     end
     let rt[$k] = tq
   end
-  let tk = (rt[6] - rt[2])/4
+  let tk = (rt[5] - rt[1])/4
   let pmin = tk
   let pmax = tk
-  foreach k 2 3 4 5
+  foreach k 1 2 3 4
     let pk = rt[$k + 1] - rt[$k]
     if pk lt pmin
       let pmin = pk
@@ -82,7 +82,7 @@ foreach kk 0 1 2 3 4 5 6 7
     echo "error: code $kk: the four periods differ by $&x %, more than 0.5 % (a false swap)"
     quit 1
   end
-  foreach k 2 3 4 5
+  foreach k 1 2 3 4
     let tfr = rt[$k]
     let tq = -1
     meas tran tq when v(osc)=$vh fall=1 from=tfr

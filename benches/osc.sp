@@ -44,23 +44,23 @@ let x = -ic/1e7
 set cunit = $&x
 echo "r_unit = $runit"
 echo "c_unit = $cunit"
-* transient to the sixth rising edge of osc (at about 6T) with a margin: 6.5 periods of
-* 36 (13 + code) unit RC, about 7 of the periods seen at the corners (T/(R_u C_u) is 563 to
-* 577 at code 4 against 36 x 17 = 612)
-let tstop = 6.5*36*(13 + codev)*$runit*$cunit
+* transient to the fifth rising edge of osc (at about 5T) with a margin: 5.6 times
+* 36 (13 + code) unit RC, 5.9 to 6.1 of the periods seen at the corners (T/(R_u C_u) is
+* 563 to 577 at code 4 against 36 x 17 = 612)
+let tstop = 5.6*36*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.5n $tstopv 0 0.5n
-* periods between rising edges of osc, skipping the first (start from a set state):
-* the four from the second rising edge to the sixth. Review R10 (no false swap): the
+* periods between rising edges of osc, skipping the first (start from a set state, up to
+* the first rising edge): the four from the first rising edge to the fifth. Review R10 (no false swap): the
 * four agree within 0.5 % of each other and each half (osc high from a rising edge to
 * the next falling edge, osc low from there to the next rising edge) lies within 5 %
 * of half their mean; else an error and no figure. Each measure preset and checked.
 let rt = vector(7)*0 - 1
-foreach k 2 3 4 5 6
+foreach k 1 2 3 4 5
   let tq = -1
   meas tran tq when v(osc)=$vh rise=$k
   if tq lt 0
@@ -69,12 +69,12 @@ foreach k 2 3 4 5 6
   end
   let rt[$k] = tq
 end
-let t1 = rt[2]
-let t5 = rt[6]
+let t1 = rt[1]
+let t5 = rt[5]
 let pmean = (t5 - t1)/4
 let pmin = pmean
 let pmax = pmean
-foreach k 2 3 4 5
+foreach k 1 2 3 4
   let pk = rt[$k + 1] - rt[$k]
   if pk lt pmin
     let pmin = pk
@@ -89,7 +89,7 @@ if pspread gt 0.5
   echo "error: the four periods differ by $&pspread %, more than 0.5 % (a false swap)"
   quit 1
 end
-foreach k 2 3 4 5
+foreach k 1 2 3 4
   let tfr = rt[$k]
   let tq = -1
   meas tran tq when v(osc)=$vh fall=1 from=tfr
