@@ -7,8 +7,13 @@ res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
 trim centres its passband. It draws 10.2 uA from vdd at tt (the run of the results table below).
 
-    T = 2·[C(code)·vth/ichg + t_d],  C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
-      = 32·(13 + code)·R_u·C_u + 2·t_d                      (VDD cancels)
+    T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
+    C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
+      ≈ 32·(13 + code)·R_u·C_u·(1 + C_p/C(code)) + 2·t_d      (VDD cancels)
+
+C_p is the charge on a ramp node that is not C_u (about 2.5 % of T), V_os the comparator's
+offset, V_0 the ramp's start voltage, t_d the delay of comparator and latch (about 2.4 % of T):
+the datasheet's error budget gives each term's share at the five corners.
 
 ## Block diagram
 
@@ -122,7 +127,8 @@ pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn b
 `$PYTHON_EXE layout/core.py --png capbank` and `$PYTHON_EXE layout/core.py comparator --png`.
 
 - capbank (149 x 86 um): banks A and B interleaved common-centroid in one array of MIM units
-  (W = L = 10 um), each bit symmetric about the centre, a ring of dummy units, each bank's
+  (W = L = 10 um), bits 1 and 2 of each bank point-symmetric about the array's centre and
+  bit 0 (one unit) beside it, a ring of dummy units, each bank's
   straps over its own units, the bit and reset switches in a column beside the array.
 - comparator (1 205 um2): the input pair B A A B around o1's single shared drain, the mirror
   interdigitated, dummies at the row ends, o1 on one short met3 line (4.65 fF extracted).
@@ -134,9 +140,13 @@ its rows; its last line is the verdict, and only SIGNOFF PASS is signed off), ng
 its vlnggen script and Verilator), Magic and Netgen (which signoff runs on the drawn core), a
 Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws the core), Yosys,
 OpenROAD and KLayout with the OpenROAD flow scripts under `$FLOW_HOME` (the counter's flow),
-python3 with pytest, numpy, scipy and matplotlib, GNU make and a C++ compiler; the sky130A kit
-under `$PDK_ROOT`. `.ci/run` installs make, g++ and the Python
-packages of `requirements.txt` where they are missing.
+python3 (3.11 or newer) with pip, GNU make and a C++ compiler; the sky130A kit under
+`$PDK_ROOT`. The Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest) need
+no step of their own: every make target that runs Python first installs them into `$(PYTHON)`
+(python3 unless given) where it lacks them, or, where pip cannot (a Python that the system
+manages), stops and names the command that installs them (`python3 -m venv .venv && .
+.venv/bin/activate` and `make` again works). `.ci/run` also installs make and g++ where they
+are missing.
 
 The main job, the oscillator at its defaults (tt, 1.8 V, 27 C, code 4, typical RC):
 
@@ -153,21 +163,32 @@ The tests, what CI runs:
 
     make test
 
-builds the counter's d_cosim library (`make cosim`), draws and extracts the core, runs the
-drivers' pytest tests (among them the specification's example `make sim CORNER=ss TEMP=-40
-VDD=1.62 CODE=4` end to end, and every cell with BSIM4's parameter check on at the five locked
-corners), the core's own sign-off runs (`signoff/capbank.toml`, `signoff/comparator.toml`: DRC,
-LVS, one row each), then the whole `signoff run signoff/appraise_rc.toml`. Each run's last line
-is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
-pending list; SIGNOFF FAIL or ERROR fails CI.
+builds the counter's d_cosim library (`make cosim`), draws and extracts the core, and runs
+(`scripts/run_tests.sh`) the whole `signoff run signoff/appraise_rc.toml` with, beside it, the
+pytest tests (among them the specification's example `make sim CORNER=ss TEMP=-40 VDD=1.62
+CODE=4` end to end, every cell with BSIM4's parameter check on at the five locked corners, the
+model's leak test of review R8 and the trim procedure) and the core's own sign-off runs
+(`signoff/capbank.toml`, `signoff/comparator.toml`: DRC, LVS, one row each), whose logs follow
+the whole run's. Each run's last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means every failing item is on the pending list; SIGNOFF FAIL or ERROR fails CI.
 
 The model and the tester's procedure:
 
-    make model CORNER=ss_cold      each term of T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
-                                   and T beside the transistors' T at one corner (model bench)
-    make trimproc                  the tester's procedure on the model at the five locked corners:
+    make model CORNER=ss_cold      each term of T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d],
+                                   every one from block runs at the corner (model bench), and T
+                                   beside the transistors' T; the model at codes 0 to 7 beside
+                                   the codes bench and the largest error (MODEL_CODES=4: code 4
+                                   alone)
+    make trimproc [TEMP=27]        the tester's procedure on the model: at the five locked corners
                                    the code-4 count, reject outside 440 to 900 (4095: dead), the
-                                   chosen code and the filter's residual R·C error after trim
+                                   chosen code and the filter's residual R·C error after trim;
+                                   then trimmed at one temperature (TEMP, 27 C) at each process
+                                   and R·C pair, the filter's R·C error at −40, 27 and 85 C
+
+The model predicts: its whole-circuit run gives only the transistors' T, which it is compared
+with and never reads (review R8); `tests/test_model_leak.py` shows it, with a leak planted in the
+top netlist alone (a deliberate test bug in a copy) that moves the transistors' T and not the
+model's.
 
 The counter's own bench and flow run as command benches of the sign-off configuration:
 `signoff sim signoff/appraise_rc.toml rtl` (Verilator, `tb/`) and `signoff sim

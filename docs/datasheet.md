@@ -19,8 +19,14 @@ bench and flow, and the documents, not the circuit); each plot names its run.
 
 ## 1. What it does
 
-    T = 2·[C(code)·vth/ichg + t_d],   C(code) = (13 + code)·C_u,   vth = VDD/2,   ichg = VDD/(32·R_u)
-      = 32·(13 + code)·R_u·C_u + 2·t_d                                   (VDD cancels)
+    T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
+    C(code) = (13 + code)·C_u,   vth = VDD/2,   ichg = VDD/(32·R_u)
+      ≈ 32·(13 + code)·R_u·C_u·(1 + C_p/C(code)) + 2·t_d                 (VDD cancels)
+
+C_p is the charge on a ramp node that is not C_u (the bank's off bits and straps, the
+comparator's input, the steering cascode's drain, the routes: about 80 to 100 fF, some 2.5 % of
+T), V_os the comparator's offset, V_0 the ramp's start voltage and t_d the delay of comparator
+and latch (about 2.4 % of T at tt); section 8 gives each term's share.
 
 Two capacitor banks (A and B, each 13 fixed C_u plus binary bits of 1, 2 and 4 C_u switched at
 the bottom plate, as in the filter's bank) are charged in turn by ichg from a V-to-I converter
@@ -65,9 +71,12 @@ ladder, and an SR latch swaps the banks. At code 4 and tt the period is 5.016 us
    stopping), the measurement ends with 4095; a count that would pass 4095 saturates there. A
    start while busy is ignored.
 
-The counter's own bench (`rtl` command bench, Verilator) runs 40 cases, among them osc held low,
+The counter's own bench (`rtl` command bench, Verilator) runs 59 cases, among them osc held low,
 held high and stopping after two edges, start held and re-pulsed while counting and shifting,
-counts of 350 and 1000 and 30 random periods against a reference count: 0 failures (Run A). In
+counts of 350 and 1000, 30 random periods against a reference count, and the clock gates'
+enables (the clear at the first rise, the carry, the watchdog, saturation, osc next to a clock
+edge), checking that each gate covers every change of its flops and passes no edge while idle:
+0 failures (Run A). In
 the whole circuit at codes 0 and 7 and all five corners the count shifted out lies within 0.53
 counts of 32 MHz times four waveform-measured periods (Run A, testmode bench).
 
@@ -77,21 +86,37 @@ On the tester (`make trimproc` runs it on the model): measure the count at code 
 at 32 MHz). A count outside 440 to 900 rejects the part (a dead oscillator reads 4095, the
 watchdog's value). Otherwise the count gives the part's R·C against typical (count/640), and the
 chosen code is the one whose C(code) = (13 + code)·C_u brings the filter's R·C nearest its typical
-value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. Run B (`make trimproc`
-from a fresh clone of commit 9fda031, 2026-12-23 00:38 UTC, the model at the five locked
-corners on the extracted core):
+value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. The counts come from
+the model's period (section 8), a prediction from block runs. Run B: `make trimproc JOBS=3` on
+the model of commit 7d07e46 (2026-12-23, 03:56 UTC; the circuit is the one of this datasheet).
 
-| corner | R·C / typical | count | code | filter's R·C error after trim |
-|---|---|---|---|---|
-| tt | 1.000 | 642 | 4 | +0.00 % |
-| ss_cold | 1.237 | 791 | 1 | +1.86 % |
-| ff_hot | 0.782 | 501 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
-| ss_cold_lowrc | 0.712 | 461 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.6) |
-| ff_hot_highrc | 1.358 | 859 | 0 | +3.83 % |
+At each locked corner, the part trimmed at that corner's own temperature and supply:
+
+| corner | T_model | count | R·C / typical | code | filter's R·C error after trim |
+|---|---|---|---|---|---|
+| tt | 5.0105 us | 641 | 1.000 | 4 | +0.00 % |
+| ss_cold | 6.1729 us | 790 | 1.237 | 1 | +1.86 % |
+| ff_hot | 3.9138 us | 501 | 0.782 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
+| ss_cold_lowrc | 3.6030 us | 461 | 0.712 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.6) |
+| ff_hot_highrc | 6.7053 us | 858 | 1.358 | 0 | +3.83 % |
+
+As the tester does it (review R15): the part trimmed once, at 27 C and 1.8 V, at each process
+and R·C pair, then the trimmed filter's R·C error over temperature. R·C at each temperature is
+the unit-RC replica's R_u·C_u there, against R_u·C_u at tt, typical R·C and 27 C (8.7839 ns);
+res_high_po's +514 ppm/K moves it about ±3 % over the range. `make trimproc TEMP=...` trims at
+another temperature.
+
+| process / R·C | T_model at 27 C | count | code | error at −40 C | at 27 C | at 85 C |
+|---|---|---|---|---|---|---|
+| tt / typical | 5.0105 us | 641 | 4 | −2.82 % | +0.00 % | +3.32 % |
+| ss / high | 6.3465 us | 812 | 0 | −5.42 % | −2.67 % | +0.57 % |
+| ff / low | 3.8125 us | 488 | 7 | −13.49 % | −10.98 % | −8.02 % |
+| ss / low | 3.7036 us | 474 | 7 | −16.21 % | −13.77 % | −10.91 % |
+| ff / high | 6.5358 us | 837 | 0 | −2.35 % | +0.49 % | +3.83 % |
 
 The bank's range, 13/17 to 20/17 of code 4, centres the filter within half a step for R·C from
-about 0.85 to 1.31 of typical (architecture, section 1); at the low-RC corners the residual
-grows, as the table shows.
+about 0.85 to 1.31 of typical (architecture, section 1); at the low-R·C pairs the residual
+grows, as both tables show, and the temperature drift of R·C adds to it after the trim.
 
 ## 6. Performance (Run A, extracted core)
 
@@ -167,9 +192,9 @@ The drawn core (`make layout`, `layout/core.py`, klayout.db from the kit's layer
 the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capbank.toml` and
 `signoff run signoff/comparator.toml`, 2026-12-22):
 
-- capbank, 149 × 86 um (12 787 um2): banks A and B interleaved common-centroid, each bit
-  symmetric about the centre, a ring of dummy units, the bit and reset switches in a column
-  beside the array.
+- capbank, 149 × 86 um (12 787 um2): banks A and B interleaved common-centroid, bits 1 and 2
+  of each bank point-symmetric about the array's centre and bit 0 (one unit) beside it, a ring
+  of dummy units, the bit and reset switches in a column beside the array.
 - comparator, 1 205 um2: input pair B A A B around o1's shared drain, the mirror
   interdigitated, dummies at the row ends.
 
