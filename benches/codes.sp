@@ -1,8 +1,13 @@
 appraise-rc: code bench (period at all eight codes, least and largest step)
 * The whole circuit at this corner, code 0 to 7 in turn, each transient from a set latch
 * state. Steps are (T(k+1) - T(k))/T(k); a least step of 4 % also proves monotonic.
-* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
-* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
+* Step 1 ns, shown equal to 0.25 ns at each locked corner (review R10; this deck, signoff
+* sim, 2026-12-23): every code's period within 0.055 % (ss_cold_lowrc; 0.026 % tt), the
+* least and largest steps within 0.022 points, no false swap at either step; at 0.5 ns the
+* sign-off run's longest job (14 min at ff_hot_highrc), at 1 ns about half. At 1 ns a
+* whole-circuit deck of the model bench made a false swap at ss, -40 C, 1.62 V, typical RC
+* (not a locked corner): the figures below are taken only when the four periods agree and
+* each half lies near T/2, so a false swap stops the bench with an error.
 .param code=0
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
@@ -48,7 +53,7 @@ foreach kk 0 1 2 3 4 5 6 7
   * ss_cold_lowrc): 5.6 times 36 (13 + code) unit RC, about 5.9 T at the longest
   let tstop = 5.6*36*(13 + $kk)*$runit*$cunit
   set tstopv = $&tstop
-  tran 0.5n $tstopv 0 0.5n
+  tran 1n $tstopv 0 1n
   * rising edges 1 to 5 of osc (the first period, from the set state, is skipped), each
   * preset to -1 in this run's plot and checked. Review R10 (no false swap): the four
   * periods agree within 0.5 % of each other and each half (osc high from a rising
