@@ -532,6 +532,23 @@ spread 0.0094 %, 75 s; at 1 ns with the new checks it also ran clean (4.80714 us
 did not repeat the model bench's false swap there. A false start on the way: psrr's "no such
 vector i(vru)", its `save v(osc)` placed before the unit-RC transient; moved after it.
 
+### The whole run over 30 minutes at 0.5 ns steps
+`.ci/run` on a clean clone of 8116a8c (2026-12-23, 04:21 UTC, 8 cores), every whole-circuit
+bench at 0.5 ns: SIGNOFF PASS, but 30 min 42 s in all (spec check 1607 s, faults 224 s), over the
+architecture's 30 minutes. The run's simulation by bench (from its run folders): osc 45 runs,
+66 min; codes 5 runs, 55 min (the longest job, 14 min at ff_hot_highrc); startup 48 min; testmode
+19 min. Fixes: osc and codes measure the four periods from the first rising edge to the fifth
+(the first period, from the set state, still skipped) on a transient of 5.6 instead of 6.5 times
+36 (13 + code) unit RC (osc at tt: 5.01565 against 5.01562 us, signoff sim, 2026-12-23); and the
+codes bench steps at 1 ns, shown equal to 0.25 ns at each locked corner (its deck with only the
+step changed, signoff sim, 2026-12-23): the eight periods within 0.026 % tt, 0.046 % ss_cold,
+0.040 % ff_hot, 0.054 % ss_cold_lowrc, 0.026 % ff_hot_highrc; least step 4.7296 against 4.7263 %
+tt, 4.6632 against 4.6507 % ss_cold_lowrc; largest step within 0.022 points; the four periods at
+each code within 0.040 % of each other at 1 ns (0.015 % at 0.25 ns), no false swap; 250 to 395 s
+a corner at 1 ns against 740 to 1000 s at 0.25 ns on a loaded machine. osc, psrr, startup and
+testmode stay at 0.5 ns, where the ramp's start and charge (osc) differ at 1 ns. The run with
+both: Run A of the README.
+
 ### counter flow: three clock gates still drew 23.6 uA, the clock buffers 12.5 uW of it (review R11)
 With the flops split over three integrated gates (u_cg_run: busy, the osc synchroniser and
 count[2:0]; u_cg_hi: count[11:3] on a carry, an osc rise or the shift; u_cg_ctl: aux and the
