@@ -690,14 +690,7 @@ def number_in(path, pattern, what):
 
 def device_size(cell_file, inst):
     """W, L and mult of one device of a cell file (mult 1 when not given), in um."""
-    path = os.path.join(ROOT, "cells", cell_file)
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {path}")
-    with open(path) as f:
-        m = re.search(rf"^{inst}\s.*$", f.read(), re.M | re.I)
-    if not m:
-        raise BenchError(f"cells/{cell_file} has no device {inst}")
-    line = m.group(0)
+    line = device_line(cell_file, inst)
     size = {}
     for k in ("w", "l", "mult"):
         g = re.search(rf"\s{k}=([0-9.eE+-]+)", line)
