@@ -5,7 +5,7 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws 10.2 uA from vdd at tt (the run of the results table below).
+trim centres its passband. It draws 10.19 uA from vdd at tt (Run A, the results table below).
 
     T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
     C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
@@ -59,62 +59,65 @@ The core (both capacitor banks with their switches, and the comparator) is drawn
 (`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
 latch are simulated from their schematics, and the routes between cells are marked estimates
 in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
-figure is from one run: `.ci/run` on a clean clone of commit 109254b (2026-12-23, 00:08 UTC,
-empty HOME, 21 min 49 s on 8 cores), whose whole `signoff run signoff/appraise_rc.toml` (spec
-check 923 s) gave SIGNOFF PASS, 12 of 12 rows. Where a row names a corner it is the worst of the
-five locked corners.
+figure is from one run, **Run A**: `.ci/run` on a clean clone of commit 5855d66 (2026-12-23, 05:38 UTC,
+empty HOME, 29 min 43 s on 8 cores), whose whole `signoff run signoff/appraise_rc.toml` (spec
+check 1513 s, faults 256 s) gave SIGNOFF PASS, 13 of 13 rows. Where a row names a
+corner it is the worst of the five locked corners.
 
 | row of the specification | limit | figure | where |
 |---|---|---|---|
-| period over unit RC at code 4, extracted | ±3 % of tt | 571.0 tt, 568.6 ss_cold, 570.9 ff_hot, 576.4 ss_cold_lowrc, 563.0 ff_hot_highrc: spread 1.40 % | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.17 % | tt, code 4 |
-| least code step | ≥ 4 % | 4.65 % (4.65 to 4.80 % over the corners) | ff_hot |
+| period over unit RC at code 4, extracted | ±3 % of tt | 571.0 tt, 568.7 ss_cold, 570.9 ff_hot, 576.6 ss_cold_lowrc, 563.1 ff_hot_highrc: spread 1.38 % | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.16 % | tt, code 4 |
+| least code step | ≥ 4 % | 4.66 % (4.66 to 4.79 % over the corners) | ss_cold_lowrc |
 | largest code step | ≤ 9 % | 7.29 % | ff_hot_highrc |
 | supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.23 us (8.91 us at the fastest corner) | ff_hot_highrc |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.94 us (9.32 us at the fastest corner); starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
 | mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0029 | tt, code 4 |
 | test-mode count − 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.040 % | tt |
-| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.040 to 0.078 %) | ff_hot |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0404 % at tt (0.0400 to 0.0454 % over the corners, jitter bench, signoff sim, 2026-12-23) | tt |
+| model period against the transistors, code 4 (the model predicts from block runs) | ≤ 1 % | 0.184 % (0.099 to 0.184 %) | ff_hot |
 | area (from the model; stretch, reported) | — | 22 607 um2 (capbank 12 787 and two comparators 2 409 drawn; vtoi, bias, latch by device area) | tt |
-| the counter's own bench (rows of the project) | 0 failures | 0 of 40 cases | — |
-| the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation | setup 6.0 ns, hold 0.103 ns, 0 violations; 1 494 um2, 32.96 uA counting | five library corners |
+| the counter's own bench (rows of the project) | 0 failures | 0 of 59 cases | — |
+| the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation; ≤ 20 uA counting | setup 5.82 ns, hold 0.127 ns, 0 violations; 1 550 um2; 19.23 uA counting | five library corners; tt for the current |
 
 The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
 signoff/comparator.toml`, in the same `.ci/run`): both clean in Magic DRC and the kit's KLayout
 deck, both matching in netgen LVS (capbank 48 devices and 9 ports, 12 787 um2; comparator 15
 devices and 7 ports, 1 205 um2). The comparator's delay share is 2.19 % at tt (row: at most
-2.5 %; 2.04 to 2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted
+2.5 %; 1.70 to 2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted
 cell, 2026-12-22): SIGNOFF PASS. The bank's own row, C(code 4)/C(code 0) = 17/13 within ±0.24 %,
 is not met: 1.2922 at tt, 1.2901 at ff_hot (the off bits' floating bottom plates; the design
 failures say why and what was tried): SIGNOFF OPEN.
 
 What is not met is in `signoff/pending`, which CI prints after every run, each with its figure:
 the bank's ratio row; the ramp's slope within a ramp (review R3) and the charge on a ramp node
-that is not C_u, both over the architecture's aims; the start-up and jitter budgets; the routes
-between cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
-(`docs/datasheet.md`) gives the trim procedure's output, the model's error budget and the two
-supply currents.
+that is not C_u, both over the architecture's aims; the start-up budget (18.88 us against 15 us on
+the architecture's own criterion, five periods within 0.1 %) and the jitter budget's shares; the
+mirror's input cascode in vtoi, below the 50 mV margin at the ff corners; the routes between
+cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
+(`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget by term and
+the two supply currents.
 
 ### Charge on va and vb (reviews B3 and R5)
 
 Everything on a ramp node that is not C_u, at code 4 and tt, against the architecture's 2 % of
-C(code 0) = 53.6 fF. The parts are from the block benches on the extracted cells (capbank and
-comparator benches, tt, 2026-12-22); the sum is the charge that the ramp actually draws over its
-swing, less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, in the
-`.ci/run` of 109254b named above):
+C(code 0) = 53.6 fF. The parts are the model bench's block runs in Run A (tt): the extracted
+capbank with the latch, the comparator's input on a ramp, the steering cascode alone and the
+top netlist's route figure; the sum is the charge that the ramp actually draws over its swing,
+less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, Run A):
 
-| part | fF |
-|---|---|
-| capbank, extracted: straps, reset switch, off bits' floating plates and their lines (code 4; 65.9 at code 0, 16.6 at code 7) | 43.5 |
-| comparator, extracted: charge its input draws from vss to vth (cramp) | 30.0 |
-| route estimate, bank to cascode and comparator (top netlist, marked) | 6 |
-| steering cascode's drain junction and the rest (by difference) | 5.1 |
-| charge the ramp draws, large signal | 84.6 (3.16 % of C(code 0)) |
+| part | bank A (va) fF | bank B (vb) fF |
+|---|---|---|
+| capbank, extracted: straps, reset switch, off bits' floating plates and their lines (code 4) | 43.6 | 61.3 |
+| comparator, extracted: charge its input draws from vss to vth | 30.0 | 30.0 |
+| steering cascode's drain (junction and overlap, from vss to vth) | 2.1 | 2.1 |
+| route estimate, bank to cascode and comparator (top netlist, marked) | 6 | 6 |
+| sum of the parts (the model's C_p) | 81.7 | 99.3 |
+| charge the ramp draws, large signal, less 17 C_u (osc bench) | 83.3 (3.11 % of C(code 0)) | — |
 
 It is over the 2 % budget (pending, `ramp-charge`): the bank alone, with its switches at the
-bottom plates as in the filter's bank, carries 44 to 66 fF. Its effect on the rows is within
-them: the corner spread of T/RC is 1.40 %.
+bottom plates as in the filter's bank, carries 17 to 66 fF on A over the codes (43.6 at code 4), and bank B's two straps and spine
+add 17.6 fF. Its effect on the rows is within them: the corner spread of T/RC is 1.38 %.
 
 ## The drawn core
 

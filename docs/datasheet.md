@@ -6,16 +6,16 @@ the product of the filter's own unit resistor (res_high_po_0p69) and unit capaci
 (cap_mim_m3_1); on the production tester a counter measures four periods against 32 MHz, and the
 count picks the filter's 3-bit capacitor trim code.
 
-Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit 109254b
-(2026-12-23, 00:08 UTC, empty HOME, 8 cores, 21 min 49 s): the whole `signoff run
-signoff/appraise_rc.toml` with the core (both capacitor banks with their switches, and the
-comparator) drawn and extracted, bias, vtoi and the latch from their schematics, and the routes
-between cells as marked estimates, with the model, the counter's bench and its flow. Its verdict
-was SIGNOFF PASS (12 of 12 rows); the capacitor bank's own configuration stays OPEN on its ratio
-row (section 10). The plots below were drawn by `python3 scripts/plots.py` from the folder of the
-same sign-off run on the design of commit cbecfbf (2026-12-22, 23:15 UTC), whose figures are the
-same as Run A's on every analog row (the commits between them touch the model, the counter's
-bench and flow, and the documents, not the circuit); each plot names its run.
+Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit 5855d66
+(2026-12-23, 05:38 UTC, empty HOME, 8 cores, 29 min 43 s): the whole `signoff run signoff/appraise_rc.toml` with
+the core (both capacitor banks with their switches, and the comparator) drawn and extracted,
+bias, vtoi and the latch from their schematics, and the routes between cells as marked
+estimates, with the model, the counter's bench and its flow. Its verdict was SIGNOFF PASS
+(13 of 13 rows); the capacitor bank's own configuration stays OPEN on its ratio row
+(section 10). The plots below were drawn by `python3 scripts/plots.py` from Run A's folder; each
+plot names its run. **Corner runs** are `signoff sim signoff/appraise_rc.toml BENCH --corner C`
+on the same netlists at the five locked corners, 2026-12-23, for figures that the whole run
+takes at tt only (the jitter bench).
 
 ## 1. What it does
 
@@ -76,9 +76,9 @@ held high and stopping after two edges, start held and re-pulsed while counting 
 counts of 350 and 1000, 30 random periods against a reference count, and the clock gates'
 enables (the clear at the first rise, the carry, the watchdog, saturation, osc next to a clock
 edge), checking that each gate covers every change of its flops and passes no edge while idle:
-0 failures (Run A). In
-the whole circuit at codes 0 and 7 and all five corners the count shifted out lies within 0.53
-counts of 32 MHz times four waveform-measured periods (Run A, testmode bench).
+0 failures (Run A). In the whole circuit at codes 0 and 7 and all five corners the count shifted
+out lies within 0.53 counts of 32 MHz times four waveform-measured periods (Run A, testmode
+bench).
 
 ## 5. The trim procedure
 
@@ -122,20 +122,39 @@ grows, as both tables show, and the temperature drift of R·C adds to it after t
 
 | row of the specification | limit | figure | worst corner |
 |---|---|---|---|
-| period over unit RC at code 4 | within ±3 % of tt | 571.0 tt; 568.6 ss_cold, 570.9 ff_hot, 576.4 ss_cold_lowrc, 563.0 ff_hot_highrc: spread 1.40 % | ff_hot_highrc |
-| period change 1.62 to 1.98 V (tt, 27 C, code 4) | ≤ 1 % | 0.17 % (5.020 to 5.012 us) | tt |
-| eight codes monotonic, each step | 4 % to 9 % | 4.65 % to 7.29 % | ff_hot (least), ff_hot_highrc (largest) |
+| period over unit RC at code 4 | within ±3 % of tt | 571.0 tt, 568.7 ss_cold, 570.9 ff_hot, 576.6 ss_cold_lowrc, 563.1 ff_hot_highrc: spread 1.38 % | ff_hot_highrc |
+| period change 1.62 to 1.98 V (tt, 27 C, code 4) | ≤ 1 % | 0.16 % (5.020 to 5.012 us) | tt |
+| eight codes monotonic, each step | 4 % to 9 % | 4.66 % to 7.29 % | ss_cold_lowrc (least), ff_hot_highrc (largest) |
 | supply current while oscillating (vdd, test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
-| oscillation after a 1 us supply ramp | ≤ 20 us | 15.23 us (8.91 us at best) | ff_hot_highrc |
-| mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.88 %) | tt |
+| oscillation after a 1 us supply ramp (latch set, latch cleared, both banks high) | ≤ 20 us | 15.94 us (9.32 us at best) | ff_hot_highrc |
+| mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.87 %) | tt |
 | test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| model period against the transistors, code 4 | ≤ 1 % | 0.078 % (0.040 to 0.078 % over the corners) | ff_hot |
-| cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.040 % | tt |
-| area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 494 um2 apart | tt |
+| model period against the transistors, code 4 (a prediction from block runs) | ≤ 1 % | 0.184 % (0.099 to 0.184 % over the corners) | ff_hot |
+| cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.0404 % | tt |
+| area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 550 um2 apart | tt |
 
-Periods over the codes (Run A, codes bench): 3.933 to 5.822 us at tt, 2.837 to 4.177 us at
+Periods over the codes (Run A, codes bench): 3.933 to 5.822 us at tt, 2.837 to 4.178 us at
 ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts span about 460
 (ss_cold_lowrc) to 860 (ff_hot_highrc).
+
+Start-up (Run A, startup bench): each start's state is forced once the supply is up (the
+latch set, the latch cleared, both banks held near VDD) and checked from the waveforms: the
+starts begin with banks A, B and A at every corner. The row's criterion (the end of the first
+period within 2 % of the settled one) and the architecture's (five periods in a row within 0.1 %),
+worst of the three starts:
+
+| corner | first bank, starts 1/2/3 | within 2 % (row, 20 us) | five within 0.1 % (budget, 15 us) |
+|---|---|---|---|
+| tt | 1/0/1 (1: A first) | 12.27 us | 14.41 us |
+| ss_cold | 1/0/1 (1: A first) | 14.76 us | 17.65 us |
+| ff_hot | 1/0/1 (1: A first) | 9.98 us | 11.29 us |
+| ss_cold_lowrc | 1/0/1 (1: A first) | 9.32 us | 10.67 us |
+| ff_hot_highrc | 1/0/1 (1: A first) | 15.94 us | 18.88 us |
+
+Cycle-to-cycle jitter, an estimate from .noise (corner runs, jitter bench; the stretch row is
+judged at tt): 0.0404 % tt, 0.0400 % ss_cold, 0.0446 % ff_hot, 0.0406 % ss_cold_lowrc,
+0.0454 % ff_hot_highrc, every corner within 0.05 %. Per crossing the comparator contributes
+0.22 to 0.37 mV against its 0.2 mV share of the budget (pending: jitter-budget).
 
 ![T over unit RC at the five corners](datasheet_t_over_rc.png)
 
@@ -147,44 +166,57 @@ ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts s
 
 | | figure | run |
 |---|---|---|
-| vdd while oscillating, test mode idle | 10.19 uA at tt (7.71 ss_cold to 12.65 ff_hot) | Run A, osc bench |
-| vddd while counting (32 MHz, osc at 200 kHz) | 32.96 uA at tt, 1.80 V | Run A, `counter_flow` bench (OpenROAD's power report, activities set by hand) |
+| vdd while oscillating, test mode idle | 10.19 uA at tt (7.72 to 12.67 uA over the corners) | Run A, osc bench |
+| vddd while counting (32 MHz, osc at 200 kHz) | 19.23 uA at tt, 1.80 V (limit of the architecture: 20 uA) | Run A, `counter_flow` bench (OpenROAD's power report; the activities stated gate by gate in flow/report.tcl; 19.81 uA by the engine's own propagation, which counts a gate's enable toggles as clock edges) |
 
-The counter's clock is gated by the library's integrated clock gate (sky130_fd_sc_hd__dlclkp_1)
-while idle. Its routed block on sky130hd: 1 494 um2 of standard cells, worst setup slack 6.0 ns
-and hold slack 0.10 ns over five library corners at 32 MHz, no DRC violation (Run A,
-`counter_flow` bench).
+The counter's flops sit on three of the library's integrated clock gates
+(sky130_fd_sc_hd__dlclkp_1), all closed while idle: while counting only 10 flops (busy, the start
+and osc synchronisers, the count's three low bits) see every clk_ref edge, the count's nine high
+bits are clocked on a carry, an osc edge or the shift (about one edge in eight), and the phase
+and edge counter on an osc edge, the shift or 4095 (one edge in 160). Its routed block on
+sky130hd: 1 550 um2 of standard cells, worst setup slack 5.82 ns and hold slack 0.127 ns over
+five library corners at 32 MHz, no DRC violation (Run A, `counter_flow` bench).
 
 ## 8. The model's error budget
 
-The model (`model/`, `make model CORNER=...`): T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg +
-t_d], its inputs from block runs at the same corner inside one command bench (R_u and C_u from
-the units' replica; t_d and V_os from the comparators with the bias cell and the latch, driven by
-ideal ramps; ichg, C_p and V_0 from the whole circuit's ramps). C_p and ichg come from the same
-whole-circuit run as the transistors' period (the ramp's charge over its swing and over its
-time), so the match tests mostly the delay, the threshold and the period's build from two ramps.
+The model (`model/`, `make model CORNER=...`) predicts T = 2·[(C(code) + C_p)·(vth + V_os −
+V_0)/ichg + t_d] from block runs at the same corner, inside one command bench (review R8): R_u
+and C_u from the unit-RC replica; ichg from the vtoi cell with the bias cell (DC sweeps of the
+held ramp pin from V_0 to vth + V_os, in each phase: the chopped OTA, the swapped mirror and the
+cascode's compliance); C_p from the extracted capbank with the latch (code by code), the
+comparator's input charge, the steering cascode's drain and the top netlist's route figure; V_0
+from the capbank's reset as the latch releases it; t_d and V_os from the comparators with the
+bias cell and the latch, on ideal ramps of the predicted slope. The whole circuit is run only for
+the transistors' T, which is compared and never used: a 5 MOhm leak planted in the top netlist
+alone moves the transistors' T by 7.4 % and the model's not at all (tests/test_model_leak.py).
 Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run A, model bench):
 
-| corner | delay 2·t_d | C_p | offset V_os | V_0 | ichg | model against transistors |
-|---|---|---|---|---|---|---|
-| tt | +2.45 % | +2.63 % | −0.18 % | +0.06 % | −0.05 % | 0.055 % |
-| ss_cold | +2.28 % | +2.34 % | −0.17 % | +0.04 % | +0.00 % | 0.049 % |
-| ff_hot | +2.62 % | +3.03 % | −0.26 % | +0.06 % | −0.55 % | 0.078 % |
-| ss_cold_lowrc | +3.01 % | +3.04 % | −0.17 % | +0.06 % | −0.03 % | 0.074 % |
-| ff_hot_highrc | +1.94 % | +2.33 % | −0.26 % | +0.04 % | −0.57 % | 0.040 % |
+| corner | delay 2·t_d | C_p | offset V_os | V_0 | ichg | T_model | T transistors | model against transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.42 % | +2.58 % | -0.17 % | +0.06 % | -0.03 % | 5.0105 us | 5.0156 us | 0.102 % |
+| ss_cold | +2.27 % | +2.30 % | -0.17 % | +0.04 % | +0.01 % | 6.1729 us | 6.1790 us | 0.099 % |
+| ff_hot | +2.60 % | +2.94 % | -0.26 % | +0.07 % | -0.56 % | 3.9138 us | 3.9210 us | 0.184 % |
+| ss_cold_lowrc | +3.00 % | +3.00 % | -0.17 % | +0.05 % | +0.00 % | 3.6030 us | 3.6070 us | 0.110 % |
+| ff_hot_highrc | +1.92 % | +2.25 % | -0.26 % | +0.06 % | -0.61 % | 6.7053 us | 6.7157 us | 0.154 % |
+
+The model sits 0.10 to 0.18 % short of the transistors at every corner: its ichg is the DC
+sweep's, and the swap's recovery (review R3) lowers the ramp's mean current by about 0.06 % at
+tt (a vtoi-block transient by hand); the threshold tap, left a little above VDD/2 by the
+comparators' charge, is most of the rest. Over codes 0 to 7 (`make model`, the model beside the
+codes bench, 2026-12-23) the largest error is 0.117 % at tt, 0.081 % at ss_cold and 0.169 % at
+ff_hot_highrc.
 
 The model also gives the mismatch σ and the jitter from its terms (Run A, model bench):
 
 - σ of T/(R_u·C_u) at code 4: 0.221 % at tt (0.210 to 0.236 % over the corners), against the
-  transistors' 0.29 % (40 fixed seeds, the whole sign-off run). Its terms at tt: the
-  comparators' input pairs 0.19 %, the ladder and the string 0.11 %, the banks 0.008 %, the
-  OTA 0.001 % (chopped). The offsets are from the kit's Pelgrom coefficients and the pairs'
-  W·L·mult; the comparator's mirror and stage 2, the OTA's loads and the bias are left out,
-  which is most of the gap.
-- cycle-to-cycle jitter: 0.0395 % at tt against the jitter bench's 0.040 % (0.036 to 0.044 %
-  over the corners), from the per-crossing noise voltages of the jitter bench at tt
-  (taps with ichg 0.256 mV, comparator 0.258 mV), so at the other corners it carries tt's
-  noise.
+  transistors' 0.29 % (40 fixed seeds, Run A). Its terms at tt: the comparators' input
+  pairs 0.19 %, the ladder and the string 0.11 %, the banks 0.008 %, the OTA 0.001 % (chopped).
+  The offsets are from the kit's Pelgrom coefficients and the pairs' W·L·mult; the comparator's
+  mirror and stage 2, the OTA's loads and the bias are left out, which is most of the gap.
+- cycle-to-cycle jitter at tt: 0.0395 % against the jitter bench's 0.0404 %, from the jitter
+  bench's per-crossing noise voltages at tt (taps with ichg 0.256 mV, comparator 0.258 mV). At
+  the other corners the model would carry tt's noise; section 6 quotes the jitter bench itself at
+  each corner.
 
 ## 9. Layout
 
@@ -206,7 +238,10 @@ the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capban
 
 What is not met stands in `signoff/pending`, with its figure: the bank's own C(4)/C(0) row
 (1.2901 against 1.3046, the off bits' floating bottom plates), the ramp's slope within a ramp
-(0.42 to 0.54 % against a 0.3 % aim), the charge on a ramp node that is not C_u (84.6 fF, 3.16 %
-of C(code 0) against the architecture's 2 %), the start-up budget (15.23 us against 15 us; the
-row's 20 us is met) and the jitter budget's shares. The routes between cells are estimates
-until bias, vtoi and the latch are drawn.
+(0.42 to 0.54 % against a 0.3 % aim), the charge on a ramp node that is not C_u (83.3 fF,
+3.11 % of C(code 0) against the architecture's 2 %), the start-up budget on the
+architecture's own criterion (18.88 us against 15 us at ff_hot_highrc; the row's 20 us is met),
+the jitter budget's shares (the comparator over its 0.2 mV at every corner), and the mirror's
+input cascode in vtoi, out of saturation at ff_hot (−37 mV against the 50 mV margin; ichg's
+compliance stays within its 0.3 %). The routes between cells are estimates until bias, vtoi and
+the latch are drawn.
