@@ -140,7 +140,7 @@ def main():
             worst = max(worst, abs(e))
             print(f"{k:4d}  {tm * 1e6:10.5f}  {t_tr[k] * 1e6:10.5f}  {e:+7.3f}")
         print(f"largest error over codes 0 to 7: {worst:.3f} % (a printed figure, not a row); "
-              f"code 4's transistor period here is the codes bench's (1 ns steps, periods 2 to 4), "
+              f"code 4's transistor period here is the codes bench's (1 ns steps, the four periods from its first rising edge to the fifth), "
               f"the row's is the model bench's own whole-circuit run; whole make model "
               f"{time.time() - t0:.0f} s")
 

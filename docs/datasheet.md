@@ -202,9 +202,9 @@ Each term's part of T against the ideal 544·R_u·C_u, code 4 (Run A, model benc
 The model sits 0.10 to 0.18 % short of the transistors at every corner: its ichg is the DC
 sweep's, and the swap's recovery (review R3) lowers the ramp's mean current by about 0.06 % at
 tt (a vtoi-block transient by hand); the threshold tap, left a little above VDD/2 by the
-comparators' charge, is most of the rest. Over codes 0 to 7 (`make model`, the model beside the
-codes bench, 2026-12-23) the largest error is 0.117 % at tt, 0.081 % at ss_cold and 0.169 % at
-ff_hot_highrc.
+comparators' charge, is most of the rest. Over codes 0 to 7 (`make model` from a fresh clone of
+629d349, the model beside the codes bench, 2026-12-23) the largest error is 0.122 % at tt and
+0.086 % at ss_cold.
 
 The model also gives the mismatch σ and the jitter from its terms (Run A, model bench):
 

@@ -71,7 +71,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 
 | id | answered by | now | status |
 |---|---|---|---|
-| R8 | model/bench.py predicts from block runs at the corner, through signoff's header and netlist: R_u and C_u from the unit-RC replica; ichg from vtoi with the bias cell (DC sweeps of the held ramp pin from V_0 to vth + V_os, each phase); C_bank(code) and V_0 from the extracted capbank with the latch making the phases (third ramp of each bank); the comparator's input charge; the steering cascode's drain alone; the top's route capacitors read as text; t_d and V_os from the comparators with the bias cell and the latch on ideal ramps of the predicted slope. The whole circuit gives only the transistors' T, compared and never used. `tests/test_model_leak.py` (in `make test`) applies tests/faults/top_leak.patch (5 MOhm from va and vb to vss in the top netlist alone, a deliberate test bug) to a copy | leak test: the transistors' T +7.41 % (5.01562 to 5.38736 us), the model's T unmoved (5.010523 us), 125 s (2026-12-23); model_match 0.102 tt, 0.099 ss_cold, 0.184 ff_hot, 0.110 ss_cold_lowrc, 0.154 ff_hot_highrc % (model bench, corner runs of 2026-12-23, and the same figures in the signoff run); the model over codes 0 to 7, largest error 0.117 % tt, 0.081 % ss_cold, 0.169 % ff_hot_highrc (`make model`, 2026-12-23); the datasheet's error budget by term from the block runs | answered |
+| R8 | model/bench.py predicts from block runs at the corner, through signoff's header and netlist: R_u and C_u from the unit-RC replica; ichg from vtoi with the bias cell (DC sweeps of the held ramp pin from V_0 to vth + V_os, each phase); C_bank(code) and V_0 from the extracted capbank with the latch making the phases (third ramp of each bank); the comparator's input charge; the steering cascode's drain alone; the top's route capacitors read as text; t_d and V_os from the comparators with the bias cell and the latch on ideal ramps of the predicted slope. The whole circuit gives only the transistors' T, compared and never used. `tests/test_model_leak.py` (in `make test`) applies tests/faults/top_leak.patch (5 MOhm from va and vb to vss in the top netlist alone, a deliberate test bug) to a copy | leak test: the transistors' T +7.41 % (5.01562 to 5.38736 us), the model's T unmoved (5.010523 us), 125 s (2026-12-23); model_match 0.102 tt, 0.099 ss_cold, 0.184 ff_hot, 0.110 ss_cold_lowrc, 0.154 ff_hot_highrc % (model bench, corner runs of 2026-12-23, and the same figures in the signoff run); the model over codes 0 to 7, largest error 0.122 % tt, 0.086 % ss_cold (`make model` from a fresh clone of 629d349, 2026-12-23); the datasheet's error budget by term from the block runs | answered |
 | R9 | startup bench: a switch from each copy's own supply forces the latch's s (start 1), its r (start 2), or both ramp nodes (start 3) from 1 to 2 us, across the comparators' release; startup_post.py prints start1_first, start2_first, start3_first from the ramps' waveforms and fails when starts 1 and 2 begin alike or a release falls outside the window; the datasheet's start-up plot takes its labels from those figures | 1, 0, 1 at all five locked corners (A first, B first, A first); t_start_us 12.27 tt to 15.94 ff_hot_highrc against 20 us (startup bench, corner runs of 2026-12-23, and the same figures in the signoff run) | answered |
 | R10 | osc, codes, psrr, startup and testmode check that their four periods agree within 0.5 % and each half lies within 5 % of T/2, else stop with an error and no figure; osc, psrr, startup and testmode step at 0.5 ns (1 ns differed from 0.25 ns in the ramp's start and charge at tt), codes at 1 ns, shown equal to 0.25 ns at each locked corner (periods within 0.055 %, steps within 0.022 points); tests/faults/osc_false_swap.patch (a latch set early once) is a fault of the configuration, judged by `make sim CORNER=tt` | largest spread of four periods 0.026 % (osc, ff_hot) and 0.074 % (codes, any code and corner); the specification's example at 0.5 ns: 4.8078 us, spread 0.0094 % (`make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4`, 2026-12-23) | answered |
 | R11 | the counter's flops on three integrated clock gates (10 flops see every clk_ref edge while counting: busy, the start synchroniser, the osc synchroniser, count[2:0]; count[11:3] on a carry, an osc rise or the shift; aux and the phase bits on an osc rise, the shift or 4095); the count register shifts itself out; flow/cts_post.tcl removes the clock buffers of the gated nets; a row `counter_counting_current` (≤ 20 uA) on the `counter_flow` bench; the `rtl` bench checks that each gate covers every change and passes no edge while idle, and three faults plant a gate that misses a cycle | 19.23 uA counting (19.81 uA by OpenSTA's own propagation, which counts an enable's toggles as clock edges), setup 5.82 ns, hold 0.127 ns, 0 DRC, 1 550 um2 (counter_flow); `rtl` bench 59 cases, 0 failures; testmode count_err ≤ 0.53 counts (the signoff run) | answered |
