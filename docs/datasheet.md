@@ -87,8 +87,9 @@ at 32 MHz). A count outside 440 to 900 rejects the part (a dead oscillator reads
 watchdog's value). Otherwise the count gives the part's R·C against typical (count/640), and the
 chosen code is the one whose C(code) = (13 + code)·C_u brings the filter's R·C nearest its typical
 value: ideal code = 17/(R·C ratio) − 13, rounded and held within 0 to 7. The counts come from
-the model's period (section 8), a prediction from block runs. Run B: `make trimproc JOBS=3` on
-the model of commit 7d07e46 (2026-12-23, 03:56 UTC; the circuit is the one of this datasheet).
+the model's period (section 8), a prediction from block runs. Run B: `make trimproc` from a
+fresh clone of commit e053a1f in a new Python environment (2026-12-23, 06:33 UTC; make installed
+the packages first), the circuit of Run A.
 
 At each locked corner, the part trimmed at that corner's own temperature and supply:
 

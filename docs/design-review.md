@@ -76,6 +76,6 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | R10 | osc, codes, psrr, startup and testmode check that their four periods agree within 0.5 % and each half lies within 5 % of T/2, else stop with an error and no figure; osc, psrr, startup and testmode step at 0.5 ns (1 ns differed from 0.25 ns in the ramp's start and charge at tt), codes at 1 ns, shown equal to 0.25 ns at each locked corner (periods within 0.055 %, steps within 0.022 points); tests/faults/osc_false_swap.patch (a latch set early once) is a fault of the configuration, judged by `make sim CORNER=tt` | largest spread of four periods 0.026 % (osc, ff_hot) and 0.074 % (codes, any code and corner); the specification's example at 0.5 ns: 4.8078 us, spread 0.0094 % (`make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4`, 2026-12-23) | answered |
 | R11 | the counter's flops on three integrated clock gates (10 flops see every clk_ref edge while counting: busy, the start synchroniser, the osc synchroniser, count[2:0]; count[11:3] on a carry, an osc rise or the shift; aux and the phase bits on an osc rise, the shift or 4095); the count register shifts itself out; flow/cts_post.tcl removes the clock buffers of the gated nets; a row `counter_counting_current` (≤ 20 uA) on the `counter_flow` bench; the `rtl` bench checks that each gate covers every change and passes no edge while idle, and three faults plant a gate that misses a cycle | 19.23 uA counting (19.81 uA by OpenSTA's own propagation, which counts an enable's toggles as clock edges), setup 5.82 ns, hold 0.127 ns, 0 DRC, 1 550 um2 (counter_flow); `rtl` bench 59 cases, 0 failures; testmode count_err ≤ 0.53 counts (the signoff run) | answered |
 | R12 | the jitter bench at the five locked corners; the datasheet quotes each; pending names the budget's shares | 0.0404 tt, 0.0400 ss_cold, 0.0446 ff_hot, 0.0406 ss_cold_lowrc, 0.0454 ff_hot_highrc %, each within 0.05 % (an estimate, jitter bench on the extracted core, signoff sim, 2026-12-23); the comparator's share per crossing over its 0.2 mV at every corner | answered (no corner over 0.05 %); the budget's shares open: jitter-budget |
-| R13 | make's `pydeps` step before every target that runs Python: installs the packages of requirements.txt into $(PYTHON) with pip, or stops naming the command that installs them; `tests/test_pydeps.py` runs the refusing branch | `make trimproc` from a fresh clone in a new venv without numpy and scipy installs them and runs (RUN13) | answered |
+| R13 | make's `pydeps` step before every target that runs Python: installs the packages of requirements.txt into $(PYTHON) with pip, or stops naming the command that installs them; `tests/test_pydeps.py` runs the refusing branch | `make trimproc` as the first command in a fresh clone of e053a1f with a new venv that lacked numpy and scipy: make installed them, then the procedure ran at every corner (117 s, 2026-12-23); the same from `make sim` first in another fresh clone (629d349) | answered |
 | R14 | each claim corrected or made true: the comparator's share range 1.70 to 2.67 % (README, R2 above); the start-up budget's own criterion printed as t_good_us (five periods in a row within 0.1 %); the period formula with C_p, V_os and V_0 (README, datasheet); bits 1 and 2 point-symmetric about the array's centre, bit 0 (one unit) beside it; the bias bench's stand-in cascode at the product's W = 5, L = 2 with its junctions; the vtoi bench's margins at both ends of the ramp's range with the input cascode; the capbank bench's code pins at the corner's supply and its crossings checked | the vtoi bench now shows the input cascode at −37 mV (ff_hot) and +3.5 mV (ff_hot_highrc) against the architecture's 50 mV (vtoi bench, signoff sim, 2026-12-23); the start-up budget 18.88 us against 15 us on its own criterion | answered; two budgets open: vtoi-margins, startup-budget |
 | R15 | `make trimproc` also runs the procedure at one temperature (27 C, or TEMP=) at each process and R·C pair, at 1.8 V, and prints the trimmed filter's R·C error at −40, 27 and 85 C (R_u·C_u from the unit-RC replica at each temperature) | codes 4, 0, 7, 7, 0 at tt/typ, ss/high, ff/low, ss/low, ff/high; after that trim −2.82 to +3.32 % (tt) and −16.21 to −10.91 % (ss/low) over −40 to 85 C (`make trimproc`, 2026-12-23; the datasheet's second table) | answered |
