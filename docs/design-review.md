@@ -53,7 +53,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | B2 | bias from a res_high_po beta multiplier; comparator bench prints t_d at each corner's slope and the share 2·t_d/T; goal t_over_rc_spread_pct; model_match | redesigned comparator (review R2): share 2.19 % at tt on the extracted cell (1.70 to 2.67 % over the five corners, a swing of 0.97 % against 1 %; comparator block bench and core run); T/RC spread 1.38 % (signoff run); the model, from block runs (review R8), gives the delay's part of T at each corner, +1.92 % (ff_hot_highrc) to +3.00 % (ss_cold_lowrc), and predicts the transistors' T within 0.184 % (signoff run, model_match, 0.099 to 0.184 % over the corners) | answered |
 | B3 | NMOS-LVT comparator pair; osc bench prints va at each ramp start; comparator bench prints its input capacitance; the README's table of charge on va and vb | the comparator's charge from vss to vth 30.0 fF (extracted, tt; its small-signal cin at balance is 151 fF, the Miller part after the crossing, inside t_d); the charge the ramp draws, less (13 + code) C_u: 83.3 fF, 3.11 % of C(code 0) at tt on the extracted core (osc bench, signoff run; R5 below) | open: ramp-charge |
 | B4 | jitter bench prints each contribution per crossing, labelled an estimate | rebuilt as review R4 asks: at tt ichg 0.254 mV, vth tap 0.051 mV, comparator 0.258 mV (budget 0.25, 0.1, 0.2), sum 0.364 mV against 0.36 (jitter bench on the extracted core, tt); jitter 0.0404 % against the 0.05 % stretch (signoff run); over the corners 0.0400 to 0.0454 % with the comparator at 0.22 to 0.37 mV (review R12) | open: jitter-budget |
-| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 1513 s, faults 256 s, `.ci/run` 29 min 43 s on 8 cores (signoff run), within 30 min; at 0.5 ns everywhere it had been 30 min 42 s (design failures, "The whole run over 30 minutes") | answered |
+| B5 | every bench but startup starts from a set latch state; the whole run is timed | spec check 1513 s, faults 256 s, `.ci/run` 29 min 43 s on 8 cores (signoff run), within 30 min; the same benches in `.ci/run` on a clean clone of dc17640 (2026-12-23, 06:34 UTC): spec check 1671 s, faults 205 s, 31 min 29 s, over it (every bench's runs 10 to 28 % slower on that pass); at 0.5 ns everywhere it had been 30 min 42 s (design failures, "The whole run over 30 minutes") | open: ci-time |
 
 ## Review of the first cut
 

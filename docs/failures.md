@@ -547,7 +547,13 @@ tt, 4.6632 against 4.6507 % ss_cold_lowrc; largest step within 0.022 points; the
 each code within 0.040 % of each other at 1 ns (0.015 % at 0.25 ns), no false swap; 250 to 395 s
 a corner at 1 ns against 740 to 1000 s at 0.25 ns on a loaded machine. osc, psrr, startup and
 testmode stay at 0.5 ns, where the ramp's start and charge (osc) differ at 1 ns. The run with
-both: Run A of the README.
+both: Run A of the README, 29 min 43 s (spec check 1513 s, faults 256 s). With the psrr fault
+moved to ss_cold_lowrc (the shortest period; its clean run 131 s against about 180 s at tt),
+`.ci/run` on a clean clone of dc17640 took 31 min 29 s (spec check 1671 s, faults 205 s): every
+bench's runs were 10 to 28 % slower on that pass of the same machine (startup 4355 against
+3412 core-seconds), so the budget is met on one run and missed on the other; pending as
+ci-time. Not tried yet: the start-up bench, the largest share, at 1 ns (a 0.25 ns study at each
+locked corner first, as for codes).
 
 ### counter flow: three clock gates still drew 23.6 uA, the clock buffers 12.5 uW of it (review R11)
 With the flops split over three integrated gates (u_cg_run: busy, the osc synchroniser and
