@@ -93,8 +93,9 @@ What is not met is in `signoff/pending`, which CI prints after every run, each w
 the bank's ratio row; the ramp's slope within a ramp (review R3) and the charge on a ramp node
 that is not C_u, both over the architecture's aims; the start-up budget (18.88 us against 15 us on
 the architecture's own criterion, five periods within 0.1 %) and the jitter budget's shares; the
-mirror's input cascode in vtoi, below the 50 mV margin at the ff corners; the routes between
-cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
+mirror's input cascode in vtoi, below the 50 mV margin at the ff corners; the whole run's time
+(29 min 43 s in Run A, 31 min 29 s on a later clean clone of the same benches, against 30); the
+routes between cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
 (`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget by term and
 the two supply currents.
 
