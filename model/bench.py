@@ -245,12 +245,12 @@ def vtoi_deck(header, netlist, vdd):
     """vtoi with the bias cell: va swept with phi high (vb held at VSS), then vb with phib high."""
     lines = head("model: vtoi with the bias cell, DC sweeps of the ramp pins", header, netlist) + [
         "vdd vdd 0 {vdd}",
-        "xb vdd 0 vbn vbp vcas bias",
+        "xb vdd 0 vdd enb vbn vbp vcas bias",
         "vphi phi 0 {vdd}",
         "vphib phib 0 0",
         "vva va 0 0",
         "vvb vb 0 0",
-        "xv vdd 0 vbp vcas phi phib va vb vth vtoi",
+        "xv vdd 0 vdd enb vbp vcas phi phib va vb vth vtoi",
     ]
     hi = am.vth_v(vdd) + SWEEP_ABOVE_VTH_V
     return "\n".join(lines) + fill(VTOI_CONTROL, lo=f"{SWEEP_LO_V:g}", hi=f"{hi:.4f}",
@@ -313,7 +313,7 @@ def jct_deck(header, netlist, vdd, ichg, slope):
     tstop = t4 + 0.5e-6
     lines = head("model: the steering cascode's drain charge (xca of cells/vtoi.spice)", header, netlist) + [
         "vdd vdd 0 {vdd}",
-        "xb vdd 0 vbn vbp vcas bias",
+        "xb vdd 0 vdd enb vbn vbp vcas bias",
         f"ich 0 ps {ichg:.6e}",
         dev,
         f"vdn dn 0 pwl(0 0 {t1:.6e} 0 {t2:.6e} {vth:.6e} {t3:.6e} {vth:.6e} {t4:.6e} 0)",
@@ -349,10 +349,10 @@ def cmpq_deck(header, netlist, vdd, slope):
     tstop = t3 + 0.3e-6
     lines = head("model: the comparator's input charge (comparator with the bias cell)", header, netlist) + [
         "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vbn vbp vcas bias",
+        "xbias vdd 0 vdd enb vbn vbp vcas bias",
         f"vinn inn 0 {vth:.6e}",
         f"vinp inp 0 pwl(0 0 {t1:.6e} 0 {t3:.6e} {vth + 0.05:.6e})",
-        "xcmp vdd 0 vbn vbp inp inn out comparator",
+        "xcmp vdd 0 enb vbn vbp inp inn out comparator",
     ]
     return "\n".join(lines) + fill(CMPQ_CONTROL, tstop=f"{tstop:.4e}", t1=f"{t1:.6e}",
                                    t2=f"{t2:.6e}"), vth
@@ -451,7 +451,7 @@ def capbank_deck(header, netlist, vdd, ichg, c_u, code):
         "vdd vdd 0 {vdd}",
         f"vs s 0 {pulses(t_s, vdd)}",
         f"vr r 0 {pulses(t_r, vdd)}",
-        "xlat vdd 0 s r phi phib osc srlatch",
+        "xlat vdd 0 vdd s r phi phib osc srlatch",
         f"vc0 c0 0 {vdd * (code & 1):g}",
         f"vc1 c1 0 {vdd * ((code >> 1) & 1):g}",
         f"vc2 c2 0 {vdd * ((code >> 2) & 1):g}",
@@ -516,15 +516,15 @@ def cmp_deck(header, netlist, vdd, code, side_a, side_b, routes):
     lines = head(f"model: comparators with the bias cell and the latch at code {code} (t_d)",
                  header, netlist) + [
         "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vbn vbp vcas bias",
+        "xbias vdd 0 vdd enb vbn vbp vcas bias",
         f"vinn inn 0 {vth:.6e}",
         f"vina inpa 0 {pa}",
         f"vinb inpb 0 {pb}",
-        "xcmpa vdd 0 vbn vbp inpa inn r comparator",
-        "xcmpb vdd 0 vbn vbp inpb inn s comparator",
+        "xcmpa vdd 0 enb vbn vbp inpa inn r comparator",
+        "xcmpb vdd 0 enb vbn vbp inpb inn s comparator",
         f"cwr r 0 {routes['cwr']:.4e}",
         f"cws s 0 {routes['cws']:.4e}",
-        "xlat vdd 0 s r phi phib osc srlatch",
+        "xlat vdd 0 vdd s r phi phib osc srlatch",
         # the bank loads phi and phib as in the circuit; its ramp nodes are the ideal ramps,
         # which the bank's reset switches cannot pull
         f"vc0 c0 0 {vdd * (code & 1):g}",
@@ -571,10 +571,10 @@ def cmpos_deck(header, netlist, vdd):
           f"{t_dn0 + 2 * span / rate:.6e} {vth - span:.6e})")
     lines = head("model: the comparator's offset (comparator with the bias cell)", header, netlist) + [
         "vdd vdd 0 {vdd}",
-        "xbias vdd 0 vbn vbp vcas bias",
+        "xbias vdd 0 vdd enb vbn vbp vcas bias",
         f"vinn inn 0 {vth:.6e}",
         f"vino inpo 0 {po}",
-        "xcmpo vdd 0 vbn vbp inpo inn outo comparator",
+        "xcmpo vdd 0 enb vbn vbp inpo inn outo comparator",
     ]
     return "\n".join(lines) + fill(CMPOS_CONTROL, toff=f"{toff:.4e}", vh=f"{vdd / 2:.6g}",
                                    vth=f"{vth:.6e}", t_up0=f"{t_up0:.4e}", t_dn0=f"{t_dn0:.4e}",
@@ -654,7 +654,7 @@ def osc_deck(header, netlist, tstop, vdd):
         "vc0 c0 0 0",
         "vc1 c1 0 0",
         "vc2 c2 0 {vdd}",
-        "xdut vdd 0 c0 c1 c2 osc appraise_rc",
+        "xdut vdd 0 vdd c0 c1 c2 osc appraise_rc",
         # a set latch state: q high, A ramps, B held (review B5), both ramps at vss
         ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
     ]

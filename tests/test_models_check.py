@@ -30,7 +30,7 @@ def test_cells_pass_the_model_check(name, tmp_path):
         f"vdd vdd 0 {c['vdd']:g}",
         f"vc c2 0 {c['vdd']:g}",
         "vz cz 0 0",
-        "xdut vdd 0 cz cz c2 osc appraise_rc",
+        "xdut vdd 0 vdd cz cz c2 osc appraise_rc",
         ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
         ".control", "tran 1n 20n 0 1n", "echo modcheck_done = 1", ".endc", ".end"]
     deck = tmp_path / "check.sp"
