@@ -39,3 +39,10 @@ xcu cu vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
 * (design failures, "Trapezoidal steps and long steps"). Operating points, .ac and
 * .noise are not affected.
 .options method=gear
+* Matrix solver: KLU, for the run time: ngspice's default (Sparse 1.3) took 19 % longer on a
+* 6 us cut of the startup deck at ss_cold and 10 % longer on the osc deck at tt (each pair run
+* side by side, 2026-12-23). The figures moved by 0.002 % or less: osc t_over_rc 571.006 tt
+* (unchanged) and 568.745 ss_cold against 568.733; startup t_start_us 12.2708 tt and 14.7542
+* ss_cold against 12.2713 and 14.7551 (signoff sim with KLU, 2026-12-23, against the .ci/run
+* of 7adb26d the same day).
+.options klu
