@@ -5,6 +5,8 @@
 #   make codes CORNER=ff         the period at all eight codes
 #   make testmode CODE=5         the whole circuit with the counter and 32 MHz
 #   make psrr CORNER=tt          the period at 1.62 and 1.98 V and the shift (psrr bench)
+#   make powerdown CORNER=tt     the off current (en low) and the wake time from either latch
+#                                phase, with en falling mid-ramp (powerdown bench)
 #   make cosim                   the counter as a d_cosim library (Verilator)
 #   make signoff                 the whole sign-off run (signoff run)
 #   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
@@ -42,7 +44,7 @@ CACHED ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
-.PHONY: sim codes testmode psrr cosim signoff test trimproc layout extract model core pydeps
+.PHONY: sim codes testmode psrr powerdown cosim signoff test trimproc layout extract model core pydeps
 
 # The Python packages of requirements.txt (review R13): every target that runs Python (and
 # signoff, whose model bench and start-up post-processing run python3) first makes sure that
@@ -77,6 +79,9 @@ codes: core pydeps
 
 psrr: core pydeps
 	$(PYTHON) scripts/psrr.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
+
+powerdown: core pydeps
+	$(PYTHON) scripts/powerdown.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)"
 
 testmode: cosim core pydeps
 	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"

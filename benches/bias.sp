@@ -2,9 +2,16 @@ appraise-rc: bias block bench
 * Prints the unit currents that vbn and vbp set, the cascode bias, the block's own
 * supply current, the settling time after a 1 us supply ramp, the mirror's headroom and
 * the least VDS - Vdsat of the block's devices (at the end of the transient).
-* the supply ramps from 0 to vdd in 1 us
+* Power-down (architecture, section 8): ioff_na, the supply current of a second copy held
+* with en low, averaged over 8 to 10 us of the same transient (the block alone; the IP's
+* figure is the powerdown bench's), and its rails (vbn at vss, vbp and vcas at vdd).
+* the supply ramps from 0 to vdd in 1 us, en (high: running) with it
 vdd vdd 0 pwl(0 0 1u {vdd})
-xb vdd 0 vbn vbp vcas bias
+ven en 0 pwl(0 0 1u {vdd})
+xb vdd 0 en enb vbn vbp vcas bias
+* the powered-down copy, on its own supply, en at vss
+vdo vddo 0 pwl(0 0 1u {vdd})
+xbo vddo 0 0 enbo vbno vbpo vcaso bias
 * unit loads: what a 0.5 uA unit gives at each rail (drains to fixed levels)
 vn dn 0 {vdd/2}
 xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -18,7 +25,7 @@ ic vdd po 1.27u
 xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .control
 set num_threads=1
-save vdd vbn vbp vcas po i(vn) i(vp) i(vdd) xb.st
+save vdd vbn vbp vcas po i(vn) i(vp) i(vdd) xb.st i(vdo) vbno vbpo vcaso
 save @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xb.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
@@ -36,6 +43,18 @@ meas tran ivdd avg i(vdd) from=8u to=10u
 * own current: total from vdd less the PMOS unit load and the cascode's 1.27 uA
 let ibias_ua = -ivdd*1e6 - 1.27 - iup_ua
 echo "ibias_ua = $&ibias_ua"
+meas tran ivdo avg i(vdo) from=8u to=10u
+let ioff_na = -ivdo*1e9
+echo "ioff_na = $&ioff_na"
+meas tran vbnoff find v(vbno) at=9.9u
+meas tran vbpoff find v(vbpo) at=9.9u
+meas tran vcasoff find v(vcaso) at=9.9u
+let x = vbnoff*1e3
+echo "off_vbn_mv = $&x"
+let x = (v(vdd)[length(v(vdd))-1] - vbpoff)*1e3
+echo "off_vdd_minus_vbp_mv = $&x"
+let x = (v(vdd)[length(v(vdd))-1] - vcasoff)*1e3
+echo "off_vdd_minus_vcas_mv = $&x"
 meas tran vcasv find v(vcas) at=9.9u
 meas tran pov find v(po) at=9.9u
 meas tran vddv find v(vdd) at=9.9u

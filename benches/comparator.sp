@@ -27,7 +27,9 @@ appraise-rc: comparator block bench
 * so the delay keeps its share of the period (review B2). (The first cut of this bench
 * fed an ideal 0.5 uA at every corner, which does not follow R_u.)
 vdb vddb 0 {vdd}
-xbias vddb 0 vbn vbp vcas bias
+* en high (the IP runs); enb from the bias cell to every comparator, as in the top
+ven en 0 {vdd}
+xbias vddb 0 en enb vbn vbp vcas bias
 
 * --- threshold: inn = VDD/2 (ideal; the ladder tap in the product)
 vinn inn 0 {vdd/2}
@@ -64,7 +66,7 @@ cd4 dl4 0 20p
 sr4 r4 0 dl4 0 swrst
 vi4 r4 inp4 0
 vd4 vd4 0 {vdd}
-x4 vd4 0 vbn vbp inp4 inn out4 comparator
+x4 vd4 0 enb vbn vbp inp4 inn out4 comparator
 xl4 out4 0 0 0 vddb vddb y4 sky130_fd_sc_hd__nor2_1
 
 * --- code 0: 13 C_u
@@ -76,7 +78,7 @@ rd0 eo0 dl0 1k
 cd0 dl0 0 20p
 sr0 r0 0 dl0 0 swrst
 vd0 vd0 0 {vdd}
-x0 vd0 0 vbn vbp r0 inn out0 comparator
+x0 vd0 0 enb vbn vbp r0 inn out0 comparator
 xl0 out0 0 0 0 vddb vddb y0 sky130_fd_sc_hd__nor2_1
 
 * --- code 7: 20 C_u
@@ -88,26 +90,26 @@ rd7 eo7 dl7 1k
 cd7 dl7 0 20p
 sr7 r7 0 dl7 0 swrst
 vd7 vd7 0 {vdd}
-x7 vd7 0 vbn vbp r7 inn out7 comparator
+x7 vd7 0 enb vbn vbp r7 inn out7 comparator
 xl7 out7 0 0 0 vddb vddb y7 sky130_fd_sc_hd__nor2_1
 
 * --- recovery: inp up to 1.0 V (1 V/us), held, then pulled to 0 in 5 ns at 4 us;
 * then up to VDD - 0.2 V (the highest va) and held, for vlo_top
 vrec inpr 0 pwl(0 0 0.5u 0 1.5u 1.0 4u 1.0 4.005u 0 6u 0 6.5u {vdd-0.2})
 vdr vdr 0 {vdd}
-xr vdr 0 vbn vbp inpr inn outr comparator
+xr vdr 0 enb vbn vbp inpr inn outr comparator
 xlr outr 0 0 0 vddb vddb yr sky130_fd_sc_hd__nor2_1
 
 * --- offset: slow ramp, inn - 25 mV to inn + 25 mV and back, 2 mV/us, from 12 us
 voff inpo 0 pwl(0 {vdd/2-0.025} 12u {vdd/2-0.025} 37u {vdd/2+0.025} 62u {vdd/2-0.025})
 vdo vdo 0 {vdd}
-xo vdo 0 vbn vbp inpo inn outo comparator
+xo vdo 0 enb vbn vbp inpo inn outo comparator
 xlo outo 0 0 0 vddb vddb yo sky130_fd_sc_hd__nor2_1
 
 * --- input capacitance: inp = inn = VDD/2, ac on inp
 vci inpc 0 dc {vdd/2} ac 1
 vdc vdc 0 {vdd}
-xcc vdc 0 vbn vbp inpc inn outc comparator
+xcc vdc 0 enb vbn vbp inpc inn outc comparator
 
 .control
 set num_threads=1

@@ -29,12 +29,13 @@ appraise-rc: jitter bench (cycle-to-cycle jitter, an ESTIMATE from .noise)
 .options sparse
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
-xb vdd 0 vbn vbp vcas bias
+ven en 0 {vdd}
+xb vdd 0 en enb vbn vbp vcas bias
 vphi phi 0 {vdd}
 vphib phib 0 0
 vva va 0 {vdd/2}
 vvb vb 0 0
-xv vdd 0 vbp vcas phi phib va vb vth vtoi
+xv vdd 0 en enb vbp vcas phi phib va vb vth vtoi
 * ichg as a voltage (1 V per A) for the noise analysis: a bench probe, not a cell part
 hi ni 0 vva 1
 * the taps together, exactly: the period's error in volts at the crossing, built of
@@ -57,13 +58,13 @@ gtt vthd 0 vthd 0 0.02
 be pe 0 v = v(vth) + v(vthd) - 2*(v(zi) - v(zd))/{tpp}
 * comparator at its balanced point: inp on vth through a 0 V source (the gain's input)
 vin inp vth dc 0 ac 1
-xc vdd 0 vbn vbp inp vth out comparator
+xc vdd 0 enb vbn vbp inp vth out comparator
 * a second comparator for its delay t_d: inp2 ramps through vth at this corner's slope
 * (v(sl) in V/us, set after the op), from 50 mV below vth, inn on a copy of vth
 vsl sl 0 0
 eth th2 0 vth 0 1
 bramp inp2 0 v = v(th2) - 0.05 + v(sl)*1e6*time
-xc2 vdd 0 vbn vbp inp2 th2 out2 comparator
+xc2 vdd 0 enb vbn vbp inp2 th2 out2 comparator
 * C_u for C(code 4) = 17 C_u
 vcu cu 0 dc 0 ac 1
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}

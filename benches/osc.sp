@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 vc0 c0 0 {vdd*(code - 2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-xdut vdd 0 c0 c1 c2 osc appraise_rc
+ven en 0 {vdd}
+xdut vdd 0 en c0 c1 c2 osc appraise_rc
 * --- unit R and C on their own sources (cells/units.spice, unitrc) -------------
 vru ru 0 {vdd}
 vcu cu 0 pwl(0 0 100n 1)

@@ -13,7 +13,8 @@ vdd vdd 0 {vs}
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 {vs}
-xdut vdd 0 c0 c1 c2 osc appraise_rc
+ven en 0 {vs}
+xdut vdd 0 en c0 c1 c2 osc appraise_rc
 .ic v(xdut.xlat.q)={vs} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 * --- unit R and C on their own sources (cells/units.spice, unitrc), only to size the
 * transient at this corner's R and C

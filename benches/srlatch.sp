@@ -14,7 +14,9 @@ appraise-rc srlatch: phase overlap, reset dominance and supply current
 vvdd vdd 0 {vdd}
 vs s 0 pwl(0 0 1u 0 1005n {vdd} 1.05u {vdd} 1055n 0 6u 0 6005n {vdd} 6.05u {vdd} 6055n 0 11u 0 11005n {vdd} 11.05u {vdd} 11055n 0 16u 0 16005n {vdd} 16.4u {vdd} 16405n 0 16.7u 0 16705n {vdd} 16.75u {vdd} 16755n 0 17u 0 17005n {vdd} 17.4u {vdd} 17405n 0)
 vr r 0 pwl(0 0 3.5u 0 3505n {vdd} 3.55u {vdd} 3555n 0 8.5u 0 8505n {vdd} 8.55u {vdd} 8555n 0 13.5u 0 13505n {vdd} 13.55u {vdd} 13555n 0 16.1u 0 16105n {vdd} 16.5u {vdd} 16505n 0 17u 0 17005n {vdd} 17.5u {vdd} 17505n 0)
-xdut vdd 0 s r phi phib osc srlatch
+* en high: the latch runs (power-down off)
+ven en 0 {vdd}
+xdut vdd 0 en s r phi phib osc srlatch
 cphi phi 0 20f
 cphib phib 0 20f
 cosc osc 0 10f

@@ -31,9 +31,10 @@ vdd2 vdd2 0 pwl(0 0 1u {vdd})
 vdd3 vdd3 0 pwl(0 0 1u {vdd})
 vc1 c2a 0 pwl(0 0 1u {vdd})
 vz  cz  0 0
-x1 vdd1 0 cz cz c2a osc1 appraise_rc
-x2 vdd2 0 cz cz c2a osc2 appraise_rc
-x3 vdd3 0 cz cz c2a osc3 appraise_rc
+* en (power-down, high to run) on each copy's own supply: it ramps with it
+x1 vdd1 0 vdd1 cz cz c2a osc1 appraise_rc
+x2 vdd2 0 vdd2 cz cz c2a osc2 appraise_rc
+x3 vdd3 0 vdd3 cz cz c2a osc3 appraise_rc
 * --- the start states, forced after the supply ramp -----------------------------
 vfrc frc 0 pwl(0 0 {tset} 0 {tset + 1n} 1 {tset + tpulse} 1 {tset + tpulse + 1n} 0)
 sset1 vdd1 x1.s  frc 0 swforce

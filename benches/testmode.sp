@@ -40,7 +40,8 @@ vvss vss 0 0
 vc0 c0 0 {vdd*bit0}
 vc1 c1 0 {vdd*bit1}
 vc2 c2 0 {vdd*bit2}
-xdut vdd vss c0 c1 c2 osc appraise_rc
+ven en 0 {vdd}
+xdut vdd vss en c0 c1 c2 osc appraise_rc
 * start from a set latch state (q high: A ramps, B held), both ramps at vss
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
 

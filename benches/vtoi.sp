@@ -15,12 +15,14 @@ appraise-rc: vtoi block bench
 * not rows); ichg_dev_pct the largest magnitude. The ramp's own slope also holds the
 * charge the ramp node draws (osc bench).
 vdd vdd 0 {vdd}
-xb vdd 0 vbn vbp vcas bias
+* en high (power-down off: the IP runs); enb from the bias cell, as in the top
+ven en 0 {vdd}
+xb vdd 0 en enb vbn vbp vcas bias
 vphi phi 0 {vdd}
 vphib phib 0 0
 vva va 0 0
 vvb vb 0 0
-xv vdd 0 vbp vcas phi phib va vb vth vtoi
+xv vdd 0 en enb vbp vcas phi phib va vb vth vtoi
 * the OTA copy for the open-loop gain (bench parts: L, C and sources)
 vqo qo 0 0.45
 vpo pho 0 {vdd}
@@ -35,18 +37,18 @@ vsh lsh fb 0.43
 cfb fb acin 1
 vac acin 0 dc 0 ac 1
 * the transient copy (bench parts: probes, capacitors, phase sources)
-xb2 vdd 0 vbn2 vbp2 vcas2 bias
+xb2 vdd 0 en enb2 vbn2 vbp2 vcas2 bias
 vph2 ph2 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
 vphb2 phb2 0 pulse(0 {vdd} 2.5u 1n 1n 2.5u 5u)
-xv2 vdd 0 vbp2 vcas2 ph2 phb2 pa pb vth2 vtoi
+xv2 vdd 0 en enb2 vbp2 vcas2 ph2 phb2 pa pb vth2 vtoi
 vpa pa ra 0
 vpb pb rb 0
 xcra ra 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=17
 xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=17
 xmra ra phb2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmrb rb ph2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcpa vdd 0 vbn2 vbp2 ra vth2 ra2 comparator
-xcpb vdd 0 vbn2 vbp2 rb vth2 rb2 comparator
+xcpa vdd 0 enb2 vbn2 vbp2 ra vth2 ra2 comparator
+xcpb vdd 0 enb2 vbn2 vbp2 rb vth2 rb2 comparator
 * one C_u for C(code 4)
 vcu cu 0 dc 0 ac 1
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}

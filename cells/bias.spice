@@ -1,5 +1,7 @@
 * bias: beta-multiplier bias of appraise-rc, with its start-up branch.
-* Ports (architecture, section 2): vdd vss vbn vbp vcas
+* Ports (architecture, sections 2 and 8): vdd vss en enb vbn vbp vcas
+*   en    1.8 V logic, high to run (power-down, architecture section 8)
+*   enb   NOT en, made here (one inverter) for the IP's NMOS power-down switches
 *   vbn   gate rail of the NMOS unit, nfet_01v8 W=2 L=4, source at vss: 0.5 uA at tt
 *   vbp   gate rail of the PMOS unit, pfet_01v8_lvt W=2 L=4, source at vdd: 0.5 uA at tt
 *   vcas  gate bias of vtoi's steering cascodes (pfet_01v8_lvt W=5 L=2 at ichg):
@@ -10,7 +12,34 @@
 * delay keeps its share of the period T ~ R_u*C_u (review B2).
 * No path stacks more than one VSG and one saturation voltage, so it runs and starts
 * at 1.62 V, -40 C with ss devices (review L2).
-.subckt bias vdd vss vbn vbp vcas
+* Power-down (en low): vbn to vss, vbp and vcas to vdd, st to vss and the start-up's
+* pull-up chain cut: no device of the core, the cascode bias or the start-up carries
+* current, and the rails turn off every unit that they bias in the other cells. On en's
+* rise the start-up branch starts the core as at power-up. Every power-down switch is off
+* while running and sits on a low-impedance rail node (vbn, vbp and vcas are diodes),
+* where its off leakage (nA at ff_hot) moves no rail by a measurable amount.
+.subckt bias vdd vss en enb vbn vbp vcas
+* --- power-down ---------------------------------------------------------------
+xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+*    enb = NOT en: one minimum inverter, PMOS twice as wide; it drives only switch gates
+*    (three here, one in vtoi, one in each comparator)
+xpdn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+*    vbn to vss while en is low: the NMOS units (here, the comparators' tails and M6)
+*    off. L = 0.5, not 0.15, for less off leakage out of the running vbn diode
+xpdp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+*    vbp to vdd while en is low: the PMOS units (mp1, mp2, the OTA's tail) off
+xpdc vcas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+*    vcas to vdd while en is low: the replica, the input cascode and (through the gate
+*    switches, both phases high) the steering cascodes off; the Rc string then has
+*    vdd at both ends and carries nothing
+xpds st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+*    st to vss while en is low: ms3 off, so it does not fight xpdp on vbp
+xpdu su0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+*    cuts the start-up's pull-up chain while en is low (with vbn at vss its four PMOS
+*    are fully on and would feed xpds); while running it is fully on (VSG = VDD) in
+*    series with the chain's four weakly-on PMOS of L = 10, so the chain is unchanged
+
 * --- core: NMOS beta multiplier, K = 4, with a 1:1 PMOS mirror --------------
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 *    the NMOS unit as a diode: defines vbn; L = 4 keeps lambda low
@@ -62,7 +91,7 @@ xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=6
 xms1a st  vbn su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xms1b su1 vbn su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xms1c su2 vbn su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xms1d su3 vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+xms1d su3 vbn su0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 *    weak pull-up, L = 40 um in four pieces of L = 10, gates on vbn: at power-up vbn
 *    is at vss and the chain pulls st up with the full VSG; once the core runs, vbn
 *    (0.6 V) takes VSG near |Vt| and the chain draws a few tens of nA, the start-up

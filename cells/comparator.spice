@@ -1,5 +1,6 @@
 * comparator: two-stage continuous-time comparator of appraise-rc.
-* Ports (architecture, section 2): vdd vss vbn vbp inp inn out; out high when inp > inn.
+* Ports (architecture, sections 2 and 8): vdd vss enb vbn vbp inp inn out; out high when
+* inp > inn. enb is NOT en (from the bias cell): high while the IP is powered down.
 * inp is the ramp on a timing capacitor (VSS up to about VDD - 0.2 V), inn = vth = VDD/2.
 *
 * The delay is stage 1 integrating on o1: t_d ~ sqrt(2*C_o1*dV/(gm*slope)), dV being o1's
@@ -36,9 +37,13 @@
 *   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
 *   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well;
 *   M1's two fingers share their drain (o1), which halves the junction given below.
+* Power-down (architecture, section 8): the bias cell takes vbn to vss, which turns off the
+*   tail, the chain's half unit and M6: no static path is left. o1 then rests high (M4
+*   mirrors the off tail's leakage into it, M1's gate is at the reset ramp, vss) and M5 is
+*   off; Mh holds o2 at vss, so out is low (s = r = 0 into the latch, which en holds).
 * vbp is not used (kept for the port order).
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
-.subckt comparator vdd vss vbn vbp inp inn out
+.subckt comparator vdd vss enb vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
 xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2
 *    tail: 2 NMOS bias units (the unit is W=2 L=4, 0.5 uA at tt), 1.0 uA; the most
@@ -71,6 +76,10 @@ xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26
 *    trip device: weak inversion at one unit, a small gate on o1
 xm6 o2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 *    one bias unit, 0.5 uA: sets the trip current; conducts only while M5 is on
+xmh o2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    power-down hold: o2 to vss while enb is high, so out is held low and the inverters
+*    draw nothing; minimum size, on o2 (not o1, whose every fF lengthens t_d), beside M6
+*    in the drawn row. Off while running: its drain adds about 0.3 fF to o2
 * --- output inverters ---------------------------------------------------------
 xm7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm8 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

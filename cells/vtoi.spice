@@ -1,6 +1,7 @@
 * vtoi: V-to-I converter of appraise-rc: ladder, chopped OTA, follower, string,
 * swapped mirror and cascode steering.
-* Ports (architecture, section 2): vdd vss vbp vcas phi phib va vb vth
+* Ports (architecture, sections 2 and 8): vdd vss en enb vbp vcas phi phib va vb vth
+*   en, enb  power-down (en 1.8 V logic, high to run; enb = NOT en from the bias cell)
 *   vth   = VDD/2 from the ladder (16 of 32 R_u), the comparators' threshold
 *   va/vb receive ichg = (VDD/4)/(8 R_u) through their steering cascodes:
 *         va while phi is high, vb while phib is high (the two overlap at a swap).
@@ -13,6 +14,16 @@
 * period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
 * Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
 * gate), pi (input cascode's source), po (mirror output, the cascodes' sources).
+* Power-down (en low, architecture section 8): a switch at the foot of the ladder and one
+* at the foot of the string open both; o goes to vss, so the follower and with it the
+* mirror carry nothing; the OTA's tail is off by vbp (bias cell) and its output switches
+* are open (phi and phib both high). The steering cascodes' gates sit at vcas, taken to
+* vdd by the bias cell: nothing reaches va or vb, and nothing is added on them.
+* The foot switches in the ratio: T goes as vth/ichg, and a switch Rl under the ladder and
+* Rs under the string move it by Rs/(8 R_u) - Rl/(16 R_u). Both carry VDD/(32 R_u) with
+* VGS = VDD, so with the string's switch twice the ladder's width at one length Rs = Rl/2
+* and the two cancel at every corner (both channels track); each alone is small too
+* (Rl about 0.5 kOhm against 16 R_u, 0.7 MOhm).
 *
 * vtoi_ota: the chopped five-transistor OTA, a subcircuit of its own so that the
 * vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phib
@@ -65,9 +76,13 @@ xso1p d1 phbon out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 *    of out at every swap that took about 1 us to recover
 .ends vtoi_ota
 
-.subckt vtoi vdd vss vbp vcas phi phib va vb vth
-* --- ladder: 32 independent R_u from vss (l0) to vdd; vq = l8, vth = l16 -------
-xrl0 l1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+.subckt vtoi vdd vss en enb vbp vcas phi phib va vb vth
+* --- ladder: 32 independent R_u from its foot (lf) to vdd; vq = l8, vth = l16 -----
+xsl lf en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+*    ladder foot switch, open while en is low (the ladder then floats to vdd and draws
+*    nothing). Rl, its on-resistance, cancels against the string's switch (twice as wide):
+*    see the header. L = 0.5 for a low off leakage; W = 2 keeps Rl near 0.5 kOhm
+xrl0 l1 lf vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl1 l2 l1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl2 l3 l2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl3 l4 l3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -148,8 +163,12 @@ xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
 *    gain about 2.3 dB at ff_hot (W = 40: 41.8 dB, 80: 44.8, 160: 47.1; vtoi block
 *    bench, 2026-12-22). With the body at vss the pair's output side sat at VSD 0.36 V
 *    against a Vdsat of 0.32 V at ff_hot and the OTA's gain was 27 dB there
+xpdo o enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+*    the follower's gate to vss while en is low (the OTA's output switches are open then);
+*    L = 0.5 for a low off leakage into o while running: o is the OTA's high-impedance
+*    output inside the loop, where a nA of leakage is a few uV of input offset
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
-xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs0 s1 sf vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs2 s3 s2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs3 s4 s3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -157,6 +176,9 @@ xrs4 s5 s4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs5 s6 s5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xss sf en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+*    string foot switch, open while en is low; twice the ladder switch's width at its
+*    length and its current, so Rs = Rl/2 and T does not move (header)
 * --- swapped mirror: with phi ma is the input device and mb the output; with phib
 * swapped. Both sit under cascodes of one size on one vcas, so both see one VSD.
 xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4
