@@ -8,9 +8,10 @@ Checks, each an "error: ..." line and exit 1 when it fails:
   en       rises (wake 1), falls, rises again (wake 2), and nothing else
   phases   wake 1 was forced set (s), wake 2 cleared (r): the first bank to rise through
            VDD/4 after en's rise must be A at wake 1 and B at wake 2 (printed as
-           wake1_first, wake2_first: 1 for A, 0 for B); the other comparator's output
-           (r at wake 1, s at wake 2) must be low while the phase is forced, or the
-           dominant reset or the set would undo it
+           wake1_first, wake2_first: 1 for A, 0 for B). Both comparators' outputs are
+           high while en is low and as they come up, so the other one (r at wake 1, s at
+           wake 2) must fall (its release, wake<n>_release_us from en's rise) at least
+           20 ns before the forcing window ends, or the bench set nothing
   settled  the settled period is the mean of the last two whole periods of wake 1
            before the fall, which must agree within 0.1 %, each split in two halves
            within 5 % of half of it (no false swap)
@@ -30,6 +31,7 @@ SETTLE_TOL = 0.001     # the two reference periods agree within 0.1 %
 HALF_TOL = 0.05        # each half within 5 % of T/2 (review R10)
 WAKE_TOL = 0.02        # the wake row: first period within 2 % of the settled one
 RAMP_LO, RAMP_HI = 0.10, 0.90   # the fall must find the ramp inside 10 % to 90 % of vth
+RELEASE_MARGIN = 20e-9  # the forcing acts at least this long after the comparator's release
 
 
 class PostError(Exception):
@@ -84,6 +86,15 @@ def max_between(t, v, t0, t1):
     if not vals:
         raise PostError(f"no sample between {t0 * 1e6:.3f} and {t1 * 1e6:.3f} us")
     return max(vals)
+
+
+def release(t, v, level, t0):
+    """When a comparator output lets go after en's rise: t0 if it is already low there,
+    else its first fall through level after t0; None if it never falls."""
+    if value_at(t, v, t0) < level:
+        return t0
+    falls = crossings(t, v, level, False, t0)
+    return falls[0] if falls else None
 
 
 def first_bank(t, va, vb, level, after):
@@ -152,10 +163,18 @@ def main():
     # phases
     firsts = []
     for n, (t_en, other, oname, want) in enumerate(((t_w1, r, "r", 1), (t_w2, s, "s", 0)), 1):
-        hi = max_between(ts, other, t_en, t_en + tpulse)
-        if hi > half:
-            print(f"error: wake {n}: {oname} rose to {hi:.3f} V while the phase was forced: "
-                  "the phase was not set")
+        rel = release(ts, other, half, t_en)
+        if rel is None:
+            raise PostError(f"wake {n}: {oname} never falls after en's rise")
+        print(f"wake{n}_release_us = {(rel - t_en) * 1e6:.4f}")
+        if rel > t_en + tpulse - RELEASE_MARGIN:
+            print(f"error: wake {n}: the comparator released {oname} {(rel - t_en) * 1e6:.3f} us "
+                  f"after en's rise, after the forcing window ({tpulse * 1e6:.3f} us): the "
+                  "phase was not set")
+            ok = False
+        elif max_between(ts, other, rel + RELEASE_MARGIN, t_en + tpulse) > half:
+            hi = max_between(ts, other, rel + RELEASE_MARGIN, t_en + tpulse)
+            print(f"error: wake {n}: {oname} rose again to {hi:.3f} V inside the forcing window")
             ok = False
         bank, when = first_bank(tr, va, vb, vdd / 4, t_en)
         firsts.append(bank)

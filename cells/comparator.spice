@@ -38,9 +38,14 @@
 *   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well;
 *   M1's two fingers share their drain (o1), which halves the junction given below.
 * Power-down (architecture, section 8): the bias cell takes vbn to vss, which turns off the
-*   tail, the chain's half unit and M6: no static path is left. o1 then rests high (M4
-*   mirrors the off tail's leakage into it, M1's gate is at the reset ramp, vss) and M5 is
-*   off; Mh holds o2 at vss, so out is low (s = r = 0 into the latch, which en holds).
+*   tail, the chain's half unit and M6. Mh holds o1 at vss, so M5 is on and o2 sits at vdd
+*   with M6, its only pull-down, off: every node is defined and no path conducts; out is
+*   high (s = r = 1 into the latch, whose dominant reset agrees with en holding q low).
+*   On en's rise the comparator comes up as at power-up: out high until the tail and the
+*   mirror lift o1 to its idle level (the start-up bench's forcing window covers that).
+*   Holding o2 at vss instead (first cut) left o1 floating: after a supply ramp with en
+*   low o1 stayed near vss, M5 drove o2 against the hold, and r rose at the wake
+*   (powerdown bench, tt, 2026-12-23).
 * vbp is not used (kept for the port order).
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
 .subckt comparator vdd vss enb vbn vbp inp inn out
@@ -71,15 +76,15 @@ xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4 mult=4
 *    4 copies of M5 on half a unit: density 8 times lower than M5's at its trip current
 xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 *    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
+xmh o1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    power-down hold: o1 to vss while enb is high (header). Minimum size: it only has to
+*    beat M4's leakage. Off while running, its drain junction and overlap add about
+*    0.4 fF to o1, whose every fF lengthens t_d; drawn beside M0 and Mb, next to the pair
 * --- stage 2 -----------------------------------------------------------------
 xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 *    trip device: weak inversion at one unit, a small gate on o1
 xm6 o2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 *    one bias unit, 0.5 uA: sets the trip current; conducts only while M5 is on
-xmh o2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*    power-down hold: o2 to vss while enb is high, so out is held low and the inverters
-*    draw nothing; minimum size, on o2 (not o1, whose every fF lengthens t_d), beside M6
-*    in the drawn row. Off while running: its drain adds about 0.3 fF to o2
 * --- output inverters ---------------------------------------------------------
 xm7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm8 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

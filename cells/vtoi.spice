@@ -1,7 +1,8 @@
 * vtoi: V-to-I converter of appraise-rc: ladder, chopped OTA, follower, string,
 * swapped mirror and cascode steering.
 * Ports (architecture, sections 2 and 8): vdd vss en enb vbp vcas phi phib va vb vth
-*   en, enb  power-down (en 1.8 V logic, high to run; enb = NOT en from the bias cell)
+*   en, enb  power-down (en 1.8 V logic, high to run; enb = NOT en from the bias cell);
+*            only enb drives a device here, en is kept for the port order
 *   vth   = VDD/2 from the ladder (16 of 32 R_u), the comparators' threshold
 *   va/vb receive ichg = (VDD/4)/(8 R_u) through their steering cascodes:
 *         va while phi is high, vb while phib is high (the two overlap at a swap).
@@ -14,16 +15,22 @@
 * period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
 * Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
 * gate), pi (input cascode's source), po (mirror output, the cascodes' sources).
-* Power-down (en low, architecture section 8): a switch at the foot of the ladder and one
-* at the foot of the string open both; o goes to vss, so the follower and with it the
-* mirror carry nothing; the OTA's tail is off by vbp (bias cell) and its output switches
-* are open (phi and phib both high). The steering cascodes' gates sit at vcas, taken to
-* vdd by the bias cell: nothing reaches va or vb, and nothing is added on them.
-* The foot switches in the ratio: T goes as vth/ichg, and a switch Rl under the ladder and
-* Rs under the string move it by Rs/(8 R_u) - Rl/(16 R_u). Both carry VDD/(32 R_u) with
-* VGS = VDD, so with the string's switch twice the ladder's width at one length Rs = Rl/2
-* and the two cancel at every corner (both channels track); each alone is small too
-* (Rl about 0.5 kOhm against 16 R_u, 0.7 MOhm).
+* Power-down (en low, architecture section 8): a switch at the top of the ladder opens it;
+* o goes to vss, so the follower, and with it the string and the mirror, carry nothing; the
+* OTA's tail is off by vbp (bias cell) and its output switches are open (phi and phib both
+* high). The steering cascodes' gates sit at vcas, taken to vdd by the bias cell: nothing
+* reaches va or vb, and nothing is added on them.
+* Where the switches sit (a departure from the architecture's "a switch at each foot"):
+* - the ladder's switch is at its top, not its foot. Opened at the foot, the ladder lets
+*   its taps' 3.7 pF charge from vq and vth up to VDD out of vdd through 24 R_u (slowest
+*   time constant about 3 us): vdd still drew 216 nA 6 to 8 us and 118 nA 8 to 10 us
+*   after en fell (powerdown bench, tt, 2026-12-23, first cut), a tail of some 30 us over
+*   the 50 nA budget. Opened at the top, the taps discharge into vss and vdd sees only
+*   leakage. In the ratio a top switch Rt scales vq and vth alike (each by
+*   32 R_u/(32 R_u + Rt)), so vth/ichg, and T, do not move at all.
+* - the string has no switch: with the follower's gate at vss (and the mirror's input
+*   cascode off, its gate at vcas = VDD) nothing feeds it, and a foot switch Rs would only
+*   move T by Rs/(8 R_u) (T goes as vth/ichg, ichg = vq/(8 R_u + Rs)).
 *
 * vtoi_ota: the chopped five-transistor OTA, a subcircuit of its own so that the
 * vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phib
@@ -77,12 +84,8 @@ xso1p d1 phbon out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 .ends vtoi_ota
 
 .subckt vtoi vdd vss en enb vbp vcas phi phib va vb vth
-* --- ladder: 32 independent R_u from its foot (lf) to vdd; vq = l8, vth = l16 -----
-xsl lf en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-*    ladder foot switch, open while en is low (the ladder then floats to vdd and draws
-*    nothing). Rl, its on-resistance, cancels against the string's switch (twice as wide):
-*    see the header. L = 0.5 for a low off leakage; W = 2 keeps Rl near 0.5 kOhm
-xrl0 l1 lf vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+* --- ladder: 32 independent R_u from vss (l0) to its top (lt); vq = l8, vth = l16 -----
+xrl0 l1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl1 l2 l1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl2 l3 l2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl3 l4 l3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -113,7 +116,11 @@ xrl27 l28 l27 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl28 l29 l28 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl29 l30 l29 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl30 l31 l30 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrl31 vdd l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl31 lt l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xsl lt enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+*    ladder top switch, open while en is low (enb high): the ladder and its taps then
+*    discharge into vss and draw nothing (header). Its on-resistance scales both taps
+*    alike and leaves T alone; L = 0.5 for a low off leakage
 *    32 R_u draw VDD/(32 R_u) = 1.27 uA; independent instances for mismatch
 xcq  vq  vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
@@ -168,7 +175,7 @@ xpdo o enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 *    L = 0.5 for a low off leakage into o while running: o is the OTA's high-impedance
 *    output inside the loop, where a nA of leakage is a few uV of input offset
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
-xrs0 s1 sf vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs2 s3 s2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs3 s4 s3 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -176,9 +183,6 @@ xrs4 s5 s4 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs5 s6 s5 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs6 s7 s6 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs7 vs s7 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xss sf en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-*    string foot switch, open while en is low; twice the ladder switch's width at its
-*    length and its current, so Rs = Rl/2 and T does not move (header)
 * --- swapped mirror: with phi ma is the input device and mb the output; with phib
 * swapped. Both sit under cascodes of one size on one vcas, so both see one VSD.
 xma da pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4

@@ -10,6 +10,9 @@ names the run that made it. Writes, in docs/:
     datasheet_codes.png       the period against the code at the five corners (codes bench)
     datasheet_startup.png     osc after a 1 us supply ramp from each power-up state, at the
                               corner whose start is the slowest (startup bench)
+    datasheet_wake.png        osc and the two ramps from en's rise, at each wake (latch set,
+                              latch cleared), at the corner whose wake is the slowest
+                              (powerdown bench)
 
 A figure or file that the run did not leave is an error: no plot is drawn from a default.
 """
@@ -153,6 +156,71 @@ def plot_startup(run_dir, run_name, out):
     plt.close(fig)
 
 
+def read_table(path, ncols):
+    """A wrdata file: its columns as lists (time, value, time, value, ...)."""
+    if not os.path.isfile(path):
+        raise PlotError(f"the run left no {path}")
+    cols = [[] for _ in range(ncols)]
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != ncols:
+                raise PlotError(f"{path}: a line with {len(parts)} columns, not {ncols}")
+            for c, x in zip(cols, parts):
+                c.append(float(x))
+    if not cols[0]:
+        raise PlotError(f"{path} holds no data")
+    return cols
+
+
+def plot_wake(run_dir, run_name, out):
+    worst, corner, figs = -1.0, None, None
+    for c in CORNERS:
+        fc = figures(run_dir, "powerdown", c)
+        t = need(fc, "t_wake_us", f"powerdown at {c}")
+        if t > worst:
+            worst, corner, figs = t, c, fc
+    folder = os.path.join(run_dir, "powerdown", corner)
+    t, osc, _, en = read_table(os.path.join(folder, "powerdown_osc.txt"), 4)
+    _, va, _, vb, _, vth = read_table(os.path.join(folder, "powerdown_ramps.txt"), 6)
+    what = [("wake 1: latch forced set from en's rise", "en_rise1_us", "t_wake1_us", "wake1_first"),
+            ("wake 2 (after en fell mid-ramp): latch forced cleared", "en_rise2_us", "t_wake2_us",
+             "wake2_first")]
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
+    for ax, (label, k_en, k_wake, k_first) in zip(axes, what):
+        t_en = need(figs, k_en, f"powerdown at {corner}")
+        tw = need(figs, k_wake, f"powerdown at {corner}")
+        first = need(figs, k_first, f"powerdown at {corner}")
+        if first not in (0.0, 1.0):
+            raise PlotError(f"powerdown at {corner}: {k_first} = {first:g} is neither 0 nor 1")
+        t0, t1 = t_en - 1.0, t_en + 22.0
+        sel = [i for i, x in enumerate(t) if t0 <= x * 1e6 <= t1]
+        if not sel:
+            raise PlotError(f"powerdown at {corner}: no samples around {k_en}")
+        x = [t[i] * 1e6 - t_en for i in sel]
+        ax.plot(x, [osc[i] for i in sel], lw=0.6, color="tab:blue", label="osc")
+        ax.plot(x, [va[i] for i in sel], lw=0.6, color="tab:orange", label="va (bank A)")
+        ax.plot(x, [vb[i] for i in sel], lw=0.6, color="tab:green", label="vb (bank B)")
+        ax.plot(x, [vth[i] for i in sel], lw=0.6, color="0.4", ls="--", label="vth")
+        ax.plot(x, [en[i] for i in sel], lw=0.8, color="tab:red", label="en")
+        ax.axvline(tw, color="k", lw=0.6, ls=":")
+        ax.text(0.01, 0.84, f"{label}: bank {'A' if first == 1.0 else 'B'} ramped first; "
+                f"within 2 % at {tw:.2f} us", transform=ax.transAxes, fontsize=6)
+        ax.set_ylabel("V", fontsize=7)
+        ax.tick_params(labelsize=7)
+    axes[0].legend(fontsize=6, loc="center right", ncol=5)
+    axes[-1].set_xlabel("time from en's rise (us)")
+    axes[-1].set_xlim(-1, 22)
+    axes[0].set_title(f"Wake from power-down at {corner}, the slowest corner: within 2 % by "
+                      f"{worst:.2f} us (limit 20 us)", fontsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    note(fig, run_name)
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main():
     if len(sys.argv) != 3:
         raise PlotError("usage: python3 scripts/plots.py RUN_DIR \"RUN NAME\"")
@@ -163,7 +231,9 @@ def main():
     plot_t_over_rc(run_dir, run_name, os.path.join(docs, "datasheet_t_over_rc.png"))
     plot_codes(run_dir, run_name, os.path.join(docs, "datasheet_codes.png"))
     plot_startup(run_dir, run_name, os.path.join(docs, "datasheet_startup.png"))
-    print("wrote docs/datasheet_t_over_rc.png, docs/datasheet_codes.png, docs/datasheet_startup.png")
+    plot_wake(run_dir, run_name, os.path.join(docs, "datasheet_wake.png"))
+    print("wrote docs/datasheet_t_over_rc.png, docs/datasheet_codes.png, docs/datasheet_startup.png,"
+          " docs/datasheet_wake.png")
 
 
 if __name__ == "__main__":
