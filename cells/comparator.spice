@@ -78,8 +78,11 @@ xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 *    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
 xmh o1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 *    power-down hold: o1 to vss while enb is high (header). Minimum size: it only has to
-*    beat M4's leakage. Off while running, its drain junction and overlap add about
-*    0.4 fF to o1, whose every fF lengthens t_d; drawn beside M0 and Mb, next to the pair
+*    beat M4's leakage. Off while running it loads o1, whose every fF lengthens t_d: its
+*    drain (0.12 um2) and, drawn beside M0 and Mb below the pair, 1.8 fF more of o1's
+*    wiring (6.46 against 4.65 fF extracted; placed in the pair's row as an LVT device it
+*    was 5.96 fF, for an LVT's leakage on o1). t_d 53.6 -> 56.7 ns, share 2.19 -> 2.32 %
+*    (comparator bench on the extracted comparator, tt, 2026-12-23, against main's)
 * --- stage 2 -----------------------------------------------------------------
 xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 *    trip device: weak inversion at one unit, a small gate on o1

@@ -29,7 +29,10 @@ xinv qb en vss vss vdd vdd q sky130_fd_sc_hd__nor2b_1
 *    q = NOT qb AND en (Y = NOT(A OR NOT B_N)), closing the loop; q and qb are the latch's
 *    two state nodes. Was an inv_1: qb reaches q through the nor2b's own NOR input (its
 *    inverter is on en only), so the loop's delay grows only by a NOR's series PMOS; en
-*    low holds q low (power-down, architecture section 8)
+*    low holds q low (power-down, architecture section 8). With this and the or3b below,
+*    overlap at phi's rise / fall 0.758 / 1.063 ns tt, 0.582 / 0.785 ff_hot, 1.152 / 1.748
+*    ss_cold, against 0.860 / 0.944, 0.643 / 0.710, 1.382 / 1.516 with inv_1 and or2_1
+*    (srlatch bench, 2026-12-23): inside 0.5 to 2 ns
 xdq1 q   vss vss vdd vdd qd1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdq2 qd1 vss vss vdd vdd qd2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdq3 qd2 vss vss vdd vdd qd  sky130_fd_sc_hd__clkdlybuf4s50_1
