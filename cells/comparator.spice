@@ -1,5 +1,6 @@
 * comparator: two-stage continuous-time comparator of appraise-rc.
-* Ports (architecture, section 2): vdd vss vbn vbp inp inn out; out high when inp > inn.
+* Ports (architecture, sections 2 and 8): vdd vss enb vbn vbp inp inn out; out high when
+* inp > inn. enb is NOT en (from the bias cell): high while the IP is powered down.
 * inp is the ramp on a timing capacitor (VSS up to about VDD - 0.2 V), inn = vth = VDD/2.
 *
 * The delay is stage 1 integrating on o1: t_d ~ sqrt(2*C_o1*dV/(gm*slope)), dV being o1's
@@ -36,9 +37,18 @@
 *   t_d by sqrt(1 + dC/C_o1) at every corner. Pair M1/M2 common-centroid (ABBA), mirror
 *   M3/M4 interdigitated, Mc beside Mr2 and M5 beside Mr1 (ratio pairs), one n-well;
 *   M1's two fingers share their drain (o1), which halves the junction given below.
+* Power-down (architecture, section 8): the bias cell takes vbn to vss, which turns off the
+*   tail, the chain's half unit and M6. Mh holds o1 at vss, so M5 is on and o2 sits at vdd
+*   with M6, its only pull-down, off: every node is defined and no path conducts; out is
+*   high (s = r = 1 into the latch, whose dominant reset agrees with en holding q low).
+*   On en's rise the comparator comes up as at power-up: out high until the tail and the
+*   mirror lift o1 to its idle level (the start-up bench's forcing window covers that).
+*   Holding o2 at vss instead (first cut) left o1 floating: after a supply ramp with en
+*   low o1 stayed near vss, M5 drove o2 against the hold, and r rose at the wake
+*   (powerdown bench, tt, 2026-12-23).
 * vbp is not used (kept for the port order).
 * Sizes in um (the kit sets scale 1e-6); junction areas given where they load a node.
-.subckt comparator vdd vss vbn vbp inp inn out
+.subckt comparator vdd vss enb vbn vbp inp inn out
 * --- stage 1 -----------------------------------------------------------------
 xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2
 *    tail: 2 NMOS bias units (the unit is W=2 L=4, 0.5 uA at tt), 1.0 uA; the most
@@ -66,6 +76,13 @@ xmr1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=4 mult=4
 *    4 copies of M5 on half a unit: density 8 times lower than M5's at its trip current
 xmb vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 *    half a bias unit, 0.25 uA, for the chain (the chain's share of the supply)
+xmh o1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*    power-down hold: o1 to vss while enb is high (header). Minimum size: it only has to
+*    beat M4's leakage. Off while running it loads o1, whose every fF lengthens t_d: its
+*    drain (0.12 um2) and, drawn beside M0 and Mb below the pair, 1.8 fF more of o1's
+*    wiring (6.46 against 4.65 fF extracted; placed in the pair's row as an LVT device it
+*    was 5.96 fF, for an LVT's leakage on o1). t_d 53.6 -> 56.7 ns, share 2.19 -> 2.32 %
+*    (comparator bench on the extracted comparator, tt, 2026-12-23, against main's)
 * --- stage 2 -----------------------------------------------------------------
 xm5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 *    trip device: weak inversion at one unit, a small gate on o1

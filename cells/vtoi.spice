@@ -1,6 +1,8 @@
 * vtoi: V-to-I converter of appraise-rc: ladder, chopped OTA, follower, string,
 * swapped mirror and cascode steering.
-* Ports (architecture, section 2): vdd vss vbp vcas phi phib va vb vth
+* Ports (architecture, sections 2 and 8): vdd vss en enb vbp vcas phi phib va vb vth
+*   en, enb  power-down (en 1.8 V logic, high to run; enb = NOT en from the bias cell);
+*            only enb drives a device here, en is kept for the port order
 *   vth   = VDD/2 from the ladder (16 of 32 R_u), the comparators' threshold
 *   va/vb receive ichg = (VDD/4)/(8 R_u) through their steering cascodes:
 *         va while phi is high, vb while phib is high (the two overlap at a swap).
@@ -13,6 +15,22 @@
 * period runs at I(1+e), the other at I(1-e): the period moves by e^2 only.
 * Internal nets benches may probe: vq, vs (string top), o (OTA out), pg (mirror
 * gate), pi (input cascode's source), po (mirror output, the cascodes' sources).
+* Power-down (en low, architecture section 8): a switch at the top of the ladder opens it;
+* o goes to vss, so the follower, and with it the string and the mirror, carry nothing; the
+* OTA's tail is off by vbp (bias cell) and its output switches are open (phi and phib both
+* high). The steering cascodes' gates sit at vcas, taken to vdd by the bias cell: nothing
+* reaches va or vb, and nothing is added on them.
+* Where the switches sit (a departure from the architecture's "a switch at each foot"):
+* - the ladder's switch is at its top, not its foot. Opened at the foot, the ladder lets
+*   its taps' 3.7 pF charge from vq and vth up to VDD out of vdd through 24 R_u (slowest
+*   time constant about 3 us): vdd still drew 216 nA 6 to 8 us and 118 nA 8 to 10 us
+*   after en fell (powerdown bench, tt, 2026-12-23, first cut), a tail of some 30 us over
+*   the 50 nA budget. Opened at the top, the taps discharge into vss and vdd sees only
+*   leakage. In the ratio a top switch Rt scales vq and vth alike (each by
+*   32 R_u/(32 R_u + Rt)), so vth/ichg, and T, do not move at all.
+* - the string has no switch: with the follower's gate at vss (and the mirror's input
+*   cascode off, its gate at vcas = VDD) nothing feeds it, and a foot switch Rs would only
+*   move T by Rs/(8 R_u) (T goes as vth/ichg, ichg = vq/(8 R_u + Rs)).
 *
 * vtoi_ota: the chopped five-transistor OTA, a subcircuit of its own so that the
 * vtoi bench can measure its open-loop gain. Ports: vdd vss vbp inp inn phi phib
@@ -65,8 +83,8 @@ xso1p d1 phbon out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 *    of out at every swap that took about 1 us to recover
 .ends vtoi_ota
 
-.subckt vtoi vdd vss vbp vcas phi phib va vb vth
-* --- ladder: 32 independent R_u from vss (l0) to vdd; vq = l8, vth = l16 -------
+.subckt vtoi vdd vss en enb vbp vcas phi phib va vb vth
+* --- ladder: 32 independent R_u from vss (l0) to its top (lt); vq = l8, vth = l16 -----
 xrl0 l1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl1 l2 l1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl2 l3 l2 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
@@ -98,7 +116,12 @@ xrl27 l28 l27 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl28 l29 l28 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl29 l30 l29 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrl30 l31 l30 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrl31 vdd l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xrl31 lt l31 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+xsl lt enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+*    ladder top switch, open while en is low (enb high): the ladder and its taps then
+*    discharge into vss and draw nothing (header). Its on-resistance scales both taps
+*    alike and leaves T alone; L = 0.5 for a low off leakage. The IP with en low: 2.21 nA
+*    tt, 95 nA ff_hot (powerdown bench, 2026-12-23)
 *    32 R_u draw VDD/(32 R_u) = 1.27 uA; independent instances for mismatch
 xcq  vq  vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=9
@@ -148,6 +171,10 @@ xmf pg o vs vs sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
 *    gain about 2.3 dB at ff_hot (W = 40: 41.8 dB, 80: 44.8, 160: 47.1; vtoi block
 *    bench, 2026-12-22). With the body at vss the pair's output side sat at VSD 0.36 V
 *    against a Vdsat of 0.32 V at ff_hot and the OTA's gain was 27 dB there
+xpdo o enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+*    the follower's gate to vss while en is low (the OTA's output switches are open then);
+*    L = 0.5 for a low off leakage into o while running: o is the OTA's high-impedance
+*    output inside the loop, where a nA of leakage is a few uV of input offset
 * --- string: 8 R_u from vs to vss; I = vq/(8 R_u) ---------------------------
 xrs0 s1 vss vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrs1 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
