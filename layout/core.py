@@ -602,12 +602,13 @@ def comparator():
         "m8": ("nfet_01v8", "o3", "o2", "vss", "vss", 0.42, 0.15, 1),
         "m9": ("pfet_01v8_hvt", "out", "o3", "vdd", "vdd", 0.84, 0.15, 1),  # inverter 2
         "m10": ("nfet_01v8", "out", "o3", "vss", "vss", 0.42, 0.15, 1),
+        "mh": ("nfet_01v8", "o1", "enb", "vss", "vss", 0.42, 0.15, 1),    # power-down hold
     }
     # ---- rows, bottom up, fingers left to right: the pair B A A B with o1 (A's drain) in
     # the middle, the mirror interdigitated likewise, each copy pair (mc in mr2, m5 in mr1)
     # with the single device at the centre; the rows on o1 one above the other
     ROWS = [
-        ["m0", "m0", "mb"],
+        ["mh", "m0", "m0", "mb"],
         ["^", "m2", "m1", "m1", "m2"],
         ["m3", "m4", "m4", "m3"],
         ["mr2", "mr2", "mc", "mr2", "mr2"],
@@ -615,7 +616,7 @@ def comparator():
         ["^", "m7", "m9"],
         ["m6", "m8", "m10"],
     ]
-    PORTS = ["vdd", "vss", "vbn", "vbp", "inp", "inn", "out"]
+    PORTS = ["vdd", "vss", "enb", "vbn", "vbp", "inp", "inn", "out"]
     SPINE = "o1"                               # the net on the met3 spine
     c = LAYOUT.create_cell("comparator")
     count = {}
