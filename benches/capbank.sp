@@ -9,8 +9,16 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *  xcbb bank B the same way (phi and phib exchanged, ichg into vb): cb_code{N}_ff, ratio_b_4_0;
 *       the drawn bank's straps differ between A and B.
 *  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
-*  xlk  the leakage: reset off, code 0 (all bits floating), va forced to 1.0 V from 10 ns;
-*       the current into va after 1 us is the reset switch's and the off bits' leakage.
+*  xlk  the leakage: reset off, code 0 (every bit off, its top plates held at vss), va forced
+*       to 1.0 V from 10 ns; the current into va after 1 us is the reset's and the off series
+*       switches' leakage.
+*  ratio_worst_4_0: of ratio_4_0 (A) and ratio_b_4_0 (B), the one further from 17/13.
+*  sw_drop_pct: the series switch's drop at the ramp's top, at code 7 on bank A: when va
+*       crosses vth, vth less the top plates of bit 2's lower-row pair (xcb.a21, two units
+*       behind two fingers) and of bit 0 (xcb.a0, one unit behind one finger), the larger,
+*       in % of vth. Each unit draws ichg/20 there, so this is the drop of every unit's
+*       switch. The architecture allows 0.05 % at ss_cold (1.62 V): at a 1.62 V supply
+*       the bench fails above it.
 .param ichg = 1.27u
 vvdd vdd 0 {vdd}
 * ---- capacitance, code set by the loop below
@@ -36,7 +44,7 @@ xrs vdd 0 phir phibr vdd vdd vdd var vbr capbank
 vlk val 0 pwl(0 0 10n 0 20n 1.0)
 xlk vdd 0 vdd 0 0 0 0 val vbl capbank
 .csparam vddv={vdd}
-.save v(va) v(vbb) v(cr) v(var) v(vdd) i(vlk)
+.save v(va) v(vbb) v(cr) v(var) v(vdd) i(vlk) v(xcb.a21) v(xcb.a0)
 .control
 set num_threads=1
 let ichgv = 1.27e-6
@@ -120,6 +128,27 @@ while code < 8
   if code = 7
     let v0mv = v0*1e3
     echo "v0_code7_mv = $&v0mv"
+    let v21 = -1
+    let v00 = -1
+    meas tran v21 find v(xcb.a21) when v(va)=$&vthv cross=1
+    meas tran v00 find v(xcb.a0) when v(va)=$&vthv cross=1
+    if v21 < 0 or v00 < 0
+      echo "error: the bit top plates a21, a0 were not read at the crossing"
+      quit 1
+    end
+    let d21 = 100*(vthv - v21)/vthv
+    let d00 = 100*(vthv - v00)/vthv
+    echo "sw_drop2_pct = $&d21"
+    echo "sw_drop0_pct = $&d00"
+    let dmax = d21
+    if d00 > d21
+      let dmax = d00
+    end
+    echo "sw_drop_pct = $&dmax"
+    if dmax > 0.05 and vddv < 1.7
+      echo "error: the series switch drops $&dmax % of vth at the ramp's top, over 0.05 % at 1.62 V"
+      quit 1
+    end
   end
   if extra > cmax
     let cmax = extra
@@ -136,5 +165,10 @@ let ratio_4_0 = c4v/c0v
 echo "ratio_4_0 = $&ratio_4_0"
 let ratio_b_4_0 = cb4v/cb0v
 echo "ratio_b_4_0 = $&ratio_b_4_0"
+let ratio_worst_4_0 = ratio_4_0
+if abs(ratio_b_4_0 - 17/13) > abs(ratio_4_0 - 17/13)
+  let ratio_worst_4_0 = ratio_b_4_0
+end
+echo "ratio_worst_4_0 = $&ratio_worst_4_0"
 .endc
 .end

@@ -1,96 +1,140 @@
 * capbank: the two ping-pong capacitor banks of appraise-rc, with their resets.
 * Ports (architecture, section 2): vdd vss phi phib c0 c1 c2 va vb
-*   va, vb    ramp nodes of banks A and B; every C_u has its top plate (c0 terminal) here
+*   va, vb    ramp nodes of banks A and B
 *   c2 c1 c0  the filter's 3-bit trim code (1.8 V logic, c0 the LSB): C(code) = (13 + code) C_u
 *   phi       high: bank B held at vss (A ramps);  phib high: bank A held at vss (B ramps)
-*   vdd       not used by a device; kept for the port order (the drawn core's guard ring)
-* Each bank: 13 fixed C_u (bottom plate at vss) and bits of 1, 2 and 4 C_u whose bottom
-* plates go to vss through binary-sized NMOS switches, as in the filter's own bank. Every
-* C_u is its own instance (no m), so each unit draws its own mismatch.
-* Capacitance on va, vb that is not C_u: the reset switch's drain junction and overlap, the
-* straps, and each off bit's floating bottom plates with their line to the switch column,
-* which load the ramp through C_bit in series (about their own capacitance to ground).
-* The cap model has no bottom-plate parasitic; the drawn core's extraction adds it. Drawn
-* bank A, extracted (capbank bench, tt, 2026-12-22): 65.9 fF at code 0, 43.5 at code 4,
-* 16.6 at code 7; bank B 16 to 23 fF more (two straps and a spine); C(4)/C(0) =
-* 1.2922 against 17/13 = 1.3077 (design failures, "capbank: the off bits' floating plates").
-* Junctions are given as drawn: one finger, contacted diffusion 0.29 um long
-* (ad = W*0.29, pd = 2*(W + 0.29)).
+*   vdd       the code inverters and the gates of the always-on switches
+* Top-plate switching (architecture, section 8, "The exact bank"). Every C_u has its bottom
+* plate (met3, next to the substrate) at vss. Its top plate sits on a group net of its row:
+* the row's fixed units, or a bit's units in that row. Each group joins the ramp node through
+* a series NMOS-LVT of one 2.2/0.3 finger a unit; a bit's group is held at vss by a hold
+* switch while the bit is off, so an off bit loads the ramp by its switch's ramp-side
+* junction and overlap only. The fixed units sit behind always-on switches of the same
+* finger a unit (gate at vdd): every unit then carries the same switch, so the on switch's
+* channel charge (about 11 fF a unit, see below) scales with the units and C(4)/C(0) stays
+* 17/13; bits alone behind switches would need 13 times that on the ramp node to balance.
+* Every C_u is its own instance (no m), so each unit draws its own mismatch.
+* Groups (layout/core.py, rows bottom up B A A B): bank A lower row fa1 (6 fixed), a21
+* (2 units of bit 2), a0 (bit 0), a11 (1 unit of bit 1); upper row fa2 (7 fixed), a22 (2),
+* a12 (1). Bank B the same (fb1 ... b12): the drawn bank B is bank A mirrored.
+* Series switch, sky130_fd_pr__nfet_01v8_lvt, W = 2.2 um a unit, L = 0.3:
+*   the drop at the ramp's top (code 7, ss_cold, 1.62 V, vth = 0.81 V, ichg/20 a unit) is
+*   about 0.04 % of vth against the 0.05 % allowed (a 3.0 um finger gave 0.0295 %; device
+*   study, ss, -40 C, 2026-12-23). L = 0.3 rather than 0.15: the kit's LVT at 0.15 has twice
+*   the on-resistance a um (38 against 19 kOhm um at VGS 0.81 V, ss, -40 C) and five times
+*   the leakage (143 against 28 pA/um at 1.0 V, ff, 85 C). On, a finger adds about 11 fF
+*   to the ramp (channel and junctions; 46 fF for four 3.0 um fingers at every corner).
+* Hold switch, nfet_01v8, W = 0.42 um a unit, L = 0.15: clears its group below a mV long
+*   before any ramp; off (bit on) it leaks 19 pA/um at 1.0 V, ff_hot, into the group.
+* Code inverters (one set a bank, beside its switches): nfet_01v8 0.42/0.15 and
+*   pfet_01v8_hvt 0.84/0.15 (as the comparator's output inverters); static, no sizing need
+*   beyond turning the holds on and off; HVT keeps their off current at pA.
+* Figures (capbank bench on the extracted bank, 2026-12-23): see the bench's rows.
 .subckt capbank vdd vss phi phib c0 c1 c2 va vb
-* ---- bank A on va --------------------------------------------------
-xcaf00 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf01 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf02 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf03 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf04 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf05 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf06 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf07 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf08 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf09 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf10 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf11 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcaf12 va vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-*    13 fixed units: the base B of C(code) = (B + code) C_u
-xcab00 va abp0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab10 va abp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab11 va abp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab20 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab21 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab22 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcab23 va abp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xmas0 abp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmas1 abp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmas2 abp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
-*    drawn core's column beside the array; each bit's units share one bottom-plate net.
-*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
-*    floating plates and their line to the column load the ramp (see the header);
-*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
+* ---- bank A on va ----------------------------------------
+* lower row: 6 fixed units on fa1, bit 2's two on a21, bit 0 on a0, bit 1's one on a11
+xcaf10 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf11 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf12 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf13 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf14 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf15 fa1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca210 a21 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca211 a21 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca00 a0 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca110 a11 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+* upper row: 7 fixed units on fa2, bit 2's two on a22, bit 1's one on a12
+xcaf20 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf21 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf22 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf23 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf24 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf25 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcaf26 fa2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca220 a22 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca221 a22 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xca120 a12 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+*    13 fixed units (the base B of C(code) = (B + code) C_u) and 1 + 2 + 4 bit units
+xmsfa1 va vdd fa1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=6 mult=6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsfa2 va vdd fa2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=7 mult=7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsa21 va c2 a21 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsa22 va c2 a22 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsa0 va c0 a0 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsa11 va c1 a11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsa12 va c1 a12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+*    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
+*    fixed groups' gates at vdd (always on), the bits' at their code line
+xmha21 a21 ca2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmha22 a22 ca2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmha0 a0 ca0b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmha11 a11 ca1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmha12 a12 ca1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+*    hold switches: 0.42/0.15 a unit, gate at the inverted code: a bit's top plates
+*    at vss while it is off
+xipa0 ca0b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xina0 ca0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipa1 ca1b c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xina1 ca1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipa2 ca2b c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xina2 ca2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*    code inverters of bank A: caNb = not cN for its holds (see the header)
 xmar va phib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-*    reset of bank A while phib is high. W = 1.5 pulls C(code 7)
-*    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;
-*    L = 0.15 keeps the release pedestal (channel charge) under 1 mV at code 0 (0.77 mV,
-*    ff_hot); a longer L with the same pull-down doubles it (L = 0.25: 1.5 mV). Off at
-*    1.0 V, ff_hot, this switch leaks 0.03 nA and the ramp node 0.1 nA with the off bits'
-*    switches (through their floating plates): under 1.3 nA (0.1 % of ichg) 13 times over.
-*    Standard-Vt nfet_01v8: nfet_01v8_lvt of the same size leaks 7 times more.
-* ---- bank B on vb --------------------------------------------------
-xcbf00 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf01 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf02 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf03 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf04 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf05 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf06 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf07 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf08 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf09 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf10 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf11 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbf12 vb vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-*    13 fixed units: the base B of C(code) = (B + code) C_u
-xcbb00 vb bbp0 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb10 vb bbp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb11 vb bbp1 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb20 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb21 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb22 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xcbb23 vb bbp2 sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
-xmbs0 bbp0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbs1 bbp1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmbs2 bbp2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-*    bit switches: one a bit, 1:2:4 as the bits (W 0.42, 0.84, 1.68; L 0.15), in the
-*    drawn core's column beside the array; each bit's units share one bottom-plate net.
-*    On, about 2 kOhm x C_u a unit, 0.4 ns, settled within any reset; off, the bit's
-*    floating plates and their line to the column load the ramp (see the header);
-*    18 pA/um leakage at ff_hot, 1.0 V (the floating plates' only path)
+*    reset of bank A while phib is high. W = 1.5 pulls C(code 7) from vth + 0.1 V
+*    below 10 mV in about 13 ns (its series switches in the path; capbank bench, tt);
+*    L = 0.15 keeps the release pedestal (channel charge) under 1 mV at code 0; a longer L
+*    with the same pull-down doubles it (L = 0.25: 1.5 mV). Standard-Vt nfet_01v8: LVT of
+*    the same size leaks 7 times more with the ramp node high and the reset off.
+* ---- bank B on vb ----------------------------------------
+* lower row: 6 fixed units on fb1, bit 2's two on b21, bit 0 on b0, bit 1's one on b11
+xcbf10 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf11 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf12 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf13 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf14 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf15 fb1 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb210 b21 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb211 b21 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb00 b0 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb110 b11 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+* upper row: 7 fixed units on fb2, bit 2's two on b22, bit 1's one on b12
+xcbf20 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf21 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf22 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf23 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf24 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf25 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcbf26 fb2 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb220 b22 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb221 b22 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+xcb120 b12 vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w}
+*    13 fixed units (the base B of C(code) = (B + code) C_u) and 1 + 2 + 4 bit units
+xmsfb1 vb vdd fb1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=6 mult=6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsfb2 vb vdd fb2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=7 mult=7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsb21 vb c2 b21 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsb22 vb c2 b22 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsb0 vb c0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsb11 vb c1 b11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsb12 vb c1 b12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+*    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
+*    fixed groups' gates at vdd (always on), the bits' at their code line
+xmhb21 b21 cb2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmhb22 b22 cb2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmhb0 b0 cb0b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmhb11 b11 cb1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmhb12 b12 cb1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+*    hold switches: 0.42/0.15 a unit, gate at the inverted code: a bit's top plates
+*    at vss while it is off
+xipb0 cb0b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinb0 cb0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipb1 cb1b c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinb1 cb1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipb2 cb2b c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinb2 cb2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*    code inverters of bank B: cbNb = not cN for its holds (see the header)
 xmbr vb phi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-*    reset of bank B while phi is high. W = 1.5 pulls C(code 7)
-*    from vth + 0.1 V below 10 mV in 16 ns at ss_cold (high RC), below vth in about 1 ns;
-*    L = 0.15 keeps the release pedestal (channel charge) under 1 mV at code 0 (0.77 mV,
-*    ff_hot); a longer L with the same pull-down doubles it (L = 0.25: 1.5 mV). Off at
-*    1.0 V, ff_hot, this switch leaks 0.03 nA and the ramp node 0.1 nA with the off bits'
-*    switches (through their floating plates): under 1.3 nA (0.1 % of ichg) 13 times over.
-*    Standard-Vt nfet_01v8: nfet_01v8_lvt of the same size leaks 7 times more.
+*    reset of bank B while phi is high. W = 1.5 pulls C(code 7) from vth + 0.1 V
+*    below 10 mV in about 13 ns (its series switches in the path; capbank bench, tt);
+*    L = 0.15 keeps the release pedestal (channel charge) under 1 mV at code 0; a longer L
+*    with the same pull-down doubles it (L = 0.25: 1.5 mV). Standard-Vt nfet_01v8: LVT of
+*    the same size leaks 7 times more with the ramp node high and the reset off.
 .ends capbank

@@ -268,160 +268,275 @@ def mim_tie_top(cell, x, y, rot=False):
 
 # =================================================================== cells
 PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
-DL = 6.7                           # capm to capm across a band of lines (vss, bit lines 0.96 apart)
-DC = 3.0                           # capm to capm across a band that holds a met4 strap
+DH = 9.6                           # capm to capm across a band of one row's top-plate lines
+DM = 3.0                           # capm to capm between the two inner rows' margins
 
 # Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
-# are at the centre. Bits: point-symmetric pairs about the centre (between columns 4 and 5,
-# rows 1 and 2); a bit of one unit cannot be, so each bank's sits by the centre (A) or in
-# its row nearest it (B), each the other's mirror image. Letters a/b: fixed unit of bank
-# A/B; digits: a bit of the bank of that row.
+# are at the centre. Top-plate switching (cells/capbank.spice): a unit's top plate joins
+# its row's group (a/b: fixed, digit: a bit) and each group its series switch. Bits of 2 and
+# 4 units: point-symmetric pairs about the centre; a bit of one unit cannot be, so it sits
+# by the centre. Bank B's rows are bank A's mirrored about the array's vertical centre line.
 ARRAY = [               # row 3 (top) first
-    "bbb21b2bbb",
+    "bbb2b12bbb",
     "aaa21a2aaa",
     "aaa2012aaa",
-    "bbb2012bbb",
+    "bbb2102bbb",
 ]
-# row 0: B2 (0,3) (0,6), B0 (0,4), B1 (0,5); row 3: B2 (3,3) (3,6), B1 (3,4), fixed (3,5)
+# row 0: B2 (0,3) (0,6), B1 (0,4), B0 (0,5); row 3: B2 (3,3) (3,6), B1 (3,5), fixed (3,4)
 # row 1: A2 (1,3) (1,6), A0 (1,4), A1 (1,5); row 2: A2 (2,3) (2,6), A1 (2,4), fixed (2,5)
-# Grid rows gj 0 to 5 (0 and 5 dummies). Rows 1 and 3 are turned 180 degrees, so each band
-# between rows holds either lines or a strap:
-#   below 0: vss | 0-1: strap B | 1-2: lines | 2-3: strap A | 3-4: lines | 4-5: strap B | above 5: vss
-ROT = [False, True, False, True, False, True]
-GAPS = [DC, DL, DC, DL, DC]        # capm to capm above grid row gj
+# Grid rows gj 0 to 5 (0 and 5 dummies). Each active row turns its top-plate contacts (hubs)
+# to a band of its own and its margin (bottom-plate cuts, vss line) to the other side:
+#   0-1: B's lower row's lines | 1-2: A's lower row's lines | 2-3: two vss lines |
+#   3-4: A's upper row's lines | 4-5: B's upper row's lines   (each band also holds the vss
+#   line of the row across it: the dummy rows turn their margins inward for this)
+ROT = [True, True, True, False, False, False]   # True: margin above, hubs below
+GAPS = [DH, DH, DM, DH, DH]        # capm to capm above grid row gj
 VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
-LINE0, LINEP = 0.84, 0.96          # bit lines (met1) in a band: first from the lower capm, pitch
-BIT_W = {0: 0.42, 1: 0.84, 2: 1.68}  # bit switches, 1:2:4 as the bits (cells/capbank.spice)
-RST_W = 1.5                        # reset switches
+STK = 1.7                          # a hub's via3/via2 stack beyond its capm: its met3 pad
+                                   # 1.45 from the capm (capm.11: 1.34 to unrelated met3)
+TRK0, TRKP = 2.5, 2.0              # a row's lines (met1): first from its capm edge, pitch
+                                   # (2 um: at 0.7 um two groups' lines coupled 6 to 9 fF)
+WU, LU = 2.8, 0.3                  # series switch: one nfet_01v8_lvt finger a unit
+HOLD_W = 1.5                       # hold switch a unit (see cells/capbank.spice)
+RST_W = 1.5                        # reset switch
 SW_L = 0.15
+# groups of a row, in A's frame (B mirrored), track order: fixed, then the bits by size
+LOWER = "aaa2012aaa"
+UPPER = "aaa21a2aaa"
+BANKS = {"a": {"ramp": "va", "rst": "phib", "rows": (2, 3)},
+         "b": {"ramp": "vb", "rst": "phi", "rows": (1, 4)}}
+
+
+def group(bank, ch, upper):
+    """The schematic's group net of a unit: f<bank>1/2 fixed, <bank>21/22, <bank>0, <bank>11/12."""
+    r = "2" if upper else "1"
+    return {"2": bank + "2" + r, "0": bank + "0", "1": bank + "1" + r}.get(ch, "f" + bank + r)
 
 
 def capbank():
-    """Banks A and B in one array with a ring of dummies; the six bit switches and two
-    resets in a column beside the array's right side, each with its own substrate tap.
+    """Banks A and B in one array with a ring of dummies; each bank's switches in a column
+    beside it, A's on the left, B's on the right, each the other's mirror image.
 
-    A bit unit's plate takes a met2 jog (band 1-2) or a met2 link down the gap between
-    plate columns (band 3-4) onto its bit's one met1 line in band 1-2, which runs out to
-    the column: B's switches below that band, A's above it, each line's riser short.
-    Straps (met4): A in the band between its rows, out to its reset on the right; B in the
-    bands outside its rows, joined by a spine on the left, the lower one out to its reset.
-    Code lines c0 to c2 and the resets' gates are on the column's right."""
+    A and B carry the same wiring: B's rows, lines, column and trunks are A's mirrored about
+    the array's vertical centre line (B's rows lie one row further out, so B's risers are
+    one row pitch longer, and its ramp spine too). A row's units each have one via3 hub on
+    their top plate and a met4 stub out to a via3/via2 stack; a met2 riser drops from there
+    to its group's met1 line in the row's band, which runs out to the bank's column.
+    The column (from the array out): the array's vss trunk, the groups' risers (met2), the
+    switches (series, holds, reset; a substrate tap on each one's outer side), the ramp spine
+    (met3), the column's vss trunk and the gate trunks (met2: vdd, c0, c1, c2 and the
+    inverted codes); the code inverters below the array. A bus of met1 under the array joins
+    the two columns' vss, vdd and c0 to c2."""
     c = LAYOUT.create_cell("capbank")
     ncol, nrow = len(ARRAY[0]), len(ARRAY)
-    gw, gh = ncol + 2, nrow + 2                    # with the ring of dummies
+    gw, gh = ncol + 2, nrow + 2
     Y = [0.0]
     for g in GAPS:
         Y.append(Y[-1] + CU + g)
     x_left, x_right = -ENC3, (gw - 1) * PX + CU + ENC3
-    xa = x_left - 1.5                              # bank B's spine, outside the ring
-    xvl = -2.9                                     # vss trunk on the left
-    xr0 = x_right + 1.0                            # first riser (met2) beside the ring
-    xd = x_right + 5.0                             # the switches' diffusion, left edge
-    xc = {0: xd + 2.2, 1: xd + 2.8, 2: xd + 3.4}   # code trunks (met2)
-    xv = xd + 4.4                                  # vss trunk on the right (met1)
-    nets = ["a0", "a1", "a2", "b0", "b1", "b2"]
-    xr = {n: xr0 + 0.6 * k for k, n in enumerate(nets)}
-    taps = []                                      # (net, x on its line, y it comes from)
+    xmid = (x_left + x_right) / 2
+    # ---- units: plates, bottom plates onto their row's vss line, dummies tied
+    x_avss = x_left - 1.2                          # the array's vss trunk (A side)
     for gj in range(gh):
         rot = ROT[gj]
-        edge = Y[gj] + (CU if rot else 0)          # the capm edge that faces this row's lines
+        edge = Y[gj] + (CU if rot else 0)          # the capm edge on the margin side
         yv = edge + (1 if rot else -1) * VSSD
-        strap = (DC / 2) if 1 <= gj <= nrow else None
         for gi in range(gw):
             x, y = gi * PX, Y[gj]
-            active = 1 <= gi <= ncol and 1 <= gj <= nrow
-            pts = mim(c, x, y, hub=strap if active else None, rot=rot)
-            if not active:
+            pts = mim(c, x, y, hub=None, rot=rot)
+            if not (1 <= gi <= ncol and 1 <= gj <= nrow):
                 mim_tie_top(c, x, y, rot)
-                ch = "v"
-            else:
-                ch = ARRAY[nrow - gj][gi - 1]
             px, py = pts["via2"]
-            if ch in "vab":                        # bottom plate onto this row's vss line
-                stack(c, px, py, "m1", "m3")
-                continue
-            net = ("a" if ARRAY[nrow - gj][0] == "a" else "b") + ch
-            via(c, "via2", px, py)                 # a bit: plate to met2
-            if gj in (1, 2):                       # band 1-2: a jog straight to the line
-                taps.append((net, px, py))
-            else:                                  # band 3-4: a stub to the next gap, then down
-                xg = (x + CU + ENC3 + 0.35) if rot else (x - ENC3 - 0.35)
-                box(c, "m2", min(px, xg) - 0.1, py - 0.1, max(px, xg) + 0.1, py + 0.1)
-                taps.append((net, xg, py))
-        box(c, "m1", xvl - 0.16, yv - 0.16, xv + 0.16, yv + 0.16)   # this row's vss line
-    # ---- bit lines in band 1-2: the lower row's (B) first
-    order = []
-    for pre in ("b", "a"):
-        for (n, _, _) in taps:
-            if n[0] == pre and n not in order:
-                order.append(n)
-    y0 = Y[1] + CU
-    yline = {n: y0 + LINE0 + k * LINEP for k, n in enumerate(order)}
-    for n, yl in yline.items():
-        xs = [px for (m, px, _) in taps if m == n]
-        box(c, "m1", min(xs) - 0.16, yl - 0.13, xr[n] + 0.16, yl + 0.13)
-        for (m, px, py) in taps:
-            if m == n:
-                box(c, "m2", px - 0.1, min(py, yl), px + 0.1, max(py, yl))
-                via(c, "via", px, yl)
-        via(c, "via", xr[n], yl)
-    # ---- straps (met4): A in the band between its rows, B in the bands outside its rows
-    ys = {b: Y[b] + CU + DC / 2 for b in (0, 2, 4)}
-    h = [gi * PX + CU / 2 for gi in (1, ncol)]
-    dx = xd + 0.15                                 # a switch's drain column
-    box(c, "m4", h[0] - 0.2, ys[2] - 0.2, dx + 0.2, ys[2] + 0.2)
-    box(c, "m4", xa - 0.2, ys[0] - 0.2, dx + 0.2, ys[0] + 0.2)
-    box(c, "m4", xa - 0.2, ys[4] - 0.2, h[1] + 0.2, ys[4] + 0.2)
-    box(c, "m4", xa - 0.2, ys[0] - 0.2, xa + 0.2, ys[4] + 0.2)
-    # ---- the column of switches: (net at the drain, gate, W, diffusion's lower edge);
-    # B's bits in row 1's height below band 1-2, A's in row 2's above it
-    column = [
-        ("vb", "phi", RST_W, ys[0] - RST_W / 2),
-        ("b1", "c1", BIT_W[1], Y[1] + 2.4),
-        ("b0", "c0", BIT_W[0], Y[1] + 5.0),
-        ("b2", "c2", BIT_W[2], Y[1] + 7.2),
-        ("a0", "c0", BIT_W[0], Y[2] + 0.8),
-        ("a1", "c1", BIT_W[1], Y[2] + 3.0),
-        ("a2", "c2", BIT_W[2], Y[2] + 5.6),
-        ("va", "phib", RST_W, ys[2] - RST_W / 2),
-    ]
-    gates = {}
-    for net, gate, w, yd in column:
-        dev, p = mos("nfet_01v8", w, SW_L)
-        at = place(c, dev, xd, yd)
-        d, s, g = at(p["sd"][0]), at(p["sd"][1]), at(p["g"])
-        length = SW_L + 2 * SD
-        tap(c, "p", xd + length + 0.275, yd, xd + length + 0.565, yd + w)
-        box(c, "m1", s[0] - 0.115, s[1] - 0.16, xv + 0.16, s[1] + 0.16)   # source to vss
-        if net in ("va", "vb"):                    # a reset: drain up to its bank's strap
-            stack(c, d[0], d[1], "m1", "m4")
-            label(c, "m4", d[0], d[1], net)
-            box(c, "m1", g[0], g[1] - 0.16, xv - 0.4, g[1] + 0.16)
-            label(c, "m1", xv - 0.55, g[1], gate)
-        else:                                      # a bit: drain to its riser, gate to its code
-            box(c, "m1", xr[net] - 0.16, d[1] - 0.13, d[0], d[1] + 0.13)
-            via(c, "via", xr[net], d[1])
-            box(c, "m2", xr[net] - 0.1, min(d[1], yline[net]), xr[net] + 0.1,
-                max(d[1], yline[net]))             # the riser
-            bit = int(gate[1])
-            box(c, "m1", g[0], g[1] - 0.16, xc[bit] + 0.16, g[1] + 0.16)
-            via(c, "via", xc[bit], g[1])
-            gates.setdefault(bit, []).append(g[1])
-    # ---- trunks: vss on both sides, codes from the column's foot
-    y0v, y5v = Y[0] - VSSD, Y[-1] + CU + VSSD
-    box(c, "m1", xv - 0.16, y0v - 0.16, xv + 0.16, y5v + 0.16)
-    box(c, "m1", xvl - 0.16, y0v - 0.16, xvl + 0.16, y5v + 0.16)
-    label(c, "m1", xv, y0v, "vss")
-    yfoot = y0v - 1.0
-    for bit, gy in gates.items():
-        box(c, "m2", xc[bit] - 0.1, yfoot, xc[bit] + 0.1, max(gy))
-        label(c, "m2", xc[bit], yfoot + 0.1, f"c{bit}")
-    # vdd: an n-well tap strip along the bottom (the core's guard; no device uses it)
-    yd = y0v - 2.0
-    tap(c, "n", x_left, yd - 0.145, x_right, yd + 0.145)
-    box(c, "nwell", x_left - 0.18, yd - 0.445, x_right + 0.18, yd + 0.445)
-    box(c, "m1", x_left, yd - 0.16, x_right, yd + 0.16)
-    label(c, "m1", x_left + 1.0, yd, "vdd")
+            stack(c, px, py, "m1", "m3")
+        box(c, "m1", x_avss - 0.2, yv - 0.16, 2 * xmid - x_avss + 0.2, yv + 0.16)
+        for xv in (x_avss, 2 * xmid - x_avss):
+            via(c, "via", xv, yv)
+    # ---- the column's geometry, in A's frame (x); fx turns it into B's
+    xr = [x_left - 2.2 - 1.2 * k for k in range(7)]        # group risers (met2), 1.2 apart
+    xdev = xr[-1] - 1.1                                     # devices' diffusion right edge
+    x_va = xdev - 6.5                                       # ramp spine (met3)
+    x_vss = x_va - 1.0                                      # column vss trunk (met2)
+    xg = {n: x_vss - 0.8 * (k + 1) for k, n in enumerate(("vdd", "c0", "c1", "c2", "0b", "1b", "2b"))}
+    x_rst = x_vss - 0.8 * 8                                 # the reset's gate port
+    # ---- every row's hubs, risers and lines
+    lines = []                                              # y of every line (slots avoid them)
+    ends = {}                                               # (bank, group): (riser index, line y)
+    for bank, bd in BANKS.items():
+        for upper, gj in ((False, bd["rows"][0]), (True, bd["rows"][1])):
+            row = UPPER if upper else LOWER
+            sg = 1 if upper else -1                        # the band's side of the row
+            e = Y[gj] + (CU if upper else 0)               # the hub-side capm edge
+            order = []
+            for ch in ("a", "2", "0", "1"):
+                if ch in row:
+                    order.append(ch)
+            for k, ch in enumerate(row):
+                gi = k + 1 if bank == "a" else ncol - k
+                xc = gi * PX + CU / 2
+                yl = e + sg * (TRK0 + TRKP * order.index(ch))
+                ys = e + sg * STK
+                sq(c, "via3", xc, e - sg * 0.24, 0.2)      # the top plate's hub
+                box(c, "m4", xc - 0.2, e - sg * 0.405, xc + 0.2, ys + sg * 0.25)
+                stack(c, xc, ys, "m2", "m4")
+                box(c, "m2", xc - 0.15, ys, xc + 0.15, yl)
+                via(c, "via", xc, yl)
+            for t, ch in enumerate(order):
+                net = group(bank, ch, upper)
+                kr = ["f1", "21", "0", "11", "f2", "22", "12"].index(
+                    net[1:] if net[0] == bank else net[0] + net[2])
+                yl = e + sg * (TRK0 + TRKP * t)
+                xs = [((k + 1) if bank == "a" else (ncol - k)) * PX + CU / 2
+                      for k, q in enumerate(row) if q == ch]
+                xend = xr[kr] if bank == "a" else 2 * xmid - xr[kr]
+                box(c, "m1", min(xs + [xend]) - 0.16, yl - 0.15, max(xs + [xend]) + 0.16, yl + 0.15)
+                lines.append(yl)
+                ends[(bank, net)] = (kr, yl)
+                # the group's name on its line (text only, no pin): benches probe it
+                c.shapes(LAYOUT.layer(*LABEL["m1"])).insert(db.Text(net, db.Trans(nm(xs[0]), nm(yl))))
+    # ---- device slots (shared by both columns), bottom up
+    devs = [("s", "1", "a", 6), ("s", "1", "2", 2), ("s", "1", "0", 1), ("s", "1", "1", 1),
+            ("h", "1", "2", 2), ("h", "1", "0", 1), ("h", "1", "1", 1), ("r", None, None, 0),
+            ("s", "2", "a", 7), ("s", "2", "2", 2), ("s", "2", "1", 1),
+            ("h", "2", "2", 2), ("h", "2", "1", 1)]
+    slots, cur = [], 0.5
+    for kind, r, ch, n in devs:
+        w = WU if kind == "s" else (RST_W if kind == "r" else HOLD_W * n)
+        while True:
+            yk = cur + (0.45 if kind == "s" else w / 2)
+            if all(abs(yk - yl) > 0.6 for yl in lines):
+                break
+            cur += 0.2
+        slots.append((kind, r, ch, n, w, cur))
+        cur += w + 0.53 + 0.8
+    inv = []                                               # inverters below the array
+    y = -1.5
+    for b in ("0", "1", "2"):                              # NMOS, then PMOS, downwards
+        y -= HOLD_W + 0.53 + 0.8
+        inv.append(("n", b, y))
+    y -= 1.5
+    for b in ("0", "1", "2"):
+        y -= 0.84 + 0.53 + 0.8
+        inv.append(("p", b, y))
+    ybus = y - 1.5
+    bus = {"vss": ybus, "vdd": ybus - 0.8, "c0": ybus - 1.6, "c1": ybus - 2.4, "c2": ybus - 3.2}
+    for bank, bd in BANKS.items():
+        mir = bank == "b"
+
+        def fx(x):
+            return 2 * xmid - x if mir else x
+
+        def bx(layer, x0, y0, x1, y1):
+            box(c, layer, fx(x0), y0, fx(x1), y1)
+
+        def put_dev(flav, w, l, nf, x0, y0):
+            """Place a device with its diffusion's lower left corner at (x0, y0) in A's frame;
+            returns its S/D and gate pins in A's frame."""
+            dev, p = mos(flav, w, l, nf)
+            t = db.Trans(db.Trans.M90 if mir else db.Trans.R0, db.Vector(nm(fx(x0)), nm(y0)))
+            c.insert(db.CellInstArray(dev.cell_index(), t))
+            return [(x0 + q[0], y0 + q[1]) for q in p["sd"]], (x0 + p["g"][0], y0 + p["g"][1])
+
+        def gate_to(g, xt):
+            bx("m1", xt - 0.16, g[1] - 0.16, g[0], g[1] + 0.16)
+            via(c, "via", fx(xt), g[1])
+            trunk.setdefault(xt, []).append(g[1])
+
+        trunk = {}                                        # gate trunk x: [y]
+        span_va, span_vss = [], []
+        for kind, r, ch, n, w, y0 in slots:
+            if kind == "s":
+                length = n * LU + (n + 1) * SD
+                x0 = xdev - length
+                sd, g = put_dev("nfet_01v8_lvt", WU, LU, n, x0, y0)
+                ya, yg = y0 + w - 0.45, y0 + 0.45
+                # ramp side on the odd columns, each inner one shared by two fingers: the
+                # fewest ramp-side junctions (the group side takes the outer columns)
+                for i, (qx, _) in enumerate(sd):
+                    via(c, "via", fx(qx), ya if i % 2 == 1 else yg)
+                ev = [q[0] for i, q in enumerate(sd) if i % 2 == 0]
+                od = [q[0] for i, q in enumerate(sd) if i % 2 == 1]
+                bx("m2", x_va, ya - 0.15, max(od), ya + 0.15)          # ramp side to the spine
+                xgv = xdev + 0.5
+                bx("m2", min(ev) - 0.15, yg - 0.15, xgv + 0.15, yg + 0.15)
+                via(c, "via", fx(xgv), yg)
+                net = group(bank, ch, r == "2")
+                kr, yl = ends[(bank, net)]
+                bx("m1", xgv, yg - 0.15, xr[kr] + 0.16, yg + 0.15)     # to the riser
+                via(c, "via", fx(xr[kr]), yg)
+                bx("m2", xr[kr] - 0.15, min(yg, yl), xr[kr] + 0.15, max(yg, yl))
+                via(c, "via", fx(xr[kr]), yl)
+                via(c, "via2", fx(x_va), ya)
+                span_va.append(ya)
+                gate_to(g, xg["vdd"] if ch == "a" else xg["c" + ch])
+            else:
+                length = (1 if True else 0) * SW_L + 2 * SD
+                x0 = xdev - length
+                sd, g = put_dev("nfet_01v8", w, SW_L, 1, x0, y0)
+                ym = y0 + w / 2
+                if kind == "h":                                        # col 1 to the riser
+                    net = group(bank, ch, r == "2")
+                    kr, yl = ends[(bank, net)]
+                    bx("m1", sd[1][0], ym - 0.15, xr[kr] + 0.16, ym + 0.15)
+                    via(c, "via", fx(xr[kr]), ym)
+                    bx("m2", xr[kr] - 0.15, min(ym, yl), xr[kr] + 0.15, max(ym, yl))
+                    via(c, "via", fx(xr[kr]), yl)
+                    gate_to(g, xg[ch + "b"])
+                else:                                                  # reset: col 1 is the ramp
+                    via(c, "via", fx(sd[1][0]), ym)
+                    bx("m2", x_va, ym - 0.15, sd[1][0], ym + 0.15)
+                    via(c, "via2", fx(x_va), ym)
+                    span_va.append(ym)
+                    bx("m1", x_rst - 0.16, g[1] - 0.16, g[0], g[1] + 0.16)
+                    label(c, "m1", fx(x_rst), g[1], bd["rst"])
+                bx("m1", x0 - 0.65, ym - 0.15, sd[0][0], ym + 0.15)   # col 0 to the tap
+            # the substrate tap on the outer side, and its way to the column's vss trunk
+            tx1 = x0 - 0.5
+            tap(c, "p", fx(tx1 - 0.29), y0, fx(tx1), y0 + w)
+            ym = y0 + w / 2
+            bx("m1", x_vss - 0.2, ym - 0.15, tx1 - 0.1, ym + 0.15)
+            via(c, "via", fx(x_vss), ym)
+            span_vss.append(ym)
+        # ---- the code inverters: out (col 1) by met3 to its trunk; col 0 to the tap
+        for kind, b, y0 in inv:
+            w = 0.42 if kind == "n" else 0.84
+            fl = "nfet_01v8" if kind == "n" else "pfet_01v8_hvt"
+            length = SW_L + 2 * SD
+            x0 = xdev - length
+            sd, g = put_dev(fl, w, SW_L, 1, x0, y0)
+            ym = y0 + w / 2
+            tx1 = x0 - 0.5
+            tap(c, "p" if kind == "n" else "n", fx(tx1 - 0.29), y0, fx(tx1), y0 + w)
+            bx("m1", x0 - 0.65, ym - 0.15, sd[0][0], ym + 0.15)
+            xt = x_vss if kind == "n" else xg["vdd"]
+            bx("m1", xt - 0.2, ym - 0.15, tx1 - 0.1, ym + 0.15)
+            via(c, "via", fx(xt), ym)
+            (span_vss if kind == "n" else trunk.setdefault(xg["vdd"], [])).append(ym)
+            stack(c, fx(sd[1][0]), ym, "m1", "m3")
+            bx("m3", xg[b + "b"] - 0.25, ym - 0.15, sd[1][0], ym + 0.15)
+            via(c, "via2", fx(xg[b + "b"]), ym)
+            trunk.setdefault(xg[b + "b"], []).append(ym)
+            gate_to(g, xg["c" + b])
+        pl = [y0 for (k, _, y0) in inv if k == "p"]
+        bx("nwell", xdev - SW_L - 2 * SD - 1.5, min(pl) - 0.6, xdev + 0.6, max(pl) + 0.84 + 0.9)
+        # ---- spines and trunks
+        bx("m3", x_va - 0.2, min(span_va) - 0.25, x_va + 0.2, max(span_va) + 0.25)
+        label(c, "m3", fx(x_va), (min(span_va) + max(span_va)) / 2, bd["ramp"])
+        for name, xt in list(xg.items()) + [("vss", x_vss), ("avss", x_avss)]:
+            ys = list(trunk.get(xt, []))
+            if name == "vss":
+                ys += span_vss
+            if name == "avss":
+                ys = [Y[0] + CU + VSSD, Y[-1] - VSSD]
+            if name in bus or name == "avss":
+                yb = bus["vss" if name == "avss" else name]
+                ys.append(yb)
+                via(c, "via", fx(xt), yb)
+            bx("m2", xt - 0.15, min(ys) - 0.2, xt + 0.15, max(ys) + 0.2)
+    # ---- the bus under the array: both columns' trunks
+    for name, yb in bus.items():
+        xa = {"vss": x_vss, "vdd": xg["vdd"]}.get(name, xg.get(name))
+        box(c, "m1", xa - 0.2, yb - 0.15, 2 * xmid - xa + 0.2, yb + 0.15)
+        label(c, "m1", xmid, yb, name)
     return c
 
 
