@@ -17,19 +17,30 @@
 * Groups (layout/core.py, rows bottom up B A A B): bank A lower row fa1 (6 fixed), a21
 * (2 units of bit 2), a0 (bit 0), a11 (1 unit of bit 1); upper row fa2 (7 fixed), a22 (2),
 * a12 (1). Bank B the same (fb1 ... b12): the drawn bank B is bank A mirrored.
-* Series switch, sky130_fd_pr__nfet_01v8_lvt, W = 2.2 um a unit, L = 0.3:
-*   the drop at the ramp's top (code 7, ss_cold, 1.62 V, vth = 0.81 V, ichg/20 a unit) is
-*   about 0.04 % of vth against the 0.05 % allowed (a 3.0 um finger gave 0.0295 %; device
-*   study, ss, -40 C, 2026-12-23). L = 0.3 rather than 0.15: the kit's LVT at 0.15 has twice
-*   the on-resistance a um (38 against 19 kOhm um at VGS 0.81 V, ss, -40 C) and five times
-*   the leakage (143 against 28 pA/um at 1.0 V, ff, 85 C). On, a finger adds about 11 fF
-*   to the ramp (channel and junctions; 46 fF for four 3.0 um fingers at every corner).
-* Hold switch, nfet_01v8, W = 0.42 um a unit, L = 0.15: clears its group below a mV long
-*   before any ramp; off (bit on) it leaks 19 pA/um at 1.0 V, ff_hot, into the group.
+* Series switch, sky130_fd_pr__nfet_01v8_lvt, W = 2.8 um a unit, L = 0.3:
+*   its drop at the ramp's top (code 7, ichg/20 a unit) is 0.0383 % of vth at ss_cold, 1.62 V,
+*   against the 0.05 % allowed (0.0139 % tt, 0.0093 % ff_hot); 2.2 um gave 0.0507 %
+*   (capbank bench, extracted, 2026-12-23). L = 0.3 rather than 0.15: the kit's LVT at 0.15
+*   has twice the on-resistance a um (38 against 19 kOhm um at VGS 0.81 V, ss, -40 C) and
+*   five times the leakage (143 against 28 pA/um at 1.0 V, ff, 85 C; device study,
+*   2026-12-23). On, a finger's channel and junctions add about 11 fF to the ramp.
+* Hold switch, nfet_01v8, W = 2.8 um a unit, L = 0.15: pulls its group to vss while the bit
+*   is off. Its width is set by the ratio, not by speed: its drain junction on each bit
+*   unit balances the junctions and wiring that stay on the ramp node at every code (the
+*   series switches' ramp side, the reset, the spine), so that C(4)/C(0) = 17/13: 0.42 um
+*   gave 1.3029 at tt, 1.5 um 1.3058 (tt), 1.3061 (ss_cold), 1.3053 (ff_hot); 2.8 um gives
+*   1.3078, 1.3080, 1.3072 (17/13 = 1.3077; capbank bench, extracted, 2026-12-23).
+*   Off (bit on), 2.8 um leaks about 0.05 nA at 1.0 V, ff_hot, into its group.
 * Code inverters (one set a bank, beside its switches): nfet_01v8 0.42/0.15 and
-*   pfet_01v8_hvt 0.84/0.15 (as the comparator's output inverters); static, no sizing need
-*   beyond turning the holds on and off; HVT keeps their off current at pA.
-* Figures (capbank bench on the extracted bank, 2026-12-23): see the bench's rows.
+*   pfet_01v8_hvt 0.84/0.15 (as the comparator's output inverters): static, they only turn
+*   the holds on and off; HVT keeps their off current at pA.
+* Figures, extracted bank (signoff run of the capbank configuration, 2026-12-23):
+*   C(4)/C(0) 1.3078 tt, 1.3080 ss_cold, 1.3072 ff_hot (bank B 1.3074 at ff_hot: A and B
+*   within 0.02 %); not C_u on the ramp node (extra = C - (13 + code) C_u, tt): 195.6 fF at
+*   code 0, 255.6 at code 4, 307.0 at code 7 (the switches' channel charge, which the drop
+*   limit sets, is most of it); leakage of the ramp node with the reset off, code 0, 1.0 V,
+*   ff_hot: 0.67 nA against 1.27 nA (0.1 % of ichg); reset of C(code 7) below 10 mV in 11 to
+*   16 ns; release pedestal under 0.6 mV.
 .subckt capbank vdd vss phi phib c0 c1 c2 va vb
 * ---- bank A on va ----------------------------------------
 * lower row: 6 fixed units on fa1, bit 2's two on a21, bit 0 on a0, bit 1's one on a11
@@ -64,11 +75,11 @@ xmsa11 va c1 a11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812
 xmsa12 va c1 a12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 *    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
 *    fixed groups' gates at vdd (always on), the bits' at their code line
-xmha21 a21 ca2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmha22 a22 ca2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmha0 a0 ca0b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmha11 a11 ca1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmha12 a12 ca1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmha21 a21 ca2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmha22 a22 ca2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmha0 a0 ca0b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmha11 a11 ca1b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmha12 a12 ca1b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 *    hold switches: 0.42/0.15 a unit, gate at the inverted code: a bit's top plates
 *    at vss while it is off
 xipa0 ca0b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -117,11 +128,11 @@ xmsb11 vb c1 b11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812
 xmsb12 vb c1 b12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 *    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
 *    fixed groups' gates at vdd (always on), the bits' at their code line
-xmhb21 b21 cb2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmhb22 b22 cb2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmhb0 b0 cb0b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmhb11 b11 cb1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmhb12 b12 cb1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmhb21 b21 cb2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmhb22 b22 cb2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xmhb0 b0 cb0b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmhb11 b11 cb1b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmhb12 b12 cb1b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 *    hold switches: 0.42/0.15 a unit, gate at the inverted code: a bit's top plates
 *    at vss while it is off
 xipb0 cb0b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

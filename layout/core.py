@@ -297,7 +297,7 @@ STK = 1.7                          # a hub's via3/via2 stack beyond its capm: it
 TRK0, TRKP = 2.5, 2.0              # a row's lines (met1): first from its capm edge, pitch
                                    # (2 um: at 0.7 um two groups' lines coupled 6 to 9 fF)
 WU, LU = 2.8, 0.3                  # series switch: one nfet_01v8_lvt finger a unit
-HOLD_W = 1.5                       # hold switch a unit (see cells/capbank.spice)
+HOLD_W = 2.8                       # hold switch a unit (see cells/capbank.spice)
 RST_W = 1.5                        # reset switch
 SW_L = 0.15
 # groups of a row, in A's frame (B mirrored), track order: fixed, then the bits by size
