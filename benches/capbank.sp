@@ -11,7 +11,9 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
 *  xlk  the leakage: reset off, code 0 (every bit off, its top plates held at vss), va forced
 *       to 1.0 V from 10 ns; the current into va after 1 us is the reset's and the off series
-*       switches' leakage.
+*       switches' leakage. The figure is meant at ff_hot (vth 0.99 V there). At 1.62 V, 1.0 V
+*       lies above vth (0.81 V), where the fixed groups' always-on switches barely conduct, so
+*       leak_na there also holds those groups' slow charging (about 3 nA at ss_cold).
 *  ratio_worst_4_0: of ratio_4_0 (A) and ratio_b_4_0 (B), the one further from 17/13.
 *  sw_drop_pct: the series switch's drop at the ramp's top, at code 7 on bank A: when va
 *       crosses vth, vth less the top plates of bit 2's lower-row pair (xcb.a21, two units
