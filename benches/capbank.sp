@@ -69,7 +69,8 @@ while code < 8
   alter vc0 dc = $&vb0
   alter vc1 dc = $&vb1
   alter vc2 dc = $&vb2
-  tran 0.2n 4u 0 2n
+  * 5 us: C(code 7) at ff_hot_highrc (cap high, vth 0.99 V) crosses at about 4.1 us
+  tran 0.2n 5u 0 2n
   let vthv = v(vdd)[0]/2
   let tva = -1
   let tcr = -1
