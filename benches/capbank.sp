@@ -13,7 +13,7 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *       to 1.0 V from 10 ns; the current into va after 1 us is the reset's and the off series
 *       switches' leakage. The figure is meant at ff_hot (vth 0.99 V there). At 1.62 V, 1.0 V
 *       lies above vth (0.81 V), where the fixed groups' always-on switches barely conduct, so
-*       leak_na there also holds those groups' slow charging (about 3 nA at ss_cold).
+*       leak_na there also holds those groups' slow charging (0.90 nA at ss_cold).
 *  ratio_worst_4_0: of ratio_4_0 (A) and ratio_b_4_0 (B), the one further from 17/13.
 *  sw_drop_pct: the series switch's drop at the ramp's top, at code 7 on bank A: when va
 *       crosses vth, vth less the top plates of bit 2's lower-row pair (xcb.a21, two units
