@@ -437,12 +437,13 @@ def capbank_deck(header, netlist, vdd, ichg, c_u, code):
     reset pulses: r at 50 ns (phib high), then s and r in turn every half period h, three
     ramps of each bank; A's third ramp (from the third s) and B's third (from the third r)
     are measured, as the circuit's ramps are, in the steady swing of ramps and resets (the
-    first ramp after the operating point starts up to 1.3 mV off: the off bits' floating
-    plates settle over microseconds). ichg goes into va while phi, into vb while phib,
+    first ramp after the operating point is not held to be one of them). ichg goes into va while phi, into vb while phib,
     shared in the overlap."""
     vth = am.vth_v(vdd)
-    # a half period: the bank and 80 fF to vth, and 60 ns on (about the delay t_d)
-    h = (am.c_code_f(code, c_u) + 80e-15) * vth / ichg + 60e-9
+    # a half period: the bank's units and 400 fF to vth (the top-plate switched bank carries
+    # 194 to 310 fF that is not C_u over the codes, capbank bench, 2026-12-23), and 60 ns on
+    # (about the delay t_d); a longer h only lengthens the run
+    h = (am.c_code_f(code, c_u) + 400e-15) * vth / ichg + 60e-9
     t_s = [400e-9 + 2 * k * h for k in range(3)]
     t_r = [50e-9] + [t + h for t in t_s]
     ta, tb = t_s[2], t_r[3]
