@@ -7,7 +7,7 @@
 * Top-plate switching (architecture, section 8, "The exact bank"). Every C_u has its bottom
 * plate (met3, next to the substrate) at vss. Its top plate sits on a group net of its row:
 * the row's fixed units, or a bit's units in that row. Each group joins the ramp node through
-* a series NMOS-LVT of one 2.2/0.3 finger a unit; a bit's group is held at vss by a hold
+* a series NMOS-LVT of one 2.8/0.3 finger a unit; a bit's group is held at vss by a hold
 * switch while the bit is off, so an off bit loads the ramp by its switch's ramp-side
 * junction and overlap only. The fixed units sit behind always-on switches of the same
 * finger a unit (gate at vdd): every unit then carries the same switch, so the on switch's
@@ -73,7 +73,7 @@ xmsa22 va c2 a22 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812
 xmsa0 va c0 a0 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmsa11 va c1 a11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmsa12 va c1 a12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-*    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
+*    series switches: one 2.8/0.3 LVT finger a unit of the group (see the header); the
 *    fixed groups' gates at vdd (always on), the bits' at their code line
 xmha21 a21 ca2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xmha22 a22 ca2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
@@ -126,7 +126,7 @@ xmsb22 vb c2 b22 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=2 mult=2 ad=0.812
 xmsb0 vb c0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmsb11 vb c1 b11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmsb12 vb c1 b12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.3 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-*    series switches: one 2.2/0.3 LVT finger a unit of the group (see the header); the
+*    series switches: one 2.8/0.3 LVT finger a unit of the group (see the header); the
 *    fixed groups' gates at vdd (always on), the bits' at their code line
 xmhb21 b21 cb2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xmhb22 b22 cb2b vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
