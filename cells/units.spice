@@ -1,12 +1,15 @@
 * appraise-rc: the unit devices, defined once for cells and benches alike.
 * R_u: the receiver filter's unit resistor, sky130_fd_pr__res_high_po_0p69.
 *      Its length sets the period: T(code 4, tt) = 5.00 us with the comparator
-*      delay included (architecture, section 1).
+*      delay included (architecture, section 1). With the top-plate switched bank (section
+*      8's exact bank, about 11 % of C(code 0) on a ramp node that is not C_u) L = 89.4 um
+*      gave 5.300 us and L = 84.4 um 5.009 us (osc bench, tt, 2026-12-23): 84.25 um by
+*      the line through the two.
 * C_u: the filter's unit capacitor, sky130_fd_pr__cap_mim_m3_1, 10 um x 10 um.
 * Unit bias devices (gate rails of the bias cell, 0.5 uA each at tt):
 *      vbn: sky130_fd_pr__nfet_01v8     W=2 L=4, source at vss
 *      vbp: sky130_fd_pr__pfet_01v8_lvt W=2 L=4, source at vdd
-.param ru_l = 89.4
+.param ru_l = 84.25
 .param cu_w = 10
 
 * unitrc: the unit-RC replica that the benches measure R_u and C_u on (review R7), on
