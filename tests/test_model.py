@@ -437,9 +437,9 @@ def test_spice_number():
 
 
 def test_route_figures_of_the_top():
-    # top/appraise_rc.spice: cwa va vss 6f, cwb vb vss 6f, cwr r vss 5f, cws s vss 5f
+    # top/appraise_rc.spice: cwa va vss 10f, cwb vb vss 10f, cwr r vss 5f, cws s vss 5f
     r = _bench().route_figures()
-    assert r == pytest.approx({"cwa": 6e-15, "cwb": 6e-15, "cwr": 5e-15, "cws": 5e-15}, rel=1e-12)
+    assert r == pytest.approx({"cwa": 10e-15, "cwb": 10e-15, "cwr": 5e-15, "cws": 5e-15}, rel=1e-12)
 
 
 def test_route_figures_refused(tmp_path):

@@ -16,14 +16,16 @@ xcmpa vdd vss enb vbn vbp va vth r comparator
 xcmpb vdd vss enb vbn vbp vb vth s comparator
 xlat  vdd vss en s r phi phib osc srlatch
 * Route estimates between cells, marked as such (review R5): the capbank is drawn and its
-* extraction carries its own straps, lines and switches; the routes from it to the other
-* cells are not drawn until the whole IP is. Sized from the drawn floorplan: the bank's
-* va and vb ports sit on its right edge (met4, x = 141.6 um, at y = 41.2 and 11.5 um),
-* and vtoi's steering cascodes and the two comparators stand in a column right of the
-* bank, about 60 um of met3 from each port to a cascode drain and a comparator gate
-* (about 0.1 fF/um: 6 fF); a comparator output runs about 50 um to the latch (5 fF).
-cwa va vss 6f
-cwb vb vss 6f
+* extraction carries its own lines, switches and spines; the routes from it to the other
+* cells are not drawn until the whole IP is. Sized from the drawn bank (185.7 x 128.3 um,
+* layout/core.py, 2026-12-23): bank A's ramp port va is a met3 spine on its left edge and
+* bank B's vb the mirror image on its right edge, both at y = 24.5 um; vtoi (whose two
+* steering cascodes sit side by side) and the two comparators in a row below the bank's
+* centre leave about 100 um of met3 from each port to its cascode drain and comparator gate
+* (about 0.1 fF/um: 10 fF each, alike for A and B); a comparator output runs about 50 um to
+* the latch (5 fF).
+cwa va vss 10f
+cwb vb vss 10f
 cwr r  vss 5f
 cws s  vss 5f
 .ends appraise_rc
