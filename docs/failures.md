@@ -597,3 +597,81 @@ of requirements.txt and installs them with pip where it does not (a new venv: 14
 where pip cannot (Debian's own python3, an externally managed environment), make stops and
 names the command that installs them and the venv that avoids the refusal
 (tests/test_pydeps.py runs the refusing branch on a venv without pip).
+
+## Power-down and the exact bank (architecture, section 8)
+
+### Power-down: o1 floating while o2 was held
+The first cut held each comparator's o2 at vss with en low. o1 was then held by nothing: after a
+supply ramp with en low it sat near vss, M5 drove o2 against the hold, and r rose at the wake
+(powerdown bench, tt, 2026-12-23). Fix: the hold mh (nfet_01v8 0.42/0.15, gate enb) sits on o1;
+o2 then sits at vdd through M5 and out is defined. Its cost: mh's drain and 1.8 fF more of o1's
+drawn line (6.46 against 4.65 fF extracted) lengthen t_d by about 3 ns, 56.68 against 53.58 ns
+at tt, a delay share of 2.32 against 2.19 % (comparator bench on the extracted cell, tt,
+2026-12-23), T +0.14 % at tt.
+
+### Power-down: the ladder's taps charged from vdd through a foot switch
+With a switch at the ladder's foot, as first planned, the taps' 3.7 pF (vq and vth) charged
+back to vdd through the ladder after en fell: vdd carried 216 nA 6 to 8 us after the fall and
+118 nA 8 to 10 us after it (powerdown bench, tt, first cut), a tail of some 30 us that the bench
+cannot wait for. Fix: the switch sits at the ladder's top (a PMOS from vdd), so the taps drain
+into vss; a top switch scales vq and vth alike, so its on-resistance leaves vth/ichg and T
+alone (a foot switch moves T by its share of 16 R_u). The string gets no switch: with o at vss
+the follower is off and nothing feeds it, and a switch there would add Rs/(8 R_u) to T. The
+architecture's section 8 names a switch at each foot; these two departures keep its purpose
+(every static path off) without a term in T. Off current 2.16 nA at tt, 95.7 nA at ff_hot_highrc
+(powerdown bench, signoff sim, 2026-12-23).
+
+### capbank: the series switches' channel charge against the exact ratio
+Top-plate switching as section 8 draws it, with the 13 fixed units straight on the ramp node and
+only the bits behind series switches, cannot give C(4)/C(0) = 17/13: an on switch adds its
+channel charge to the ramp, about 11 fF a unit for the NMOS-LVT finger (2.8/0.3) that keeps its
+drop within 0.05 % of vth at ss_cold, so bit 2 adds some 44 fF beside its 4 C_u, and the ratio
+holds only if the node carries 13/4 of that at code 0. Fix: every unit sits behind the same
+finger, the fixed ones always on (gate at vdd), and each bit's hold switch (2.8 um a unit) takes
+the junctions that stay on the node at every code into its share. Attempts (capbank bench on the
+extracted bank, 2026-12-23):
+1. fingers 2.2 um, holds 0.42 um, group lines 0.7 um apart: C(4)/C(0) 1.3004 at tt, the switch's
+   drop 0.0507 % at ss_cold (both over);
+2. lines 2 um apart, fingers 2.8 um: 1.3029 tt, 1.3034 ss_cold; drop 0.038 %;
+3. holds 1.5 um a unit: 1.3044 tt;
+4. switch drains shared by two fingers on the ramp side: 1.3058 tt, 1.3061 ss_cold, 1.3053 ff_hot;
+5. holds 2.8 um a unit: 1.3072 to 1.3080 at the five corners, banks A and B within 0.02 % of each
+   other (kept; row ratio_code4 of the bank's own configuration, 1.3046 to 1.3108).
+
+### capbank: group lines 0.7 um apart coupled 6 to 9 fF
+The first redraw ran the groups' top-plate lines 0.7 um apart to the switch columns; neighbours
+coupled 6 to 9 fF, which moves charge between groups as the code changes (attempt 1 above). Fix:
+each row's lines in a band of their own, 2 um apart.
+
+### capbank bench: code 7 at ff_hot_highrc past its window
+With the bank's larger charge, code 7's ramp at ff_hot_highrc crosses vth at about 4.1 us, past
+the bench's 4 us window. Fix: a 5 us window.
+
+### The period at 5.30 us with the exact bank
+The exact bank carries 195 to 307 fF that is not C_u (codes 0 to 7, tt, capbank bench), so T at
+code 4, tt rose to 5.300 us (osc bench, 2026-12-23) against the architecture's 5.00 us ± 2 %, and
+the count ranges that the tester's procedure assumes with it. Fix: R_u's length, which sets T
+(architecture, section 1), from 89.4 to 84.25 um, by the line through 89.4 um (5.300 us) and
+84.4 um (5.009 us): 5.0004 us (osc bench, tt, 2026-12-23). idd at tt rises with ichg, 10.18 to
+10.84 uA (stretch 12).
+
+### The charge on a ramp node that is not C_u: 11 % with the exact bank
+The same channel charge that makes the ratio exact sits on the ramp at every code: the charge
+the ramp draws, less 17 C_u, is 293.6 fF at tt, 10.98 % of C(code 0) (9.5 to 12.7 % over the
+corners; osc bench, signoff sim, 2026-12-23), against the architecture's aim of 2 % and 3.11 %
+with the bottom-plate bank. Analysis: for an exact ratio every unit must carry the same load on
+the node, at least one series finger's channel (about 11 fF), so the bank alone cannot go below
+about 13 × 11 = 143 fF at code 0, 5.3 % of C(code 0); a finger narrower than 2.8 um misses the
+drop at ss_cold (2.2 um: 0.0507 %), and a transmission gate adds an n-well junction a unit and
+more charge. Not tried: a bootstrapped gate that follows the ramp, so that the channel draws no
+charge. Its effect is within the rows: the corner spread of T/(R_u·C_u) is 2.11 % (±3 %), and
+the code steps 5.04 to 7.63 % at tt (4 to 9 %). Pending as ramp-charge.
+
+### The whole run's time with the power-down bench
+The powerdown bench adds one copy of the IP for 64 to 75 us at five corners, about 13
+core-minutes. Two savings were studied: the startup bench at 1 ns steps (half its run time) made
+a false swap at ss_cold (start 1's last five periods 97.75 % apart: r's pulse ended before the
+latch loop had settled, at that step; ff_hot_highrc gave the same t_start_us, 15.935 us, as at
+0.5 ns; signoff sim, 2026-12-23), so the startup bench stays at 0.5 ns; and ngspice's KLU matrix
+solver in place of Sparse 1.3, 10 to 19 % less run time with every figure within 0.002 %
+(cells/units.spice names the runs), kept.
