@@ -43,13 +43,16 @@ the datasheet's error budget gives each term's share at the five corners.
                                          │ phi and phib                 │
                                          └──────────────────────────────┘
 
+    en (1.8 V logic, high to run) reaches bias, vtoi, both comparators and the latch: with en
+    low every static path is off, both banks are held in reset and osc is low.
+
     test mode, on its own supply vddd/vssd: tm_counter (rtl/tm_counter.sv)
       clk_ref (32 MHz), rst_n, start, osc  →  sdo, sdo_valid, busy
 
 One block a file: `cells/bias.spice`, `cells/vtoi.spice`, `cells/capbank.spice`,
 `cells/comparator.spice`, `cells/srlatch.spice` (hand-written subcircuits, a reason beside each
-size); `top/appraise_rc.spice` wires them (ports vdd vss c0 c1 c2 osc); `cells/units.spice`
-defines R_u (res_high_po_0p69, L = 89.4 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
+size); `top/appraise_rc.spice` wires them (ports vdd vss en c0 c1 c2 osc); `cells/units.spice`
+defines R_u (res_high_po_0p69, L = 84.25 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
 cells and benches: 42.6 kOhm and 206 fF at tt (units bench, block benches of 2026-12-22 named in
 the review table).
 
@@ -159,7 +162,9 @@ The main job, the oscillator at its defaults (tt, 1.8 V, 27 C, code 4, typical R
 prints the period, the period over unit RC and the supply current, each saying which cells came
 from the extracted core and which from the schematic. Other corners: `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 RC=high`, or a locked
 corner by name (`make sim CORNER=ss_cold_lowrc`); `make codes CORNER=ff` tabulates all eight
-codes; `make psrr CORNER=tt` gives the period at 1.62 and 1.98 V and the shift; `make testmode CODE=5` runs the whole circuit with the counter and a 32 MHz reference and
+codes; `make psrr CORNER=tt` gives the period at 1.62 and 1.98 V and the shift; `make powerdown
+CORNER=ss_cold` the off current with en low and the wake time from either latch phase (with en
+falling in the middle of a ramp); `make testmode CODE=5` runs the whole circuit with the counter and a 32 MHz reference and
 prints the count next to 32 MHz times four waveform periods. A wrong corner, code, temperature or
 supply, or a missing tool, is refused with a clear error before any run.
 
@@ -203,7 +208,7 @@ signoff/appraise_rc.toml counter_flow` (OpenROAD on sky130hd at 32 MHz, `flow/`)
 | path | what |
 |---|---|
 | cells/, top/ | the five blocks and the top |
-| benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
+| benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, powerdown, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
 | layout/core.py | the drawn core (capbank, comparator), klayout.db from the kit's layers |
 | rtl/tm_counter.sv, tb/tm_counter_cosim.sv | the test-mode counter and its d_cosim wrapper |
 | model/ | the error-and-noise model (numpy, scipy), its command bench and the trim procedure |
