@@ -675,3 +675,10 @@ latch loop had settled, at that step; ff_hot_highrc gave the same t_start_us, 15
 0.5 ns; signoff sim, 2026-12-23), so the startup bench stays at 0.5 ns; and ngspice's KLU matrix
 solver in place of Sparse 1.3, 10 to 19 % less run time with every figure within 0.002 %
 (cells/units.spice names the runs), kept.
+
+### The ramp's slope within a ramp: now within the 0.3 % aim
+With the exact bank (a larger C on each ramp node, so the comparator's input charge and ichg's
+swap recovery move the slope less), the largest deviation of a tenth's slope from the ramp's
+mean is 0.14 to 0.27 % over the five corners (0.171 % tt, 0.273 % ss_cold_lowrc; osc bench, Run
+B: .ci/run on a clean clone of c5c4e19, 2026-12-23), within review R3's 0.3 %; the pending row
+ramp-slope is gone.
