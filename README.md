@@ -53,8 +53,7 @@ One block a file: `cells/bias.spice`, `cells/vtoi.spice`, `cells/capbank.spice`,
 `cells/comparator.spice`, `cells/srlatch.spice` (hand-written subcircuits, a reason beside each
 size); `top/appraise_rc.spice` wires them (ports vdd vss en c0 c1 c2 osc); `cells/units.spice`
 defines R_u (res_high_po_0p69, L = 84.25 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
-cells and benches: 42.6 kOhm and 206 fF at tt (units bench, block benches of 2026-12-22 named in
-the review table).
+cells and benches: 40.2 kOhm and 206 fF at tt (osc bench, Run B).
 
 ## Results
 
@@ -62,66 +61,58 @@ The core (both capacitor banks with their switches, and the comparator) is drawn
 (`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
 latch are simulated from their schematics, and the routes between cells are marked estimates
 in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
-figure is from one run, **Run A**: `.ci/run` on a clean clone of commit 5855d66 (2026-12-23, 05:38 UTC,
-empty HOME, 29 min 43 s on 8 cores), whose whole `signoff run signoff/appraise_rc.toml` (spec
-check 1513 s, faults 256 s) gave SIGNOFF PASS, 13 of 13 rows. Where a row names a
-corner it is the worst of the five locked corners.
+figure is from one run, **Run B**: `.ci/run` on a clean clone of commit c5c4e19 (2026-12-23,
+empty HOME, 31 min 33 s on 8 cores, over the 30-minute budget: pending `ci-time`), whose whole
+`signoff run signoff/appraise_rc.toml` (spec check 1678 s, faults 187 s) gave SIGNOFF PASS, 16
+of 16 rows and 5 of 5 faults. Where a row names a corner it is the worst of the five locked
+corners.
 
-| row of the specification | limit | figure | where |
+| row | limit | figure | where |
 |---|---|---|---|
-| period over unit RC at code 4, extracted | ±3 % of tt | 571.0 tt, 568.7 ss_cold, 570.9 ff_hot, 576.6 ss_cold_lowrc, 563.1 ff_hot_highrc: spread 1.38 % | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.16 % | tt, code 4 |
-| least code step | ≥ 4 % | 4.66 % (4.66 to 4.79 % over the corners) | ss_cold_lowrc |
-| largest code step | ≤ 9 % | 7.29 % | ff_hot_highrc |
-| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.94 us (9.32 us at the fastest corner); starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
-| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0029 | tt, code 4 |
-| test-mode count − 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0404 % at tt (0.0400 to 0.0454 % over the corners, jitter bench, signoff sim, 2026-12-23) | tt |
-| model period against the transistors, code 4 (the model predicts from block runs) | ≤ 1 % | 0.184 % (0.099 to 0.184 %) | ff_hot |
-| area (from the model; stretch, reported) | — | 22 607 um2 (capbank 12 787 and two comparators 2 409 drawn; vtoi, bias, latch by device area) | tt |
+| period over unit RC at code 4, extracted | ±3 % of tt | 604.2 tt, 598.3 ss_cold, 607.7 ff_hot, 615.2 ss_cold_lowrc, 591.4 ff_hot_highrc: spread 2.13 % | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.13 % | tt, code 4 |
+| least code step | ≥ 4 % | 4.99 % | ss_cold_lowrc |
+| largest code step | ≤ 9 % | 7.64 % | ff_hot_highrc |
+| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.84 uA | tt, 1.8 V, 27 C |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.79 us; starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
+| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0026 | tt, code 4 |
+| test-mode count − 32 MHz × four periods | ±2 counts | 0.96 counts | ss_cold_lowrc, code 0 |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0396 % at tt (0.0387 to 0.0440 % over the corners, jitter bench, signoff sim on c5c4e19) | tt |
+| model period against the transistors, code 4 | ≤ 1 % | 0.459 % (0.178 to 0.459 %) | ss_cold_lowrc |
+| area (from the model; stretch, reported) | — | 33 579 um2 (capbank 23 830 drawn) | tt |
+| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.17 nA tt (1.16 to 2.17 nA cold), 95.7 nA hot | tt; ff_hot_highrc |
+| wake, en's rise to the first period within 2 %, worse latch phase (project's row) | ≤ 20 us | 14.82 us (8.78 to 14.82 us) | ff_hot_highrc |
 | the counter's own bench (rows of the project) | 0 failures | 0 of 59 cases | — |
-| the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation; ≤ 20 uA counting | setup 5.82 ns, hold 0.127 ns, 0 violations; 1 550 um2; 19.23 uA counting | five library corners; tt for the current |
+| the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation; ≤ 20 uA counting | setup 5.82 ns, hold 0.127 ns, 0 violations; 19.23 uA counting | five library corners; tt for the current |
 
 The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
-signoff/comparator.toml`, in the same `.ci/run`): both clean in Magic DRC and the kit's KLayout
-deck, both matching in netgen LVS (capbank 48 devices and 9 ports, 12 787 um2; comparator 15
-devices and 7 ports, 1 205 um2). The comparator's delay share is 2.19 % at tt (row: at most
-2.5 %; 1.70 to 2.67 % over the five corners, a swing of 0.97 %, comparator bench on the extracted
-cell, 2026-12-22): SIGNOFF PASS. The bank's own row, C(code 4)/C(code 0) = 17/13 within ±0.24 %,
-is not met: 1.2922 at tt, 1.2901 at ff_hot (the off bits' floating bottom plates; the design
-failures say why and what was tried): SIGNOFF OPEN.
+signoff/comparator.toml`, in the same `.ci/run`): both DRC clean and LVS matching, both SIGNOFF
+PASS. The exact bank (top-plate switched, every unit behind its own series finger) meets its
+own row, C(code 4)/C(code 0) = 17/13 within ±0.24 % on the worse of banks A and B (1.3072 to
+1.3080 over the corners, capbank bench, 2026-12-23), and its switches' drop at the ramp's top,
+0.038 % of vth at ss_cold (≤ 0.05 %).
 
 What is not met is in `signoff/pending`, which CI prints after every run, each with its figure:
-the bank's ratio row; the ramp's slope within a ramp (review R3) and the charge on a ramp node
-that is not C_u, both over the architecture's aims; the start-up budget (18.88 us against 15 us on
-the architecture's own criterion, five periods within 0.1 %) and the jitter budget's shares; the
-mirror's input cascode in vtoi, below the 50 mV margin at the ff corners; the whole run's time
-(29 min 43 s in Run A, 31 min 29 s on a later clean clone of the same benches, against 30); the
-routes between cells, which stay estimates until bias, vtoi and the latch are drawn. The datasheet
-(`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget by term and
-the two supply currents.
+the charge on a ramp node that is not C_u (11.1 % of C(code 0) with the exact bank, against the
+architecture's 2 %); the start-up budget (18.56 us against 15 us on the architecture's own
+criterion); the jitter budget's shares; the mirror's input cascode in vtoi at the ff corners; the
+whole run's time (31 min 33 s against 30); the routes between cells, which stay estimates until
+bias, vtoi and the latch are drawn. The datasheet (`docs/datasheet.md`) gives the trim
+procedure's two tables, the model's error budget by term and the supply currents; its figures
+for sections 5 and 8 are still those of Run A (before the exact bank) where it says so.
 
 ### Charge on va and vb (reviews B3 and R5)
 
-Everything on a ramp node that is not C_u, at code 4 and tt, against the architecture's 2 % of
-C(code 0) = 53.6 fF. The parts are the model bench's block runs in Run A (tt): the extracted
-capbank with the latch, the comparator's input on a ramp, the steering cascode alone and the
-top netlist's route figure; the sum is the charge that the ramp actually draws over its swing,
-less (13 + code) C_u (osc bench, `c_other_ff`, on the extracted core, tt, Run A):
-
-| part | bank A (va) fF | bank B (vb) fF |
-|---|---|---|
-| capbank, extracted: straps, reset switch, off bits' floating plates and their lines (code 4) | 43.6 | 61.3 |
-| comparator, extracted: charge its input draws from vss to vth | 30.0 | 30.0 |
-| steering cascode's drain (junction and overlap, from vss to vth) | 2.1 | 2.1 |
-| route estimate, bank to cascode and comparator (top netlist, marked) | 6 | 6 |
-| sum of the parts (the model's C_p) | 81.7 | 99.3 |
-| charge the ramp draws, large signal, less 17 C_u (osc bench) | 83.3 (3.11 % of C(code 0)) | — |
-
-It is over the 2 % budget (pending, `ramp-charge`): the bank alone, with its switches at the
-bottom plates as in the filter's bank, carries 17 to 66 fF on A over the codes (43.6 at code 4), and bank B's two straps and spine
-add 17.6 fF. Its effect on the rows is within them: the corner spread of T/RC is 1.38 %.
+Everything on a ramp node that is not C_u, at code 4, against the architecture's 2 % of
+C(code 0): the charge that the ramp actually draws over its swing, less 17 C_u (osc bench,
+`c_other_ff`, on the extracted core, Run B): 297.8 fF at tt, 11.12 % of C(code 0) (293 to 302 fF,
+9.62 to 12.91 % over the corners). The exact bank carries 255.6 fF of it at code 4 (capbank
+bench, tt, 2026-12-23): each unit's series finger, whose channel charge the drop limit sets and
+which every unit carries alike so that the code steps stay exact; the rest is the comparator's
+input (about 30 fF), the steering cascode's drain (about 2 fF) and the route estimate (10 fF).
+Pending (`ramp-charge`); the design failures give the analysis (at least about 143 fF for an
+exact bank with these switches). Its effect is within the rows: the corner spread of T/RC is
+2.13 %. R_u's length (84.25 um) keeps T(code 4, tt) at 5.006 us.
 
 ## The drawn core
 
@@ -133,12 +124,15 @@ The GDS and the extraction are never committed; `make sim`, `make codes`, `make 
 pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn by
 `$PYTHON_EXE layout/core.py --png capbank` and `$PYTHON_EXE layout/core.py comparator --png`.
 
-- capbank (149 x 86 um): banks A and B interleaved common-centroid in one array of MIM units
-  (W = L = 10 um), bits 1 and 2 of each bank point-symmetric about the array's centre and
-  bit 0 (one unit) beside it, a ring of dummy units, each bank's
-  straps over its own units, the bit and reset switches in a column beside the array.
-- comparator (1 205 um2): the input pair B A A B around o1's single shared drain, the mirror
-  interdigitated, dummies at the row ends, o1 on one short met3 line (4.65 fF extracted).
+- capbank (185.7 x 128.3 um, 23 830 um2): banks A and B interleaved common-centroid in one
+  array of MIM units (W = L = 10 um, rows B A A B) with a ring of dummy units; every unit's top
+  plate on its row's group line, each group behind one series NMOS-LVT finger a unit (the
+  fixed ones always on) and each bit's group held at vss by its hold switch while off; bank A's
+  switch column on the left, bank B's on the right, B drawn as A mirrored, so both carry the
+  same wiring.
+- comparator (1 274 um2): the input pair B A A B around o1's single shared drain, the mirror
+  interdigitated, dummies at the row ends, the power-down hold on o1 in the tail's row, o1 on
+  one short met3 line (6.46 fF extracted).
 
 ## From a fresh machine
 
