@@ -6,16 +6,17 @@ the product of the filter's own unit resistor (res_high_po_0p69) and unit capaci
 (cap_mim_m3_1); on the production tester a counter measures four periods against 32 MHz, and the
 count picks the filter's 3-bit capacitor trim code.
 
-Every figure here names its run. **Run A** is `.ci/run` on a clean clone of commit 5855d66
-(2026-12-23, 05:38 UTC, empty HOME, 8 cores, 29 min 43 s): the whole `signoff run signoff/appraise_rc.toml` with
-the core (both capacitor banks with their switches, and the comparator) drawn and extracted,
-bias, vtoi and the latch from their schematics, and the routes between cells as marked
-estimates, with the model, the counter's bench and its flow. Its verdict was SIGNOFF PASS
-(13 of 13 rows); the capacitor bank's own configuration stays OPEN on its ratio row
-(section 10). The plots below were drawn by `python3 scripts/plots.py` from Run A's folder; each
-plot names its run. **Corner runs** are `signoff sim signoff/appraise_rc.toml BENCH --corner C`
-on the same netlists at the five locked corners, 2026-12-23, for figures that the whole run
-takes at tt only (the jitter bench).
+Every figure here names its run. **Run B** is `.ci/run` on a clean clone of commit c5c4e19
+(2026-12-23, empty HOME, 8 cores, 31 min 33 s): the whole `signoff run signoff/appraise_rc.toml`
+with the core (both capacitor banks, top-plate switched, and the comparator) drawn and
+extracted, bias, vtoi and the latch from their schematics, and the routes between cells as
+marked estimates, with the model, the counter's bench and its flow; SIGNOFF PASS, 16 of 16
+rows, 5 of 5 faults; the bank's and the comparator's own configurations SIGNOFF PASS. **Run A**
+is the earlier `.ci/run` of commit 5855d66 (2026-12-23, bottom-plate switched bank, R_u 89.4
+um, no power-down): sections 5 and 8 still quote it and say so. The plots were drawn by
+`python3 scripts/plots.py` from Run B's folder. **Corner runs** are `signoff sim
+signoff/appraise_rc.toml BENCH --corner C` on c5c4e19 at the five locked corners, 2026-12-23,
+for figures that the whole run takes at tt only (the jitter bench).
 
 ## 1. What it does
 
@@ -28,10 +29,10 @@ comparator's input, the steering cascode's drain, the routes: about 80 to 100 fF
 T), V_os the comparator's offset, V_0 the ramp's start voltage and t_d the delay of comparator
 and latch (about 2.4 % of T at tt); section 8 gives each term's share.
 
-Two capacitor banks (A and B, each 13 fixed C_u plus binary bits of 1, 2 and 4 C_u switched at
-the bottom plate, as in the filter's bank) are charged in turn by ichg from a V-to-I converter
+Two capacitor banks (A and B, each 13 fixed C_u plus binary bits of 1, 2 and 4 C_u, switched at
+the top plate: every unit behind its own series finger, so that the code steps are exact) are charged in turn by ichg from a V-to-I converter
 that forces VDD/4 across 8 R_u; a comparator on each bank trips at vth = VDD/2 from the same
-ladder, and an SR latch swaps the banks. At code 4 and tt the period is 5.016 us (Run A), about
+ladder, and an SR latch swaps the banks. At code 4 and tt the period is 5.006 us (Run B), about
 200 kHz.
 
 ## 2. Pins
@@ -39,6 +40,7 @@ ladder, and an SR latch swaps the banks. At code 4 and tt the period is 5.016 us
 | pin | direction | level | what |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | the oscillator's supply (analog) |
+| en | in | 1.8 V CMOS | high to run; low: every static path off (2.2 nA at tt), both banks held in reset, osc low |
 | c2 c1 c0 | in | 1.8 V CMOS | the filter's trim code, c0 the LSB; the monitor's bank follows it |
 | osc | out | 1.8 V CMOS | the oscillator output, about 50 % duty; period T |
 | vddd, vssd | supply | 1.8 V | the test-mode counter's own rail (its 32 MHz edges stay off vdd) |
@@ -80,7 +82,7 @@ edge), checking that each gate covers every change of its flops and passes no ed
 out lies within 0.53 counts of 32 MHz times four waveform-measured periods (Run A, testmode
 bench).
 
-## 5. The trim procedure
+## 5. The trim procedure (Run A's model: bottom-plate bank, R_u 89.4 um; not yet rerun)
 
 On the tester (`make trimproc` runs it on the model): measure the count at code 4 (four periods
 at 32 MHz). A count outside 440 to 900 rejects the part (a dead oscillator reads 4095, the
@@ -119,43 +121,51 @@ The bank's range, 13/17 to 20/17 of code 4, centres the filter within half a ste
 about 0.85 to 1.31 of typical (architecture, section 1); at the low-R·C pairs the residual
 grows, as both tables show, and the temperature drift of R·C adds to it after the trim.
 
-## 6. Performance (Run A, extracted core)
+## 6. Performance (Run B, extracted core)
 
-| row of the specification | limit | figure | worst corner |
+| row | limit | figure | worst corner |
 |---|---|---|---|
-| period over unit RC at code 4 | within ±3 % of tt | 571.0 tt, 568.7 ss_cold, 570.9 ff_hot, 576.6 ss_cold_lowrc, 563.1 ff_hot_highrc: spread 1.38 % | ff_hot_highrc |
-| period change 1.62 to 1.98 V (tt, 27 C, code 4) | ≤ 1 % | 0.16 % (5.020 to 5.012 us) | tt |
-| eight codes monotonic, each step | 4 % to 9 % | 4.66 % to 7.29 % | ss_cold_lowrc (least), ff_hot_highrc (largest) |
-| supply current while oscillating (vdd, test mode idle) | ≤ 25 uA (stretch 12) | 10.19 uA | tt, 1.8 V, 27 C |
-| oscillation after a 1 us supply ramp (latch set, latch cleared, both banks high) | ≤ 20 us | 15.94 us (9.32 us at best) | ff_hot_highrc |
-| mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 (3σ ≤ 3 %) | 0.0029 (3σ 0.87 %) | tt |
-| test-mode count against 32 MHz × four periods | ±2 counts | 0.53 counts | tt, code 0 |
-| model period against the transistors, code 4 (a prediction from block runs) | ≤ 1 % | 0.184 % (0.099 to 0.184 % over the corners) | ff_hot |
-| cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.0404 % | tt |
-| area (stretch, reported) | — | 22 607 um2: capbank 12 787 and two comparators 2 409 (drawn), vtoi 5 337, bias 1 982, latch 91 (device areas); the counter's 1 550 um2 apart | tt |
+| period over unit RC at code 4 | within ±3 % of tt | 604.2 tt, 598.3 ss_cold, 607.7 ff_hot, 615.2 ss_cold_lowrc, 591.4 ff_hot_highrc: spread 2.13 % | ff_hot_highrc |
+| period change 1.62 to 1.98 V (tt, 27 C, code 4) | ≤ 1 % | 0.13 % (5.009 to 5.002 us) | tt |
+| eight codes monotonic, each step | 4 % to 9 % | 4.99 % to 7.64 % | ss_cold_lowrc (least), ff_hot_highrc (largest) |
+| supply current while oscillating (vdd, test mode idle) | ≤ 25 uA (stretch 12) | 10.84 uA | tt, 1.8 V, 27 C |
+| oscillation after a 1 us supply ramp (latch set, latch cleared, both banks high) | ≤ 20 us | 15.79 us (9.39 us at best) | ff_hot_highrc |
+| mismatch at code 4, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0026 | tt |
+| test-mode count against 32 MHz × four periods | ±2 counts | 0.96 counts | ss_cold_lowrc, code 0 |
+| model period against the transistors, code 4 (a prediction from block runs) | ≤ 1 % | 0.459 % (0.178 to 0.459 % over the corners) | ss_cold_lowrc |
+| cycle-to-cycle jitter, an estimate from .noise (stretch) | ≤ 0.05 % rms | 0.0396 % | tt |
+| area (stretch, reported) | — | 33 579 um2 (capbank 23 830 drawn) | tt |
+| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.17 nA tt, 1.61 ss_cold, 95.3 ff_hot, 1.16 ss_cold_lowrc, 95.7 ff_hot_highrc | ff_hot_highrc |
+| wake (project's row) | ≤ 20 us | 11.31 tt, 14.01 ss_cold, 8.78 ff_hot, 9.67 ss_cold_lowrc, 14.82 ff_hot_highrc us | ff_hot_highrc |
 
-Periods over the codes (Run A, codes bench): 3.933 to 5.822 us at tt, 2.837 to 4.178 us at
-ss_cold_lowrc, 5.249 to 7.806 us at ff_hot_highrc; at 32 MHz the code-4 counts span about 460
-(ss_cold_lowrc) to 860 (ff_hot_highrc).
+Periods over the codes (Run B, codes bench): 3.861 to 5.869 us at tt, 2.804 to 4.254 us at
+ss_cold_lowrc, 5.128 to 7.804 us at ff_hot_highrc.
 
-Start-up (Run A, startup bench): each start's state is forced once the supply is up (the
+Start-up (Run B, startup bench): each start's state is forced once the supply is up (the
 latch set, the latch cleared, both banks held near VDD) and checked from the waveforms: the
-starts begin with banks A, B and A at every corner. The row's criterion (the end of the first
-period within 2 % of the settled one) and the architecture's (five periods in a row within 0.1 %),
-worst of the three starts:
+starts begin with banks A, B and A at every corner. Worst of the three starts:
 
-| corner | first bank, starts 1/2/3 | within 2 % (row, 20 us) | five within 0.1 % (budget, 15 us) |
-|---|---|---|---|
-| tt | 1/0/1 (1: A first) | 12.27 us | 14.41 us |
-| ss_cold | 1/0/1 (1: A first) | 14.76 us | 17.65 us |
-| ff_hot | 1/0/1 (1: A first) | 9.98 us | 11.29 us |
-| ss_cold_lowrc | 1/0/1 (1: A first) | 9.32 us | 10.67 us |
-| ff_hot_highrc | 1/0/1 (1: A first) | 15.94 us | 18.88 us |
+| corner | within 2 % (row, 20 us) | five within 0.1 % (budget, 15 us) |
+|---|---|---|
+| tt | 12.27 us | 14.27 us |
+| ss_cold | 14.71 us | 17.46 us |
+| ff_hot | 10.01 us | 11.25 us |
+| ss_cold_lowrc | 9.39 us | 10.69 us |
+| ff_hot_highrc | 15.79 us | 18.56 us |
+
+Power-down (Run B, powerdown bench: one copy at code 4, woken with the latch forced set, then
+dropped in the middle of bank A's ramp, and woken again with the latch forced cleared): the off
+current is vdd's current 8 to 10 us after en falls; the wake runs from en's rise to the end of
+the first period within 2 % of the settled one, the worse of the two wakes. en fell at 48 to 50 %
+of the ramp at every corner and osc stopped 0.2 to 1.8 ns later; every wake began with the bank
+that was forced.
+
+![A wake from each latch phase](datasheet_wake.png)
 
 Cycle-to-cycle jitter, an estimate from .noise (corner runs, jitter bench; the stretch row is
-judged at tt): 0.0404 % tt, 0.0400 % ss_cold, 0.0446 % ff_hot, 0.0406 % ss_cold_lowrc,
-0.0454 % ff_hot_highrc, every corner within 0.05 %. Per crossing the comparator contributes
-0.22 to 0.37 mV against its 0.2 mV share of the budget (pending: jitter-budget).
+judged at tt): 0.0396 % tt, 0.0387 % ss_cold, 0.0436 % ff_hot, 0.0398 % ss_cold_lowrc,
+0.0440 % ff_hot_highrc, every corner within 0.05 %. Per crossing the comparator contributes
+0.21 to 0.35 mV against its 0.2 mV share of the budget (pending: jitter-budget).
 
 ![T over unit RC at the five corners](datasheet_t_over_rc.png)
 
@@ -167,7 +177,8 @@ judged at tt): 0.0404 % tt, 0.0400 % ss_cold, 0.0446 % ff_hot, 0.0406 % ss_cold_
 
 | | figure | run |
 |---|---|---|
-| vdd while oscillating, test mode idle | 10.19 uA at tt (7.72 to 12.67 uA over the corners) | Run A, osc bench |
+| vdd while oscillating, test mode idle | 10.84 uA at tt (8.21 to 13.50 uA over the corners) | Run B, osc bench |
+| vdd with en low | 2.17 nA at tt, 95.7 nA at ff_hot_highrc | Run B, powerdown bench |
 | vddd while counting (32 MHz, osc at 200 kHz) | 19.23 uA at tt, 1.80 V (limit of the architecture: 20 uA) | Run A, `counter_flow` bench (OpenROAD's power report; the activities stated gate by gate in flow/report.tcl; 19.81 uA by the engine's own propagation, which counts a gate's enable toggles as clock edges) |
 
 The counter's flops sit on three of the library's integrated clock gates
@@ -178,7 +189,7 @@ and edge counter on an osc edge, the shift or 4095 (one edge in 160). Its routed
 sky130hd: 1 550 um2 of standard cells, worst setup slack 5.82 ns and hold slack 0.127 ns over
 five library corners at 32 MHz, no DRC violation (Run A, `counter_flow` bench).
 
-## 8. The model's error budget
+## 8. The model's error budget (Run A: bottom-plate bank, R_u 89.4 um)
 
 The model (`model/`, `make model CORNER=...`) predicts T = 2·[(C(code) + C_p)·(vth + V_os −
 V_0)/ichg + t_d] from block runs at the same corner, inside one command bench (review R8): R_u
@@ -225,9 +236,10 @@ The drawn core (`make layout`, `layout/core.py`, klayout.db from the kit's layer
 the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capbank.toml` and
 `signoff run signoff/comparator.toml`, 2026-12-22):
 
-- capbank, 149 × 86 um (12 787 um2): banks A and B interleaved common-centroid, bits 1 and 2
-  of each bank point-symmetric about the array's centre and bit 0 (one unit) beside it, a ring
-  of dummy units, the bit and reset switches in a column beside the array.
+- capbank, 185.7 × 128.3 um (23 830 um2; Run B's capbank configuration): banks A and B
+  interleaved common-centroid (rows B A A B) with a ring of dummy units, every unit's top plate
+  behind its own series NMOS-LVT finger, each bit's group held at vss while off, A's switch
+  column on the left and B's, its mirror image, on the right.
 - comparator, 1 205 um2: input pair B A A B around o1's shared drain, the mirror
   interdigitated, dummies at the row ends.
 
@@ -237,12 +249,13 @@ the kit's KLayout deck clean, netgen LVS matching in `signoff run signoff/capban
 
 ## 10. Known limits
 
-What is not met stands in `signoff/pending`, with its figure: the bank's own C(4)/C(0) row
-(1.2901 against 1.3046, the off bits' floating bottom plates), the ramp's slope within a ramp
-(0.42 to 0.54 % against a 0.3 % aim), the charge on a ramp node that is not C_u (83.3 fF,
-3.11 % of C(code 0) against the architecture's 2 %), the start-up budget on the
-architecture's own criterion (18.88 us against 15 us at ff_hot_highrc; the row's 20 us is met),
-the jitter budget's shares (the comparator over its 0.2 mV at every corner), and the mirror's
-input cascode in vtoi, out of saturation at ff_hot (−37 mV against the 50 mV margin; ichg's
-compliance stays within its 0.3 %). The routes between cells are estimates until bias, vtoi and
-the latch are drawn.
+What is not met stands in `signoff/pending`, with its figure: the charge on a ramp node that is
+not C_u (297.8 fF, 11.1 % of C(code 0) at tt, against the architecture's 2 %: the price of exact
+code steps with switches that meet their drop), the start-up budget on the architecture's own
+criterion (18.56 us against 15 us at ff_hot_highrc; the row's 20 us is met), the jitter budget's
+shares (the comparator over its 0.2 mV at every corner), the mirror's input cascode in vtoi at
+the ff corners (−46.6 mV at ff_hot against the 50 mV margin), and the whole run's time (31 min
+33 s against 30). The routes between cells are estimates until bias, vtoi and the latch are
+drawn. In power-down the ladder's switch sits at its top and the string has none (the follower,
+held off, cuts it): the architecture's section 8 names a switch at each foot; the design
+failures give the reason (no term in T, no charging tail after en falls).
