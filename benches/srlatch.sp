@@ -78,6 +78,10 @@ if (pomin > 1.8*vh) & (pbomin > 1.8*vh) & (oomax < 0.2*vh)
   let off_hold = 1
 end
 echo "off_hold = $&off_hold"
+if off_hold = 0
+  echo "error: the latch with en low let phi or phib fall or osc rise (power-down hold)"
+  quit 1
+end
 meas tran ioavg avg i(vvddo) from=14u to=15.9u
 let ioff_na = -ioavg*1e9
 echo "ioff_na = $&ioff_na"
