@@ -7,7 +7,7 @@ appraise-rc capbank: capacitance per code, parasitics, reset and leakage
 *       extra = C(code) - (13 + code) C_u is what the bank adds that is not C_u;
 *       ratio_4_0 = C(code 4)/C(code 0), 17/13 for a bank of bare units.
 *  xcbb bank B the same way (phi and phib exchanged, ichg into vb): cb_code{N}_ff, ratio_b_4_0;
-*       the drawn bank's straps differ between A and B.
+*       bank B is drawn as bank A mirrored, so the two should agree (ratio_worst_4_0 shows it).
 *  xrs  the reset: bank A at code 7 starts at vth + 0.1 V; phib high for 2 us from 100 ns.
 *  xlk  the leakage: reset off, code 0 (every bit off, its top plates held at vss), va forced
 *       to 1.0 V from 10 ns; the current into va after 1 us is the reset's and the off series
