@@ -34,30 +34,9 @@ RAMP_LO, RAMP_HI = 0.10, 0.90   # the fall must find the ramp inside 10 % to 90 
 RELEASE_MARGIN = 20e-9  # the forcing acts at least this long after the comparator's release
 
 
-class PostError(Exception):
-    pass
-
-
-def read_columns(path, ncols):
-    if not os.path.isfile(path):
-        raise PostError(f"the deck wrote no {os.path.basename(path)}")
-    cols = [[] for _ in range(ncols)]
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != ncols:
-                raise PostError(f"{os.path.basename(path)} line {n}: {len(parts)} columns, not {ncols}")
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError:
-                raise PostError(f"{os.path.basename(path)} line {n}: not numbers") from None
-            for c, v in zip(cols, vals):
-                c.append(v)
-    if len(cols[0]) < 100:
-        raise PostError(f"{os.path.basename(path)} holds {len(cols[0])} points")
-    return cols
+# The deck's columns are read and refused as in the start-up bench's post script (beside
+# this one: python3 puts this script's folder first on sys.path).
+from startup_post import PostError, read_columns
 
 
 def crossings(t, v, level, rising, after=0.0, before=float("inf")):
