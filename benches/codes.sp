@@ -22,7 +22,7 @@ vcu cu 0 pwl(0 0 100n 1)
 xunits ru cu 0 unitrc
 .csparam vddv={vdd}
 * gear integration: cells/units.spice sets it for every run
-.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
 .control
 set num_threads=1
 * unit RC first, in a short transient from the start state (a plain op has no .ic, and

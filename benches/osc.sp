@@ -23,7 +23,7 @@ xunits ru cu 0 unitrc
 .csparam codev={code}
 .csparam vddv={vdd}
 * gear integration: cells/units.spice sets it for every run
-.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
 .control
 set num_threads=1
 * unit RC first: R_u = V/I of four strings of four in parallel; C_u from its admittance
@@ -52,7 +52,7 @@ let tstop = 5.6*36*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
-save v(osc) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
+save v(osc) i(vdd) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.5n $tstopv 0 0.5n
 * periods between rising edges of osc, skipping the first (start from a set state, up to
@@ -131,7 +131,7 @@ foreach k 2 3 4 5
     quit 1
   end
   let vq0 = 1e9
-  meas tran vq0 find v(xdut.va) at=tq
+  meas tran vq0 find v(xdut.sa) at=tq
   if vq0 gt 1e8
     echo "error: va not found at the start of its ramp $k"
     quit 1
@@ -148,7 +148,7 @@ foreach k 2 3 4 5
     quit 1
   end
   let vq0 = 1e9
-  meas tran vq0 find v(xdut.vb) at=tq
+  meas tran vq0 find v(xdut.sb) at=tq
   if vq0 gt 1e8
     echo "error: vb not found at the start of its ramp $k"
     quit 1
@@ -188,15 +188,15 @@ foreach k 1 2
     quit 1
   end
   let tx = -1
-  meas tran tx when v(xdut.v{$side})=v(xdut.vth) rise=1 from=tq
+  meas tran tx when v(xdut.s{$side})=v(xdut.vth) rise=1 from=tq
   if tx le tq
     echo "error: the ramp of v$side from its third start never crosses vth"
     quit 1
   end
   let vs0 = 1e9
-  meas tran vs0 find v(xdut.v{$side}) at=tq
+  meas tran vs0 find v(xdut.s{$side}) at=tq
   let vs1 = 1e9
-  meas tran vs1 find v(xdut.v{$side}) at=tx
+  meas tran vs1 find v(xdut.s{$side}) at=tx
   if vs0 gt 1e8 or vs1 gt 1e8
     echo "error: ramp end points of v$side not found"
     quit 1
@@ -204,7 +204,7 @@ foreach k 1 2
   let v5 = vs0 + 0.05*(vs1 - vs0)
   set v5v = $&v5
   let ts = -1
-  meas tran ts when v(xdut.v{$side})=$v5v rise=1 from=tq
+  meas tran ts when v(xdut.s{$side})=$v5v rise=1 from=tq
   if ts le tq or ts ge tx
     echo "error: the ramp of v$side never crosses 5 % of its rise"
     quit 1
@@ -217,7 +217,7 @@ foreach k 1 2
   foreach j 0 1 2 3 4 5 6 7 8 9
     let tj = ts + ($j + 1)*tl/10
     let vj = 1e9
-    meas tran vj find v(xdut.v{$side}) at=tj
+    meas tran vj find v(xdut.s{$side}) at=tj
     if vj gt 1e8
       echo "error: v$side not found at tenth $j"
       quit 1
@@ -241,7 +241,7 @@ echo "slope_dev_pct = $&sdev"
 let tq = -1
 meas tran tq when v(xdut.phib)=$vh fall=3
 let tx = -1
-meas tran tx when v(xdut.va)=v(xdut.vth) rise=1 from=tq
+meas tran tx when v(xdut.sa)=v(xdut.vth) rise=1 from=tq
 if tq lt 0 or tx le tq
   echo "error: no third ramp of va for the charge"
   quit 1
@@ -250,9 +250,9 @@ let ica = abs(@m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id])
 let qa = -1
 meas tran qa integ ica from=tq to=tx
 let vs0 = 1e9
-meas tran vs0 find v(xdut.va) at=tq
+meas tran vs0 find v(xdut.sa) at=tq
 let vs1 = 1e9
-meas tran vs1 find v(xdut.va) at=tx
+meas tran vs1 find v(xdut.sa) at=tx
 if qa le 0 or vs0 gt 1e8 or vs1 gt 1e8
   echo "error: the charge of the ramp of va was not measured"
   quit 1

@@ -15,7 +15,7 @@ vc1 c1 0 0
 vc2 c2 0 {vs}
 ven en 0 {vs}
 xdut vdd 0 en c0 c1 c2 osc appraise_rc
-.ic v(xdut.xlat.q)={vs} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.ic v(xdut.xlat.q)={vs} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
 * --- unit R and C on their own sources (cells/units.spice, unitrc), only to size the
 * transient at this corner's R and C
 vru ru 0 1.8

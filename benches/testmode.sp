@@ -43,7 +43,7 @@ vc2 c2 0 {vdd*bit2}
 ven en 0 {vdd}
 xdut vdd vss en c0 c1 c2 osc appraise_rc
 * start from a set latch state (q high: A ramps, B held), both ramps at vss
-.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0
+.ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
 
 * bench stimuli: ideal 32 MHz clock (0.5 ns edges), reset released at 1 us,
 * a 0.5 us start pulse

@@ -11,9 +11,9 @@
 .subckt appraise_rc vdd vss en c0 c1 c2 osc
 xbias vdd vss en enb vbn vbp vcas bias
 xvtoi vdd vss en enb vbp vcas phi phib va vb vth vtoi
-xcap  vdd vss phi phib c0 c1 c2 va vb capbank
-xcmpa vdd vss enb vbn vbp va vth r comparator
-xcmpb vdd vss enb vbn vbp vb vth s comparator
+xcap  vdd vss phi phib c0 c1 c2 va vb sa sb capbank
+xcmpa vdd vss enb vbn vbp sa vth r comparator
+xcmpb vdd vss enb vbn vbp sb vth s comparator
 xlat  vdd vss en s r phi phib osc srlatch
 * Route estimates between cells, marked as such (review R5): the capbank is drawn and its
 * extraction carries its own lines, switches and spines; the routes from it to the other
