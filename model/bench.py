@@ -7,7 +7,8 @@ to give the transistors' period, which is compared with the prediction and never
 Every deck goes through $SIGNOFF_HEADER (the kit's models for the corner, the unit devices)
 and $SIGNOFF_NETLIST (the cells, the drawn ones extracted), written at run time into
 $SIGNOFF_DIR. Nothing of top/appraise_rc.spice is simulated in a block run: the top's route
-capacitors (cwa, cwb on the ramp nodes; cwr, cws on the latch's inputs) are read as text.
+capacitors (cwa, cwb on the ramp nodes; csa, csb on the sensed plates; cwr, cws on the
+latch's inputs) are read as text.
 
     T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]   (halves A and B, each its own)
 
@@ -24,15 +25,17 @@ Each input and the block run it comes from:
              (I moves by a few 0.01 % over the ramp at tt)
   C_p        the sum of four parts, each over the ramp's swing:
              - capbank.sp: the extracted bank A and bank B at each code, their reset released
-               by the latch's phases and a constant current into the ramp node up to vth:
-               C_bank = I·(t_x − t_0)/(vth − V_0); the bank's part is C_bank − C(code)
+               by the latch's phases and a constant current into the ramp node until the
+               sensed plates (sa, sb) cross vth: C_bank = I·(t_x − t_0)/(vth − V_0); the
+               bank's part is C_bank − C(code)
              - cmpq.sp: the comparator cell with the bias cell on an ideal ramp from 0 to vth
                at the model's slope (the bank's C and ichg): the charge its input draws
              - jct.sp: the steering cascode alone (pfet_01v8_lvt as xca/xcb in
                cells/vtoi.spice, its size and junctions read from there), gate on the bias
                cell's vcas, source fed ichg, drain ramped up and down between 0 and vth: the
                charge its drain draws, from the two ramps' difference
-             - the top's route capacitor on the ramp node, cwa (A) and cwb (B), read as text
+             - the top's route capacitors on the ramp node and the sensed plates, cwa + csa
+               (A) and cwb + csb (B), read as text
   V_0        capbank.sp: the ramp's straight line (100 and 200 ns after the reset opens)
              taken back to the moment the reset opens (the other phase's fall), with the
              phases made by the srlatch cell from set and reset pulses, and ichg into each
@@ -165,16 +168,18 @@ def spice_number(text):
 
 
 def route_figures(path=TOP):
-    """The top netlist's route capacitors, read as text: {'cwa': F, 'cwb': F, 'cwr': F, 'cws': F}.
+    """The top netlist's route capacitors, read as text: {'cwa': F, 'cwb': F, 'csa': F,
+    'csb': F, 'cwr': F, 'cws': F}.
 
-    Each must be one capacitor from its node to vss (va, vb, r, s); a missing or other one
+    Each must be one capacitor from its node to vss (va, vb, sa, sb, r, s); a missing or other one
     fails the bench (the model would leave out a load it does not see)."""
     if not os.path.isfile(path):
         raise BenchError(f"missing {path} (for the route figures)")
     with open(path) as f:
         text = f.read()
     out = {}
-    for name, node in (("cwa", "va"), ("cwb", "vb"), ("cwr", "r"), ("cws", "s")):
+    for name, node in (("cwa", "va"), ("cwb", "vb"), ("csa", "sa"), ("csb", "sb"),
+                       ("cwr", "r"), ("cws", "s")):
         m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M | re.I)
         if not m:
             raise BenchError(f"{path} has no route capacitor {name}")
@@ -385,11 +390,11 @@ echo "m_phib_ramp_b_v = $&pb2"
 let t0a = -1
 meas tran t0a when v(phib)=@vh@ fall=1 from=@ts@
 let txa = -1
-meas tran txa when v(va)=@vth@ rise=1 from=t0a
+meas tran txa when v(sa)=@vth@ rise=1 from=t0a
 let t0b = -1
 meas tran t0b when v(phi)=@vh@ fall=1 from=@tr@
 let txb = -1
-meas tran txb when v(vb)=@vth@ rise=1 from=t0b
+meas tran txb when v(sb)=@vth@ rise=1 from=t0b
 if t0a le @ts@ or txa le t0a or t0b le @tr@ or txb le t0b or t0b le txa
   echo "missing: a reset's release or a ramp's crossing of vth"
   quit 1
@@ -399,13 +404,13 @@ let v2a = 9
 let v1b = 9
 let v2b = 9
 let t = t0a + @t1@
-meas tran v1a find v(va) at=t
+meas tran v1a find v(sa) at=t
 let t = t0a + @t2@
-meas tran v2a find v(va) at=t
+meas tran v2a find v(sa) at=t
 let t = t0b + @t1@
-meas tran v1b find v(vb) at=t
+meas tran v1b find v(sb) at=t
 let t = t0b + @t2@
-meas tran v2b find v(vb) at=t
+meas tran v2b find v(sb) at=t
 if v1a eq 9 or v2a eq 9 or v1b eq 9 or v2b eq 9
   echo "missing: a ramp's start"
   quit 1
@@ -456,7 +461,7 @@ def capbank_deck(header, netlist, vdd, ichg, c_u, code):
         f"vc0 c0 0 {vdd * (code & 1):g}",
         f"vc1 c1 0 {vdd * ((code >> 1) & 1):g}",
         f"vc2 c2 0 {vdd * ((code >> 2) & 1):g}",
-        "xcap vdd 0 phi phib c0 c1 c2 va vb capbank",
+        "xcap vdd 0 phi phib c0 c1 c2 va vb sa sb capbank",
         # ichg shared between the two ramp nodes as the steering cascodes share it: all into
         # va while phi alone is high, all into vb while phib alone is high
         f"bia 0 va i={ichg:.6e}*v(phi)/max(v(phi) + v(phib), 0.1)",
@@ -527,11 +532,11 @@ def cmp_deck(header, netlist, vdd, code, side_a, side_b, routes):
         f"cws s 0 {routes['cws']:.4e}",
         "xlat vdd 0 vdd s r phi phib osc srlatch",
         # the bank loads phi and phib as in the circuit; its ramp nodes are the ideal ramps,
-        # which the bank's reset switches cannot pull
+        # which the bank's reset switches cannot pull, and its sensed plates follow them
         f"vc0 c0 0 {vdd * (code & 1):g}",
         f"vc1 c1 0 {vdd * ((code >> 1) & 1):g}",
         f"vc2 c2 0 {vdd * ((code >> 2) & 1):g}",
-        "xcap vdd 0 phi phib c0 c1 c2 inpa inpb capbank",
+        "xcap vdd 0 phi phib c0 c1 c2 inpa inpb sna snb capbank",
         ".ic v(xlat.q)={vdd} v(xlat.qb)=0",
     ]
     return "\n".join(lines) + fill(CMP_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}",
@@ -585,7 +590,7 @@ def cmpos_deck(header, netlist, vdd):
 # --- the whole circuit: the transistors' period only (compared, never used) -------------------
 OSC_CONTROL = r"""
 .control
-save v(osc) v(xdut.va) v(xdut.vb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
+save v(osc) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 tran @step@ @tstop@ 0 @step@
 let t1 = -1
 let t5 = -1
@@ -630,7 +635,7 @@ foreach k 1 2
   let tq = -1
   meas tran tq when v(xdut.$ph)=@vh@ fall=3
   let tx = -1
-  meas tran tx when v(xdut.v{$side})=v(xdut.vth) rise=1 from=tq
+  meas tran tx when v(xdut.s{$side})=v(xdut.vth) rise=1 from=tq
   let tn = -1
   meas tran tn when v(xdut.$oth)=@vh@ fall=1 from=tx
   if tq le 0 or tx le tq or tn le tx
@@ -657,7 +662,7 @@ def osc_deck(header, netlist, tstop, vdd):
         "vc2 c2 0 {vdd}",
         "xdut vdd 0 vdd c0 c1 c2 osc appraise_rc",
         # a set latch state: q high, A ramps, B held (review B5), both ramps at vss
-        ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0",
+        ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0",
     ]
     return "\n".join(lines) + fill(OSC_CONTROL, tstop=f"{tstop:.4e}", vh=f"{vdd / 2:.6g}",
                                    step=f"{OSC_STEP_S:.3g}")
@@ -852,7 +857,7 @@ def main():
                                   f"the capbank run at code {c}")
             v0 = am.intercept_v(t0, t0 + V0_T1_S, v1, t0 + V0_T2_S, v2)
             c_bank = am.c_from_ramp_f(ichg0, tx - t0, vth - v0)
-            cp = am.c_p_f(c_bank, am.c_code_f(c, c_u), c_cmp, c_jct, routes["cw" + s])
+            cp = am.c_p_f(c_bank, am.c_code_f(c, c_u), c_cmp, c_jct, routes["cw" + s] + routes["cs" + s])
             ichg = am.ichg_mean_a(*sweep[s], v0, vth + v_os)
             bank[c][s] = {"v0": v0, "c_bank": c_bank, "c_p": cp, "ichg": ichg,
                           "slope": ichg / (am.c_code_f(c, c_u) + cp)}
@@ -928,8 +933,9 @@ def main():
     p(f"  C_cmp        {c_cmp * 1e15:10.3f} fF    comparator input charge run ({q_cmp * 1e15:.2f} fC "
       f"from VSS to vth)")
     p(f"  C_jct        {c_jct * 1e15:10.3f} fF    steering cascode run (its drain's charge, VSS to vth)")
-    p(f"  C_route      {routes['cwa'] * 1e15:.2f} fF (A), {routes['cwb'] * 1e15:.2f} fF (B)  "
-      f"top/appraise_rc.spice's cwa, cwb, read as text")
+    p(f"  C_route      {(routes['cwa'] + routes['csa']) * 1e15:.2f} fF (A), "
+      f"{(routes['cwb'] + routes['csb']) * 1e15:.2f} fF (B)  "
+      f"top/appraise_rc.spice's cwa + csa, cwb + csb, read as text")
     ph = phases[CODE]
     p(f"  the capbank run's phases as the latch made them (code {CODE}; the deck fails otherwise): "
       f"phi/phib before A's ramp {ph[0]:.2f}/{ph[1]:.2f} V, during A's {ph[2]:.2f}/{ph[3]:.2f} V, "

@@ -437,16 +437,17 @@ def test_spice_number():
 
 
 def test_route_figures_of_the_top():
-    # top/appraise_rc.spice: cwa va vss 10f, cwb vb vss 10f, cwr r vss 5f, cws s vss 5f
+    # top/appraise_rc.spice: cwa va, cwb vb, csa sa, csb sb 10f each; cwr r, cws s 5f each
     r = _bench().route_figures()
-    assert r == pytest.approx({"cwa": 10e-15, "cwb": 10e-15, "cwr": 5e-15, "cws": 5e-15}, rel=1e-12)
+    assert r == pytest.approx({"cwa": 10e-15, "cwb": 10e-15, "csa": 10e-15, "csb": 10e-15,
+                               "cwr": 5e-15, "cws": 5e-15}, rel=1e-12)
 
 
 def test_route_figures_refused(tmp_path):
     b = _bench()
     p = tmp_path / "top.spice"
     p.write_text("cwa va vss 6f\ncwb vb vss 6f\ncwr r vss 5f\n")
-    with pytest.raises(b.BenchError, match="no route capacitor cws"):
+    with pytest.raises(b.BenchError, match="no route capacitor csa"):
         b.route_figures(str(p))
     p.write_text("cwa vb vss 6f\ncwb vb vss 6f\ncwr r vss 5f\ncws s vss 5f\n")
     with pytest.raises(b.BenchError, match="cwa is not from va to vss"):

@@ -178,7 +178,7 @@ plan with bottom-plate switches meets it. Attempts (capbank bench on the extract
 2026-12-22; extra = C - (13 + code) C_u at tt; ratio at tt, ss_cold, ff_hot):
 - a 0.42/0.15 switch under each bit unit, no lines: extra 37.7 fF at code 0, 26.2 at code 4,
   16.1 at code 7; ratio 1.2992, 1.3001, 1.2981.
-- one switch a bit in a column beside the array (issue 5's floor plan), each bit's plates on
+- one switch a bit in a column beside the array (the first drawn core's floor plan), each bit's plates on
   one met1 line in each band of lines, lines 0.46 um apart: 74.5, 57.9, 16.5 fF; 1.2933,
   1.2949, 1.2914. An on bit's line coupled to its off neighbours (code 1 carried 83.9 fF).
 - the lines 0.96 um apart: 72.3, 50.9, 16.5 fF; 1.2918 (tt).
@@ -241,7 +241,7 @@ the Miller charge flows after the crossing, inside the measured t_d, and the thr
 shared by both comparators now faces the low-impedance side. Offset sigma 2.6 mV is above
 the 2 mV aim and within the architecture's 3 mV.
 
-## vtoi: the ramp's slope, the OTA's gain and margins, start-up, jitter (issue 5, section 1)
+## vtoi: the ramp's slope, the OTA's gain and margins, start-up, jitter
 
 ### The ramp's slope within a ramp (review R3)
 The osc bench prints each tenth's slope against the ramp's mean (slope_dev_pct, the largest
@@ -382,7 +382,7 @@ o1 and o2 lengthens t_d. Attempts (delay share on the extracted comparator, tt,
   2.313, ss_cold_lowrc 2.665, ff_hot_highrc 1.699 %, a swing of 0.97 % against the 1 % budget
   (1.68, 1.52, 1.77, 2.05, 1.25 on the schematic); t_d 53.6, 61.4, 44.2, 46.6, 56.1 ns.
 
-## The counter's bench and flow (issue 6, section 3)
+## The counter's bench and flow
 
 ### counter flow: the RTL's clock gate came out as a latch and an AND gate
 Synthesis read through Yosys's slang frontend names the gate's module after its instance
@@ -425,7 +425,7 @@ on the routed block, 2026-12-22):
   floor of that RTL, with every flop on one gated clock; review R11 (below) splits the flops
   over three gates, and while counting they now draw 17.7 uW.
 
-## Model and trim procedure (issue 6, sections 1 and 2)
+## Model and trim procedure
 
 Row model_match (at most 1 %, aim 0.3 %) on the first kept model, model bench at the five
 locked corners (make trimproc's runs, build/model_CORNER, 2026-12-22): tt 0.002 %, ss_cold
@@ -459,7 +459,7 @@ failures of the bench on the way, both runs that stopped (no figure was taken fr
   T by about 0.05 %, well inside the row's 1 % and the 0.3 % aimed at. The other locked
   corners, same command and date: ss_cold 0.04917 % (126 s), ff_hot 0.07808 % (101 s),
   ss_cold_lowrc 0.07393 % (91 s); the four periods agreed within 0.035 % at every corner.
-- Mismatch and jitter from the model (issue 6, section 1), first figures, model bench,
+- Mismatch and jitter from the model, first figures, model bench,
   2026-12-22: sigma_model_pct (σ of T/(R_u·C_u) from its terms) 0.221 % at tt, against
   0.29 % of the transistors (the mismatch row of the whole sign-off run of 2026-12-22, tt,
   40 fixed seeds; not a run of the model bench). The model's terms at tt: the comparators'
