@@ -682,3 +682,38 @@ swap recovery move the slope less), the largest deviation of a tenth's slope fro
 mean is 0.14 to 0.27 % over the five corners (0.171 % tt, 0.273 % ss_cold_lowrc; osc bench, Run
 B: .ci/run on a clean clone of c5c4e19, 2026-12-23), within review R3's 0.3 %; the pending row
 ramp-slope is gone.
+
+## Sizes and their runs, moved out of the cells' comments
+
+The cells carry a short reason beside each device; the runs behind those sizes are kept here.
+
+### comparator
+- o1's idle step dV (o1 at inp = 0.4 V less o1 at the trip), DC sweeps of the cell with the
+  bias cell, 2026-12-22: 289 mV tt, 256 ss_cold, 270 ff_hot, 271 ss_cold_lowrc, 246 ff_hot_highrc
+  (Mc runs in moderate inversion, so dV exceeds n·UT·ln 128). dV = [VSG_5(I) − VSG_r1(I/2)] +
+  [VSG_c(2I) − VSG_r2(I/2)], each bracket n·UT·ln of a current-density ratio (8 and 16).
+- Block bench with the bias cell, 2026-12-22 (tt, ss_cold, ff_hot, ss_cold_lowrc, ff_hot_highrc):
+  share 2·t_d/T 1.68, 1.52, 1.77, 2.05, 1.25 % (swing 0.80 %); t_d 40.9, 45.7, 33.7, 35.6,
+  41.0 ns; idd 1.91, 1.38, 2.21, 1.91, 1.62 uA. Offset σ 2.6 mV, mean −1.5 mV (DC trip, tt, kit
+  mismatch on, 40 seeds, 2026-12-22, not a signoff run).
+- Input charge: small-signal cin at balance 137 to 164 fF; the charge the ramp draws up to vth,
+  26 to 28 fF (inp carries M1's Miller part only after the crossing).
+- Mirror: W = 2 L = 3 gave an offset σ of 3.2 mV (DC trip, tt, 30 seeds), W = 2 L = 6 a slow g
+  node (share 2.05 % tt); both 2026-12-22. At idle M4 sits near triode at ff_hot_highrc (VSD
+  94 mV, DC sweep 2026-12-22); o1 still idles 246 mV above the trip.
+- Clamp follower Mc W = 2 rather than 4: share 1.75 → 1.68 % tt (block bench, 2026-12-22).
+- Power-down hold Mh: drawn beside M0 and Mb below the pair it adds 1.8 fF of o1's wiring (6.46
+  against 4.65 fF extracted; in the pair's row as an LVT device 5.96 fF, with an LVT's leakage);
+  t_d 53.6 → 56.7 ns, share 2.19 → 2.32 % (comparator bench on the extracted comparator, tt,
+  2026-12-23). Holding o2 at vss instead (first cut) left o1 floating (see "Power-down: o1
+  floating while o2 was held").
+
+### srlatch
+- The loop's second gate was an inv_1 and phi an or2_1. With the nor2b_1 and the or3b_1, the
+  overlap at phi's rise / fall is 0.758 / 1.063 ns tt, 0.582 / 0.785 ff_hot, 1.152 / 1.748
+  ss_cold, against 0.860 / 0.944, 0.643 / 0.710, 1.382 / 1.516 with inv_1 and or2_1 (srlatch
+  bench, 2026-12-23): inside 0.5 to 2 ns.
+- The delay stages are three clkdlybuf4s50_1 (0.3 to 0.7 ns each, ff_hot to ss_cold, schematic);
+  dlygate4sd3_1 cannot be simulated at ss (see "srlatch: dlygate4sd3_1 cannot be simulated at ss").
+- phib taken from qb rose before q had fallen: the ramp's drop released r within 0.5 ns and the
+  latch fell back (a double osc edge in a mismatch sample at tt); phib now comes from qn.
