@@ -1,19 +1,5 @@
 appraise-rc: vtoi block bench
-* DC: ichg into va with phi high (va at VSS and at vth + 50 mV), the same into vb with
-* phib high (the half-period asymmetry), the loop's tracking error vs - vq, margins.
-* Least VDS - Vdsat over the block's devices that carry ichg or bias the loop (phi high), at va = VSS
-* and at va = vth + 50 mV, the input cascode included.
-* AC: a copy of the chopped OTA alone (phi phase held), open loop, at the loop's operating
-* point: its output is held at the loop's o by a DC level shift from the inverting input
-* through a large inductor (DC feedback only); the AC input drives the inverting input.
-* Transient (review R3): a second bias and vtoi ramp two capacitors of C(code 4) = 17 C_u
-* (MIM, linear) through 0 V probes at vtoi's pins, each reset by capbank's reset switch,
-* with both comparators on the ramps and vth as in the top; the phases come from sources
-* with a 5 ns overlap at each swap (as the latch's), the half period 1.03 C*vth/ichg so
-* that each ramp crosses vth. ichg into each ramp in tenths of its third ramp, from 5 %
-* of the ramp's time to its end, against the ramp's mean (ichg_a0_pct .. ichg_b9_pct,
-* not rows); ichg_dev_pct the largest magnitude. The ramp's own slope also holds the
-* charge the ramp node draws (osc bench).
+* the block with its bias cell, phi high: ichg into va, held by vva
 vdd vdd 0 {vdd}
 * en high (power-down off: the IP runs); enb from the bias cell, as in the top
 ven en 0 {vdd}
@@ -23,7 +9,8 @@ vphib phib 0 0
 vva va 0 0
 vvb vb 0 0
 xv vdd 0 en enb vbp vcas phi phib va vb vth vtoi
-* the OTA copy for the open-loop gain (bench parts: L, C and sources)
+* a copy of the chopped OTA alone, open loop at the loop's operating point: its output
+* held at the loop's o by a DC level shift through a large inductor; AC into inn
 vqo qo 0 0.45
 vpo pho 0 {vdd}
 vpon phon 0 0
@@ -36,7 +23,8 @@ lfb oo lsh 1e9
 vsh lsh fb 0.43
 cfb fb acin 1
 vac acin 0 dc 0 ac 1
-* the transient copy (bench parts: probes, capacitors, phase sources)
+* review R3: a second bias and vtoi ramp two C(code 4) = 17 C_u through 0 V probes, each
+* reset as in capbank, with both comparators on vth; phases overlap 5 ns at each swap
 xb2 vdd 0 en enb2 vbn2 vbp2 vcas2 bias
 vph2 ph2 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
 vphb2 phb2 0 pulse(0 {vdd} 2.5u 1n 1n 2.5u 5u)
@@ -73,10 +61,9 @@ let x = v(vth)
 set vthv2 = $&x
 let x = v(vdd)
 set vddv = $&x
-* least VDS - Vdsat (magnitudes) over the loop's devices, phi high, at both ends of the
-* ramp's range: va = VSS and va = vth + 50 mV (review R14: it was taken at va = VSS only, and
-* left out the mirror's input cascode xci). The devices: the OTA's tail, pair and loads, the
-* mirror (ma, mb) and its input cascode, the steering cascode on va, the follower.
+* least VDS - Vdsat (magnitudes), phi high, at va = VSS and va = vth + 50 mV (review R14):
+* the OTA's tail, pair and loads, the mirror, its input cascode, the steering cascode on va
+* and the follower
 set worst = 10
 set wname = none
 set side = bottom
@@ -121,6 +108,12 @@ foreach lev 0 $vtop
 end
 echo "least_vds_minus_vdsat_v = $worst"
 echo "least_margin_device: $wname"
+* the architecture's vtoi budget (section 2): every device's VDS - Vdsat >= 50 mV
+set marginfail = 0
+if $worst < 0.05
+  echo "error: least VDS - Vdsat $worst V ($wname), under 50 mV"
+  set marginfail = 1
+end
 alter vva dc = $vtop
 op
 let ia1 = i(vva)
@@ -151,7 +144,8 @@ let g = abs(v(oo))
 let x = 20*log10(g[0])
 echo "ota_gain_db = $&x"
 meas ac ota_ugf_hz when vdb(oo)=0 fall=1
-* the transient: half period from C(code 4), vth and ichg at phi high
+* the transient: half period 1.03 C*vth/ichg (each ramp crosses vth); ichg into each ramp
+* in tenths of its third ramp (5 % of its time to its end) against its mean: ichg_dev_pct
 ac lin 1 1meg 1meg
 let x = 17*(abs(imag(i(vcu)))/(2*pi*1e6))
 set cbank = $&x
@@ -210,5 +204,8 @@ foreach k 1 2
   end
 end
 echo "ichg_dev_pct = $&sdev"
+if $marginfail eq 1
+  quit 1
+end
 .endc
 .end

@@ -4,9 +4,9 @@
 *   enb   NOT en, made here (one inverter) for the IP's NMOS power-down switches
 *   vbn   gate rail of the NMOS unit, nfet_01v8 W=2 L=4, source at vss: 0.5 uA at tt
 *   vbp   gate rail of the PMOS unit, pfet_01v8_lvt W=2 L=4, source at vdd: 0.5 uA at tt
-*   vcas  gate bias of vtoi's steering cascodes (pfet_01v8_lvt W=5 L=2 at ichg):
+*   vcas  gate bias of vtoi's cascodes (pfet_01v8_lvt W=12 L=1.2 at ichg):
 *         vcas = VDD - I3*Rc - VSG(replica), so the cascodes' sources, the mirror's
-*         output node, sit I3*Rc (about 0.35 V at tt) below VDD.
+*         output and input nodes, sit I3*Rc (about 0.32 V at tt) below VDD.
 * The core current is set by Rb, made of the filter's own R_u: I = n*UT*ln(K)/Rb in
 * weak inversion, so a comparator's gm = I/(n*UT) = ln(K)/Rb follows 1/R_u and its
 * delay keeps its share of the period T ~ R_u*C_u (review B2).
@@ -72,15 +72,12 @@ xrc12 rc11 rc12 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc13 rc12 rc13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc14 rc13 rc14 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc15 rc14 rc15 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrc16 rc15 rc16 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrc17 rc16 rc17 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-xrc18 rc17 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-*    Rc = 18 R_u: I3*Rc = 6*n*UT*ln4, the mirror's VSD: 0.35 V at tt, 0.24 V at
-*    ff_hot_highrc (vtoi bench), above the mirror's Vdsat and below its VSG less the
-*    input cascode's Vdsat. 14 R_u (0.18 to 0.27 V) left the mirror in triode at ff_hot
-*    and ichg 0.9 % compliant; 20 R_u at half a unit, 0.14 V, 3 %
-xmpc rcx vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2
-*    replica of a steering cascode (W=5 L=2 at 1.27 uA) at the same current density
+xrc16 rc15 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
+*    Rc = 16 R_u: I3*Rc, the VSD of vtoi's mirror on both sides, 0.26 to 0.32 V over the
+*    corners (vtoi bench): above the mirror's Vdsat and below its VSG less the input
+*    cascode's Vdsat, each by 50 mV or more at ff, 85 C
+xmpc rcx vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=4.32 l=1.2
+*    replica of vtoi's cascodes (W=12 L=1.2 at about 1.39 uA) at their current density
 xmnc vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 *    one NMOS unit: I3 = I
 xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cu_w} l={cu_w} m=6
