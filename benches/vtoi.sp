@@ -71,39 +71,62 @@ foreach lev 0 $vtop
   alter vva dc = $lev
   op
   set lw = 10
-  foreach d xv.xota.xmt xv.xota.xm1 xv.xota.xm2 xv.xma xv.xmb xv.xci xv.xca
-    let x = abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  foreach d xmt xm1 xm2
+    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "margin_{$side}_{$d}_v = $&x"
     if x < $lw
       set lw = $&x
     end
     if x < $worst
       set worst = $&x
-      set wname = "$d at va = $lev V"
+      set wname = "xv.xota.$d at va = $lev V"
     end
   end
-  foreach d xv.xota.xml1 xv.xota.xml2
-    let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+  foreach d xma xmb xci xca
+    let x = abs(@m.xv.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo "margin_{$side}_{$d}_v = $&x"
     if x < $lw
       set lw = $&x
     end
     if x < $worst
       set worst = $&x
-      set wname = "$d at va = $lev V"
+      set wname = "xv.$d at va = $lev V"
     end
   end
-  foreach d xv.xota.xmc1 xv.xota.xmc2 xv.xmf
-    let x = abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  foreach d xml1 xml2
+    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "margin_{$side}_{$d}_v = $&x"
     if x < $lw
       set lw = $&x
     end
     if x < $worst
       set worst = $&x
-      set wname = "$d at va = $lev V"
+      set wname = "xv.xota.$d at va = $lev V"
+    end
+  end
+  foreach d xmc1 xmc2
+    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "margin_{$side}_{$d}_v = $&x"
+    if x < $lw
+      set lw = $&x
+    end
+    if x < $worst
+      set worst = $&x
+      set wname = "xv.xota.$d at va = $lev V"
+    end
+  end
+  foreach d xmf
+    let x = abs(@m.xv.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xv.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "margin_{$side}_{$d}_v = $&x"
+    if x < $lw
+      set lw = $&x
+    end
+    if x < $worst
+      set worst = $&x
+      set wname = "xv.$d at va = $lev V"
     end
   end
   echo "least_margin_{$side}_v = $lw"
-  let x = abs(@m.xv.xci.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  echo "xci_margin_{$side}_v = $&x"
   set side = top
 end
 echo "least_vds_minus_vdsat_v = $worst"

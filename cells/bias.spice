@@ -73,7 +73,7 @@ xrc13 rc12 rc13 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc14 rc13 rc14 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc15 rc14 rc15 vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
 xrc16 rc15 rcx vss sky130_fd_pr__res_high_po_0p69 l={ru_l}
-*    Rc = 16 R_u: I3*Rc, the VSD of vtoi's mirror on both sides, 0.26 to 0.32 V over the
+*    Rc = 16 R_u: I3*Rc, the VSD of vtoi's mirror on both sides, 0.24 to 0.33 V over the
 *    corners (vtoi bench): above the mirror's Vdsat and below its VSG less the input
 *    cascode's Vdsat, each by 50 mV or more at ff, 85 C
 xmpc rcx vcas vcas vdd sky130_fd_pr__pfet_01v8_lvt w=4.32 l=1.2
