@@ -17,12 +17,10 @@ vn dn 0 {vdd/2}
 xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 vp dp 0 {vdd/2}
 xup dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-* one steering cascode as vtoi has it (cells/vtoi.spice, xca: pfet_01v8_lvt W = 5, L = 2, its
-* junctions as drawn), drain to vss, fed at its source (the mirror's output node po) by 1.27 uA,
-* ichg at tt (VDD/(32 R_u)); the source is ideal and the same at every corner, so the headroom
-* printed is the cascode's at tt's ichg (review R14: the bench had W = 5, L = 1)
+* one steering cascode as vtoi has it (xca, pfet_01v8_lvt 12/1.2 with its junctions), fed at its
+* source po by ichg at tt (ideal, the same at every corner)
 ic vdd po 1.27u
-xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .control
 set num_threads=1
 save vdd vbn vbp vcas po i(vn) i(vp) i(vdd) xb.st i(vdo) vbno vbpo vcaso

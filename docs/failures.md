@@ -579,16 +579,84 @@ took, and prints both figures, 19.23 uA (judged, row counter_counting_current) a
 osc_s2 & ~osc_s3 would count as a quarter of the cycles, not one in 160). Both are under the
 architecture's 20 uA, by 4 % and 1 %.
 
-### vtoi: the input cascode out of saturation at ff (review R14, found, not yet redesigned)
-Once the vtoi bench's margins took in the mirror's input cascode xci and both ends of the
-ramp's range (review R14), xci's VDS − Vdsat came out −37 mV at ff_hot and +3.5 mV at
-ff_hot_highrc (vtoi bench, signoff sim, 2026-12-23), against the architecture's 50 mV; 100 mV
-at tt, 406 mV at ss_cold. Cause: xci's VSD is the mirror's VSG less the output side's VSD
-(I3·Rc, 0.24 V at ff_hot_highrc), and the LVT mirror's VSG is smallest at ff, 85 C. Its effect
-is inside the rows: ichg's compliance 0.12 % (ff_hot) and 0.20 % (ff_hot_highrc) against 0.3 %,
-and ichg's share of T −0.56 and −0.61 % at those corners against about 0 at tt (model bench's
-error budget). Not redesigned in this round (it moves every figure that the model reads);
-pending as vtoi-margins.
+### vtoi: the input cascode out of saturation at ff (review R14)
+Found once the vtoi bench's margins took in the mirror's input cascode xci and both ends of the
+ramp's range: −46.6 mV at ff_hot and −5.0 mV at ff_hot_highrc (vtoi bench, R_u 84.25 um,
+2026-12-23), against the architecture's 50 mV. Cause: xma's VSD + switch drop + xci's VSD = the
+mirror's VSG, so the two margins share VSG_m − Vdsat_m − Vdsat_ci − V_switch: 0.443 − 0.179 −
+0.206 − 0.007 = 51 mV at ff_hot. I3·Rc (0.337 V) gave 96/121 mV to the mirror and −46.6 mV to xci.
+Moving xci's gate only moves that sum between the two devices; xci's Vdsat had to fall.
+Fix: cascodes xci, xca, xcb W = 12 L = 1.2 (W/L 10; xci's Vdsat 0.114 V at ff_hot) on vcas, so
+that pi = po still holds; bias Rc 16 R_u (I3·Rc 0.24 to 0.33 V) and its replica W = 4.32 L = 1.2;
+mirror W = 20 L = 8 for the compliance. Least margin 69.2 mV (xma, ff_hot_highrc), xci 75.0 mV
+(ff_hot); compliance ≤ 0.246 % (vtoi bench, five corners, signoff sim on 45758d4, 2026-12-23).
+Cost: +2.6 fF on the ramp node (osc c_other_ff 300.2 against 297.8 fF at tt, the bottom-plate
+exact bank); the vtoi bench's ichg_dev_pct rose (0.312 % tt, 0.510 % ff_hot) while the osc
+bench's slope_dev_pct was 0.127 to 0.188 % at tt, ff_hot, ff_hot_highrc and ss_cold.
+Attempts (the bench's DC part or the bench deck on a copy, with signoff's corner headers,
+2026-12-23):
+- xci W = 20 L = 1 with its gate 4 R_u below the mirror's gate (a resistor carrying ichg between
+  pg and the follower's drain): xci 23 mV ff_hot, 11 mV ff_hot_highrc. With 3 R_u and a mirror of
+  24/8: all ≥ 60 mV, but the two mirror sides' VSD apart by −28 to +95 mV over the corners, the
+  mirror's error +0.75 % tt to −0.37 % ff_hot_highrc; the drop goes as VDD, so ichg moved 0.31 %
+  from 1.62 to 1.98 V at tt (0.015 % before). Not kept.
+- Cascodes W = 5 L = 0.5, Rc 14 R_u: compliance 0.9 % at ff_hot (short-channel cascode). Not kept.
+- Cascodes W = 10 L = 1, Rc 15: xci 42 mV ff_hot (mirror 12/4); with mirror 24/8, margins ≥ 63 mV
+  and compliance 0.33 % ff_hot_highrc. Rc 16 with mirror 24/8: margins ≥ 61 mV, compliance 0.25 %;
+  with mirror 12/4: compliance 0.44 %. Not kept.
+- Cascodes 12/1.2, mirror 16/6: least 63 mV, compliance 0.284 % ff_hot_highrc. Cascodes 14/1.4,
+  mirror 16/6: least 58 mV, compliance 0.238 %. Not kept (thinner margins).
+Before this change, the bias cell's Rc was 18 R_u (0.35 V at tt, 0.24 V at ff_hot_highrc); 14 R_u
+(0.18 to 0.27 V) had left the mirror (then W = 4) in triode at ff_hot and ichg 0.9 % compliant;
+20 R_u at half a unit, 0.14 V, 3 %.
+
+### vtoi: its current over its 5.0 uA budget
+vtoi draws 5.088 uA at tt (the ladder 1.39, the string 1.39, ichg 1.39 and the OTA's tail
+0.905 uA; an operating point of vtoi alone on its own supply source, phi high, va at vss,
+2026-12-23), 5.089 uA before the cascode change: over the architecture's 5.0 uA since R_u went
+to 84.25 um (ichg, and with it the ladder's and the string's currents, rise as 1/R_u). The IP's
+total stays within its 12 uA. The lever is the OTA's tail, which sets the start-up slew
+(start-up budget pending); not tried. Pending as vtoi-current.
+
+### vtoi: sizing history (from the cell's comments)
+- OTA tail: two PMOS units rather than one: first good period 15.10 us at ss_cold against 16.18 us
+  (startup bench on a copy, 2026-12-22).
+- OTA input pair: gm/Id 12 /V at W = 8 L = 8 against 6 /V at W = 1 L = 8 (ff_hot). The gain rests on
+  the output side's VSD − Vdsat, about the pair's |Vt| less the follower's VGS: 0.125 V at ff_hot for
+  W = 1 L = 8, gds 25 nS, gm/gds 75. Gain at ff_hot: W = 1 L = 8 37.2 dB; W = 3 L = 16 36.0; W = 8 L = 8
+  40.4; W = 16 L = 16 41.8; with the follower at W = 80 44.8 and W = 160 47.1 dB (vtoi bench DC and AC,
+  2026-12-22). A standard-Vt pair (W = 1 L = 8) gave 61 dB but left the tail in triode at ss_cold
+  (VSD 29 mV).
+- OTA load: W = 8 cascodes (VGS about 25 mV below W = 4's) give the bottom devices 27 mV more VDS
+  (ff_hot); a plain W = 2 L = 4 mirror load gave 18 to 39 dB.
+- OTA output switches: with phi and phib both high, the diode and output switches conducted
+  together and tied out to the diode node: a 27 mV drop of out at every swap, about 1 us to
+  recover. Hence non-overlapping pho/phbo, and transmission gates (an NMOS alone has too little VGS
+  at out ≈ 0.8 V, 1.62 V).
+- Ladder switch at the top, not the foot (a departure from the architecture's section 8, "a switch
+  at each foot"): opened at the foot, the taps' 3.7 pF charged from vq and vth up to VDD out of vdd
+  through 24 R_u (slowest τ about 3 us); vdd drew 216 nA 6 to 8 us and 118 nA 8 to 10 us after en
+  fell (powerdown bench, tt, 2026-12-23, first cut), a tail of some 30 us over the 50 nA budget. At
+  the top, the taps discharge into vss; the switch's Rt scales vq and vth alike (32 R_u/(32 R_u +
+  Rt)), so T does not move. The string has no switch: with the follower's gate at vss and xci's
+  gate at vcas = VDD nothing feeds it, and a foot switch Rs would move T by Rs/(8 R_u).
+- Tap capacitors 9 C_u (1.85 pF at tt): each comparator draws about 15 fC from vth at a swap and
+  gives it back as the next ramp nears vth; on 1 pF vth fell 15 mV and vq 6 mV, and ichg moved
+  −0.16 % to +0.29 % within a ramp at ss_cold_lowrc (osc bench). vth's τ 8 R_u·9 C_u = 0.78 us,
+  vq's 6 R_u·9 C_u = 0.59 us at ss_cold.
+- OTA output capacitor 0.6 pF rather than 1 pF: first good period 14.73 us at ss_cold against
+  15.10 us (startup bench on a copy, 2026-12-22).
+- Follower: each doubling of W lowers VGS by about n·UT·ln 2 and lifted the gain about 2.3 dB at
+  ff_hot. With its body at vss the pair's output side sat at VSD 0.36 V against Vdsat 0.32 V at
+  ff_hot and the gain was 27 dB.
+- o's power-down switch, L = 0.5: o is the OTA's high-impedance output inside the loop, where a nA
+  of leakage is a few uV of input offset.
+- Mirror (before the cascode change): at W = 4 in triode at the ff corners, ichg moved 0.56 % from
+  va = VSS to vth + 50 mV; at W = 8 VSD − Vdsat 44.5 mV at ff_hot_highrc; at W = 12 68.7 mV (vtoi
+  bench, 2026-12-22).
+- The input cascode exists because with the input device diode-connected at VSD = VSG (0.55 to
+  0.88 V) and the output at 0.2 to 0.28 V, ichg was 4.6 % (tt) to 13.7 % (ff_hot_highrc) below
+  VDD/(32 R_u).
 
 ### make on a Python without the packages (review R13)
 `make trimproc` on a fresh clone stopped with "No module named 'scipy'" unless .ci/run had run
