@@ -268,69 +268,122 @@ def mim_tie_top(cell, x, y, rot=False):
 
 # =================================================================== cells
 PX = CU + 2 * ENC3 + 1.2           # unit pitch along x: plates 1.2 apart (capm.2b)
-DH = 9.6                           # capm to capm across a band of one row's top-plate lines
+DH = 13.4                          # capm to capm across a band: one row's switches and tracks
 DM = 3.0                           # capm to capm between the two inner rows' margins
 
 # Active array, 10 columns x 4 rows, row 0 at the bottom: B A A B, so both banks' centroids
-# are at the centre. Top-plate switching (cells/capbank.spice): a unit's top plate joins
-# its row's group (a/b: fixed, digit: a bit) and each group its series switch. Bits of 2 and
-# 4 units: point-symmetric pairs about the centre; a bit of one unit cannot be, so it sits
-# by the centre. Bank B's rows are bank A's mirrored about the array's vertical centre line.
-ARRAY = [               # row 3 (top) first
-    "bbb2b12bbb",
-    "aaa21a2aaa",
-    "aaa2012aaa",
-    "bbb2102bbb",
-]
-# row 0: B2 (0,3) (0,6), B1 (0,4), B0 (0,5); row 3: B2 (3,3) (3,6), B1 (3,5), fixed (3,4)
-# row 1: A2 (1,3) (1,6), A0 (1,4), A1 (1,5); row 2: A2 (2,3) (2,6), A1 (2,4), fixed (2,5)
-# Grid rows gj 0 to 5 (0 and 5 dummies). Each active row turns its top-plate contacts (hubs)
-# to a band of its own and its margin (bottom-plate cuts, vss line) to the other side:
-#   0-1: B's lower row's lines | 1-2: A's lower row's lines | 2-3: two vss lines |
-#   3-4: A's upper row's lines | 4-5: B's upper row's lines   (each band also holds the vss
-#   line of the row across it: the dummy rows turn their margins inward for this)
+# are at the centre. A's rows in A's frame (B's rows are A's mirrored about the array's
+# vertical centre line): a fixed unit, or the bit (0, 1, 2) whose plate it carries. Bit 2:
+# (lower, 3) (lower, 6) (upper, 3) (upper, 6); bit 1: (lower, 4) (upper, 5), a point-symmetric
+# pair about the centre; bit 0, a single unit, by the centre at (lower, 5).
+LOWER = "aaa2102aaa"
+UPPER = "aaa2a12aaa"
+# Grid rows gj 0 to 5 (0 and 5 dummies): 1 B lower, 2 A lower, 3 A upper, 4 B upper. Each
+# active row turns its top-plate hubs to a band of its own and its margin (bottom-plate cuts,
+# vss line) to the other side:
+#   0-1: B's lower row's band | 1-2: A's lower row's band | 2-3: two vss lines |
+#   3-4: A's upper row's band | 4-5: B's upper row's band   (each band ends at the margin of
+#   the row across it: the dummy rows turn their margins inward for this)
 ROT = [True, True, True, False, False, False]   # True: margin above, hubs below
 GAPS = [DH, DH, DM, DH, DH]        # capm to capm above grid row gj
 VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
-STK = 1.7                          # a hub's via3/via2 stack beyond its capm: its met3 pad
-                                   # 1.45 from the capm (capm.11: 1.34 to unrelated met3)
-TRK0, TRKP = 2.5, 2.0              # a row's lines (met1): first from its capm edge, pitch
-                                   # (2 um: at 0.7 um two groups' lines coupled 6 to 9 fF)
-WU, LU = 2.8, 0.3                  # series switch: one nfet_01v8_lvt finger a unit
-HOLD_W = 2.8                       # hold switch a unit (see cells/capbank.spice)
-RST_W = 1.5                        # reset switch
-SW_L = 0.15
-# groups of a row, in A's frame (B mirrored), track order: fixed, then the bits by size
-LOWER = "aaa2012aaa"
-UPPER = "aaa21a2aaa"
-BANKS = {"a": {"ramp": "va", "rst": "phib", "rows": (2, 3)},
-         "b": {"ramp": "vb", "rst": "phi", "rows": (1, 4)}}
+WS, LS = 0.42, 0.15                # series switch, nfet_01v8_lvt, one a unit (cells/capbank.spice)
+WH, LH = 1.0, 0.15                 # hold switch, nfet_01v8, one a bit unit (cells/capbank.spice)
+WR = 1.5                           # reset switch, nfet_01v8, L = 0.15
+DP = 2.5                           # a unit's plate-side S/D, from its capm edge into its band
+# a band's tracks (met3), from the capm edge: the ramp node first (next to the switches),
+# then the sensed node (both move together: their coupling draws no charge), the gates
+# 2 um on (at 0.5 um the sensed track took 29 fF from its neighbour vdd)
+TRK = {"ramp": 4.0, "sense": 4.8, "vdd": 6.8, "c0": 7.6, "c1": 8.4, "c2": 9.2,
+       "0b": 10.0, "1b": 10.8, "2b": 11.6}
+TAPD = 12.2                        # the band's substrate tap, next to the facing row's vss line
+RISERS = ["ramp", "sense", "vdd", "c0", "c1", "c2", "0b", "1b", "2b"]
+SHARED = ("vdd", "c0", "c1", "c2")
+BANKS = {"a": {"ramp": "va", "sense": "sa", "rst": "phib", "rows": (2, 3)},
+         "b": {"ramp": "vb", "sense": "sb", "rst": "phi", "rows": (1, 4)}}
 
 
-def group(bank, ch, upper):
-    """The schematic's group net of a unit: f<bank>1/2 fixed, <bank>21/22, <bank>0, <bank>11/12."""
-    r = "2" if upper else "1"
-    return {"2": bank + "2" + r, "0": bank + "0", "1": bank + "1" + r}.get(ch, "f" + bank + r)
+def unit(c, bank, xc, e, mx, sy, ch, plate):
+    """One active unit's hub, series switch and (bit units) hold, in its band.
+
+    Local frame: x across the row (mirrored for bank B), d from the hub-side capm edge e into
+    the band. The top plate's hub drops (met4, via stack) to a met1 line onto the switch's
+    plate-side S/D at d = DP; the switch's ramp side goes by met1 straight to the ramp track,
+    its gate by met2 to its gate track. A fixed unit's plate goes on by met1 and met2 to the
+    sense track; a bit unit's plate to its hold's drain, whose source drops by met1 to the
+    vss line and gate by met2 to the inverted code's track."""
+    def X(x):
+        return xc + mx * x
+
+    def Yd(d):
+        return e + sy * d
+
+    def bx(layer, x0, d0, x1, d1):
+        box(c, layer, X(x0), Yd(d0), X(x1), Yd(d1))
+
+    def vi(name, x, d):
+        via(c, name, X(x), Yd(d))
+
+    code = {(1, 1): db.Trans.R0, (-1, 1): db.Trans.M90, (1, -1): db.Trans.M0,
+            (-1, -1): db.Trans.R180}[(mx, sy)]
+    frame = db.Trans(code, db.Vector(nm(xc), nm(e)))
+
+    def put(flav, w, l, rot, dx, dd):
+        dev, p = mos(flav, w, l, 1)
+        t = db.Trans(rot, db.Vector(nm(dx), nm(dd)))
+        c.insert(db.CellInstArray(dev.cell_index(), frame * t))
+
+        def loc(q):
+            r = t * db.Point(nm(q[0]), nm(q[1]))
+            return (r.x / 1000, r.y / 1000)
+        return [loc(q) for q in p["sd"]], loc(p["g"])
+    # hub: one via3 in the capm, met4 out to a stack down to met1, met1 to the switch
+    sq(c, "via3", X(0), Yd(-0.24), 0.2)
+    bx("m4", -0.2, -0.405, 0.2, 1.95)
+    stack(c, X(0), Yd(1.7), "m1", "m4")
+    bx("m1", -0.15, 1.7, 0.15, DP)
+    if plate:
+        c.shapes(LAYOUT.layer(*LABEL["m1"])).insert(db.Text(plate, db.Trans(nm(X(0)), nm(Yd(2.1)))))
+    # series switch: diffusion along d, plate side (sd 1) at DP, gate bar to -x
+    ln = LS + 2 * SD
+    sd, g = put("nfet_01v8_lvt", WS, LS, db.Trans.M135, WS / 2, DP + ln - 0.15)
+    dr = sd[0][1]
+    bx("m1", -0.15, dr, 0.15, TRK["ramp"])
+    stack(c, X(0), Yd(TRK["ramp"]), "m1", "m3")
+    gt = "vdd" if ch == "a" else "c" + ch
+    vi("via", g[0], g[1])
+    bx("m2", g[0] - 0.15, g[1], g[0] + 0.15, TRK[gt])
+    vi("via2", g[0], TRK[gt])
+    if ch == "a":                                   # fixed: plate on to the sense track
+        xs = 1.2
+        bx("m1", 0, DP - 0.115, xs, DP + 0.115)
+        vi("via", xs, DP)
+        bx("m2", xs - 0.15, DP, xs + 0.15, TRK["sense"])
+        vi("via2", xs, TRK["sense"])
+    else:                                           # bit: plate to the hold's drain
+        lh = LH + 2 * SD
+        xh = WS / 2 + 0.8 + WH / 2
+        sdh, gh = put("nfet_01v8", WH, LH, db.Trans.R270, xh - WH / 2, DP + lh - 0.15)
+        bx("m1", 0, DP - 0.115, xh, DP + 0.115)
+        vi("via", gh[0], gh[1])
+        bx("m2", gh[0] - 0.15, gh[1], gh[0] + 0.15, TRK[ch + "b"])
+        vi("via2", gh[0], TRK[ch + "b"])
+        bx("m1", xh - 0.15, sdh[0][1], xh + 0.15, DH - VSSD)
 
 
 def capbank():
-    """Banks A and B in one array with a ring of dummies; each bank's switches in a column
-    beside it, A's on the left, B's on the right, each the other's mirror image.
+    """Banks A and B in one array with a ring of dummies; every unit its own series switch
+    (and hold, bit units) right under its plate, in the band beside its row.
 
-    A and B carry the same wiring: B's rows, lines, column and trunks are A's mirrored about
-    the array's vertical centre line; B's rows lie one row further out, so only B's group
-    risers in the column differ (a row pitch longer, to a group net, not to the ramp node):
-    va and vb each carry 20.3 fF of wiring and C(4)/C(0) of A and B agree within 0.02 %
-    (capbank bench, extracted, 2026-12-23). A row's units each have one via3 hub on
-    their top plate and a met4 stub out to a via3/via2 stack; a met2 riser drops from there
-    to its group's met1 line in the row's band, which runs out to the bank's column.
-    The column (from the array out): the array's vss trunk, the groups' risers (met2), the
-    switches (series, holds, reset; a substrate tap on each one's outer side), the ramp spine
-    (met3), the column's vss trunk and the gate trunks (met2: vdd, c0, c1, c2 and the
-    inverted codes); the code inverters below the array. A bus of met1 under the array joins
-    the two columns' vss, vdd and c0 to c2."""
+    Every unit is drawn the same: one hub, the same short met1 line to the same switch, so
+    every plate-side net is alike and a unit's weight does not depend on its group (review
+    R16); only the ramp, the sensed node and the gates run along the rows, on tracks of met3
+    in each row's band. Each bank's tracks join risers (met2) beside the array, A's on the
+    left, B's on the right, each the other's mirror image; every riser spans all four bands,
+    so that A and B carry the same wiring. The code inverters and the reset sit beyond the
+    risers, by the array's middle."""
     c = LAYOUT.create_cell("capbank")
-    ncol, nrow = len(ARRAY[0]), len(ARRAY)
+    ncol, nrow = len(LOWER), 4
     gw, gh = ncol + 2, nrow + 2
     Y = [0.0]
     for g in GAPS:
@@ -339,10 +392,12 @@ def capbank():
     xmid = (x_left + x_right) / 2
     # ---- units: plates, bottom plates onto their row's vss line, dummies tied
     x_avss = x_left - 1.2                          # the array's vss trunk (A side)
+    vss_lines = []
     for gj in range(gh):
         rot = ROT[gj]
         edge = Y[gj] + (CU if rot else 0)          # the capm edge on the margin side
         yv = edge + (1 if rot else -1) * VSSD
+        vss_lines.append(yv)
         for gi in range(gw):
             x, y = gi * PX, Y[gj]
             pts = mim(c, x, y, hub=None, rot=rot)
@@ -353,74 +408,54 @@ def capbank():
         box(c, "m1", x_avss - 0.2, yv - 0.16, 2 * xmid - x_avss + 0.2, yv + 0.16)
         for xv in (x_avss, 2 * xmid - x_avss):
             via(c, "via", xv, yv)
-    # ---- the column's geometry, in A's frame (x); fx turns it into B's
-    xr = [x_left - 2.2 - 1.2 * k for k in range(7)]        # group risers (met2), 1.2 apart
-    xdev = xr[-1] - 1.1                                     # devices' diffusion right edge
-    x_va = xdev - 6.5                                       # ramp spine (met3)
-    x_vss = x_va - 1.0                                      # column vss trunk (met2)
-    xg = {n: x_vss - 0.8 * (k + 1) for k, n in enumerate(("vdd", "c0", "c1", "c2", "0b", "1b", "2b"))}
-    x_rst = x_vss - 0.8 * 8                                 # the reset's gate port
-    # ---- every row's hubs, risers and lines
-    lines = []                                              # y of every line (slots avoid them)
-    ends = {}                                               # (bank, group): (riser index, line y)
+    # ---- risers (met2) beside the array, in A's frame
+    # ramp and sense side by side, 2 um clear of the vss trunk and of the gate risers
+    xr = {"ramp": x_avss - 2.0, "sense": x_avss - 2.8}
+    xr.update({n: x_avss - 4.8 - 0.8 * k for k, n in enumerate(RISERS[2:])})
+    x_far = (gw - 1) * PX - 0.6                    # own tracks end before the far dummies
+    riser_y = {}                                    # (bank, name): [y]
+    bands = []
     for bank, bd in BANKS.items():
+        mx = 1 if bank == "a" else -1
         for upper, gj in ((False, bd["rows"][0]), (True, bd["rows"][1])):
+            sy = 1 if upper else -1
+            e = Y[gj] + (CU if upper else 0)
             row = UPPER if upper else LOWER
-            sg = 1 if upper else -1                        # the band's side of the row
-            e = Y[gj] + (CU if upper else 0)               # the hub-side capm edge
-            order = []
-            for ch in ("a", "2", "0", "1"):
-                if ch in row:
-                    order.append(ch)
+            count = {}
             for k, ch in enumerate(row):
                 gi = k + 1 if bank == "a" else ncol - k
-                xc = gi * PX + CU / 2
-                yl = e + sg * (TRK0 + TRKP * order.index(ch))
-                ys = e + sg * STK
-                sq(c, "via3", xc, e - sg * 0.24, 0.2)      # the top plate's hub
-                box(c, "m4", xc - 0.2, e - sg * 0.405, xc + 0.2, ys + sg * 0.25)
-                stack(c, xc, ys, "m2", "m4")
-                box(c, "m2", xc - 0.15, ys, xc + 0.15, yl)
-                via(c, "via", xc, yl)
-            for t, ch in enumerate(order):
-                net = group(bank, ch, upper)
-                kr = ["f1", "21", "0", "11", "f2", "22", "12"].index(
-                    net[1:] if net[0] == bank else net[0] + net[2])
-                yl = e + sg * (TRK0 + TRKP * t)
-                xs = [((k + 1) if bank == "a" else (ncol - k)) * PX + CU / 2
-                      for k, q in enumerate(row) if q == ch]
-                xend = xr[kr] if bank == "a" else 2 * xmid - xr[kr]
-                box(c, "m1", min(xs + [xend]) - 0.16, yl - 0.15, max(xs + [xend]) + 0.16, yl + 0.15)
-                lines.append(yl)
-                ends[(bank, net)] = (kr, yl)
-                # the group's name on its line (text only, no pin): benches probe it
-                c.shapes(LAYOUT.layer(*LABEL["m1"])).insert(db.Text(net, db.Trans(nm(xs[0]), nm(yl))))
-    # ---- device slots (shared by both columns), bottom up
-    devs = [("s", "1", "a", 6), ("s", "1", "2", 2), ("s", "1", "0", 1), ("s", "1", "1", 1),
-            ("h", "1", "2", 2), ("h", "1", "0", 1), ("h", "1", "1", 1), ("r", None, None, 0),
-            ("s", "2", "a", 7), ("s", "2", "2", 2), ("s", "2", "1", 1),
-            ("h", "2", "2", 2), ("h", "2", "1", 1)]
-    slots, cur = [], 0.5
-    for kind, r, ch, n in devs:
-        w = WU if kind == "s" else (RST_W if kind == "r" else HOLD_W * n)
-        while True:
-            yk = cur + (0.45 if kind == "s" else w / 2)
-            if all(abs(yk - yl) > 0.6 for yl in lines):
-                break
-            cur += 0.2
-        slots.append((kind, r, ch, n, w, cur))
-        cur += w + 0.53 + 0.8
-    inv = []                                               # inverters below the array
-    y = -1.5
-    for b in ("0", "1", "2"):                              # NMOS, then PMOS, downwards
-        y -= HOLD_W + 0.53 + 0.8
-        inv.append(("n", b, y))
-    y -= 1.5
-    for b in ("0", "1", "2"):
-        y -= 0.84 + 0.53 + 0.8
-        inv.append(("p", b, y))
-    ybus = y - 1.5
-    bus = {"vss": ybus, "vdd": ybus - 0.8, "c0": ybus - 1.6, "c1": ybus - 2.4, "c2": ybus - 3.2}
+                plate = None
+                if ch != "a":
+                    order = [(r, kk) for r, rr in ((False, LOWER), (True, UPPER))
+                             for kk, q in enumerate(rr) if q == ch]
+                    plate = f"p{bank}{ch}{order.index((upper, k))}"
+                unit(c, bank, gi * PX + CU / 2, e, mx, sy, ch, plate)
+            bands.append((bank, mx, sy, e))
+    for bank, mx, sy, e in bands:
+        def fx(x):
+            return x if mx == 1 else 2 * xmid - x
+        for name in RISERS:
+            y = e + sy * TRK[name]
+            xa = xr[name]
+            xb = 2 * xmid - xr[name] if name in SHARED else fx(x_far)
+            if mx == -1 and name not in SHARED:
+                xa = fx(xr[name])
+            box(c, "m3", xa, y - 0.15, xb, y + 0.15)
+            via(c, "via2", xa, y)
+            riser_y.setdefault((bank, name), []).append(y)
+            if name in SHARED:
+                via(c, "via2", 2 * xmid - xr[name], y)
+                other = "b" if bank == "a" else "a"
+                riser_y.setdefault((other, name), []).append(y)
+        # the band's substrate tap, joined to the facing row's vss line
+        yt = e + sy * (TAPD + 0.145)
+        tap(c, "p", PX - 0.6, yt - 0.145, 2 * xmid - PX + 0.6, yt + 0.145)
+        box(c, "m1", PX - 0.6, yt, 2 * xmid - PX + 0.6, e + sy * (DH - VSSD))
+    # ---- the reset and the code inverters beyond the risers, by the array's middle
+    ln = 0.15 + 2 * SD
+    x_dev = min(xr.values()) - 1.5 - ln            # devices' diffusion left edge
+    y_dev = Y[2] + 0.5
+    devs = [("r", None, WR)] + [("n", b, 0.42) for b in "012"] + [("p", b, 0.84) for b in "012"]
     for bank, bd in BANKS.items():
         mir = bank == "b"
 
@@ -430,115 +465,77 @@ def capbank():
         def bx(layer, x0, y0, x1, y1):
             box(c, layer, fx(x0), y0, fx(x1), y1)
 
-        def put_dev(flav, w, l, nf, x0, y0):
-            """Place a device with its diffusion's lower left corner at (x0, y0) in A's frame;
-            returns its S/D and gate pins in A's frame."""
-            dev, p = mos(flav, w, l, nf)
-            t = db.Trans(db.Trans.M90 if mir else db.Trans.R0, db.Vector(nm(fx(x0)), nm(y0)))
+        def vi(name, x, y):
+            via(c, name, fx(x), y)
+        def join(y, xs):
+            """a vss line that ends near a row's vss line joins it (no notch between the vias)"""
+            for yv in vss_lines:
+                if xs == x_avss and abs(y - yv) < 0.8:
+                    bx("m1", xs - 0.6, min(y, yv) - 0.16, xs + 0.16, max(y, yv) + 0.16)
+                    bx("m2", xs - 0.16, min(y, yv) - 0.16, xs + 0.16, max(y, yv) + 0.16)
+        ys = []
+        y0 = y_dev
+        nw = []
+        for kind, b, w in devs:
+            if kind == "p" and not nw:
+                y0 += 1.2                              # n-well clear of the NMOS taps
+            flav = {"r": "nfet_01v8", "n": "nfet_01v8", "p": "pfet_01v8_hvt"}[kind]
+            dev, p = mos(flav, w, 0.15, 1)
+            t = db.Trans(db.Trans.M90 if mir else db.Trans.R0, db.Vector(nm(fx(x_dev)), nm(y0)))
             c.insert(db.CellInstArray(dev.cell_index(), t))
-            return [(x0 + q[0], y0 + q[1]) for q in p["sd"]], (x0 + p["g"][0], y0 + p["g"][1])
-
-        def gate_to(g, xt):
-            bx("m1", xt - 0.16, g[1] - 0.16, g[0], g[1] + 0.16)
-            via(c, "via", fx(xt), g[1])
-            trunk.setdefault(xt, []).append(g[1])
-
-        trunk = {}                                        # gate trunk x: [y]
-        span_va, span_vss = [], []
-        for kind, r, ch, n, w, y0 in slots:
-            if kind == "s":
-                length = n * LU + (n + 1) * SD
-                x0 = xdev - length
-                sd, g = put_dev("nfet_01v8_lvt", WU, LU, n, x0, y0)
-                ya, yg = y0 + w - 0.45, y0 + 0.45
-                # ramp side on the odd columns, each inner one shared by two fingers: the
-                # fewest ramp-side junctions (the group side takes the outer columns)
-                for i, (qx, _) in enumerate(sd):
-                    via(c, "via", fx(qx), ya if i % 2 == 1 else yg)
-                ev = [q[0] for i, q in enumerate(sd) if i % 2 == 0]
-                od = [q[0] for i, q in enumerate(sd) if i % 2 == 1]
-                bx("m2", x_va, ya - 0.15, max(od), ya + 0.15)          # ramp side to the spine
-                xgv = xdev + 0.5
-                bx("m2", min(ev) - 0.15, yg - 0.15, xgv + 0.15, yg + 0.15)
-                via(c, "via", fx(xgv), yg)
-                net = group(bank, ch, r == "2")
-                kr, yl = ends[(bank, net)]
-                bx("m1", xgv, yg - 0.15, xr[kr] + 0.16, yg + 0.15)     # to the riser
-                via(c, "via", fx(xr[kr]), yg)
-                bx("m2", xr[kr] - 0.15, min(yg, yl), xr[kr] + 0.15, max(yg, yl))
-                via(c, "via", fx(xr[kr]), yl)
-                via(c, "via2", fx(x_va), ya)
-                span_va.append(ya)
-                gate_to(g, xg["vdd"] if ch == "a" else xg["c" + ch])
+            sd = [(x_dev + q[0], y0 + q[1]) for q in p["sd"]]
+            g = (x_dev + p["g"][0], y0 + p["g"][1])
+            ym = y0 + w / 2
+            # drain (left S/D) by met3 to its riser
+            dest = "ramp" if kind == "r" else b + "b"
+            stack(c, fx(sd[0][0]), ym, "m1", "m3")
+            bx("m3", sd[0][0], ym - 0.15, xr[dest], ym + 0.15)
+            vi("via2", xr[dest], ym)
+            ys.append((dest, ym))
+            # source (right S/D) by met1 to vss (the array's trunk) or vdd (its riser)
+            xs = x_avss if kind != "p" else xr["vdd"]
+            bx("m1", sd[1][0], ym - 0.15, xs, ym + 0.15)
+            vi("via", xs, ym)
+            join(ym, xs)
+            ys.append(("vss" if kind != "p" else "vdd", ym))
+            # gate by met1 to its code riser; the reset's gate is the port phi / phib
+            if kind == "r":
+                bx("m1", g[0], g[1] - 0.16, x_dev - 1.0, g[1] + 0.16)
+                label(c, "m1", fx(x_dev - 0.8), g[1], bd["rst"])
             else:
-                length = (1 if True else 0) * SW_L + 2 * SD
-                x0 = xdev - length
-                sd, g = put_dev("nfet_01v8", w, SW_L, 1, x0, y0)
-                ym = y0 + w / 2
-                if kind == "h":                                        # col 1 to the riser
-                    net = group(bank, ch, r == "2")
-                    kr, yl = ends[(bank, net)]
-                    bx("m1", sd[1][0], ym - 0.15, xr[kr] + 0.16, ym + 0.15)
-                    via(c, "via", fx(xr[kr]), ym)
-                    bx("m2", xr[kr] - 0.15, min(ym, yl), xr[kr] + 0.15, max(ym, yl))
-                    via(c, "via", fx(xr[kr]), yl)
-                    gate_to(g, xg[ch + "b"])
-                else:                                                  # reset: col 1 is the ramp
-                    via(c, "via", fx(sd[1][0]), ym)
-                    bx("m2", x_va, ym - 0.15, sd[1][0], ym + 0.15)
-                    via(c, "via2", fx(x_va), ym)
-                    span_va.append(ym)
-                    bx("m1", x_rst - 0.16, g[1] - 0.16, g[0], g[1] + 0.16)
-                    label(c, "m1", fx(x_rst), g[1], bd["rst"])
-                bx("m1", x0 - 0.65, ym - 0.15, sd[0][0], ym + 0.15)   # col 0 to the tap
-            # the substrate tap on the outer side, and its way to the column's vss trunk
-            tx1 = x0 - 0.5
-            tap(c, "p", fx(tx1 - 0.29), y0, fx(tx1), y0 + w)
-            ym = y0 + w / 2
-            bx("m1", x_vss - 0.2, ym - 0.15, tx1 - 0.1, ym + 0.15)
-            via(c, "via", fx(x_vss), ym)
-            span_vss.append(ym)
-        # ---- the code inverters: out (col 1) by met3 to its trunk; col 0 to the tap
-        for kind, b, y0 in inv:
-            w = 0.42 if kind == "n" else 0.84
-            fl = "nfet_01v8" if kind == "n" else "pfet_01v8_hvt"
-            length = SW_L + 2 * SD
-            x0 = xdev - length
-            sd, g = put_dev(fl, w, SW_L, 1, x0, y0)
-            ym = y0 + w / 2
-            tx1 = x0 - 0.5
-            tap(c, "p" if kind == "n" else "n", fx(tx1 - 0.29), y0, fx(tx1), y0 + w)
-            bx("m1", x0 - 0.65, ym - 0.15, sd[0][0], ym + 0.15)
-            xt = x_vss if kind == "n" else xg["vdd"]
-            bx("m1", xt - 0.2, ym - 0.15, tx1 - 0.1, ym + 0.15)
-            via(c, "via", fx(xt), ym)
-            (span_vss if kind == "n" else trunk.setdefault(xg["vdd"], [])).append(ym)
-            stack(c, fx(sd[1][0]), ym, "m1", "m3")
-            bx("m3", xg[b + "b"] - 0.25, ym - 0.15, sd[1][0], ym + 0.15)
-            via(c, "via2", fx(xg[b + "b"]), ym)
-            trunk.setdefault(xg[b + "b"], []).append(ym)
-            gate_to(g, xg["c" + b])
-        pl = [y0 for (k, _, y0) in inv if k == "p"]
-        bx("nwell", xdev - SW_L - 2 * SD - 1.5, min(pl) - 0.6, xdev + 0.6, max(pl) + 0.84 + 0.9)
-        # ---- spines and trunks
-        bx("m3", x_va - 0.2, min(span_va) - 0.25, x_va + 0.2, max(span_va) + 0.25)
-        label(c, "m3", fx(x_va), (min(span_va) + max(span_va)) / 2, bd["ramp"])
-        for name, xt in list(xg.items()) + [("vss", x_vss), ("avss", x_avss)]:
-            ys = list(trunk.get(xt, []))
-            if name == "vss":
-                ys += span_vss
-            if name == "avss":
-                ys = [Y[0] + CU + VSSD, Y[-1] - VSSD]
-            if name in bus or name == "avss":
-                yb = bus["vss" if name == "avss" else name]
-                ys.append(yb)
-                via(c, "via", fx(xt), yb)
-            bx("m2", xt - 0.15, min(ys) - 0.2, xt + 0.15, max(ys) + 0.2)
-    # ---- the bus under the array: both columns' trunks
-    for name, yb in bus.items():
-        xa = {"vss": x_vss, "vdd": xg["vdd"]}.get(name, xg.get(name))
-        box(c, "m1", xa - 0.2, yb - 0.15, 2 * xmid - xa + 0.2, yb + 0.15)
-        label(c, "m1", xmid, yb, name)
+                bx("m1", g[0], g[1] - 0.16, xr["c" + b], g[1] + 0.16)
+                vi("via", xr["c" + b], g[1])
+                ys.append(("c" + b, g[1]))
+            # tap strip above the gate bar, by met1 to vss or vdd
+            yt = y0 + w + 1.0
+            tap(c, "p" if kind != "p" else "n", fx(x_dev), yt, fx(x_dev + ln), yt + 0.29)
+            bx("m1", x_dev + 0.1, yt + 0.145 - 0.15, xs, yt + 0.145 + 0.15)
+            vi("via", xs, yt + 0.145)
+            join(yt + 0.145, xs)
+            ys.append(("vss" if kind != "p" else "vdd", yt + 0.145))
+            if kind == "p":
+                nw.append((y0, yt + 0.29))
+            y0 = yt + 0.29 + 1.0
+        bx("nwell", x_dev - 0.4, nw[0][0] - 0.4, x_dev + ln + 0.4, nw[-1][1] + 0.4)
+        for name, y in ys:
+            if name != "vss":
+                riser_y.setdefault((bank, name), []).append(y)
+            else:
+                riser_y.setdefault((bank, "vss"), []).append(y)
+    # ---- risers and trunks, with the ports' labels (A's side names the shared ones)
+    for bank, bd in BANKS.items():
+        mir = bank == "b"
+        for name in RISERS + ["vss"]:
+            xa = x_avss if name == "vss" else xr[name]
+            x = 2 * xmid - xa if mir else xa
+            ys = riser_y.get((bank, name), []) + [yv for yv in (vss_lines[0], vss_lines[-1])
+                                                  if name == "vss"]
+            if name in ("ramp", "sense"):           # A's and B's alike: all four bands
+                ys += [y for (bk, nn), yy in riser_y.items() for y in yy if nn == name]
+            box(c, "m2", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+            text = {"ramp": bd["ramp"], "sense": bd["sense"]}.get(name, name)
+            if name in ("ramp", "sense") or (not mir and name in SHARED + ("vss",)):
+                label(c, "m2", x, (min(ys) + max(ys)) / 2, text)
     return c
 
 
