@@ -288,7 +288,7 @@ ROT = [True, True, True, False, False, False]   # True: margin above, hubs below
 GAPS = [DH, DH, DM, DH, DH]        # capm to capm above grid row gj
 VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
 WS, LS = 0.42, 0.15                # series switch, nfet_01v8_lvt, one a unit (cells/capbank.spice)
-WH, LH = 1.0, 0.15                 # hold switch, nfet_01v8, one a bit unit (cells/capbank.spice)
+WH, LH = 4.4, 0.15                 # hold switch, nfet_01v8, one a bit unit (cells/capbank.spice)
 WR = 1.5                           # reset switch, nfet_01v8, L = 0.15
 DP = 2.5                           # a unit's plate-side S/D, from its capm edge into its band
 # a band's tracks (met3), from the capm edge: the ramp node first (next to the switches),
@@ -375,13 +375,14 @@ def capbank():
     """Banks A and B in one array with a ring of dummies; every unit its own series switch
     (and hold, bit units) right under its plate, in the band beside its row.
 
-    Every unit is drawn the same: one hub, the same short met1 line to the same switch, so
-    every plate-side net is alike and a unit's weight does not depend on its group (review
-    R16); only the ramp, the sensed node and the gates run along the rows, on tracks of met3
-    in each row's band. Each bank's tracks join risers (met2) beside the array, A's on the
-    left, B's on the right, each the other's mirror image; every riser spans all four bands,
-    so that A and B carry the same wiring. The code inverters and the reset sit beyond the
-    risers, by the array's middle."""
+    Why here: every unit is drawn alike, one hub and the same short met1 line to the same
+    switch, so a unit's weight does not depend on its group (review R16's fault); a bit
+    unit differs from a fixed one only by its hold, whose width balances the codes. Only the
+    ramp, the sensed node and the gates run along the rows, on met3 tracks in each row's
+    band. Each bank's tracks join risers (met2) beside the array, A's on the left, B's on
+    the right, each the other's mirror image; the ramp and sense risers span all four bands
+    on both sides, so that A and B carry the same wiring. The code inverters and the reset
+    sit beyond the risers, by the array's middle."""
     c = LAYOUT.create_cell("capbank")
     ncol, nrow = len(LOWER), 4
     gw, gh = ncol + 2, nrow + 2
