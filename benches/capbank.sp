@@ -5,7 +5,8 @@ appraise-rc capbank: code ratios, sensed error, reset and leakage
 * the charge into the ramp node over the sensed node's swing from V0 (at 200 ns) to vth =
 * VDD/2; a lone C_u charged by ichg/13 gives C_u, and extra = C(code) - (13 + code) C_u.
 * xrs: the reset of bank A at code 7 from vth + 0.1 V, for 1.3 us (the shortest half period).
-* xlk: the leakage of bank A at code 0 with the reset off, va forced to vth.
+* xlk, xlk7: the leakage of bank A at code 0 (the bit switches off) and at code 7 (the holds
+*       off), with the reset off, va forced to vth.
 vvdd vdd 0 {vdd}
 vru ru 0 {vdd/8}
 xunits ru cu 0 unitrc
@@ -25,11 +26,13 @@ rcr cr 0 1e15
 vphibr phibr 0 pwl(0 0 100n 0 100.2n {vdd} 1400n {vdd} 1400.2n 0)
 xrs vdd 0 0 phibr vdd vdd vdd var vbr sar sbr capbank
 .ic v(var) = {vdd/2 + 0.1}
-* ---- leakage at va = vth (the ramp's top), reset off, all bits off
+* ---- leakage at va = vth (the ramp's top), reset off, at code 0 and code 7
 vlk val 0 pwl(0 0 10n 0 20n {vdd/2})
 xlk vdd 0 0 0 0 0 0 val vbl sal sbl capbank
+vlk7 val7 0 pwl(0 0 10n 0 20n {vdd/2})
+xlk7 vdd 0 0 0 vdd vdd vdd val7 vbl7 sal7 sbl7 capbank
 .csparam vddv={vdd}
-.save v(va) v(vb) v(sa) v(sb) v(cr) v(var) v(sar) i(vlk) i(vru)
+.save v(va) v(vb) v(sa) v(sb) v(cr) v(var) v(sar) i(vlk) i(vlk7) i(vru)
 + v(xcb.pa00) v(xcb.pa10) v(xcb.pa11) v(xcb.pa20) v(xcb.pa21) v(xcb.pa22) v(xcb.pa23)
 + v(xcb.pb00) v(xcb.pb10) v(xcb.pb11) v(xcb.pb20) v(xcb.pb21) v(xcb.pb22) v(xcb.pb23)
 .control
@@ -196,6 +199,13 @@ while code < 8
     meas tran ilk avg i(vlk) from=1u to=1.5u
     let x = -ilk*1e9
     echo "leak_na = $&x"
+    let ilk7 = 0
+    meas tran ilk7 avg i(vlk7) from=1u to=1.5u
+    let x = -ilk7*1e9
+    echo "leak7_na = $&x"
+    if ilk7 < ilk
+      let ilk = ilk7
+    end
     let x = -100*ilk/ichgv
     echo "leak_pct = $&x"
     if dra > 0.05 and vddv < 1.7

@@ -288,7 +288,7 @@ ROT = [True, True, True, False, False, False]   # True: margin above, hubs below
 GAPS = [DH, DH, DM, DH, DH]        # capm to capm above grid row gj
 VSSD = -VIA2Y                      # a row's vss line (met1) runs under its plates' via2
 WS, LS = 0.42, 0.15                # series switch, nfet_01v8_lvt, one a unit (cells/capbank.spice)
-WH, LH = 4.4, 0.15                 # hold switch, nfet_01v8, one a bit unit (cells/capbank.spice)
+WH, LH = 4.6, 0.3                  # hold switch, nfet_01v8, one a bit unit (cells/capbank.spice)
 WR = 1.5                           # reset switch, nfet_01v8, L = 0.15
 DP = 2.5                           # a unit's plate-side S/D, from its capm edge into its band
 # a band's tracks (met3), from the capm edge: the ramp node first (next to the switches),
