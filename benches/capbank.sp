@@ -10,6 +10,7 @@ appraise-rc capbank: code ratios, sensed error, reset and leakage
 vvdd vdd 0 {vdd}
 vru ru 0 {vdd/8}
 xunits ru cu 0 unitrc
+* the replica's C_u is not used here (xcref below is the lone C_u)
 vcu cu 0 0
 * ---- the ramps, code set by the loop below
 vc0 c0 0 dc 0
