@@ -170,6 +170,10 @@ while code < 8
     let drb = 100*abs(vsb - (13*vsb + psum)/20)/vthv
     let vra = -1
     meas tran vra find v(va) at=$&ta
+    if vs < 0 or vsb < 0 or vra < 0
+      echo "error: sa, sb or va not read at the crossing"
+      quit 1
+    end
     let x = (vra - vs)*1e3
     echo "ramp_to_sense_mv = $&x"
     echo "sw_drop_pct = $&dra"
@@ -181,6 +185,10 @@ while code < 8
     meas tran vr_on find v(var) at=1399n
     meas tran vs_on find v(sar) at=1399n
     meas tran vr_off find v(sar) at=1500n
+    if vr_on = 1 or vs_on = 1 or vr_off = 1
+      echo "error: the reset copy was not read"
+      quit 1
+    end
     let t_rst = -1
     meas tran t_rst when v(sar)=1m fall=1
     if t_rst le 100n
@@ -196,12 +204,16 @@ while code < 8
     echo "reset_release_mv = $&x"
     let x = (t_rst - 100.1n)*1e9
     echo "reset_ns = $&x"
-    let ilk = 0
+    let ilk = 1
     meas tran ilk avg i(vlk) from=1u to=1.5u
     let x = -ilk*1e9
     echo "leak_na = $&x"
-    let ilk7 = 0
+    let ilk7 = 1
     meas tran ilk7 avg i(vlk7) from=1u to=1.5u
+    if ilk = 1 or ilk7 = 1
+      echo "error: the leakage was not read"
+      quit 1
+    end
     let x = -ilk7*1e9
     echo "leak7_na = $&x"
     if ilk7 < ilk
