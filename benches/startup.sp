@@ -21,8 +21,6 @@ appraise-rc: start-up bench (oscillation within 20 us of a 1 us supply ramp)
 * which bank ramps first after the window from the ramps, fails when starts 1 and 2 begin
 * alike (or against the states forced), checks the settled periods, and prints each
 * start's time from the start of the supply ramp (the forcing is inside that time).
-* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
-* 1.62 V; the settled periods are checked for false swaps in startup_post.py.
 .param tset=1u
 .param tpulse=1u
 .include top/appraise_rc.spice
@@ -50,6 +48,8 @@ xunits ru cu 0 unitrc
 .csparam tsetv={tset}
 .csparam tpulsev={tpulse}
 * gear integration: cells/units.spice sets it for every run
+* 1 ns steps, trtol = 1 (the default 7 let a latch flip fall inside one step; review R18)
+.options trtol=1
 .control
 set num_threads=1
 * unit RC first, in a short transient (the latch's state does not matter to it):
@@ -77,7 +77,7 @@ let tstop = 20u + 6*36*17*$runit*$cunit
 set tstopv = $&tstop
 save v(osc1) v(osc2) v(osc3) v(x1.va) v(x1.vb) v(x2.va) v(x2.vb) v(x3.va) v(x3.vb)
 + v(x1.s) v(x1.r) v(x2.s) v(x2.r) v(x3.s) v(x3.r)
-tran 0.5n $tstopv 0 0.5n uic
+tran 1n $tstopv 0 1n uic
 wrdata startup_osc.txt v(osc1) v(osc2) v(osc3)
 wrdata startup_ramps.txt v(x1.va) v(x1.vb) v(x2.va) v(x2.vb) v(x3.va) v(x3.vb)
 wrdata startup_sr.txt v(x1.s) v(x1.r) v(x2.s) v(x2.r) v(x3.s) v(x3.r)
