@@ -19,7 +19,7 @@ vp dp 0 {vdd/2}
 xup dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 * one steering cascode as vtoi has it (xca, pfet_01v8_lvt 12/1.2 with its junctions), fed at its
 * source po by ichg at tt (ideal, the same at every corner)
-ic vdd po 1.27u
+ic vdd po 1.35u
 xcas 0 vcas po vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .control
 set num_threads=1
