@@ -552,8 +552,8 @@ moved to ss_cold_lowrc (the shortest period; its clean run 131 s against about 1
 `.ci/run` on a clean clone of dc17640 took 31 min 29 s (spec check 1671 s, faults 205 s): every
 bench's runs were 10 to 28 % slower on that pass of the same machine (startup 4355 against
 3412 core-seconds), so the budget is met on one run and missed on the other; pending as
-ci-time. Not tried yet: the start-up bench, the largest share, at 1 ns (a 0.25 ns study at each
-locked corner first, as for codes).
+ci-time. The start-up bench at 1 ns came later, with trtol = 1 ("Whole-circuit benches at 1 ns:
+an error-control effect, not a latch race").
 
 ### counter flow: three clock gates still drew 23.6 uA, the clock buffers 12.5 uW of it (review R11)
 With the flops split over three integrated gates (u_cg_run: busy, the osc synchroniser and
@@ -738,11 +738,61 @@ the code steps 5.04 to 7.63 % at tt (4 to 9 %). Pending as ramp-charge.
 ### The whole run's time with the power-down bench
 The powerdown bench adds one copy of the IP for 64 to 75 us at five corners, about 13
 core-minutes. Two savings were studied: the startup bench at 1 ns steps (half its run time) made
-a false swap at ss_cold (start 1's last five periods 97.75 % apart: r's pulse ended before the
-latch loop had settled, at that step; ff_hot_highrc gave the same t_start_us, 15.935 us, as at
-0.5 ns; signoff sim, 2026-12-23), so the startup bench stays at 0.5 ns; and ngspice's KLU matrix
-solver in place of Sparse 1.3, 10 to 19 % less run time with every figure within 0.002 %
-(cells/units.spice names the runs), kept.
+a false swap at ss_cold (start 1's last five periods 97.75 % apart; ff_hot_highrc gave the same
+t_start_us, 15.935 us, as at 0.5 ns; signoff sim, 2026-12-23). This note first gave the cause as
+"r's pulse ended before the latch loop had settled"; that was wrong (review R18, and the next
+note). Kept: ngspice's KLU matrix solver in place of Sparse 1.3: Sparse took 19 % longer on a
+6 us cut of the startup deck at ss_cold and 10 % longer on the osc deck at tt (each pair run side
+by side, 2026-12-23); the figures moved by 0.002 % or less: osc t_over_rc 571.006 tt (unchanged)
+and 568.745 ss_cold against 568.733; startup t_start_us 12.2708 tt and 14.7542 ss_cold against
+12.2713 and 14.7551 (signoff sim with KLU, 2026-12-23, against the .ci/run of 7adb26d).
+
+### Whole-circuit benches at 1 ns: an error-control effect, not a latch race (review R18)
+The start-up bench's false swap at ss_cold at 1 ns was not a pulse cut short: at 0.05 ns steps r
+stays high 41.2 ns after q falls (ss_cold) and s outlasts q's rise by 41.4 ns; at 1 ns with
+ngspice's default trtol (7) qb, q and qn crossed within 6 ps, the whole latch transition inside
+one step (review R18's own run; not rerun here). Fix: `.options trtol=1` with the 1 ns step, as
+the srlatch bench has. Study (signoff sim on 8b9e684, the bottom-plate-era exact bank and the
+earlier vtoi, 2026-12-23; each deck with only the main transient's step changed; wall times on a
+machine shared with other runs, load 3 to 12 on 8 cores):
+
+| corner | step | firsts 1/2/3 | t_start1/2/3 (us) | t_good1/2/3 (us) | t_start_us | t_good_us | settled T (us) | wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.25 ns | A/B/A | 11.8798 / 9.2684 / 12.2661 | 11.8798 / 14.2741 / 12.2661 | 12.2661 | 14.2741 | 5.00575 | 1335 |
+| tt | 1 ns, trtol 1 | A/B/A | 11.8839 / 9.2696 / 12.2658 | 11.8839 / 14.2756 / 12.2658 | 12.2658 | 14.2756 | 5.00584 | 553 |
+| tt | 0.5 ns | A/B/A | 11.880 / 9.2686 / 12.265 | 11.880 / 14.274 / 12.265 | 12.265 | 14.274 | 5.0055 | 810 |
+| ss_cold | 0.25 ns | A/B/A | 14.6577 / 11.3252 / 14.7091 | 14.6577 / 17.4564 / 14.7091 | 14.7091 | 17.4564 | 6.13130 | 1469 |
+| ss_cold | 1 ns, trtol 1 | A/B/A | 14.6584 / 11.3269 / 14.7090 | 14.6584 / 17.4582 / 14.7090 | 14.7090 | 17.4582 | 6.13119 | 581 |
+| ss_cold | 0.5 ns | A/B/A | 14.656 / 11.326 / 14.708 | 14.656 / 17.457 / 14.708 | 14.708 | 17.457 | 6.1306 | 903 |
+| ff_hot | 0.25 ns | A/B/A | 9.3238 / 7.3063 / 10.0105 | 9.3238 / 11.2419 / 10.0105 | 10.0105 | 11.2419 | 3.93550 | 1267 |
+| ff_hot | 1 ns, trtol 1 | A/B/A | 9.3266 / 7.3071 / 10.0107 | 9.3266 / 11.2428 / 10.0107 | 10.0107 | 11.2428 | 3.93554 | 440 |
+| ss_cold_lowrc | 0.25 ns | A/B/A | 9.0499 / 7.0643 / 9.3909 | 9.0499 / 10.6943 / 9.3909 | 9.3909 | 10.6943 | 3.62985 | 1178 |
+| ss_cold_lowrc | 1 ns, trtol 1 | A/B/A | 9.0512 / 7.0659 / 9.3910 | 9.0512 / 10.6959 / 9.3910 | 9.3910 | 10.6959 | 3.62990 | 417 |
+| ff_hot_highrc | 0.25 ns | A/B/A | 15.2819 / 11.9108 / 15.7890 | 15.2819 / 18.5625 / 15.7890 | 15.7890 | 18.5625 | 6.65130 | 1480 |
+| ff_hot_highrc | 1 ns, trtol 1 | A/B/A | 15.2865 / 11.9121 / 15.7886 | 15.2865 / 18.5638 / 15.7886 | 15.7886 | 18.5638 | 6.65149 | 418 |
+
+(settled T: start 1's; the three starts' agree within 0.005 % at each run.) At 1 ns with
+trtol = 1 every start began with the same bank as at 0.25 ns, no run swapped falsely, the
+settled periods agree within 0.005 %, t_start_us within 0.4 ns and t_good_us within 1.8 ns, and
+every start's time within 4.6 ns (ff_hot_highrc, start 1), under 0.1 % of the corner's period,
+the t_good criterion's own tolerance; the criteria picked the same period at both steps
+everywhere. Kept: the start-up bench at 1 ns with trtol = 1, 417 to 581 s a corner against 810 s
+(tt) and 903 s (ss_cold) at 0.5 ns on the same machine. The study ran on the circuit before the
+sensed bank and the vtoi cascode change; with them, the start-up bench at 1 ns at ss_cold gave
+starts A, B, A, t_start_us 15.044 and t_good_us 17.965 us (signoff sim on 3aecb0f, 2026-12-23),
+not compared again with 0.25 ns.
+
+Studied the same way, not kept:
+- powerdown at 1 ns, trtol = 1: the phase each wake got, t_wake_us (within 3.3 ns), idd_on_ua,
+  idd_off_early_na (within 0.015 %) and idd_off_na at the hot corners (within 0.008 %) agree, but
+  idd_off_na at the cold corners reads 0.68 % (tt, 2.1605 against 2.1754 nA), 0.94 % (ss_cold,
+  1.5927 against 1.6078) and 0.24 % (ss_cold_lowrc) below 0.25 ns, where 0.5 ns is −0.47 % and
+  +0.26 % off (tt, ss_cold); 99 to 121 s a corner against 218 to 228 s at 0.5 ns. Stays at 0.5 ns.
+- osc at 1 ns, trtol = 1: t_over_rc and period_us within 0.005 % of 0.25 ns at every corner
+  (0.5 ns: within 0.015 %), idd_ua within 0.016 %, c_other_ff within 0.62 fF, the slope tenths
+  within 0.011 points; but ramp_lag always reads low (by 0.005 to 0.41 ns; 0.5 ns scatters
+  ±0.24 ns around 0.25 ns) and va_start_mv always more negative (by 0.022 to 0.072 mV; 0.5 ns:
+  ±0.074 mV). 43 to 77 s a run against 69 to 129 s at 0.5 ns. Stays at 0.5 ns.
 
 ### The ramp's slope within a ramp: now within the 0.3 % aim
 With the exact bank (a larger C on each ramp node, so the comparator's input charge and ichg's
@@ -750,6 +800,68 @@ swap recovery move the slope less), the largest deviation of a tenth's slope fro
 mean is 0.14 to 0.27 % over the five corners (0.171 % tt, 0.273 % ss_cold_lowrc; osc bench, Run
 B: .ci/run on a clean clone of c5c4e19, 2026-12-23), within review R3's 0.3 %; the pending row
 ramp-slope is gone.
+
+## The sensed bank, every code exact (architecture, section 8; review R16 to R20)
+
+### capbank: exact at code 4 alone, and 11 % of charge on the ramp (review R16, R17)
+The top-plate switched bank above met C(4)/C(0) but not the other codes: bits 0 and 1 in
+one-unit groups and bit 2 in two-unit groups carried different wiring and junctions a unit
+(228.3, 229.2 and 221.0 fF a unit at tt), and its 2.8 um series fingers, sized for a 0.05 %
+drop at the ramp node, put about 300 fF of MOS charge on each ramp node, which does not follow
+the MIM's ±13 % and moved T/RC by +1.26 and −1.06 % at the R·C corners (the review's runs). Fix:
+each comparator reads its bank's fixed units' joined top plates (sa, sb), where the switches'
+drop no longer moves the crossing; every unit has its own series switch of one size and, on the
+bit units, its own hold, under its own plate, with the same short plate-side line.
+- Schematic trial of the topology (series 0.42/0.3, holds 0.42/0.15, osc bench at tt on a
+  scratch configuration without the bank's layout key, fca61a1, 2026-12-23): T 4.7117 us,
+  t_over_rc 568.76, c_other_ff 72.8 fF (2.72 % of C(code 0)).
+- Series switch nfet_01v8_lvt 0.42/0.15 (least charge): on the schematic it cuts the code-0
+  extra from 21.8 to 15.5 fF (ff_hot) against 0.42/0.3. Its drop (va − sa up to 14.2 mV at
+  ss_cold_lowrc) is not what the comparator reads: the sensed error stays ≤ 0.0076 % of vth.
+- Hold 1.0/0.15 (first drawn cut): C(7)/C(0) −0.59 % at tt (0.69 % ss_cold_lowrc, 0.53 %
+  ff_hot_highrc), over the 0.24 % row. Cause: the drawn sa and va wiring (S = 33 fF, X = 26 fF
+  extracted) against a hold junction of about 1 fF a bit unit: 13·h fell 46 fF short of S + X.
+  Fix: the hold's width sets h (a bit unit gains 1.05 fF per um of hold width).
+- Hold 7.0/0.15: +0.45 % at tt (over-balanced). Hold 4.4/0.15: 0.009 % tt, 0.024 %
+  ss_cold_lowrc, 0.007 % ff_hot_highrc, but the seven off holds leaked 1.15 nA at code 7,
+  ff_hot (0.067 % of ichg). Hold 4.4/0.3: 0.23 nA, −0.064 % ff_hot. Kept 4.6/0.3: worst 0.048 %
+  (ss_cold), leakage at most 0.036 % of ichg (capbank bench, extracted, 2026-12-23).
+- Sensed track next to vdd at 0.5 um: sa–vdd 29 fF. At 2 um 13 fF (kept); at 4 um S fell only from
+  32.9 to 30.7 fF for 8 um of height (not kept). Sense on met4 over the ramp on met3: S 37.7, X
+  39.5 fF, worse (met3–met4 coupling weak, and the ramp then met vdd; reverted). Ramp and sense on
+  met4 side by side: S 32.3, X 26.2 fF against 32.9, 26.0 on met3, no gain (reverted).
+- Bench: the lone C_u charged by ichg/20 crossed vth after the code-0 transient had ended
+  (ss_cold, ff_hot); it is now charged by ichg/13.
+
+### The charge on a ramp node that is not C_u: 5.3 % with the sensed bank
+The drawn bank alone carries about 75 fF at code 0 (2.7 % of C(code 0)): wiring on sa about
+33 fF (13 fF of it the fixed units' own plate wiring), on va about 26 fF, switch and reset
+junctions and channels about 16 fF. With the comparator's input (about 30 fF), the steering
+cascode's drain and the route estimates (10 fF on va and 10 fF on sa), the osc bench gives
+155.0 fF at tt (5.6 % of C(code 0); scratch configuration without the mismatch row, 3aecb0f,
+2026-12-23) against the architecture's 2 %. With rows B A A B and A and B wired alike, each
+bank needs two bands and B's long riser (about 78 um); no layout change in this topology
+helped much (the attempts above). The corner spread it leaves is within the row: t_over_rc
+581.50 tt, 578.24 ss_cold, 584.05 ff_hot, 589.18 ss_cold_lowrc, 573.12 ff_hot_highrc (1.44 %;
+same runs). Pending as ramp-charge.
+
+### The ramp's slope at the sensed node
+Read at the sensed plates, no tenth of a ramp stays within 0.3 % of the ramp's mean slope:
+slope_dev_pct 0.360 tt, 0.498 ss_cold, 0.427 ff_hot, 0.679 ss_cold_lowrc, 0.413 ff_hot_highrc
+(osc bench, same runs as above). The slope falls over the whole ramp (tenths +0.35 % at the start
+to −0.38 % at the end, tt): the comparator's input charge grows as its pair turns on, from
+24 fF a volt in the ramp's middle tenths to 44.7 fF a volt in its last (the model bench's input
+charge deck cut into tenths, tt, schematic bank, 2026-12-23). With the exact bank its 2.8 um
+fingers' channel charge fell over the ramp and hid this (0.14 to 0.27 %). vtoi's own loop is not
+the cause: ichg moves 0.076 % over the ramp's range (model bench, vtoi run, tt). Not yet
+redesigned; pending as ramp-slope.
+
+### R_u for 5.00 us with the sensed bank
+With the sensed bank T(code 4, tt) fell to 4.818 us at R_u 84.25 um (model bench, whole-circuit
+run, 2026-12-23). The model bench solved for 5.00 us gives R_u = 41.639 kOhm (40.205 kOhm at
+84.25 um): L = 87.25 um, which gave T 4.9863 us (osc bench, tt) and the model 4.9997 us
+(model bench, tt), both on 3aecb0f, 2026-12-23. Earlier: 89.4 um gave 5.300 us and 84.4 um
+5.009 us with the exact bank (osc bench, tt, 2026-12-23).
 
 ## Sizes and their runs, moved out of the cells' comments
 
