@@ -615,8 +615,10 @@ vtoi draws 5.088 uA at tt (the ladder 1.39, the string 1.39, ichg 1.39 and the O
 0.905 uA; an operating point of vtoi alone on its own supply source, phi high, va at vss,
 2026-12-23), 5.089 uA before the cascode change: over the architecture's 5.0 uA since R_u went
 to 84.25 um (ichg, and with it the ladder's and the string's currents, rise as 1/R_u). The IP's
-total stays within its 12 uA. The lever is the OTA's tail, which sets the start-up slew
-(start-up budget pending); not tried. Pending as vtoi-current.
+total stays within its 12 uA. With R_u at 87.25 um for the sensed bank (below) ichg and the
+ladder's and string's currents fell by 3.4 %: vtoi draws 4.910 uA at tt, within its budget
+(vtoi alone on its own supply source, bias on another, phi high, the mean of a transient from 20
+to 30 us, a probe deck on the netlists of 66264f7, 2026-12-23).
 
 ### vtoi: sizing history (from the cell's comments)
 - OTA tail: two PMOS units rather than one: first good period 15.10 us at ss_cold against 16.18 us
