@@ -835,22 +835,23 @@ bit units, its own hold, under its own plate, with the same short plate-side lin
 - Bench: the lone C_u charged by ichg/20 crossed vth after the code-0 transient had ended
   (ss_cold, ff_hot); it is now charged by ichg/13.
 
-### The charge on a ramp node that is not C_u: 5.3 % with the sensed bank
-The drawn bank alone carries about 75 fF at code 0 (2.7 % of C(code 0)): wiring on sa about
-33 fF (13 fF of it the fixed units' own plate wiring), on va about 26 fF, switch and reset
-junctions and channels about 16 fF. With the comparator's input (about 30 fF), the steering
-cascode's drain and the route estimates (10 fF on va and 10 fF on sa), the osc bench gives
-155.0 fF at tt (5.6 % of C(code 0); scratch configuration without the mismatch row, 3aecb0f,
-2026-12-23) against the architecture's 2 %. With rows B A A B and A and B wired alike, each
-bank needs two bands and B's long riser (about 78 um); no layout change in this topology
-helped much (the attempts above). The corner spread it leaves is within the row: t_over_rc
-581.50 tt, 578.24 ss_cold, 584.05 ff_hot, 589.18 ss_cold_lowrc, 573.12 ff_hot_highrc (1.44 %;
-same runs). Pending as ramp-charge.
+### The charge on a ramp node that is not C_u: 5.8 % with the sensed bank
+The drawn bank alone carries 75.2 fF at code 0 (2.1 % of C(code 0) = 13 C_u; capbank bench, tt,
+Run C): wiring on sa about 33 fF (13 fF of it the fixed units' own plate wiring), on va about
+26 fF, switch and reset junctions and channels about 16 fF. With the comparator's input (about
+30 fF), the steering cascode's drain and the route estimates (10 fF on va and 10 fF on sa), the
+osc bench gives 155.0 fF at tt, 5.79 % of C(code 0) (5.00 % ff_hot_highrc to 6.80 %
+ss_cold_lowrc), against the architecture's 2 % (Run C: .ci/run on a clean clone of 057478a,
+2026-12-23). With rows B A A B and A and B wired alike, each bank needs two bands and B's long
+riser (about 78 um); no layout change in this topology helped much (the attempts above). The
+corner spread it leaves is within the row: t_over_rc 581.50 tt, 578.24 ss_cold, 584.05 ff_hot,
+589.18 ss_cold_lowrc, 573.12 ff_hot_highrc, 1.44 % (Run C), against 2.13 % with the exact bank.
+Pending as ramp-charge.
 
 ### The ramp's slope at the sensed node
 Read at the sensed plates, no tenth of a ramp stays within 0.3 % of the ramp's mean slope:
 slope_dev_pct 0.360 tt, 0.498 ss_cold, 0.427 ff_hot, 0.679 ss_cold_lowrc, 0.413 ff_hot_highrc
-(osc bench, same runs as above). The slope falls over the whole ramp (tenths +0.35 % at the start
+(osc bench, Run C). The slope falls over the whole ramp (tenths +0.35 % at the start
 to −0.38 % at the end, tt): the comparator's input charge grows as its pair turns on, from
 24 fF a volt in the ramp's middle tenths to 44.7 fF a volt in its last (the model bench's input
 charge deck cut into tenths, tt, schematic bank, 2026-12-23). With the exact bank its 2.8 um
@@ -864,6 +865,16 @@ run, 2026-12-23). The model bench solved for 5.00 us gives R_u = 41.639 kOhm (40
 84.25 um): L = 87.25 um, which gave T 4.9863 us (osc bench, tt) and the model 4.9997 us
 (model bench, tt), both on 3aecb0f, 2026-12-23. Earlier: 89.4 um gave 5.300 us and 84.4 um
 5.009 us with the exact bank (osc bench, tt, 2026-12-23).
+
+### The whole run's time with the sensed bank
+Run C (.ci/run on a clean clone of 057478a, 2026-12-23, 8 cores, empty HOME) took 38 min 06 s:
+spec check 2032 s, faults 237 s, with pytest (725 s) and the core's two runs beside it, against
+the architecture's 30 minutes. Core-seconds by bench (from the run's folders): osc 5107 (45 runs,
+0.5 ns), startup 3541 (1 ns with trtol = 1), codes 2575, testmode 1672, powerdown 1218, model
+about 1100, psrr 332. The machine had about 16 000 core-seconds of work for 34 minutes of 8
+cores. The osc bench at 1 ns with trtol = 1 would save about 2000 core-seconds, but its
+ramp-start figures differ from 0.25 ns (the step study above), and the rest still leaves the run
+over 30 minutes; not done. Pending as ci-time.
 
 ## Sizes and their runs, moved out of the cells' comments
 
