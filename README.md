@@ -5,15 +5,17 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws 10.19 uA from vdd at tt (Run A, the results table below).
+trim centres its passband. It draws 10.45 uA from vdd at tt (Run C, the results table below).
 
     T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
     C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
       ≈ 32·(13 + code)·R_u·C_u·(1 + C_p/C(code)) + 2·t_d      (VDD cancels)
 
-C_p is the charge on a ramp node that is not C_u (about 2.5 % of T), V_os the comparator's
-offset, V_0 the ramp's start voltage, t_d the delay of comparator and latch (about 2.4 % of T):
-the datasheet's error budget gives each term's share at the five corners.
+C_p is the charge on a ramp node that is not C_u (155 fF at tt, 5.8 % of C(code 0); about 4.4 %
+of T), V_os the comparator's offset, V_0 the ramp's start voltage, t_d the delay of comparator
+and latch (about 2.6 % of T): the datasheet's error budget gives each term's share at the five
+corners. Each comparator reads its bank at the fixed units' joined top plates (sa, sb), so the
+switches' drop leaves its crossing alone.
 
 ## Block diagram
 
@@ -29,12 +31,12 @@ the datasheet's error budget gives each term's share at the five corners.
        │ vbn, vbp                   │ phi, phib         │     │ │
        │     ┌────────────────┐     │                   │    vb  va
        │     │ capbank        │◄────┤                   │     │ │
-       │     │ A, B: 13 C_u + ├─────┼─── va ────────────┼─────┼─┤
-       │     │ 1, 2, 4 (c2:0) ├─────┼─── vb ────────────┼─────┤ │
-       │     │ reset switches │     │                   ▼     ▼ ▼
-       │     └────────────────┘     │    ┌──────────────────────────────┐
-       └────────────────────────────┼───►│ comparator A: va vs vth → r  │
-                                    │    │ comparator B: vb vs vth → s  │
+       │     │ A, B: 13 C_u + ├─────┼─── va (ramp) ◄────┼─────┼─┤
+       │     │ 1, 2, 4 (c2:0) ├─────┼─── vb (ramp) ◄────┼─────┤
+       │     │ sensed: sa, sb ├──┐  │                   ▼
+       │     └────────────────┘  │  │    ┌──────────────────────────────┐
+       └─────────────────────────┼──┼───►│ comparator A: sa vs vth → r  │
+                                 └──┼───►│ comparator B: sb vs vth → s  │
                                     │    └───────────────┬──────────────┘
                                     │              s, r  ▼
                                     │    ┌──────────────────────────────┐
@@ -52,8 +54,8 @@ the datasheet's error budget gives each term's share at the five corners.
 One block a file: `cells/bias.spice`, `cells/vtoi.spice`, `cells/capbank.spice`,
 `cells/comparator.spice`, `cells/srlatch.spice` (hand-written subcircuits, a reason beside each
 size); `top/appraise_rc.spice` wires them (ports vdd vss en c0 c1 c2 osc); `cells/units.spice`
-defines R_u (res_high_po_0p69, L = 84.25 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
-cells and benches: 40.2 kOhm and 206 fF at tt (osc bench, Run B).
+defines R_u (res_high_po_0p69, L = 87.25 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
+cells and benches: 41.6 kOhm and 206 fF at tt (osc bench, Run C).
 
 ## Results
 
@@ -61,58 +63,66 @@ The core (both capacitor banks with their switches, and the comparator) is drawn
 (`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
 latch are simulated from their schematics, and the routes between cells are marked estimates
 in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
-figure is from one run, **Run B**: `.ci/run` on a clean clone of commit c5c4e19 (2026-12-23,
-empty HOME, 31 min 33 s on 8 cores, over the 30-minute budget: pending `ci-time`), whose whole
-`signoff run signoff/appraise_rc.toml` (spec check 1678 s, faults 187 s) gave SIGNOFF PASS, 16
-of 16 rows and 5 of 5 faults. Where a row names a corner it is the worst of the five locked
-corners.
+figure is from one run, **Run C**: `.ci/run` on a clean clone of commit 057478a (2026-12-23,
+empty HOME, 8 cores), exit 0 in 38 min 06 s, over the architecture's 30-minute budget (pending
+`ci-time`); its whole `signoff run signoff/appraise_rc.toml` (spec check 2032 s, faults 237 s)
+gave SIGNOFF PASS, 16 of 16 rows and 5 of 5 faults. Where a row names a corner it is the worst of
+the five locked corners.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| period over unit RC at code 4, extracted | ±3 % of tt | 604.2 tt, 598.3 ss_cold, 607.7 ff_hot, 615.2 ss_cold_lowrc, 591.4 ff_hot_highrc: spread 2.13 % | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.13 % | tt, code 4 |
-| least code step | ≥ 4 % | 4.99 % | ss_cold_lowrc |
-| largest code step | ≤ 9 % | 7.64 % | ff_hot_highrc |
-| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.84 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.79 us; starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
-| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0026 | tt, code 4 |
-| test-mode count − 32 MHz × four periods | ±2 counts | 0.96 counts | ss_cold_lowrc, code 0 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0396 % at tt (0.0387 to 0.0440 % over the corners, jitter bench, signoff sim on c5c4e19) | tt |
-| model period against the transistors, code 4 | ≤ 1 % | 0.459 % (0.178 to 0.459 %) | ss_cold_lowrc |
-| area (from the model; stretch, reported) | — | 33 579 um2 (capbank 23 830 drawn) | tt |
-| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.17 nA tt (1.16 to 2.17 nA cold), 95.7 nA hot | tt; ff_hot_highrc |
-| wake, en's rise to the first period within 2 %, worse latch phase (project's row) | ≤ 20 us | 14.82 us (8.78 to 14.82 us) | ff_hot_highrc |
+| period over unit RC at code 4, extracted | ±3 % of tt | 581.5 tt, 578.2 ss_cold, 584.0 ff_hot, 589.2 ss_cold_lowrc, 573.1 ff_hot_highrc: **corner spread 1.44 %** | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.20 % | tt, code 4 |
+| least code step | ≥ 4 % | 5.07 % | ss_cold_lowrc |
+| largest code step | ≤ 9 % | 7.40 % | ff_hot_highrc |
+| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.45 uA | tt, 1.8 V, 27 C |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.97 us; starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
+| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0024 | tt, code 4 |
+| test-mode count − 32 MHz × four periods | ±2 counts | 0.77 counts | ff_hot_highrc, code 7 |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0406 % | tt |
+| model period against the transistors, code 4 | ≤ 1 % | 0.426 % (0.189 to 0.426 %) | ss_cold_lowrc |
+| area (from the model; stretch, reported) | — | 29 234 um2 (capbank 19 241 drawn) | tt |
+| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.25 nA tt (1.18 to 2.25 nA cold), 110.2 nA hot | tt; ff_hot_highrc |
+| wake, en's rise to the first period within 2 %, worse latch phase (project's row) | ≤ 20 us | 14.99 us (8.20 to 14.99 us) | ff_hot_highrc |
 | the counter's own bench (rows of the project) | 0 failures | 0 of 59 cases | — |
 | the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation; ≤ 20 uA counting | setup 5.82 ns, hold 0.127 ns, 0 violations; 19.23 uA counting | five library corners; tt for the current |
+| charge on a ramp node that is not C_u (architecture, 2 % of C(code 0)) | ≤ 2 % | **155.0 fF at tt, 5.79 %** (5.00 to 6.80 %; pending) | ss_cold_lowrc |
 
 The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
 signoff/comparator.toml`, in the same `.ci/run`): both DRC clean and LVS matching, both SIGNOFF
-PASS. The exact bank (top-plate switched, every unit behind its own series finger) meets its
-own row, C(code 4)/C(code 0) = 17/13 within ±0.24 % on the worse of banks A and B (1.3072 to
-1.3080 over the corners, capbank bench, 2026-12-23), and its switches' drop at the ramp's top,
-0.038 % of vth at ss_cold (≤ 0.05 %).
+PASS. The bank meets its own rows at the five locked corners, on the worse of banks A and B:
+every code exact, C(k)/C(0) within 0.048 % of (13 + k)/13 for k = 1 to 7 (limit ±0.24 %, worst
+at ss_cold); C(4)/C(0) 1.3074 to 1.3081; the switches' error in the voltage that the comparator
+reads at most 0.0073 % of vth (ss_cold_lowrc; limit 0.05 %). In the oscillator the seven code
+steps at each corner lie within −0.32 to +0.32 % of their mean (codes bench, Run C; 282.9 to 284.5 ns
+at tt).
 
 What is not met is in `signoff/pending`, which CI prints after every run, each with its figure:
-the charge on a ramp node that is not C_u (11.1 % of C(code 0) with the exact bank, against the
-architecture's 2 %); the start-up budget (18.56 us against 15 us on the architecture's own
-criterion); the jitter budget's shares; the mirror's input cascode in vtoi at the ff corners; the
-whole run's time (31 min 33 s against 30); the routes between cells, which stay estimates until
-bias, vtoi and the latch are drawn. The datasheet (`docs/datasheet.md`) gives the trim
-procedure's two tables, the model's error budget by term and the supply currents; its figures
-for sections 5 and 8 are still those of Run A (before the exact bank) where it says so.
+the charge on a ramp node that is not C_u (5.79 % of C(code 0) at tt, against the architecture's
+2 %); the ramp's slope read at the sensed plates (0.36 to 0.68 % against the 0.3 % aim); the
+start-up budget (18.91 us against 15 us on the architecture's own criterion); the jitter
+budget's shares; the whole run's time (38 min 06 s against 30); the routes between cells, which
+stay estimates until bias, vtoi and the latch are drawn. The datasheet (`docs/datasheet.md`)
+gives the trim procedure's two tables, the model's error budget by term and the supply currents.
 
-### Charge on va and vb (reviews B3 and R5)
+### Charge on the ramp nodes (reviews B3, R5, R17)
 
 Everything on a ramp node that is not C_u, at code 4, against the architecture's 2 % of
-C(code 0): the charge that the ramp actually draws over its swing, less 17 C_u (osc bench,
-`c_other_ff`, on the extracted core, Run B): 297.8 fF at tt, 11.12 % of C(code 0) (293 to 302 fF,
-9.62 to 12.91 % over the corners). The exact bank carries 255.6 fF of it at code 4 (capbank
-bench, tt, 2026-12-23): each unit's series finger, whose channel charge the drop limit sets and
-which every unit carries alike so that the code steps stay exact; the rest is the comparator's
-input (about 30 fF), the steering cascode's drain (about 2 fF) and the route estimate (10 fF).
-Pending (`ramp-charge`); the design failures give the analysis (at least about 143 fF for an
-exact bank with these switches). Its effect is within the rows: the corner spread of T/RC is
-2.13 %. R_u's length (84.25 um) keeps T(code 4, tt) at 5.006 us.
+C(code 0): the charge that the ramp actually draws over the sensed plates' swing, less 17 C_u
+(osc bench, `c_other_ff`, on the extracted core, Run C):
+
+| corner | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| c_other_ff | 155.0 fF | 158.1 fF | 152.9 fF | 159.0 fF | 152.2 fF |
+| % of C(code 0) | 5.79 | 5.20 | 6.54 | 6.80 | 5.00 |
+| T/(R_u·C_u), against tt | 581.5 | −0.56 % | +0.44 % | +1.32 % | −1.44 % |
+
+The drawn bank carries 75.2 fF of it at code 0 (98.4 fF at code 4; capbank bench, tt, Run C):
+its ramp and sensed lines and its switches' junctions; the rest is the comparator's input (about
+30 fF), the steering cascode's drain and the route estimates (10 fF on va and 10 fF on sa).
+Pending (`ramp-charge`); the design failures give the attempts. The charge that does not follow
+the MIM sets most of the corner spread, 1.44 % (2.13 % with the earlier bank, whose 2.8 um
+series fingers carried 298 fF). R_u's length (87.25 um) keeps T(code 4, tt) at 4.986 us.
 
 ## The drawn core
 
@@ -124,12 +134,13 @@ The GDS and the extraction are never committed; `make sim`, `make codes`, `make 
 pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn by
 `$PYTHON_EXE layout/core.py --png capbank` and `$PYTHON_EXE layout/core.py comparator --png`.
 
-- capbank (185.7 x 128.3 um, 23 830 um2): banks A and B interleaved common-centroid in one
-  array of MIM units (W = L = 10 um, rows B A A B) with a ring of dummy units; every unit's top
-  plate on its row's group line, each group behind one series NMOS-LVT finger a unit (the
-  fixed ones always on) and each bit's group held at vss by its hold switch while off; bank A's
-  switch column on the left, bank B's on the right, B drawn as A mirrored, so both carry the
-  same wiring.
+- capbank (164.6 x 116.9 um, 19 241 um2): banks A and B interleaved common-centroid in one
+  array of MIM units (W = L = 10 um, rows B A A B) with a ring of dummy units; every unit's own
+  series NMOS-LVT switch (0.42/0.15), and on the bit units its own hold (4.6/0.3), under its
+  plate, so that every unit carries the same plate-side line; the ramp node, the sensed node
+  and the gate lines run along each row's band; B drawn as A mirrored, so both carry the same
+  wiring. The hold's width balances what the ramp and sensed lines add to the fixed units, so
+  that each bit unit weighs what a fixed unit weighs.
 - comparator (1 274 um2): the input pair B A A B around o1's single shared drain, the mirror
   interdigitated, dummies at the row ends, the power-down hold on o1 in the tail's row, o1 on
   one short met3 line (6.46 fF extracted).

@@ -836,7 +836,7 @@ bit units, its own hold, under its own plate, with the same short plate-side lin
   (ss_cold, ff_hot); it is now charged by ichg/13.
 
 ### The charge on a ramp node that is not C_u: 5.8 % with the sensed bank
-The drawn bank alone carries 75.2 fF at code 0 (2.1 % of C(code 0) = 13 C_u; capbank bench, tt,
+The drawn bank alone carries 75.2 fF at code 0 (2.8 % of C(code 0) = 13 C_u; capbank bench, tt,
 Run C): wiring on sa about 33 fF (13 fF of it the fixed units' own plate wiring), on va about
 26 fF, switch and reset junctions and channels about 16 fF. With the comparator's input (about
 30 fF), the steering cascode's drain and the route estimates (10 fF on va and 10 fF on sa), the
