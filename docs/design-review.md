@@ -2,9 +2,14 @@
 
 The design review of the plan (its sections Ordinary operation; Limits, errors and mode changes;
 Budgets) names fifteen findings, its review of the first cut seven more (R1 to R7), and its
-review of the drawn core, the model and the logic eight more (R8 to R15, the last section here). For each: the bench, test or figure that answers it, and what it shows now. Runs
+review of the drawn core, the model and the logic eight more (R8 to R15), and its review of
+power-down and the exact bank five more (R16 to R20, the last section here). For each: the bench, test or figure that answers it, and what it shows now. Runs
 named here:
 
+- **Run C**: `.ci/run` on a clean clone of commit 057478a (2026-12-23, 8 cores, empty HOME, 38 min
+  06 s), its whole `signoff run signoff/appraise_rc.toml` on the extracted core with the sensed
+  bank, SIGNOFF PASS, 16 of 16 rows, 5 of 5 faults, and the capbank and comparator configurations
+  SIGNOFF PASS; it answers R16 to R20;
 - **signoff run** (the signoff run): `.ci/run` on a clean clone of commit 5855d66 (2026-12-23, 05:38 UTC, 29 min 43 s on 8
   cores, empty HOME), its whole `signoff run signoff/appraise_rc.toml` (spec check 1513 s,
   faults 256 s) on the extracted core (capbank and comparator drawn; bias, vtoi and the latch
@@ -77,5 +82,15 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | R11 | the counter's flops on three integrated clock gates (10 flops see every clk_ref edge while counting: busy, the start synchroniser, the osc synchroniser, count[2:0]; count[11:3] on a carry, an osc rise or the shift; aux and the phase bits on an osc rise, the shift or 4095); the count register shifts itself out; flow/cts_post.tcl removes the clock buffers of the gated nets; a row `counter_counting_current` (≤ 20 uA) on the `counter_flow` bench; the `rtl` bench checks that each gate covers every change and passes no edge while idle, and three faults plant a gate that misses a cycle | 19.23 uA counting (19.81 uA by OpenSTA's own propagation, which counts an enable's toggles as clock edges), setup 5.82 ns, hold 0.127 ns, 0 DRC, 1 550 um2 (counter_flow); `rtl` bench 59 cases, 0 failures; testmode count_err ≤ 0.53 counts (the signoff run) | answered |
 | R12 | the jitter bench at the five locked corners; the datasheet quotes each; pending names the budget's shares | 0.0404 tt, 0.0400 ss_cold, 0.0446 ff_hot, 0.0406 ss_cold_lowrc, 0.0454 ff_hot_highrc %, each within 0.05 % (an estimate, jitter bench on the extracted core, signoff sim, 2026-12-23); the comparator's share per crossing over its 0.2 mV at every corner | answered (no corner over 0.05 %); the budget's shares open: jitter-budget |
 | R13 | make's `pydeps` step before every target that runs Python: installs the packages of requirements.txt into $(PYTHON) with pip, or stops naming the command that installs them; `tests/test_pydeps.py` runs the refusing branch | `make trimproc` as the first command in a fresh clone of e053a1f with a new venv that lacked numpy and scipy: make installed them, then the procedure ran at every corner (117 s, 2026-12-23); the same from `make sim` first in another fresh clone (629d349) | answered |
-| R14 | each claim corrected or made true: the comparator's share range 1.70 to 2.67 % (README, R2 above); the start-up budget's own criterion printed as t_good_us (five periods in a row within 0.1 %); the period formula with C_p, V_os and V_0 (README, datasheet); bits 1 and 2 point-symmetric about the array's centre, bit 0 (one unit) beside it; the bias bench's stand-in cascode at the product's W = 5, L = 2 with its junctions; the vtoi bench's margins at both ends of the ramp's range with the input cascode; the capbank bench's code pins at the corner's supply and its crossings checked | the vtoi bench now shows the input cascode at −37 mV (ff_hot) and +3.5 mV (ff_hot_highrc) against the architecture's 50 mV (vtoi bench, signoff sim, 2026-12-23); the start-up budget 18.88 us against 15 us on its own criterion | answered; two budgets open: vtoi-margins, startup-budget |
+| R14 | each claim corrected or made true: the comparator's share range 1.70 to 2.67 % (README, R2 above); the start-up budget's own criterion printed as t_good_us (five periods in a row within 0.1 %); the period formula with C_p, V_os and V_0 (README, datasheet); bits 1 and 2 point-symmetric about the array's centre, bit 0 (one unit) beside it; the bias bench's stand-in cascode at the product's size with its junctions (12/1.2 since the vtoi cascode change); the vtoi bench's margins at both ends of the ramp's range with the input cascode; the capbank bench's code pins at the corner's supply and its crossings checked | the vtoi bench now shows the input cascode at −37 mV (ff_hot) and +3.5 mV (ff_hot_highrc) against the architecture's 50 mV (vtoi bench, signoff sim, 2026-12-23); the start-up budget 18.88 us against 15 us on its own criterion | answered; two budgets open: vtoi-margins, startup-budget |
 | R15 | `make trimproc` also runs the procedure at one temperature (27 C, or TEMP=) at each process and R·C pair, at 1.8 V, and prints the trimmed filter's R·C error at −40, 27 and 85 C (R_u·C_u from the unit-RC replica at each temperature) | codes 4, 0, 7, 7, 0 at tt/typ, ss/high, ff/low, ss/low, ff/high; after that trim −2.82 to +3.32 % (tt) and −16.21 to −10.91 % (ss/low) over −40 to 85 C (`make trimproc`, 2026-12-23; the datasheet's second table) | answered |
+
+## Review of power-down and the exact bank
+
+| id | answered by | now | status |
+|---|---|---|---|
+| R16 | every unit its own series switch (nfet_01v8_lvt 0.42/0.15) and, on the bit units, its own hold (4.6/0.3) under its plate, with the same short plate-side line (cells/capbank.spice, layout/core.py); the hold's width balances the ramp and sensed lines that the fixed units carry, so that each bit unit weighs what a fixed unit weighs; the capbank bench prints C(k)/C(0) for k = 1 to 7 on both banks and `ratio_err_worst_pct`, judged by the row `ratio_every_code` (±0.24 %) at the five locked corners in `signoff/capbank.toml`; the datasheet's claim of exact steps now stands on the codes bench | worst 0.048 % (ss_cold; 0.012 % tt), C(4)/C(0) 1.3074 to 1.3081 (capbank bench, Run C's capbank configuration, SIGNOFF PASS); the seven code steps within −0.32 to +0.32 % of their mean at every corner, 282.9 to 284.5 ns at tt (codes bench, Run C) | answered |
+| R17 | each comparator reads its bank's fixed units' joined top plates (capbank ports sa, sb; top/appraise_rc.spice); the switches sized for least charge (0.42/0.15); the osc bench measures the ramps and the charge at the sensed plates and prints c_other_ff at the five corners | c_other_ff 152.2 to 159.0 fF, 5.00 to 6.80 % of C(code 0) (from 293 to 302 fF, 9.6 to 12.9 %); corner spread of T/RC 1.44 % (from 2.13 %); switch_drop, now the sensed error, at most 0.0073 % of vth (ss_cold_lowrc) (osc bench, Run C; capbank bench, Run C's capbank configuration) | open: the charge is over the architecture's 2 % (ramp-charge); read at the sensed plates the ramp's slope deviates 0.36 to 0.68 % against 0.3 % (ramp-slope) |
+| R18 | the design failures' note corrected ("Whole-circuit benches at 1 ns: an error-control effect, not a latch race"); the start-up bench at 1 ns with trtol = 1, studied against 0.25 ns at each locked corner (same start order, no false swap, settled periods within 0.005 %, every start within 4.6 ns) and kept; powerdown and osc studied the same way and not kept | startup 3541 core-seconds in Run C at 1 ns; the whole .ci/run 38 min 06 s (Run C), over 30 minutes | answered for the step; the run's time open (ci-time) |
+| R19 | the README's opening gives Run C's current (10.45 uA, its table's figure); C_p's size and share of T from Run C and the model's budget (152 to 159 fF, about 4.4 % of T at tt); the code steps' claim from the codes bench; capbank's comments above the devices that they name, with their sizes; the datasheet's every section from the new circuit's named runs (Run C and the trim run) | read in README.md, docs/datasheet.md and cells/capbank.spice after Run C | answered |
+| R20 | the capbank bench takes ichg from the deck's own R_u (a unit-RC replica: ichg = (VDD/4)/(8·R_u)) and prints it; `switch_drop` judged at ss_cold and ss_cold_lowrc | ichg 1.352 uA tt, 1.117 ss_cold, 1.492 ss_cold_lowrc; the sensed error 0.0042 % (ss_cold), 0.0073 % (ss_cold_lowrc) of vth (capbank bench, Run C's capbank configuration) | answered |
