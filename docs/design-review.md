@@ -38,7 +38,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | O2 | tb/tm_counter_cosim.sv: one input vector {osc, start, rst_n, clk_ref}, one output vector {busy, sdo_valid, sdo}; testmode bench at codes 0 and 7 | count within 0.53 counts of 32 MHz times four waveform periods at all five corners, codes 0 and 7 (signoff run, row testmode_count), each of the four counted periods checked against the others (review R10) | answered |
 | O3 | srlatch: reset-dominant o21bai latch; phi = q OR q delayed, phib = NOT q OR qb delayed; srlatch bench | overlap 0.86 / 0.95 ns at tt, 1.37 / 1.50 ns at ss_cold, 0.64 / 0.72 ns at ff_hot (rising / falling swap), never both low (gap 0 ns); s = r = 1 gives phib high and phi low at every corner (block benches) | answered |
 | O4 | the number itself | the codes bench tabulates every code at every corner; steps 4.66 to 7.29 % (signoff run) | answered |
-| O5 | bias has the vcas port (replica of a steering cascode through Rc = 18 R_u) | idd 10.19 uA (limit 25, stretch 12, both met, signoff run); bias 1.43 uA at tt against its 1.5 uA budget (bias block bench; review R1 below) | answered |
+| O5 | bias has the vcas port (replica of a steering cascode through Rc, 16 R_u since the vtoi cascode change) | idd 10.19 uA (limit 25, stretch 12, both met, signoff run); bias 1.43 uA at tt against its 1.5 uA budget (bias block bench; review R1 below) | answered |
 
 ## Limits, errors and mode changes
 

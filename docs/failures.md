@@ -910,3 +910,19 @@ The cells carry a short reason beside each device; the runs behind those sizes a
   dlygate4sd3_1 cannot be simulated at ss (see "srlatch: dlygate4sd3_1 cannot be simulated at ss").
 - phib taken from qb rose before q had fallen: the ramp's drop released r within 0.5 ns and the
   latch fell back (a double osc edge in a mismatch sample at tt); phib now comes from qn.
+
+### bias
+- The power-down switches, with all five: the block draws 0.026 nA with en low and 1.432 uA
+  running, its settling 0.87 us (bias bench, tt, 2026-12-23). Every power-down switch is off
+  while running and sits on a low-impedance rail node (vbn, vbp and vcas are diodes), where its
+  off leakage (nA at ff_hot) moves no rail by a measurable amount.
+- Rb = 3 R_u for 0.5 uA at tt; 2 R_u gave 0.73 uA (see "bias: Rb = 2 R_u gave 0.73 uA a unit").
+- vcas's capacitor, 1.2 pF (6 C_u): on 0.4 pF vcas rose 45 mV at each swap (the cascode gates'
+  switched charge, about 18 fC) and po with it, and recovered over the whole half period at
+  ss_cold_lowrc (osc bench, 2026-12-22, review R3); with 1.2 pF vcas moves 20 mV at a swap there
+  (a copy of the osc deck, ss_cold_lowrc, 2026-12-22).
+- The start-up's pull-up: with its gates at vss and L = 80 um it drew about 0.1 uA (1.54 uA in
+  all, over the 1.5 uA budget); on vbn, the chain draws a few tens of nA once the core runs
+  (block 1.43 uA at tt). Eight pieces on vbn slowed the settling at ss_cold to 1.95 us; four give
+  0.56 us. L = 10 sits inside its model bin (L 8 to 20.2 um at W = 0.42); at L = 20, the bin's
+  top edge, BSIM4's parameter check stops ngspice at ss ("Pclm is not positive", review R1).
