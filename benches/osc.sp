@@ -119,8 +119,8 @@ if iavg ge 0
 end
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
-* V_0, the start voltage of each ramp (review B3): va where phib falls (bank A's reset
-* opens and A starts), vb where phi falls, for the ramps from the second to the fifth;
+* V_0, the start voltage of each ramp (review B3), at the sensed plates: sa where phib falls
+* (bank A's reset opens and A starts), sb where phi falls, for the ramps from the second to the fifth;
 * va_start_mv is the one of largest magnitude. Each measure is preset and checked.
 set v0 = 0
 foreach k 2 3 4 5
@@ -133,7 +133,7 @@ foreach k 2 3 4 5
   let vq0 = 1e9
   meas tran vq0 find v(xdut.sa) at=tq
   if vq0 gt 1e8
-    echo "error: va not found at the start of its ramp $k"
+    echo "error: sa not found at the start of its ramp $k"
     quit 1
   end
   let x = vq0*1e3
@@ -150,7 +150,7 @@ foreach k 2 3 4 5
   let vq0 = 1e9
   meas tran vq0 find v(xdut.sb) at=tq
   if vq0 gt 1e8
-    echo "error: vb not found at the start of its ramp $k"
+    echo "error: sb not found at the start of its ramp $k"
     quit 1
   end
   let x = vq0*1e3
@@ -160,8 +160,8 @@ foreach k 2 3 4 5
   end
 end
 echo "va_start_mv = $v0"
-* The ramp's slope within one ramp (review R3): for the ramp of va from the third fall
-* of phib (A's reset opens) and the ramp of vb from the third fall of phi, each after
+* The ramp's slope within one ramp (review R3), at the sensed plates: for the ramp of sa from
+* the third fall of phib (A's reset opens) and the ramp of sb from the third fall of phi, each after
 * the first period. The ramp's start (the reset opening and the cascode turning on, a
 * few ns) is a time offset, not a slope: the tenths run from the ramp's crossing of 5 %
 * of its rise (v_0 + 0.05*(vth - v_0)) to its crossing of vth, and the start's offset
@@ -184,13 +184,13 @@ foreach k 1 2
   let tq = -1
   meas tran tq when v(xdut.$ph)=$vh fall=3
   if tq lt 0
-    echo "error: no start of the third ramp of v$side"
+    echo "error: no start of the third ramp of s$side"
     quit 1
   end
   let tx = -1
   meas tran tx when v(xdut.s{$side})=v(xdut.vth) rise=1 from=tq
   if tx le tq
-    echo "error: the ramp of v$side from its third start never crosses vth"
+    echo "error: the ramp of s$side from its third start never crosses vth"
     quit 1
   end
   let vs0 = 1e9
@@ -198,7 +198,7 @@ foreach k 1 2
   let vs1 = 1e9
   meas tran vs1 find v(xdut.s{$side}) at=tx
   if vs0 gt 1e8 or vs1 gt 1e8
-    echo "error: ramp end points of v$side not found"
+    echo "error: ramp end points of s$side not found"
     quit 1
   end
   let v5 = vs0 + 0.05*(vs1 - vs0)
@@ -206,7 +206,7 @@ foreach k 1 2
   let ts = -1
   meas tran ts when v(xdut.s{$side})=$v5v rise=1 from=tq
   if ts le tq or ts ge tx
-    echo "error: the ramp of v$side never crosses 5 % of its rise"
+    echo "error: the ramp of s$side never crosses 5 % of its rise"
     quit 1
   end
   let tl = tx - ts
@@ -219,7 +219,7 @@ foreach k 1 2
     let vj = 1e9
     meas tran vj find v(xdut.s{$side}) at=tj
     if vj gt 1e8
-      echo "error: v$side not found at tenth $j"
+      echo "error: s$side not found at tenth $j"
       quit 1
     end
     let dj = 100*((vj - vprev)/(tl/10)/smean - 1)
@@ -231,10 +231,10 @@ foreach k 1 2
   end
 end
 echo "slope_dev_pct = $&sdev"
-* The charge the ramp draws (review R5, large signal): over the third ramp of va, from
+* The charge the ramp draws (review R5, large signal): over the third ramp of bank A, from
 * A's reset opening (tq) to the crossing of vth (tx), the charge that the steering
-* cascode xca delivers into va, over the ramp's swing: c_ramp_ff = Q/(v(tx) - v(tq)).
-* Everything on va takes its share: the bank (C_u and what is not C_u, extracted where
+* cascode xca delivers into va, over the sensed plates' swing: c_ramp_ff = Q/(sa(tx) - sa(tq)).
+* Everything on va and sa takes its share: the bank (C_u and what is not C_u, extracted where
 * drawn), the comparator's input, the cascode's drain and the route estimate.
 * c_other_ff = c_ramp_ff - (13 + code) C_u is what is not C_u; c_other_pct is its part
 * of C(code 0) = 13 C_u (the architecture's budget: 2 %). Preset and checked.
@@ -243,7 +243,7 @@ meas tran tq when v(xdut.phib)=$vh fall=3
 let tx = -1
 meas tran tx when v(xdut.sa)=v(xdut.vth) rise=1 from=tq
 if tq lt 0 or tx le tq
-  echo "error: no third ramp of va for the charge"
+  echo "error: no third ramp of sa for the charge"
   quit 1
 end
 let ica = abs(@m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -254,7 +254,7 @@ meas tran vs0 find v(xdut.sa) at=tq
 let vs1 = 1e9
 meas tran vs1 find v(xdut.sa) at=tx
 if qa le 0 or vs0 gt 1e8 or vs1 gt 1e8
-  echo "error: the charge of the ramp of va was not measured"
+  echo "error: the charge of the ramp of sa was not measured"
   quit 1
 end
 let cr = qa/(vs1 - vs0)
