@@ -67,7 +67,7 @@ pydeps:
 # when the script, a drawn cell's schematic or its configuration changes.
 CORE_DONE := $(BUILD)/extracted/.core-done
 core: $(CORE_DONE)
-$(CORE_DONE): layout/core.py cells/capbank.spice cells/comparator.spice cells/units.spice \
+$(CORE_DONE): $(wildcard layout/*.py) cells/capbank.spice cells/comparator.spice cells/units.spice \
               signoff/capbank.toml signoff/comparator.toml
 	$(MAKE) extract
 
@@ -92,11 +92,13 @@ signoff: cosim layout pydeps
 test: cosim core pydeps
 	PYTHON="$(PYTHON)" bash scripts/run_tests.sh
 
-# The core's cells from layout/core.py (klayout.db); the GDS is never committed.
+# The core's cells, each from its script layout/CELL.py (klayout.db, with layout/kit.py);
+# the GDS is never committed.
 layout:
 	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || { \
 	    echo "layout: $(KLAYOUT_PY) has no klayout module (set PYTHON_EXE or KLAYOUT_PY)" >&2; exit 1; }
-	$(KLAYOUT_PY) layout/core.py $(CORE_CELLS)
+	@for c in $(CORE_CELLS); do echo "$(KLAYOUT_PY) layout/$$c.py"; \
+	    $(KLAYOUT_PY) layout/$$c.py || exit 1; done
 	@for c in $(CORE_CELLS); do test -s $(BUILD)/gds/$$c.gds || { \
 	    echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
 

@@ -60,7 +60,7 @@ cells and benches: 41.6 kOhm and 206 fF at tt (osc bench, Run C).
 ## Results
 
 The core (both capacitor banks with their switches, and the comparator) is drawn
-(`layout/core.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
+(`layout/capbank.py`, `layout/comparator.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
 latch are simulated from their schematics, and the routes between cells are marked estimates
 in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
 figure is from one run, **Run C**: `.ci/run` on a clean clone of commit 057478a (2026-12-23,
@@ -126,13 +126,13 @@ series fingers carried 298 fF). R_u's length (87.25 um) keeps T(code 4, tt) at 4
 
 ## The drawn core
 
-    make layout      build/gds/capbank.gds and build/gds/comparator.gds (layout/core.py, klayout.db)
+    make layout      build/gds/capbank.gds and build/gds/comparator.gds (layout/CELL.py, klayout.db)
     make extract     signoff extract of both: build/extracted/capbank.spice, comparator.spice
 
 The GDS and the extraction are never committed; `make sim`, `make codes`, `make testmode` and
 `make psrr` draw and extract the core first when it is missing or older than its sources. The
 pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn by
-`$PYTHON_EXE layout/core.py --png capbank` and `$PYTHON_EXE layout/core.py comparator --png`.
+`$PYTHON_EXE layout/capbank.py --png` and `$PYTHON_EXE layout/comparator.py --png`.
 
 - capbank (164.6 x 116.9 um, 19 241 um2): banks A and B interleaved common-centroid in one
   array of MIM units (W = L = 10 um, rows B A A B) with a ring of dummy units; every unit's own
@@ -214,7 +214,8 @@ signoff/appraise_rc.toml counter_flow` (OpenROAD on sky130hd at 32 MHz, `flow/`)
 |---|---|
 | cells/, top/ | the five blocks and the top |
 | benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, powerdown, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
-| layout/core.py | the drawn core (capbank, comparator), klayout.db from the kit's layers |
+| layout/kit.py | the kit's layers, devices, contacts and vias (klayout.db), shared by the drawn blocks |
+| layout/capbank.py, layout/comparator.py | the drawn core, one script a block |
 | rtl/tm_counter.sv, tb/tm_counter_cosim.sv | the test-mode counter and its d_cosim wrapper |
 | model/ | the error-and-noise model (numpy, scipy), its command bench and the trim procedure |
 | tb/, flow/ | the counter's Verilator bench and its OpenROAD flow |

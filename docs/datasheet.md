@@ -234,7 +234,7 @@ The model also gives the mismatch σ and the jitter from its terms (Run C, model
 
 ## 9. Layout
 
-The drawn core (`make layout`, `layout/core.py`, klayout.db from the kit's layers; Magic DRC
+The drawn core (`make layout`, `layout/capbank.py` and `layout/comparator.py` with `layout/kit.py`, klayout.db from the kit's layers; Magic DRC
 clean, netgen LVS matching in Run C's `signoff run signoff/capbank.toml` and `signoff run
 signoff/comparator.toml`):
 
