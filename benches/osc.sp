@@ -6,8 +6,9 @@ appraise-rc: oscillator bench (period, unit RC, period over unit RC, supply curr
 * Start: a set latch state (q high: A ramps, B held), both ramps at vss (review B5).
 * Unit RC is measured in the same deck on its own source: 16 independent R_u (four
 * strings of four in parallel) and one C_u, at this corner and temperature.
-* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
-* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
+* 1 ns steps, trtol = 1 (the default 7 let a latch flip fall inside one step; review R18);
+* the figures are also taken only when the periods agree (no false swap).
+.options trtol=1
 .param code=4
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
@@ -54,7 +55,7 @@ let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.5n $tstopv 0 0.5n
+tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state, up to
 * the first rising edge): the four from the first rising edge to the fifth. Review R10 (no false swap): the
 * four agree within 0.5 % of each other and each half (osc high from a rising edge to

@@ -25,7 +25,8 @@ appraise-rc: power-down bench (off current, wake time, en falling mid-ramp)
 * t_wake_us (the worse: from en's rise to the end of the first period within 2 % of the
 * settled one, the settled period being the mean of the last two whole periods before the
 * fall), the phase each wake got, the ramp's voltage at the fall, and fails on any check.
-* Step 0.5 ns (review R10), as the other whole-circuit benches.
+* 1 ns steps, trtol = 1 (the default 7 let a latch flip fall inside one step; review R18).
+.options trtol=1
 .param ten1=2u
 .param tpulse=1.5u
 .param tarm=40u
@@ -123,7 +124,7 @@ alterparam kq2 = $kq2s
 reset
 echo "t_expected_us = $tests"
 save v(osc) v(en) i(vdd) v(xdut.va) v(xdut.vb) v(xdut.s) v(xdut.r) v(xdut.vth)
-tran 0.5n $tstops 0 0.5n uic
+tran 1n $tstops 0 1n uic
 * off current: en's fall, then the average of i(vdd) over 6 to 8 and 8 to 10 us after it
 let vh = vddv/2
 let tfall = -1

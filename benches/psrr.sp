@@ -5,8 +5,9 @@ appraise-rc: supply bench (period change from 1.62 to 1.98 V)
 * Review R6: each run's measures are preset to -1 in that run's own plot and checked, and
 * the first run's plots are destroyed before the second, so a 1.98 V run that aborts or
 * gives too few edges prints an error and no figure (it cannot reuse the 1.62 V plot).
-* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
-* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
+* 1 ns steps, trtol = 1 (the default 7 let a latch flip fall inside one step; review R18);
+* the figures are also taken only when the periods agree (no false swap).
+.options trtol=1
 .param vs=1.62
 .include top/appraise_rc.spice
 vdd vdd 0 {vs}
@@ -46,7 +47,7 @@ foreach vsup 1.62 1.98
   * rising edges 2 to 6 come at about 2T to 6T: 6.5 periods of 36 x 17 unit RC
   let tstop = 6.5*36*17*$rcu
   set tstopv = $&tstop
-  tran 0.5n $tstopv 0 0.5n
+  tran 1n $tstopv 0 1n
   let vh = $vsup/2
   * rising edges 2 to 6 of osc, each preset to -1 in this run's plot and checked.
   * Review R10 (no false swap): the four periods agree within 0.5 % of each other and

@@ -18,8 +18,9 @@ appraise-rc: test mode, the whole circuit with the counter in d_cosim
 * it. The counter's own supply vddd/vssd is not modelled: its logic is ideal
 * (d_cosim), its current is reported by the OpenROAD flow.
 
-* Step 0.5 ns (review R10): at 1 ns a whole-circuit deck made a false swap at ss, -40 C,
-* 1.62 V; the figures below are also taken only when the periods agree (no false swap).
+* 1 ns steps, trtol = 1 (the default 7 let a latch flip fall inside one step; review R18);
+* the figures are also taken only when the periods agree (no false swap).
+.options trtol=1
 .param code=4
 * trim bits at logic levels: bit k = floor(code/2^k) mod 2
 .param bit0 = {floor(code/1) - 2*floor(code/2)}
@@ -74,7 +75,7 @@ aadone [d_done] [done] tm_dac_slow
 .model tm_dac_slow dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40n t_fall=40n
 
 * gear integration: cells/units.spice sets it for every run
-.tran 0.5n {tstop} 0 0.5n
+.tran 1n {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -83,11 +83,10 @@ import area  # noqa: E402
 CODE = 4
 PERIOD_SPREAD_PCT = 0.5    # the four transistor periods agree within this, or the run fails
 HALF_SPREAD = 0.05         # each half within 5 % of T/2 (the mirror's swap gives about 0.5 %)
-# The whole-circuit deck's largest step and print step: 0.5 ns. At 1 ns (the osc bench's step)
-# the deck made a false swap at ss, -40 C, 1.62 V, typical RC; at 0.5 ns its four periods agree
-# within 0.008 % there (4.80776 us; osc bench 4.8071 us) in 84 s of the bench's 107 s
-# (make model, 2026-12-22; design failures, model section).
-OSC_STEP_S = 0.5e-9
+# The whole-circuit deck's largest step and print step: 1 ns with trtol = 1, as the osc bench
+# (at ngspice's default trtol, 7, a latch's flip fell inside one 1 ns step and the deck swapped
+# falsely; review R18): T within 0.005 % of 0.25 ns at each locked corner (design failures).
+OSC_STEP_S = 1e-9
 # The vtoi run's DC sweep of the held ramp pin: from 20 mV below VSS to 100 mV above vth, in
 # 5 mV steps (the ramp's range V_0 … vth + V_os lies inside it at every corner).
 SWEEP_LO_V, SWEEP_ABOVE_VTH_V, SWEEP_STEP_V = -0.02, 0.10, 0.005
@@ -661,6 +660,7 @@ def osc_deck(header, netlist, tstop, vdd):
         "vc1 c1 0 0",
         "vc2 c2 0 {vdd}",
         "xdut vdd 0 vdd c0 c1 c2 osc appraise_rc",
+        ".options trtol=1",
         # a set latch state: q high, A ramps, B held (review B5), both ramps at vss
         ".ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0",
     ]
