@@ -431,3 +431,64 @@ def main(draw, name, colours=None):
     write(draw(), name)
     if "--png" in sys.argv[1:]:
         png(name, os.path.join(ROOT, "docs", f"{name}_layout.png"), colours=colours)
+
+
+# ---------------------------------------------------------------- standard cells (srlatch)
+# The kit's sky130_fd_sc_hd cells, read from its GDS into the layout once each, under their own
+# names; their pins (li1) from the library's LEF. Sites are 0.46 x 2.72 um.
+SC_HD = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+SITE_W, SITE_H = 0.46, 2.72
+_SC = {}
+_SC_LIB = []
+
+
+def sc_pins(name):
+    """{pin: [(x0, y0, x1, y1)]} of a sc_hd cell's signal pins on li1, and its width, from the LEF."""
+    import re
+    if not _SC_LIB:
+        with open(os.path.join(SC_HD, "lef", "sky130_fd_sc_hd.lef")) as f:
+            _SC_LIB.append(f.read())
+    full = "sky130_fd_sc_hd__" + name
+    m = re.search(rf"MACRO {full}\n(.*?)END {full}\n", _SC_LIB[0], re.S).group(1)
+    width = float(re.search(r"SIZE ([\d.]+) BY", m).group(1))
+    pins = {}
+    for p in re.finditer(r"PIN (\S+)(.*?)END \1", m, re.S):
+        for layer, body in re.findall(r"LAYER (\S+) ;(.*?)(?=LAYER|END)", p.group(2), re.S):
+            if layer == "li1":
+                pins.setdefault(p.group(1), []).extend(
+                    tuple(map(float, r)) for r in
+                    re.findall(r"RECT ([\d.-]+) ([\d.-]+) ([\d.-]+) ([\d.-]+)", body))
+    return pins, width
+
+
+def sc_cell(name):
+    """The cell sky130_fd_sc_hd__NAME in the layout (read from the kit's GDS once), its pins
+    and width."""
+    full = "sky130_fd_sc_hd__" + name
+    if full not in _SC:
+        if LAYOUT.has_cell(full):
+            c = LAYOUT.cell(full)
+        else:
+            lib = db.Layout()
+            lib.read(os.path.join(SC_HD, "gds", "sky130_fd_sc_hd.gds"))
+            c = LAYOUT.create_cell(full)
+            c.copy_tree(lib.cell(full))
+        _SC[full] = (c,) + sc_pins(name)
+    return _SC[full]
+
+
+def sc_place(parent, name, x, y, mirror=False, flip=False):
+    """Place sc_hd cell NAME with its site box's lower left corner at (x, y); mirror turns it
+    left to right, flip upside down (a row that shares its lower neighbour's VPWR rail).
+    Returns {pin: [global boxes]} and the cell's width."""
+    c, pins, w = sc_cell(name)
+    code = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+            (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirror, flip)]
+    t = db.Trans(code, nm(x + (w if mirror else 0)), nm(y + (SITE_H if flip else 0)))
+    parent.insert(db.CellInstArray(c.cell_index(), t))
+    out = {}
+    for p, rs in pins.items():
+        for r in rs:
+            b = t * db.Box(nm(r[0]), nm(r[1]), nm(r[2]), nm(r[3]))
+            out.setdefault(p, []).append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+    return out, w
