@@ -23,12 +23,13 @@ ROW1 = [
     ("xdq3", "clkdlybuf4s50_1", True),
     ("xdq2", "clkdlybuf4s50_1", True),
     ("xdq1", "clkdlybuf4s50_1", True),  # A (q) at its right edge, next to xinv's Y
-    ("xinv", "nor2b_1", True),         # above xlat: the loop q, qb stays within 3 um
-    ("t1b", "tapvpwrvgnd_1", False),   # fill the row to row 0's length: 5 taps
+    ("xinv", "nor2b_1", True),         # above xlat: qb reaches its A on one 3 um met2 line
+    ("t1b", "tapvpwrvgnd_1", False),   # fill the row to row 0's length: 6 taps
     ("t1c", "tapvpwrvgnd_1", False),
     ("t1d", "tapvpwrvgnd_1", False),
     ("t1e", "tapvpwrvgnd_1", False),
     ("t1f", "tapvpwrvgnd_1", False),
+    ("t1g", "tapvpwrvgnd_1", False),
 ]
 H = SITE_H
 MID, TOP = H, 2 * H                    # the VPWR rail (shared) and row 1's VGND rail
@@ -81,12 +82,14 @@ def srlatch():
     joined on met1 in its row, on met2 between the rows and to the pads, on met3 where it is
     long (q, en); vss's and vdd's rails joined and brought to their pads."""
     c = LAYOUT.create_cell("srlatch")
-    pins = {}
+    pins, row_ends = {}, []
     for row, y, flip in ((ROW0, 0.0, False), (ROW1, H, True)):
         x = 0.0
         for inst, cell, mirror in row:
             pins[inst], w = sc_place(c, cell, x, y, mirror, flip)
             x += w
+        row_ends.append(round(x, 3))
+    assert row_ends[0] == row_ends[1], row_ends        # the rows end together
     # the schematic's instances, each drawn once
     drawn = {i: k for (i, k, _) in ROW0 + ROW1 if not i.startswith("t")}
     assert sorted(drawn) == sorted(["xlat", "xinv", "xdq1", "xdq2", "xdq3", "xdb1", "xdb2",
