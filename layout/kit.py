@@ -440,6 +440,7 @@ SC_HD = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky
 SITE_W, SITE_H = 0.46, 2.72
 _SC = {}
 _SC_LIB = []
+_SC_GDS = []
 
 
 def sc_pins(name):
@@ -469,10 +470,11 @@ def sc_cell(name):
         if LAYOUT.has_cell(full):
             c = LAYOUT.cell(full)
         else:
-            lib = db.Layout()
-            lib.read(os.path.join(SC_HD, "gds", "sky130_fd_sc_hd.gds"))
+            if not _SC_GDS:
+                _SC_GDS.append(db.Layout())
+                _SC_GDS[0].read(os.path.join(SC_HD, "gds", "sky130_fd_sc_hd.gds"))
             c = LAYOUT.create_cell(full)
-            c.copy_tree(lib.cell(full))
+            c.copy_tree(_SC_GDS[0].cell(full))
         _SC[full] = (c,) + sc_pins(name)
     return _SC[full]
 
