@@ -20,9 +20,9 @@ ROW0 = [
 ROW1 = [
     ("t1a", "tapvpwrvgnd_1", False),
     ("xorp", "or3b_1", True),          # C_N (en) and B (qd) on its right, next to xdq3's X
-    ("xdq3", "clkdlybuf4s50_1", True),
-    ("xdq2", "clkdlybuf4s50_1", True),
-    ("xdq1", "clkdlybuf4s50_1", True),  # A (q) at its right edge, next to xinv's Y
+    ("xdq3", "clkdlybuf4s25_1", True),
+    ("xdq2", "clkdlybuf4s25_1", True),
+    ("xdq1", "clkdlybuf4s25_1", True),  # A (q) at its right edge, next to xinv's Y
     ("xinv", "nor2b_1", True),         # above xlat: qb reaches its A on one 3 um met2 line
     ("t1b", "tapvpwrvgnd_1", False),   # fill the row to row 0's length: 6 taps
     ("t1c", "tapvpwrvgnd_1", False),
