@@ -431,3 +431,89 @@ def main(draw, name, colours=None):
     write(draw(), name)
     if "--png" in sys.argv[1:]:
         png(name, os.path.join(ROOT, "docs", f"{name}_layout.png"), colours=colours)
+
+
+# ---------------------------------------------------------------- unit resistor R_u
+# res_high_po_0p69 as the kit's Magic generator draws it: poly 0.69 wide, the resistor marker
+# (poly.res, 66/13) as long as the model's L, each end a 2.08 head with one 0.19 x 2.0 licon
+# slot, li, two columns of mcons and a met1 pad; psdm, rpm and npc around.
+RU_W = 0.69
+RU_L = 87.25     # cells/units.spice: ru_l
+RU_HEAD = 2.08   # poly beyond the marker: the 2.0 slot and its 0.08 poly surround
+RU_PITCH = RU_W + 0.48   # the kit generator's spacing between side-by-side units
+RU_IMPLANT = {"psdm": 0.11, "rpm": (0.29, 0.2), "npc": 0.095}   # beyond the poly (x, y)
+L["polyres"] = (66, 13)
+L["rpm"] = (86, 20)
+
+
+class _Turn:
+    """A unit's own frame: x across the unit (centre 0), y along it (marker from 0 to l);
+    rot 0 keeps the unit upright at (x, y), rot 90 lays it along x."""
+
+    def __init__(self, cell, x, y, rot):
+        self.cell, self.x, self.y, self.rot = cell, x, y, rot
+
+    def at(self, px, py):
+        return (self.x + py, self.y + px) if self.rot else (self.x + px, self.y + py)
+
+    def box(self, layer, x0, y0, x1, y1):
+        a, b = self.at(x0, y0), self.at(x1, y1)
+        box(self.cell, layer, a[0], a[1], b[0], b[1])
+
+
+def _res_implants(u, x0, x1, l):
+    """psdm, rpm and npc over poly that spans x0..x1 across and the unit's length l."""
+    for layer, e in RU_IMPLANT.items():
+        ex, ey = e if isinstance(e, tuple) else (e, e)
+        u.box(layer, x0 - ex, -RU_HEAD - ey, x1 + ex, l + RU_HEAD + ey)
+
+
+def res_unit(cell, x, y, rot=0, l=RU_L, implants=True):
+    """One R_u with its marker's lower (rot 90: left) end centred at (x, y); upright, or laid
+    along x if rot is 90. Returns its two terminals on met1: the heads' pad centres (lower
+    end first)."""
+    u = _Turn(cell, x, y, rot)
+    h = RU_W / 2
+    u.box("poly", -h, -RU_HEAD, h, l + RU_HEAD)
+    u.box("polyres", -h, 0, h, l)
+    ends = []
+    for (y0, y1) in ((-2.0, 0.0), (l, l + 2.0)):
+        u.box("licon", -0.095, y0, 0.095, y1)
+        u.box("li", -h, y0 - 0.08, h, y1 + 0.08)
+        for k in range(6):                     # mcons at 0.36 over the slot
+            yc = y0 + 0.095 + 0.36 * k
+            for xc in (-0.18, 0.18):
+                u.box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        u.box("m1", -0.295, y0 - 0.055, 0.295, y1 + 0.05)
+        ends.append(u.at(0, (y0 + y1) / 2))
+    if implants:
+        _res_implants(u, -h, h, l)
+    return ends
+
+
+def res_run(cell, x, y, n, rot=0, dummies=1, pitch=RU_PITCH, l=RU_L):
+    """n units side by side at pitch, with dummies at each end, under one psdm, rpm and npc;
+    the first unit's marker end at (x, y) (the first dummy to its left, or below if rot 90).
+    Returns (units, dummies): each a list of terminal pairs as res_unit gives them."""
+    units, dums = [], []
+    for k in range(-dummies, n + dummies):
+        at = (x, y + k * pitch) if rot else (x + k * pitch, y)
+        t = res_unit(cell, at[0], at[1], rot, l, implants=False)
+        (units if 0 <= k < n else dums).append(t)
+    u = _Turn(cell, x, y, rot)
+    _res_implants(u, -dummies * pitch - RU_W / 2, (n + dummies - 1) * pitch + RU_W / 2, l)
+    return units, dums
+
+
+def res_series(cell, terms, first=0):
+    """Joins side-by-side units in series, a serpentine of met1 straps between neighbours'
+    heads; the chain enters at terms[0][first]. Returns the chain's two free terminals."""
+    end = 1 - first
+    for a, b in zip(terms, terms[1:]):
+        pa, pb = a[end], b[end]
+        if abs(pa[0] - pb[0]) > abs(pa[1] - pb[1]):     # upright units: a strap along x
+            box(cell, "m1", pa[0], pa[1] - 0.5, pb[0], pa[1] + 0.5)
+        else:
+            box(cell, "m1", pa[0] - 0.5, pa[1], pa[0] + 0.5, pb[1])
+        end = 1 - end
+    return terms[0][first], terms[-1][end]
