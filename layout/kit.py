@@ -517,3 +517,22 @@ def res_series(cell, terms, first=0):
             box(cell, "m1", pa[0] - 0.5, pa[1], pa[0] + 0.5, pb[1])
         end = 1 - end
     return terms[0][first], terms[-1][end]
+
+
+# ---------------------------------------------------------------- deep n-well
+# An NMOS whose body is not vss sits in a p-well that a deep n-well isolates from the
+# substrate; the deep n-well's n-well ring laps 0.4 outside its edge and 1.03 inside (nwell.5a, 7).
+L["dnwell"] = (64, 18)
+DNW_OUT, DNW_IN = 0.4, 1.03
+
+
+def deep_nwell(cell, x0, y0, x1, y1):
+    """A deep n-well over x0..x1, y0..y1 and its n-well ring; returns the deep n-well's box.
+    The ring still needs an n-tap (on the supply) and the p-well inside its p-tap."""
+    box(cell, "dnwell", x0, y0, x1, y1)
+    a, b = DNW_OUT, DNW_IN
+    box(cell, "nwell", x0 - a, y0 - a, x1 + a, y0 + b)
+    box(cell, "nwell", x0 - a, y1 - b, x1 + a, y1 + a)
+    box(cell, "nwell", x0 - a, y0 - a, x0 + b, y1 + a)
+    box(cell, "nwell", x1 - b, y0 - a, x1 + a, y1 + a)
+    return (x0, y0, x1, y1)
