@@ -297,12 +297,12 @@ def mim_array(c, x0, y0, v3, ch):
             x, y = x0 + i * MPX, y0 + j * MPX
             box(c, "capm", x, y, x + CU, y + CU)
             for yy in (1.0, 5.0, 9.0):          # top plate: via3s under the column's met4
-                for xx in (-0.35, 0.35):
+                for xx in (-0.3, 0.3):          # 0.1 inside the met4 (m4.3)
                     sq(c, "via3", x + CU / 2 + xx, y + yy, 0.2)
     xe = x0 + (len(cols) - 1) * MPX + CU
     ye = y0 + 2 * MPX + CU
     box(c, "m3", x0 - ENC3, y0 - ENC3, xe + ENC3, ye + ENC3)      # the bottom plates
-    yi = ye + ENC3 + 0.3 + 0.25                 # the bars: clear of the plate
+    yi = ye + ENC3 + 1.3 + 0.25                 # the bars: 1.2 from the plate (capm.2b, capm.11)
     for i, n in enumerate(cols):
         xc = x0 + i * MPX + CU / 2
         box(c, "m4", xc - 0.5, y0 + 0.6, xc + 0.5, yi + 0.25)
