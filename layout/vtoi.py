@@ -1,10 +1,9 @@
 """appraise-rc V-to-I converter: sky130A, klayout.db (layout/kit.py)."""
 from kit import *  # noqa: F401,F403
 
-# ---- devices as in the schematic (cells/vtoi.spice, the OTA drawn in place): flavour, d, g,
-# s, b, W (all fingers), L, fingers
-DEV = {
-    # OTA
+# ---- devices as in the schematic (cells/vtoi.spice): flavour, d, g, s, b, W (all fingers),
+# L, fingers. The OTA (vtoi_ota) is a cell of its own, placed in vtoi.
+OTA = {
     "xmt": ("pfet_01v8_lvt", "tl", "vbp", "vdd", "vdd", 4, 4, 1),        # tail
     "xm1": ("pfet_01v8_lvt", "d1", "g1", "tl", "vdd", 16, 16, 2),        # pair, two fingers each
     "xm2": ("pfet_01v8_lvt", "d2", "g2", "tl", "vdd", 16, 16, 2),        # for a common centroid
@@ -12,16 +11,26 @@ DEV = {
     "xml2": ("nfet_01v8", "x2", "ng", "vss", "vss", 1, 8, 1),
     "xmc1": ("nfet_01v8_lvt", "d1", "ng", "x1", "vss", 8, 1, 1),         # load, cascode
     "xmc2": ("nfet_01v8_lvt", "d2", "ng", "x2", "vss", 8, 1, 1),
-    "xsi1": ("nfet_01v8", "g1", "phi", "vq", "vss", 0.42, 0.15, 1),      # input chopper
-    "xsi2": ("nfet_01v8", "g2", "phi", "vs", "vss", 0.42, 0.15, 1),
-    "xsi3": ("nfet_01v8", "g1", "phib", "vs", "vss", 0.42, 0.15, 1),
-    "xsi4": ("nfet_01v8", "g2", "phib", "vq", "vss", 0.42, 0.15, 1),
+    "xsi1": ("nfet_01v8", "g1", "phi", "inp", "vss", 0.42, 0.15, 1),     # input chopper
+    "xsi2": ("nfet_01v8", "g2", "phi", "inn", "vss", 0.42, 0.15, 1),
+    "xsi3": ("nfet_01v8", "g1", "phib", "inn", "vss", 0.42, 0.15, 1),
+    "xsi4": ("nfet_01v8", "g2", "phib", "inp", "vss", 0.42, 0.15, 1),
     "xsd1": ("nfet_01v8", "d1", "phi", "ng", "vss", 0.42, 0.15, 1),      # load chopper
     "xsd2": ("nfet_01v8", "d2", "phib", "ng", "vss", 0.42, 0.15, 1),
-    "xso2n": ("nfet_01v8", "d2", "pho", "o", "vss", 0.42, 0.15, 1),      # output gates
-    "xso2p": ("pfet_01v8_lvt", "d2", "phon", "o", "vdd", 0.42, 0.35, 1),
-    "xso1n": ("nfet_01v8", "d1", "phbo", "o", "vss", 0.42, 0.15, 1),
-    "xso1p": ("pfet_01v8_lvt", "d1", "phbon", "o", "vdd", 0.42, 0.35, 1),
+    "xso2n": ("nfet_01v8", "d2", "pho", "out", "vss", 0.42, 0.15, 1),    # output gates
+    "xso2p": ("pfet_01v8_lvt", "d2", "phon", "out", "vdd", 0.42, 0.35, 1),
+    "xso1n": ("nfet_01v8", "d1", "phbo", "out", "vss", 0.42, 0.15, 1),
+    "xso1p": ("pfet_01v8_lvt", "d1", "phbon", "out", "vdd", 0.42, 0.35, 1),
+}
+OTA_ROWS = [
+    ["xsi1", "xsi4", "xsi2", "xsi3", "xsd1", "xsd2", "xso2n", "xso1n", "xml1", "xml2"],
+    ["xmc1", "xmc2"],
+    ["xso2p", "xso1p", "xmt", "xm2", "xm1", "xm1", "xm2"],   # the pair: common centroid
+]
+OTA_PORTS = ["vdd", "vss", "vbp", "inp", "inn", "phi", "phib", "pho", "phon", "phbo", "phbon",
+             "out"]
+OTA_NETS = {"inp": "vq", "inn": "vs", "out": "o"}           # its ports' nets in vtoi (xota)
+DEV = {
     # ladder switch, inverters, NOR2s
     "xsl": ("pfet_01v8", "lt", "enb", "vdd", "vdd", 2, 0.5, 1),
     "xinp1": ("pfet_01v8", "phin", "phi", "vdd", "vdd", 0.42, 0.15, 1),
@@ -63,22 +72,20 @@ DEV = {
 # ---- rows, bottom up, fingers left to right ("dnw": the row in its deep n-well)
 ROWS = [
     ["dnw"] + ["xmf"] * 16,
-    ["xsi1", "xsi4", "xsi2", "xsi3", "xsd1", "xsd2", "xso2n", "xso1n", "xga1n", "xgb1n",
-     "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4", "xpdo",
-     "xml1", "xml2"],
-    ["xmc1", "xmc2"],
+    ["xga1n", "xgb1n", "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4",
+     "xpdo"],
     ["xsl", "xinp1", "xinp2", "xnop1", "xnop2", "xnbp1", "xnbp2", "xinp3", "xinp4", "xga2",
      "xgb2"],
-    ["xsa1", "xsb2", "xsb1", "xsa2", "xso2p", "xso1p", "xga1p", "xgb1p"],
-    ["xmt", "xca", "xci", "xcb"],                      # xca and xcb apart: no shared po
+    ["xsa1", "xsb2", "xsb1", "xsa2", "xga1p", "xgb1p"],
+    ["xca", "xci", "xcb"],                             # xca and xcb apart: no shared po
     ["xma", "xmb", "xmb", "xma", "xma", "xmb", "xmb", "xma"],   # A B B A A B B A
-    ["xm2", "xm1", "xm1", "xm2"],                      # common centroid about the middle
 ]
 PORTS = ["vdd", "vss", "en", "enb", "vbp", "vcas", "phi", "phib", "va", "vb", "vth"]
 WIDE = ("vdd", "vss")      # supply pads 2.4 wide
-# nets that leave the devices for the ladder, the string and the MIM units, on a channel
-# of met2 tracks below the rows, in this order bottom up
-CHANNEL = ["vss", "vq", "vth", "o", "lt", "vs"]
+# nets from the rows to the OTA, the ladder, the string and the MIM units: a channel of met2
+# tracks below the rows, in this order bottom up
+CHANNEL = ["vss", "vdd", "vq", "vth", "o", "lt", "vs", "vbp", "phi", "phib", "pho", "phon",
+           "phbo", "phbon"]
 CH_PITCH = 0.8
 M3W = 0.3                  # a met3 line
 HALF = 0.25                # a met3 line's half width at its via pads (0.5); 0.3 apart
@@ -110,31 +117,31 @@ class V3:
         box(c, "m3", x - M3W / 2, min(y0, y1) - 0.25, x + M3W / 2, max(y0, y1) + 0.25)
 
 
-def rows_block(c, ybase):
-    """The transistor rows from ybase up; returns (tracks, top of the rows, right edge)."""
+def rows_block(c, rows_spec, dev, y):
+    """Transistor rows from y up, each with its tap strip, its source/drain tracks (met2)
+    below the diffusion and its gate tracks above; returns (tracks, top, right edge)."""
     count = {}
     spec = []
-    for r in ROWS:
+    for r in rows_spec:
         dnw = r[0] == "dnw"
         r = [n for n in r if n != "dnw"]
         for n in r:
-            assert DEV[n][0] == DEV[r[0]][0] and DEV[n][4] == DEV[r[0]][4], f"a row: {r}"
+            assert dev[n][0] == dev[r[0]][0] and dev[n][4] == dev[r[0]][4], f"a row: {r}"
             count[n] = count.get(n, 0) + 1
         spec.append((dnw, r))
-    for n, d in DEV.items():
+    for n, d in dev.items():
         assert count.get(n, 0) == d[7], f"{n}: {count.get(n, 0)} fingers drawn, {d[7]} meant"
-    rows = [finger_row(DEV[r[0]][0], DEV, r, DEV[r[0]][4]) for (_, r) in spec]
+    rows = [finger_row(dev[r[0]][0], dev, r, dev[r[0]][4]) for (_, r) in spec]
     tracks = {}                                # net: [(y, x_from, x_to)] on met2
-    y = ybase + 2.6                            # room for the deep n-well's ring below
     wells = []
     prev = None
     right = 0.0
     for (dnw, r), row in zip(spec, rows):
-        fl, body = DEV[r[0]][0], DEV[r[0]][4]
+        fl, body = dev[r[0]][0], dev[r[0]][4]
         pmos = FLAVOUR[fl][2]
         sdn, gn = [], []
         for n in r:
-            _, d, g, s_, *_ = DEV[n]
+            _, d, g, s_, *_ = dev[n]
             sdn += [m for m in (d, s_) if m != body and m not in sdn]
             if g not in gn and g != body:
                 gn.append(g)
@@ -186,28 +193,25 @@ def rows_block(c, ybase):
     return tracks, y, right
 
 
-def route(c, tracks, v3, ports_top, ch, xmax):
-    """A met3 line for each net on more than one track, on a port, or on the channel; the
-    tracks (met2) reach it. Returns {net: x}."""
-    PRIO = ["vss", "vdd", "o", "vq", "vs", "lt", "vth", "pg", "ng", "d1", "d2"]
-    nets = set(tracks) | set(ch)
+def route(c, tracks, v3, ends, lo_x, hi_x, half_of):
+    """A met3 line for each net on more than one track or with ends (the y that it must
+    reach: a channel track, a pad); the tracks (met2) reach it. Returns {net: x}."""
+    PRIO = ["vss", "vdd", "o", "vq", "vs", "out", "inp", "inn", "lt", "vth", "pg", "ng",
+            "d1", "d2"]
+    nets = set(tracks) | set(ends)
     order = sorted(nets, key=lambda n: (PRIO.index(n) if n in PRIO else len(PRIO), n))
     xv = {}
     for n in order:
         ts = tracks.get(n, [])
-        yy = [t[0] for t in ts]
-        if n in ch:
-            yy.append(ch[n][0])
-        if n in PORTS:
-            yy.append(ports_top - 0.5)
+        yy = [t[0] for t in ts] + ends.get(n, [])
         if len(set(yy)) < 2:
             continue
         pins = sorted(t[1] for t in ts if t[1] == t[2])
-        lo = max([t[1] for t in ts if t[1] != t[2]], default=0.3)
-        hi = min([t[2] for t in ts if t[1] != t[2]], default=xmax - 0.3)
+        lo = max([t[1] for t in ts if t[1] != t[2]], default=lo_x)
+        hi = min([t[2] for t in ts if t[1] != t[2]], default=hi_x)
         pref = pins[len(pins) // 2] if pins else (lo + hi) / 2
-        half = (2.4 if n in WIDE else 1.0) / 2 if n in PORTS else HALF
-        x = v3.free(n, min(max(pref, lo), hi), min(yy), max(yy), half, 1.3, xmax - 1.3)
+        half = half_of.get(n, HALF)
+        x = v3.free(n, min(max(pref, lo), hi), min(yy), max(yy), half, lo_x, hi_x)
         xv[n] = x
         v3.add(c, n, x, min(yy), max(yy), half)
     for n, ts in tracks.items():
@@ -226,11 +230,21 @@ def route(c, tracks, v3, ports_top, ch, xmax):
             for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
                 if 0 < xb - xa < 0.6:
                     box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
-    for n in ch:
-        if n in xv:
-            ch[n][1].append(xv[n])
-            via(c, "via2", xv[n], ch[n][0])
     return xv
+
+
+def vtoi_ota():
+    """The chopped OTA (vtoi_ota): its rows from y = 2, its ports as met3 pads on its lower
+    edge. Returns the cell, its width, its height and each port's x."""
+    c = LAYOUT.create_cell("vtoi_ota")
+    v3 = V3()
+    tracks, top, right = rows_block(c, OTA_ROWS, OTA, 2.0)
+    xv = route(c, tracks, v3, {p: [0.5] for p in OTA_PORTS}, 1.0, right - 1.0,
+               {p: 0.5 for p in OTA_PORTS})
+    for p in OTA_PORTS:
+        box(c, "m3", xv[p] - 0.5, 0.0, xv[p] + 0.5, 1.0)
+        label(c, "m3", xv[p], 0.5, p)
+    return c, right, top, {p: xv[p] for p in OTA_PORTS}
 
 
 def resistors(c, x0, y0, v3, ch):
@@ -327,18 +341,35 @@ def mim_array(c, x0, y0, v3, ch):
 
 
 def vtoi():
+    ota, ota_w, ota_h, ota_x = vtoi_ota()
     c = LAYOUT.create_cell("vtoi")
     v3 = V3()
     xm = 1.0                                   # the MIM units from here, from y = 0
     ych = 3 * MPX + 2.0                        # the channel's first track
     ch = {n: (ych + CH_PITCH * k, []) for k, n in enumerate(CHANNEL)}
     ybase = ych + CH_PITCH * len(CHANNEL) + 0.4
-    tracks, ytr, xrow = rows_block(c, ybase)
-    xres = max(xrow, xm + 7 * MPX) + 5.0
+    tracks, ytr, xrow = rows_block(c, ROWS, DEV, ybase + 2.6)
+    # the OTA beside the rows, its ports down to the channel
+    xo = xrow + 4.0
+    place(c, ota, xo, ybase)
+    for p, px in ota_x.items():
+        n = OTA_NETS.get(p, p)
+        v3.add(c, n, xo + px, ch[n][0], ybase + 0.5, 0.5)
+        via(c, "via2", xo + px, ch[n][0])
+        ch[n][1].append(xo + px)
+    xres = max(xo + ota_w, xm + 7 * MPX) + 5.0
     yr0 = ybase + 2.0 + 1.6 + 0.6              # the ladder's lower marker end
-    ytop = max(ytr, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
-    xv = route(c, tracks, v3, ytop, ch, xrow)
-    ytop_res, xend = resistors(c, xres, yr0, v3, ch)
+    ytop = max(ytr, ybase + ota_h, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
+    ends = {n: [ch[n][0]] for n in CHANNEL}
+    for p in PORTS:
+        ends.setdefault(p, []).append(ytop - 0.5)
+    xv = route(c, tracks, v3, ends, 1.3, xrow - 1.3,
+               {p: (2.4 if p in WIDE else 1.0) / 2 for p in PORTS})
+    for n in CHANNEL:
+        if n in xv:
+            via(c, "via2", xv[n], ch[n][0])
+            ch[n][1].append(xv[n])
+    resistors(c, xres, yr0, v3, ch)
     mim_array(c, xm, 0.0, v3, ch)
     for n, (y, xs) in ch.items():              # the channel's tracks
         box(c, "m2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
