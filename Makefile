@@ -9,8 +9,10 @@
 #                                phase, with en falling mid-ramp (powerdown bench)
 #   make cosim                   the counter as a d_cosim library (Verilator)
 #   make signoff                 the whole sign-off run (signoff run)
-#   make layout                  draws the core: build/gds/capbank.gds, build/gds/comparator.gds
-#   make extract                 extracts both (signoff extract): build/extracted/*.spice
+#   make layout                  draws the five blocks and the whole IP: build/gds/CELL.gds
+#   make extract                 extracts the five blocks (signoff extract): build/extracted/*.spice
+#   make views                   the whole IP's GDS, LEF and extracted netlist, under build/
+#   make routes                  the routes' capacitance from the whole IP's extraction
 #   make test                    pytest and the core's own sign-off runs (capbank, comparator:
 #                                DRC, LVS and one row each) beside the whole sign-off run (CI;
 #                                scripts/run_tests.sh)
@@ -32,7 +34,7 @@ COSIM := $(BUILD)/cosim
 PYTHON ?= python3
 # KLayout's Python (the klayout module) draws the layout; the machine names it PYTHON_EXE.
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-CORE_CELLS := capbank comparator
+CORE_CELLS := capbank comparator bias vtoi srlatch
 
 CORNER ?= tt
 TEMP   ?=
@@ -44,7 +46,7 @@ CACHED ?=
 
 COSIM_SRC := $(ROOT)/tb/tm_counter_cosim.sv $(ROOT)/rtl/tm_counter.sv
 
-.PHONY: sim codes testmode psrr powerdown cosim signoff test trimproc layout extract model core pydeps
+.PHONY: sim codes testmode psrr powerdown cosim signoff test trimproc layout extract views routes model core pydeps
 
 # The Python packages of requirements.txt (review R13): every target that runs Python (and
 # signoff, whose model bench and start-up post-processing run python3) first makes sure that
@@ -67,8 +69,8 @@ pydeps:
 # when the script, a drawn cell's schematic or its configuration changes.
 CORE_DONE := $(BUILD)/extracted/.core-done
 core: $(CORE_DONE)
-$(CORE_DONE): $(wildcard layout/*.py) cells/capbank.spice cells/comparator.spice cells/units.spice \
-              signoff/capbank.toml signoff/comparator.toml
+$(CORE_DONE): $(wildcard layout/*.py) $(wildcard cells/*.spice) top/appraise_rc.spice \
+              $(foreach c,$(CORE_CELLS),signoff/$(c).toml)
 	$(MAKE) extract
 
 sim: core pydeps
@@ -92,23 +94,46 @@ signoff: cosim layout pydeps
 test: cosim core pydeps
 	PYTHON="$(PYTHON)" bash scripts/run_tests.sh
 
-# The core's cells, each from its script layout/CELL.py (klayout.db, with layout/kit.py);
-# the GDS is never committed.
+# The five blocks, each from its script layout/CELL.py (klayout.db, with layout/kit.py), and
+# the whole IP from layout/appraise_rc.py; the GDS is never committed. The whole IP's LVS
+# reference is the top netlist less its route capacitors (LVS compares devices and nets; the
+# routes' capacitance is the drawn wiring itself): build/lvs/appraise_rc.spice.
 layout:
 	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || { \
 	    echo "layout: $(KLAYOUT_PY) has no klayout module (set PYTHON_EXE or KLAYOUT_PY)" >&2; exit 1; }
-	@for c in $(CORE_CELLS); do echo "$(KLAYOUT_PY) layout/$$c.py"; \
+	@for c in $(CORE_CELLS) appraise_rc; do echo "$(KLAYOUT_PY) layout/$$c.py"; \
 	    $(KLAYOUT_PY) layout/$$c.py || exit 1; done
-	@for c in $(CORE_CELLS); do test -s $(BUILD)/gds/$$c.gds || { \
+	@for c in $(CORE_CELLS) appraise_rc; do test -s $(BUILD)/gds/$$c.gds || { \
 	    echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
+	@mkdir -p $(BUILD)/lvs
+	sed '/^[cC]/d' top/appraise_rc.spice > $(BUILD)/lvs/appraise_rc.spice
 
-# Magic extraction and netgen match of each drawn cell, as the sign-off run simulates it.
+# Magic extraction and netgen match of each drawn block, as the sign-off run simulates it.
 extract: layout
-	signoff extract signoff/capbank.toml capbank
-	signoff extract signoff/comparator.toml comparator
+	@for c in $(CORE_CELLS); do echo "signoff extract signoff/$$c.toml $$c"; \
+	    signoff extract signoff/$$c.toml $$c || exit 1; done
 	@for c in $(CORE_CELLS); do test -s $(BUILD)/extracted/$$c.spice || { \
 	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
 	touch $(CORE_DONE)
+
+# The whole IP's views: its GDS (make layout), its LEF (Magic's lef write, scripts/lef.tcl)
+# and its extracted netlist (signoff extract of signoff/ip.toml), all under build/.
+views: extract
+	@command -v magic >/dev/null 2>&1 || { echo "views: magic is not on PATH" >&2; exit 1; }
+	@mkdir -p $(BUILD)/views
+	IP_GDS=$(BUILD)/gds/appraise_rc.gds IP_LEF=$(BUILD)/views/appraise_rc.lef \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    scripts/lef.tcl > $(BUILD)/views/lef.log 2>&1 || { tail -20 $(BUILD)/views/lef.log; exit 1; }
+	@grep -q "^MACRO appraise_rc" $(BUILD)/views/appraise_rc.lef 2>/dev/null || { \
+	    tail -20 $(BUILD)/views/lef.log; echo "views: Magic wrote no LEF" >&2; exit 1; }
+	signoff extract signoff/ip.toml appraise_rc
+	@test -s $(BUILD)/extracted/appraise_rc.spice || { \
+	    echo "views: build/extracted/appraise_rc.spice was not written" >&2; exit 1; }
+	@echo "views: build/gds/appraise_rc.gds build/views/appraise_rc.lef build/extracted/appraise_rc.spice"
+
+# The routes' capacitance, each net: the whole IP's extraction less the blocks' own.
+routes: views
+	$(PYTHON) scripts/routes.py
 
 model: core pydeps
 	$(PYTHON) scripts/model.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --rc "$(RC)" $(if $(MODEL_CODES),--codes "$(MODEL_CODES)")

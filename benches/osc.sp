@@ -54,7 +54,7 @@ set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
-+ @m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(xdut.xvtoi.vs)
 tran 1n $tstopv 0 1n
 * periods between rising edges of osc, skipping the first (start from a set state, up to
 * the first rising edge): the four from the first rising edge to the fifth. Review R10 (no false swap): the
@@ -233,10 +233,12 @@ foreach k 1 2
 end
 echo "slope_dev_pct = $&sdev"
 * The charge the ramp draws (review R5, large signal): over the third ramp of bank A, from
-* A's reset opening (tq) to the crossing of vth (tx), the charge that the steering
-* cascode xca delivers into va, over the sensed plates' swing: c_ramp_ff = Q/(sa(tx) - sa(tq)).
-* Everything on va and sa takes its share: the bank (C_u and what is not C_u, extracted where
-* drawn), the comparator's input, the cascode's drain and the route estimate.
+* A's reset opening (tq) to the crossing of vth (tx), the charge that ichg delivers into va,
+* over the sensed plates' swing: c_ramp_ff = Q/(sa(tx) - sa(tq)). ichg is read as the string's
+* current, v(vs)/(8 R_u) with this run's R_u, which the mirror copies into va (the drawn vtoi's
+* devices are numbered, not named, so no device current is probed). Everything on va and sa
+* takes its share: the bank (C_u and what is not C_u), the comparator's input, the cascode's
+* drain and the routes.
 * c_other_ff = c_ramp_ff - (13 + code) C_u is what is not C_u; c_other_pct is its part
 * of C(code 0) = 13 C_u (the architecture's budget: 2 %). Preset and checked.
 let tq = -1
@@ -247,7 +249,7 @@ if tq lt 0 or tx le tq
   echo "error: no third ramp of sa for the charge"
   quit 1
 end
-let ica = abs(@m.xdut.xvtoi.xca.msky130_fd_pr__pfet_01v8_lvt[id])
+let ica = v(xdut.xvtoi.vs)/(8*$runit)
 let qa = -1
 meas tran qa integ ica from=tq to=tx
 let vs0 = 1e9

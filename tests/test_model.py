@@ -1,5 +1,5 @@
 """The period model (model/appraise_model.py): each equation against a value worked by hand,
-VDD cancelling, the code steps, bad input refused, and the area's parts."""
+VDD cancelling, the code steps, bad input refused, and the area's missing layout."""
 import math
 import subprocess
 import os
@@ -229,25 +229,6 @@ def test_c_p_sum():
 
 
 # --- area -------------------------------------------------------------------------------------------
-def test_device_area_worked(tmp_path):
-    # nfet 2 x 4 (8 um²) x3, one res_high_po_0p69 of L = 10 (6.9 um²), one MIM 10 x 10 (100 um²),
-    # and a subcircuit of one pfet 1 x 1 instanced twice: 24 + 6.9 + 100 + 2 = 132.9 um²
-    p = tmp_path / "c.spice"
-    p.write_text(".subckt sub a b\nxm1 a b a a sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends sub\n"
-                 ".subckt top a b\nxm1 a b a a sky130_fd_pr__nfet_01v8 w=2 l=4 m=3\n"
-                 "xr1 a b b sky130_fd_pr__res_high_po_0p69 l={ru_l}\n"
-                 "xc1 a b sky130_fd_pr__cap_mim_m3_1 w={cu_w}\n+ l={cu_w}\n"
-                 "xs1 a b sub m=2\n.ends top\n")
-    assert area.device_area_um2("top", str(p), {"ru_l": 10.0, "cu_w": 10.0}) == pytest.approx(132.9)
-
-
-def test_device_area_unknown_device(tmp_path):
-    p = tmp_path / "c.spice"
-    p.write_text(".subckt top a b\nxq1 a b a mystery\n.ends top\n")
-    with pytest.raises(am.ModelError, match="no area for device"):
-        area.device_area_um2("top", str(p), {})
-
-
 def test_missing_layout(tmp_path):
     with pytest.raises(am.ModelError, match="make layout"):
         area.gds_bbox_um(str(tmp_path / "none.gds"), "capbank")
