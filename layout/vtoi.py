@@ -54,7 +54,7 @@ DEV = {
     "xpdo": ("nfet_01v8", "o", "enb", "vss", "vss", 0.42, 0.5, 1),
     # swapped mirror, its input cascode, switches, steering cascodes and their gates
     "xma": ("pfet_01v8_lvt", "da", "pg", "vdd", "vdd", 20, 8, 4),        # four fingers of 5 each,
-    "xmb": ("pfet_01v8_lvt", "db", "pg", "vdd", "vdd", 20, 8, 4),        # interdigitated
+    "xmb": ("pfet_01v8_lvt", "db", "pg", "vdd", "vdd", 20, 8, 4),        # in pairs
     "xci": ("pfet_01v8_lvt", "pg", "vcas", "pi", "vdd", 12, 1.2, 1),
     "xsa1": ("pfet_01v8_lvt", "da", "phin", "pi", "vdd", 1, 0.35, 1),
     "xsb1": ("pfet_01v8_lvt", "db", "phin", "po", "vdd", 1, 0.35, 1),
@@ -72,21 +72,29 @@ DEV = {
 # ---- rows, bottom up, fingers left to right ("dnw": the row in its deep n-well)
 ROWS = [
     ["dnw"] + ["xmf"] * 16,
-    ["xga1n", "xgb1n", "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4",
-     "xpdo"],
+    ["xpdo"],                                          # o's own row, no phase beside it
+    ["xga1n", "xgb1n", "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4"],
     ["xsl", "xinp1", "xinp2", "xnop1", "xnop2", "xnbp1", "xnbp2", "xinp3", "xinp4", "xga2",
      "xgb2"],
     ["xsa1", "xsb2", "xsb1", "xsa2", "xga1p", "xgb1p"],
     ["xca", "xci", "xcb"],                             # xca and xcb apart: no shared po
-    ["xma", "xmb", "xmb", "xma", "xma", "xmb", "xmb", "xma"],   # A B B A A B B A
+    ["xma", "xma", "xmb", "xmb", "xmb", "xmb", "xma", "xma"],   # A A B B B B A A: common
+    # centroid, two drain columns each (da and db alike)
 ]
 PORTS = ["vdd", "vss", "en", "enb", "vbp", "vcas", "phi", "phib", "va", "vb", "vth"]
 WIDE = ("vdd", "vss")      # supply pads 2.4 wide
 # nets from the rows to the OTA, the ladder, the string and the MIM units: a channel of met2
-# tracks below the rows, in this order bottom up
-CHANNEL = ["vss", "vdd", "vq", "vth", "o", "lt", "vs", "vbp", "phi", "phib", "pho", "phon",
+# tracks below the rows, in this order bottom up: the loop's nets, the supplies, the phases
+CHANNEL = ["vq", "vth", "vs", "o", "lt", "vss", "vdd", "vbp", "phi", "phib", "pho", "phon",
            "phbo", "phbon"]
 CH_PITCH = 0.8
+# the loop's nodes keep KEEP more from the lines that swing at each swap: charge coupled
+# into vs, o or pg at a swap is a kick that the loop must settle within the ramp
+QUIET = {"vs", "o", "vq", "vth", "pg", "inp", "inn", "out", "g1", "g2", "d1", "d2", "ng",
+         "tl", "x1", "x2"}
+SWING = {"phi", "phib", "pho", "phon", "phbo", "phbon", "phin", "phibn", "ga", "gb", "da",
+         "db"}
+KEEP = 2.0
 M3W = 0.3                  # a met3 line
 HALF = 0.25                # a met3 line's half width at its via pads (0.5); 0.3 apart
 # ladder and string: 32 + 8 R_u side by side, one string unit after every four ladder units
@@ -94,6 +102,11 @@ HALF = 0.25                # a met3 line's half width at its via pads (0.5); 0.3
 PATTERN = "LLSLL" * 8
 MIMS = {"vq": 3, "o": 1, "vth": 3}   # columns of three C_u: 9, 3 and 9 units
 MPX = CU + 2 * ENC3 + 1.2            # C_u pitch, as in the banks
+
+
+def apart(a, b):
+    """More room between a line of the loop and one that swings at the swaps."""
+    return KEEP if {a, b} & QUIET and {a, b} & SWING else 0.0
 
 
 class V3:
@@ -107,8 +120,8 @@ class V3:
             x = round(pref + 0.1 * ((k + 1) // 2) * (1 if k % 2 else -1), 2)
             if (lo is not None and x < lo) or (hi is not None and x > hi):
                 continue
-            if all(n == net or abs(x - x1) >= half + h1 + 0.3 or y0 > b1 + 0.6 or y1 < a1 - 0.6
-                   for (n, x1, a1, b1, h1) in self.lines):
+            if all(abs(x - x1) >= half + h1 + 0.3 + apart(n, net)
+                   or y0 > b1 + 0.6 or y1 < a1 - 0.6 for (n, x1, a1, b1, h1) in self.lines):
                 return x
         raise RuntimeError(f"no room for a met3 line of {net}")
 
