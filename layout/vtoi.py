@@ -247,17 +247,18 @@ def route(c, tracks, v3, ends, lo_x, hi_x, half_of):
 
 
 def vtoi_ota():
-    """The chopped OTA (vtoi_ota): its rows from y = 2, its ports as met3 pads on its lower
-    edge. Returns the cell, its width, its height and each port's x."""
+    """The chopped OTA (vtoi_ota): its rows from y = 0.5, its ports as met3 pads on its
+    upper edge. Returns the cell, its width, its height and each port's x."""
     c = LAYOUT.create_cell("vtoi_ota")
     v3 = V3()
-    tracks, top, right = rows_block(c, OTA_ROWS, OTA, 2.0)
-    xv = route(c, tracks, v3, {p: [0.5] for p in OTA_PORTS}, 1.0, right - 1.0,
+    tracks, top, right = rows_block(c, OTA_ROWS, OTA, 0.5)
+    yp = top + 1.0                             # the pads' centre
+    xv = route(c, tracks, v3, {p: [yp] for p in OTA_PORTS}, 1.0, right - 1.0,
                {p: 0.5 for p in OTA_PORTS})
     for p in OTA_PORTS:
-        box(c, "m3", xv[p] - 0.5, 0.0, xv[p] + 0.5, 1.0)
-        label(c, "m3", xv[p], 0.5, p)
-    return c, right, top, {p: xv[p] for p in OTA_PORTS}
+        box(c, "m3", xv[p] - 0.5, yp - 0.5, xv[p] + 0.5, yp + 0.5)
+        label(c, "m3", xv[p], yp, p)
+    return c, right, yp + 0.5, {p: xv[p] for p in OTA_PORTS}
 
 
 def resistors(c, x0, y0, v3, ch):
@@ -357,22 +358,23 @@ def vtoi():
     ota, ota_w, ota_h, ota_x = vtoi_ota()
     c = LAYOUT.create_cell("vtoi")
     v3 = V3()
-    xm = 1.0                                   # the MIM units from here, from y = 0
-    ych = 3 * MPX + 2.0                        # the channel's first track
+    # below the channel: the OTA, its ports up to the channel, and the MIM units beside it
+    # from (xm, 0); above it: the rows, and the ladder and string beside them
+    xo = 0.0
+    xm = xo + ota_w + 4.0
+    ych = max(3 * MPX + 2.0, ota_h + 1.5)      # the channel's first track
     ch = {n: (ych + CH_PITCH * k, []) for k, n in enumerate(CHANNEL)}
     ybase = ych + CH_PITCH * len(CHANNEL) + 0.4
     tracks, ytr, xrow = rows_block(c, ROWS, DEV, ybase + 2.6)
-    # the OTA beside the rows, its ports down to the channel
-    xo = xrow + 4.0
-    place(c, ota, xo, ybase)
+    place(c, ota, xo, 0.0)
     for p, px in ota_x.items():
         n = OTA_NETS.get(p, p)
-        v3.add(c, n, xo + px, ch[n][0], ybase + 0.5, 0.5)
+        v3.add(c, n, xo + px, ota_h - 0.5, ch[n][0], 0.5)
         via(c, "via2", xo + px, ch[n][0])
         ch[n][1].append(xo + px)
-    xres = max(xo + ota_w, xm + 7 * MPX) + 5.0
+    xres = max(xrow, xo + ota_w) + 5.0
     yr0 = ybase + 2.0 + 1.6 + 0.6              # the ladder's lower marker end
-    ytop = max(ytr, ybase + ota_h, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
+    ytop = max(ytr, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
     ends = {n: [ch[n][0]] for n in CHANNEL}
     for p in PORTS:
         ends.setdefault(p, []).append(ytop - 0.5)
