@@ -25,7 +25,8 @@ OTA = {
 OTA_ROWS = [
     ["xsi1", "xsi4", "xsi2", "xsi3", "xsd1", "xsd2", "xso2n", "xso1n", "xml1", "xml2"],
     ["xmc1", "xmc2"],
-    ["xso2p", "xso1p", "xmt", "xm2", "xm1", "xm1", "xm2"],   # the pair: common centroid
+    ["xso2p", "xso1p"],                                   # their gates apart from g1, g2
+    ["xmt", "xm2", "xm1", "xm1", "xm2"],                  # the pair: common centroid
 ]
 OTA_PORTS = ["vdd", "vss", "vbp", "inp", "inn", "phi", "phib", "pho", "phon", "phbo", "phbon",
              "out"]
