@@ -265,7 +265,7 @@ def vtoi_ota():
 def resistors(c, x0, y0, v3, ch):
     """Ladder and string: units upright from marker end y0, the first dummy's centre at x0;
     series joins on met2 at the heads (ladder at 0.4 from the marker's end, string at 1.6),
-    p-taps on vss below and above. Returns the array's top."""
+    p-taps on vss below and above. Returns the array's top and right edge."""
     units, dums = res_run(c, x0 + 2 * RU_PITCH, y0, len(PATTERN), dummies=2)
     lad = [t for t, k in zip(units, PATTERN) if k == "L"]
     strg = [t for t, k in zip(units, PATTERN) if k == "S"]
