@@ -25,7 +25,8 @@ OTA = {
 OTA_ROWS = [
     ["xsi1", "xsi4", "xsi2", "xsi3", "xsd1", "xsd2", "xso2n", "xso1n", "xml1", "xml2"],
     ["xmc1", "xmc2"],
-    ["xso2p", "xso1p", "xmt", "xm2", "xm1", "xm1", "xm2"],   # the pair: common centroid
+    ["xso2p", "xso1p"],                                   # their gates apart from g1, g2
+    ["xmt", "xm2", "xm1", "xm1", "xm2"],                  # the pair: common centroid
 ]
 OTA_PORTS = ["vdd", "vss", "vbp", "inp", "inn", "phi", "phib", "pho", "phon", "phbo", "phbon",
              "out"]
@@ -54,7 +55,7 @@ DEV = {
     "xpdo": ("nfet_01v8", "o", "enb", "vss", "vss", 0.42, 0.5, 1),
     # swapped mirror, its input cascode, switches, steering cascodes and their gates
     "xma": ("pfet_01v8_lvt", "da", "pg", "vdd", "vdd", 20, 8, 4),        # four fingers of 5 each,
-    "xmb": ("pfet_01v8_lvt", "db", "pg", "vdd", "vdd", 20, 8, 4),        # interdigitated
+    "xmb": ("pfet_01v8_lvt", "db", "pg", "vdd", "vdd", 20, 8, 4),        # in pairs
     "xci": ("pfet_01v8_lvt", "pg", "vcas", "pi", "vdd", 12, 1.2, 1),
     "xsa1": ("pfet_01v8_lvt", "da", "phin", "pi", "vdd", 1, 0.35, 1),
     "xsb1": ("pfet_01v8_lvt", "db", "phin", "po", "vdd", 1, 0.35, 1),
@@ -72,21 +73,29 @@ DEV = {
 # ---- rows, bottom up, fingers left to right ("dnw": the row in its deep n-well)
 ROWS = [
     ["dnw"] + ["xmf"] * 16,
-    ["xga1n", "xgb1n", "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4",
-     "xpdo"],
+    ["xpdo"],                                          # o's own row, no phase beside it
+    ["xga1n", "xgb1n", "xinn1", "xinn2", "xnon1", "xnon2", "xnbn1", "xnbn2", "xinn3", "xinn4"],
     ["xsl", "xinp1", "xinp2", "xnop1", "xnop2", "xnbp1", "xnbp2", "xinp3", "xinp4", "xga2",
      "xgb2"],
     ["xsa1", "xsb2", "xsb1", "xsa2", "xga1p", "xgb1p"],
     ["xca", "xci", "xcb"],                             # xca and xcb apart: no shared po
-    ["xma", "xmb", "xmb", "xma", "xma", "xmb", "xmb", "xma"],   # A B B A A B B A
+    ["xma", "xma", "xmb", "xmb", "xmb", "xmb", "xma", "xma"],   # A A B B B B A A: common
+    # centroid, two drain columns each (da and db alike)
 ]
 PORTS = ["vdd", "vss", "en", "enb", "vbp", "vcas", "phi", "phib", "va", "vb", "vth"]
 WIDE = ("vdd", "vss")      # supply pads 2.4 wide
 # nets from the rows to the OTA, the ladder, the string and the MIM units: a channel of met2
-# tracks below the rows, in this order bottom up
-CHANNEL = ["vss", "vdd", "vq", "vth", "o", "lt", "vs", "vbp", "phi", "phib", "pho", "phon",
+# tracks below the rows, in this order bottom up: the loop's nets, the supplies, the phases
+CHANNEL = ["vq", "vth", "vs", "o", "lt", "vss", "vdd", "vbp", "phi", "phib", "pho", "phon",
            "phbo", "phbon"]
 CH_PITCH = 0.8
+# the loop's nodes keep KEEP more from the lines that swing at each swap: charge coupled
+# into vs, o or pg at a swap is a kick that the loop must settle within the ramp
+QUIET = {"vs", "o", "vq", "vth", "pg", "inp", "inn", "out", "g1", "g2", "d1", "d2", "ng",
+         "tl", "x1", "x2"}
+SWING = {"phi", "phib", "pho", "phon", "phbo", "phbon", "phin", "phibn", "ga", "gb", "da",
+         "db"}
+KEEP = 2.0
 M3W = 0.3                  # a met3 line
 HALF = 0.25                # a met3 line's half width at its via pads (0.5); 0.3 apart
 # ladder and string: 32 + 8 R_u side by side, one string unit after every four ladder units
@@ -94,6 +103,11 @@ HALF = 0.25                # a met3 line's half width at its via pads (0.5); 0.3
 PATTERN = "LLSLL" * 8
 MIMS = {"vq": 3, "o": 1, "vth": 3}   # columns of three C_u: 9, 3 and 9 units
 MPX = CU + 2 * ENC3 + 1.2            # C_u pitch, as in the banks
+
+
+def apart(a, b):
+    """More room between a line of the loop and one that swings at the swaps."""
+    return KEEP if {a, b} & QUIET and {a, b} & SWING else 0.0
 
 
 class V3:
@@ -107,8 +121,8 @@ class V3:
             x = round(pref + 0.1 * ((k + 1) // 2) * (1 if k % 2 else -1), 2)
             if (lo is not None and x < lo) or (hi is not None and x > hi):
                 continue
-            if all(n == net or abs(x - x1) >= half + h1 + 0.3 or y0 > b1 + 0.6 or y1 < a1 - 0.6
-                   for (n, x1, a1, b1, h1) in self.lines):
+            if all(abs(x - x1) >= half + h1 + 0.3 + apart(n, net)
+                   or y0 > b1 + 0.6 or y1 < a1 - 0.6 for (n, x1, a1, b1, h1) in self.lines):
                 return x
         raise RuntimeError(f"no room for a met3 line of {net}")
 
@@ -234,23 +248,24 @@ def route(c, tracks, v3, ends, lo_x, hi_x, half_of):
 
 
 def vtoi_ota():
-    """The chopped OTA (vtoi_ota): its rows from y = 2, its ports as met3 pads on its lower
-    edge. Returns the cell, its width, its height and each port's x."""
+    """The chopped OTA (vtoi_ota): its rows from y = 0.5, its ports as met3 pads on its
+    upper edge. Returns the cell, its width, its height and each port's x."""
     c = LAYOUT.create_cell("vtoi_ota")
     v3 = V3()
-    tracks, top, right = rows_block(c, OTA_ROWS, OTA, 2.0)
-    xv = route(c, tracks, v3, {p: [0.5] for p in OTA_PORTS}, 1.0, right - 1.0,
+    tracks, top, right = rows_block(c, OTA_ROWS, OTA, 0.5)
+    yp = top + 1.0                             # the pads' centre
+    xv = route(c, tracks, v3, {p: [yp] for p in OTA_PORTS}, 1.0, right - 1.0,
                {p: 0.5 for p in OTA_PORTS})
     for p in OTA_PORTS:
-        box(c, "m3", xv[p] - 0.5, 0.0, xv[p] + 0.5, 1.0)
-        label(c, "m3", xv[p], 0.5, p)
-    return c, right, top, {p: xv[p] for p in OTA_PORTS}
+        box(c, "m3", xv[p] - 0.5, yp - 0.5, xv[p] + 0.5, yp + 0.5)
+        label(c, "m3", xv[p], yp, p)
+    return c, right, yp + 0.5, {p: xv[p] for p in OTA_PORTS}
 
 
 def resistors(c, x0, y0, v3, ch):
     """Ladder and string: units upright from marker end y0, the first dummy's centre at x0;
     series joins on met2 at the heads (ladder at 0.4 from the marker's end, string at 1.6),
-    p-taps on vss below and above. Returns the array's top."""
+    p-taps on vss below and above. Returns the array's top and right edge."""
     units, dums = res_run(c, x0 + 2 * RU_PITCH, y0, len(PATTERN), dummies=2)
     lad = [t for t, k in zip(units, PATTERN) if k == "L"]
     strg = [t for t, k in zip(units, PATTERN) if k == "S"]
@@ -344,22 +359,23 @@ def vtoi():
     ota, ota_w, ota_h, ota_x = vtoi_ota()
     c = LAYOUT.create_cell("vtoi")
     v3 = V3()
-    xm = 1.0                                   # the MIM units from here, from y = 0
-    ych = 3 * MPX + 2.0                        # the channel's first track
+    # below the channel: the OTA, its ports up to the channel, and the MIM units beside it
+    # from (xm, 0); above it: the rows, and the ladder and string beside them
+    xo = 0.0
+    xm = xo + ota_w + 4.0
+    ych = max(3 * MPX + 2.0, ota_h + 1.5)      # the channel's first track
     ch = {n: (ych + CH_PITCH * k, []) for k, n in enumerate(CHANNEL)}
     ybase = ych + CH_PITCH * len(CHANNEL) + 0.4
     tracks, ytr, xrow = rows_block(c, ROWS, DEV, ybase + 2.6)
-    # the OTA beside the rows, its ports down to the channel
-    xo = xrow + 4.0
-    place(c, ota, xo, ybase)
+    place(c, ota, xo, 0.0)
     for p, px in ota_x.items():
         n = OTA_NETS.get(p, p)
-        v3.add(c, n, xo + px, ch[n][0], ybase + 0.5, 0.5)
+        v3.add(c, n, xo + px, ota_h - 0.5, ch[n][0], 0.5)
         via(c, "via2", xo + px, ch[n][0])
         ch[n][1].append(xo + px)
-    xres = max(xo + ota_w, xm + 7 * MPX) + 5.0
+    xres = max(xrow, xo + ota_w) + 5.0
     yr0 = ybase + 2.0 + 1.6 + 0.6              # the ladder's lower marker end
-    ytop = max(ytr, ybase + ota_h, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
+    ytop = max(ytr, yr0 + RU_L + 2.0 + 1.6 + 0.6) + 2.0
     ends = {n: [ch[n][0]] for n in CHANNEL}
     for p in PORTS:
         ends.setdefault(p, []).append(ytop - 0.5)
