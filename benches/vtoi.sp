@@ -1,14 +1,7 @@
 appraise-rc: vtoi block bench
-* the block with its bias cell, phi high: ichg into va, held by vva
-vdd vdd 0 {vdd}
-* en high (power-down off: the IP runs); enb from the bias cell, as in the top
-ven en 0 {vdd}
-xb vdd 0 en enb vbn vbp vcas bias
-vphi phi 0 {vdd}
-vphib phib 0 0
-vva va 0 0
-vvb vb 0 0
-xv vdd 0 en enb vbp vcas phi phib va vb vth vtoi
+* the block with its bias cell, phi high: ichg into va, held by vva; the devices' margins
+* are benches/vtoi_margins.sp's (device probes: the schematic only)
+.include benches/vtoi_core.inc
 * a copy of the chopped OTA alone, open loop at the loop's operating point: its output
 * held at the loop's o by a DC level shift through a large inductor; AC into inn
 vqo qo 0 0.45
@@ -61,82 +54,6 @@ let x = v(vth)
 set vthv2 = $&x
 let x = v(vdd)
 set vddv = $&x
-* least VDS - Vdsat (magnitudes), phi high, at va = VSS and va = vth + 50 mV (review R14):
-* the OTA's tail, pair and loads, the mirror, its input cascode, the steering cascode on va
-* and the follower
-set worst = 10
-set wname = none
-set side = bottom
-foreach lev 0 $vtop
-  alter vva dc = $lev
-  op
-  set lw = 10
-  foreach d xmt xm1 xm2
-    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo "margin_{$side}_{$d}_v = $&x"
-    if x < $lw
-      set lw = $&x
-    end
-    if x < $worst
-      set worst = $&x
-      set wname = "xv.xota.$d at va = $lev V"
-    end
-  end
-  foreach d xma xmb xci xca
-    let x = abs(@m.xv.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xv.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo "margin_{$side}_{$d}_v = $&x"
-    if x < $lw
-      set lw = $&x
-    end
-    if x < $worst
-      set worst = $&x
-      set wname = "xv.$d at va = $lev V"
-    end
-  end
-  foreach d xml1 xml2
-    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-    echo "margin_{$side}_{$d}_v = $&x"
-    if x < $lw
-      set lw = $&x
-    end
-    if x < $worst
-      set worst = $&x
-      set wname = "xv.xota.$d at va = $lev V"
-    end
-  end
-  foreach d xmc1 xmc2
-    let x = abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xv.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    echo "margin_{$side}_{$d}_v = $&x"
-    if x < $lw
-      set lw = $&x
-    end
-    if x < $worst
-      set worst = $&x
-      set wname = "xv.xota.$d at va = $lev V"
-    end
-  end
-  foreach d xmf
-    let x = abs(@m.xv.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xv.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    echo "margin_{$side}_{$d}_v = $&x"
-    if x < $lw
-      set lw = $&x
-    end
-    if x < $worst
-      set worst = $&x
-      set wname = "xv.$d at va = $lev V"
-    end
-  end
-  echo "least_margin_{$side}_v = $lw"
-  set side = top
-end
-echo "least_vds_minus_vdsat_v = $worst"
-echo "least_margin_device: $wname"
-* the architecture's vtoi budget (section 2): every device's VDS - Vdsat >= 50 mV
-set marginfail = 0
-if $worst < 0.05
-  echo "error: least VDS - Vdsat $worst V ($wname), under 50 mV"
-  set marginfail = 1
-end
 alter vva dc = $vtop
 op
 let ia1 = i(vva)
@@ -227,8 +144,5 @@ foreach k 1 2
   end
 end
 echo "ichg_dev_pct = $&sdev"
-if $marginfail eq 1
-  quit 1
-end
 .endc
 .end
