@@ -6,11 +6,11 @@ import comparator as comparator_py
 import srlatch as srlatch_py
 import vtoi as vtoi_py
 
-# Floorplan: two rows about one routing channel. Below it vtoi (turned left to right, so
-# that its pins lie under the banks' middle, where no drop comes down) and bias, their pins
-# (met3 pads) on their top edges; above it the latch (turned upside down, so that its pins face the
-# channel), comparator A, the banks and comparator B. Every route runs on a met3 track of the
-# channel and reaches its pins on met4, which no block uses but for its MIM plates.
+# Floorplan: two rows about one routing channel. Below it vtoi (turned left to right), the
+# latch and bias, their pins (met3 pads) on their top edges, under the banks' middle where no
+# drop comes down; above it comparator A, the banks and comparator B. Every route runs on a
+# met3 track of the channel and reaches its pins on met4, which no block uses but for its
+# MIM plates.
 PITCH = 1.0      # track pitch: a 0.5 met3 track (a via3's pad) and 0.5 of space
 TW = 0.5         # signal track and via3 pad
 VW = 0.3         # met4 vertical (least width)
@@ -124,17 +124,15 @@ def track_y(net):
 
 
 def appraise_rc():
-    """The whole IP (top/appraise_rc.spice): vtoi and bias below the channel; the latch,
+    """The whole IP (top/appraise_rc.spice): vtoi, the latch and bias below the channel;
     comparator A, the banks and comparator B above it."""
     c_vtoi, c_bias = vtoi_py.vtoi(), bias_py.bias()
     c_bank, c_cmp, c_lat = capbank_py.capbank(), comparator_py.comparator(), srlatch_py.srlatch()
     top = LAYOUT.create_cell("appraise_rc")
     r = Router(top)
-    # ---- the upper row, bases at y = HC: the latch, comparator A, the banks, comparator B
-    lx0, ly0, lx1, ly1 = bbox(c_lat)
-    at_l = put_cell(top, c_lat, 2.0 - lx0, HC + ly1, flip=True)
+    # ---- the upper row, bases at y = HC: comparator A, the banks, comparator B
     cx0, cy0, cx1, cy1 = bbox(c_cmp)
-    ax = 2.0 + (lx1 - lx0) + GAP - cx0
+    ax = 2.0 - cx0
     at_a = put_cell(top, c_cmp, ax, HC - cy0)
     kx0, ky0, kx1, ky1 = bbox(c_bank)
     kx = ax + cx1 + GAP - kx0
@@ -157,19 +155,15 @@ def appraise_rc():
         gx, gy = at_k((x, y))
         box(top, "m1", min(gx, gx + 1.6 * d), gy - 0.16, max(gx, gx + 1.6 * d), gy + 0.16)
         r.drop(net, gx + 1.2 * d, gy, "m1")
-    for net, p in labels(c_lat).items():
-        x, y = at_l(p)
-        r.drop(net, x, y)
-    # ---- the lower row, top edges at y = 0: vtoi, then bias with its pins right of the
-    # upper row's last drop
+    # ---- the lower row, top edges at y = 0: vtoi, then bias, both with their pins under the
+    # banks' middle, where no drop comes down
     x0, y0, x1, y1 = bbox(c_vtoi)
-    at_v = put_cell(top, c_vtoi, x1, -y1, mirror=True)     # its pins (left end) under the banks
+    at_v = put_cell(top, c_vtoi, x1, -y1, mirror=True)     # its pins (left end) to the right
+    lx0, ly0, lx1, ly1 = bbox(c_lat)
+    at_l = put_cell(top, c_lat, x1 - x0 + GAP - lx0, -ly1)   # between them: r and s alike long
     bx0, by0, bx1, by1 = bbox(c_bias)
-    bp = labels(c_bias)
-    last = max(x for (_n, x, *_r) in r.drops)
-    bxo = max(x1 - x0 + GAP - bx0, last + 1.5 - min(p[0] for p in bp.values()))
-    at_b = put_cell(top, c_bias, bxo, -by1)
-    for cell, at in ((c_vtoi, at_v), (c_bias, at_b)):
+    at_b = put_cell(top, c_bias, x1 - x0 + GAP + (lx1 - lx0) + GAP - bx0, -by1)
+    for cell, at in ((c_vtoi, at_v), (c_lat, at_l), (c_bias, at_b)):
         for net, p in labels(cell).items():
             x, y = at(p)
             r.drop(net, x, y)

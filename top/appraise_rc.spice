@@ -7,13 +7,25 @@ xcap  vdd vss phi phib c0 c1 c2 va vb sa sb capbank
 xcmpa vdd vss enb vbn vbp sa vth r comparator
 xcmpb vdd vss enb vbn vbp sb vth s comparator
 xlat  vdd vss en s r phi phib osc srlatch
-* route estimates, marked as such until the whole IP is drawn (review R5): about 100 um of met3
-* at 0.1 fF/um from the bank's ramp port to vtoi's steering cascode, and from its sensed port to
-* the comparator's gate, alike for A and B; about 50 um from a comparator's output to the latch
-cwa va vss 10f
-cwb vb vss 10f
-csa sa vss 10f
-csb sb vss 10f
-cwr r  vss 5f
-cws s  vss 5f
+* the routes: each net's capacitance in the whole IP's extraction less what the blocks' own
+* extractions put on its ports (make routes: scripts/routes.py; every coupling lumped to
+* vss), from the drawn IP of layout/appraise_rc.py, ROUTES_RUN
+cwa   va    vss 19.29f
+cwb   vb    vss 17.72f
+csa   sa    vss 13.41f
+csb   sb    vss 12.59f
+cwr   r     vss 24.03f
+cws   s     vss 12.48f
+cth   vth   vss 33.24f
+cphi  phi   vss 18.92f
+cphib phib  vss 27.52f
+cbn   vbn   vss 32.96f
+cbp   vbp   vss 49.30f
+ccas  vcas  vss 16.42f
+cen   en    vss 40.49f
+cenb  enb   vss 49.10f
+cc0   c0    vss 18.35f
+cc1   c1    vss 18.54f
+cc2   c2    vss 14.96f
+cosc  osc   vss 25.52f
 .ends appraise_rc
