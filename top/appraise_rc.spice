@@ -9,7 +9,7 @@ xcmpb vdd vss enb vbn vbp sb vth s comparator
 xlat  vdd vss en s r phi phib osc srlatch
 * the routes: each net's capacitance in the whole IP's extraction less what the blocks' own
 * extractions put on its ports (make routes: scripts/routes.py; every coupling lumped to
-* vss), from the drawn IP of layout/appraise_rc.py, ROUTES_RUN
+* vss), from the drawn IP of layout/appraise_rc.py at 455722b (2026-12-23)
 cwa   va    vss 19.29f
 cwb   vb    vss 17.72f
 csa   sa    vss 13.41f
