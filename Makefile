@@ -13,8 +13,8 @@
 #   make extract                 extracts the five blocks (signoff extract): build/extracted/*.spice
 #   make views                   the whole IP's GDS, LEF and extracted netlist, under build/
 #   make routes                  the routes' capacitance from the whole IP's extraction
-#   make test                    pytest and the core's own sign-off runs (capbank, comparator:
-#                                DRC, LVS and one row each) beside the whole sign-off run (CI;
+#   make test                    pytest and the blocks' and the whole IP's own sign-off runs
+#                                (DRC, LVS, their rows) beside the whole sign-off run (CI;
 #                                scripts/run_tests.sh)
 #   make model CORNER=ss_cold [MODEL_CODES=4]
 #                                the period model at one corner from block runs: each term and T
@@ -88,10 +88,10 @@ powerdown: core pydeps
 testmode: cosim core pydeps
 	$(PYTHON) scripts/testmode.py --corner "$(CORNER)" --temp "$(TEMP)" --vdd "$(VDD)" --code "$(CODE)" --rc "$(RC)"
 
-signoff: cosim layout pydeps
+signoff: cosim views pydeps
 	signoff run signoff/appraise_rc.toml
 
-test: cosim core pydeps
+test: cosim views pydeps
 	PYTHON="$(PYTHON)" bash scripts/run_tests.sh
 
 # The five blocks, each from its script layout/CELL.py (klayout.db, with layout/kit.py), and

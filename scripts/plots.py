@@ -76,7 +76,7 @@ def plot_t_over_rc(run_dir, run_name, out):
     ax.set_ylim(tt * 0.95, tt * 1.05)
     ax.set_ylabel("T / (R_u·C_u), code 4")
     ax.legend(fontsize=7, loc="lower right")
-    ax.set_title("Period over unit RC at the five locked corners (extracted core)", fontsize=9)
+    ax.set_title("Period over unit RC at the five locked corners (extracted layout)", fontsize=9)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     note(fig, run_name)
     fig.savefig(out)

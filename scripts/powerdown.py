@@ -8,7 +8,7 @@ low, en rises (wake 1, the latch forced set), falls in the middle of a ramp, sta
 benches/powerdown_post.py, run on the deck's folder as the sign-off command runs it, prints
 the wake times and fails on any of its checks (a phase not set, a fall outside the ramp, osc
 not stopped, a false swap). Each figure says whether it came from the schematic or the
-extracted core.
+extracted layout.
 """
 import os
 import subprocess

@@ -4,7 +4,7 @@
 
 The bench sets both supplies itself (the specification's range, 1.62 and 1.98 V), at code 4;
 the corner gives the process, temperature and RC. Each figure says whether it came from the
-schematic or the extracted core. A run that gives too few edges at either supply is an error
+schematic or the extracted layout. A run that gives too few edges at either supply is an error
 (review R6), never a figure.
 """
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # make test: the project's tests, as CI runs them.
-#   1. pytest (tests/), and the drawn core's own sign-off runs (signoff/capbank.toml, then
-#      signoff/comparator.toml: DRC, LVS, one row each), both started beside
+#   1. pytest (tests/), and the drawn blocks' own sign-off runs and the whole IP's (capbank,
+#      comparator, bias, vtoi, srlatch, ip: DRC, LVS, their rows; one after another), both
+#      started beside
 #   2. the whole sign-off run (signoff/appraise_rc.toml), which prints as it goes.
 # Run side by side so that the single-thread tests fill the cores that the whole run leaves
 # idle near its end (the whole .ci/run within 30 minutes on 8 cores, architecture section 3).
@@ -18,9 +19,11 @@ mkdir -p "$LOGS"
 
 ( "$PYTHON" -m pytest -q tests > "$LOGS/pytest.log" 2>&1; echo $? > "$LOGS/pytest.rc" ) &
 pid_py=$!
+BLOCKS="capbank comparator bias vtoi srlatch ip"
 ( rc=0
-  signoff run signoff/capbank.toml > "$LOGS/capbank.log" 2>&1 || rc=1
-  signoff run signoff/comparator.toml > "$LOGS/comparator.log" 2>&1 || rc=1
+  for part in $BLOCKS; do
+      signoff run "signoff/$part.toml" > "$LOGS/$part.log" 2>&1 || rc=1
+  done
   echo $rc > "$LOGS/core.rc" ) &
 pid_core=$!
 
@@ -28,12 +31,12 @@ status=0
 signoff run signoff/appraise_rc.toml || status=1
 wait "$pid_core" "$pid_py"
 
-for part in capbank comparator; do
+for part in $BLOCKS; do
     echo
     echo "=== signoff run signoff/$part.toml ==="
     cat "$LOGS/$part.log"
 done
-[ "$(cat "$LOGS/core.rc" 2>/dev/null)" = 0 ] || { echo "make test: a core sign-off run failed" >&2; status=1; }
+[ "$(cat "$LOGS/core.rc" 2>/dev/null)" = 0 ] || { echo "make test: a block's or the whole IP's sign-off run failed" >&2; status=1; }
 echo
 echo "=== pytest -q tests ==="
 cat "$LOGS/pytest.log"

@@ -3,7 +3,7 @@
     python3 scripts/sim.py --corner ss --temp -40 --vdd 1.62 --code 4 [--rc high]
 
 Runs the osc bench (benches/osc.sp) and says, for each figure, whether it came from the
-schematic or the extracted core.
+schematic or the extracted layout.
 """
 
 import simlib

@@ -121,7 +121,7 @@ def kit_dir():
 
 
 def netlists(config=CONFIG):
-    """For each listed cell: (path, 'schematic' or 'extracted core')."""
+    """For each listed cell: (path, 'schematic' or 'extracted layout')."""
     if not os.path.isfile(config):
         raise DriverError(f"missing configuration {config}")
     with open(config, "rb") as f:
@@ -139,7 +139,7 @@ def netlists(config=CONFIG):
             if not os.path.isfile(path):
                 raise DriverError(
                     f"{cell} is drawn (it has a layout key) but {path} is missing: run 'make extract'")
-            out[cell] = (path, "extracted core")
+            out[cell] = (path, "extracted layout")
         else:
             path = os.path.join(ROOT, lib.get("schematic", "cells/{cell}.spice").format(cell=cell))
             if not os.path.isfile(path):
@@ -285,6 +285,9 @@ def source_note(sources):
     kinds = sorted(set(sources.values()))
     if kinds == ["schematic"]:
         return "schematic (no cell is drawn yet)"
+    if kinds == ["extracted layout"]:
+        return ("every block from its extracted layout (" + ", ".join(sources)
+                + "), the routes from the whole IP's")
     return "; ".join(f"{cell}: {src}" for cell, src in sources.items())
 
 

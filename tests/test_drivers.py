@@ -86,9 +86,9 @@ def test_drawn_cell_takes_extracted(tmp_path, monkeypatch):
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     (tmp_path / "build" / "extracted" / "capbank.spice").write_text("* x\n")
     nets = simlib.netlists(cfg)
-    assert nets["capbank"][1] == "extracted core"
+    assert nets["capbank"][1] == "extracted layout"
     assert nets["bias"][1] == "schematic"
-    assert "capbank: extracted core" in simlib.source_note({k: v[1] for k, v in nets.items()})
+    assert "capbank: extracted layout" in simlib.source_note({k: v[1] for k, v in nets.items()})
 
 
 def test_deck_includes_corner_files():
@@ -96,10 +96,10 @@ def test_deck_includes_corner_files():
     assert "parameters_fet_ss.spice" in text
     assert "rescap/res_high__cap_high.spice" in text
     assert ".temp -40" in text and ".param vdd=1.62" in text
-    # the drawn core (capbank, comparator) is simulated from its extraction, the rest from
-    # the schematics
-    assert sources == {"bias": "schematic", "vtoi": "schematic", "capbank": "extracted core",
-                       "comparator": "extracted core", "srlatch": "schematic"}
+    # every block is drawn and simulated from its extraction
+    assert sources == {c: "extracted layout" for c in ("bias", "vtoi", "capbank", "comparator",
+                                                       "srlatch")}
+    assert simlib.source_note(sources).startswith("every block from its extracted layout")
 
 
 def test_missing_bench():
