@@ -10,7 +10,8 @@
 #   make cosim                   the counter as a d_cosim library (Verilator)
 #   make signoff                 the whole sign-off run (signoff run)
 #   make layout                  draws the five blocks and the whole IP: build/gds/CELL.gds
-#   make extract                 extracts the five blocks (signoff extract): build/extracted/*.spice
+#   make extract                 extracts the five blocks and the whole IP (signoff extract):
+#                                build/extracted/*.spice
 #   make views                   the whole IP's GDS, LEF and extracted netlist, under build/
 #   make routes                  the routes' capacitance from the whole IP's extraction
 #   make test                    pytest and the blocks' and the whole IP's own sign-off runs
@@ -108,16 +109,18 @@ layout:
 	@mkdir -p $(BUILD)/lvs
 	sed '/^[cC]/d' top/appraise_rc.spice > $(BUILD)/lvs/appraise_rc.spice
 
-# Magic extraction and netgen match of each drawn block, as the sign-off run simulates it.
+# Magic extraction and netgen match of each drawn block, as the sign-off run simulates it, and
+# of the whole IP (signoff/ip.toml), whose flat netlist gives the routes.
 extract: layout
 	@for c in $(CORE_CELLS); do echo "signoff extract signoff/$$c.toml $$c"; \
 	    signoff extract signoff/$$c.toml $$c || exit 1; done
-	@for c in $(CORE_CELLS); do test -s $(BUILD)/extracted/$$c.spice || { \
+	signoff extract signoff/ip.toml appraise_rc
+	@for c in $(CORE_CELLS) appraise_rc; do test -s $(BUILD)/extracted/$$c.spice || { \
 	    echo "extract: build/extracted/$$c.spice was not written" >&2; exit 1; }; done
 	touch $(CORE_DONE)
 
-# The whole IP's views: its GDS (make layout), its LEF (Magic's lef write, scripts/lef.tcl)
-# and its extracted netlist (signoff extract of signoff/ip.toml), all under build/.
+# The whole IP's views: its GDS (make layout), its extracted netlist (make extract) and its LEF
+# (Magic's lef write, scripts/lef.tcl), all under build/.
 views: extract
 	@command -v magic >/dev/null 2>&1 || { echo "views: magic is not on PATH" >&2; exit 1; }
 	@mkdir -p $(BUILD)/views
@@ -126,9 +129,6 @@ views: extract
 	    scripts/lef.tcl > $(BUILD)/views/lef.log 2>&1 || { tail -20 $(BUILD)/views/lef.log; exit 1; }
 	@grep -q "^MACRO appraise_rc" $(BUILD)/views/appraise_rc.lef 2>/dev/null || { \
 	    tail -20 $(BUILD)/views/lef.log; echo "views: Magic wrote no LEF" >&2; exit 1; }
-	signoff extract signoff/ip.toml appraise_rc
-	@test -s $(BUILD)/extracted/appraise_rc.spice || { \
-	    echo "views: build/extracted/appraise_rc.spice was not written" >&2; exit 1; }
 	@echo "views: build/gds/appraise_rc.gds build/views/appraise_rc.lef build/extracted/appraise_rc.spice"
 
 # The routes' capacitance, each net: the whole IP's extraction less the blocks' own.

@@ -124,33 +124,53 @@ Pending (`ramp-charge`); the design failures give the attempts. The charge that 
 the MIM sets most of the corner spread, 1.44 % (2.13 % with the earlier bank, whose 2.8 um
 series fingers carried 298 fF). R_u's length (87.25 um) keeps T(code 4, tt) at 4.986 us.
 
-## The drawn core
+## The drawn IP
 
-    make layout      build/gds/capbank.gds and build/gds/comparator.gds (layout/CELL.py, klayout.db)
-    make extract     signoff extract of both: build/extracted/capbank.spice, comparator.spice
+    make layout      build/gds/CELL.gds: the five blocks (layout/CELL.py) and the whole IP
+                     (layout/appraise_rc.py), klayout.db on layout/kit.py
+    make extract     signoff extract of each block: build/extracted/CELL.spice
+    make views       the whole IP's GDS, LEF (Magic's lef write, build/views/appraise_rc.lef)
+                     and extracted netlist (build/extracted/appraise_rc.spice)
+    make routes      the routes' capacitance, net by net: the whole IP's extraction less the
+                     blocks' own (scripts/routes.py)
 
-The GDS and the extraction are never committed; `make sim`, `make codes`, `make testmode` and
-`make psrr` draw and extract the core first when it is missing or older than its sources. The
-pictures `docs/capbank_layout.png` and `docs/comparator_layout.png` were drawn by
-`$PYTHON_EXE layout/capbank.py --png` and `$PYTHON_EXE layout/comparator.py --png`.
+The GDS, LEF and extractions are never committed; `make sim`, `make codes`, `make testmode`,
+`make psrr` and `make powerdown` draw and extract the blocks first when they are missing or
+older than their sources. Every block is drawn and every row is judged on the blocks' extracted
+netlists; the routes between them are the whole IP's extracted figures, written into the top
+netlist with the run that gave them and held to a fresh extraction by `tests/test_routes.py`.
+The pictures `docs/CELL_layout.png` were drawn by `$PYTHON_EXE layout/CELL.py --png`.
 
-- capbank (164.6 x 116.9 um, 19 241 um2): banks A and B interleaved common-centroid in one
-  array of MIM units (W = L = 10 um, rows B A A B) with a ring of dummy units; every unit's own
-  series NMOS-LVT switch (0.42/0.15), and on the bit units its own hold (4.6/0.3), under its
-  plate, so that every unit carries the same plate-side line; the ramp node, the sensed node
-  and the gate lines run along each row's band; B drawn as A mirrored, so both carry the same
-  wiring. The hold's width balances what the ramp and sensed lines add to the fixed units, so
-  that each bit unit weighs what a fixed unit weighs.
-- comparator (1 274 um2): the input pair B A A B around o1's single shared drain, the mirror
-  interdigitated, dummies at the row ends, the power-down hold on o1 in the tail's row, o1 on
-  one short met3 line (6.46 fF extracted).
+- appraise_rc (299.9 x 294.6 um, 88 333 um2): two rows about one routing channel, vtoi, the
+  latch and bias below it, comparator A, the banks and comparator B above; every route on a met3
+  track of the channel, reaching its block on met4; pins on met3 at the left edge (datasheet,
+  section 9).
+- capbank (164.6 x 116.9 um): banks A and B interleaved common-centroid (rows B A A B) with a
+  ring of dummy units; every unit's own series NMOS-LVT switch and, on the bit units, its own
+  hold under its plate, so every unit carries the same plate-side line; B drawn as A mirrored.
+- comparator (30.7 x 41.5 um, twice): the input pair B A A B around o1's shared drain, the
+  mirror interdigitated, dummies at the row ends.
+- vtoi (159.1 x 154.2 um): ladder and string as one interleaved run of R_u with end dummies, the
+  OTA's pair common-centroid, the mirror A A B B B B A A, the follower in a deep n-well.
+- bias (92.7 x 61.3 um): one run of 19 R_u (Rc's halves about Rb), the K = 4 device about its
+  unit, 6 C_u on vcas.
+- srlatch (20.2 x 5.9 um): the kit's sc_hd cells in two rows with their taps.
+
+The blocks' own configurations (`signoff/capbank.toml`, `comparator.toml`, `bias.toml`,
+`vtoi.toml`, `srlatch.toml`) and the whole IP's (`signoff/ip.toml`: DRC, LVS against the top
+netlist less its route capacitors, the LEF, and its supply current at tt on its own flat
+extraction) each hold the block's rows alone. The device margins of bias and vtoi read devices
+by name, which an extracted cell numbers: they run on the schematic,
+`signoff sim signoff/appraise_rc.toml vtoi_margins --corner ss_cold --schematic` (and
+`bias_margins`).
 
 ## From a fresh machine
 
 Tools the project needs, on PATH: `signoff` (the sign-off command: this project's only judge of
 its rows; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 (with
-its vlnggen script and Verilator), Magic and Netgen (which signoff runs on the drawn core), a
-Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws the core), Yosys,
+its vlnggen script and Verilator), Magic and Netgen (which signoff runs on the drawn blocks, and
+which writes the LEF), a Python with KLayout's `klayout` module named by `$PYTHON_EXE` (it draws
+the IP), Yosys,
 OpenROAD and KLayout with the OpenROAD flow scripts under `$FLOW_HOME` (the counter's flow),
 python3 (3.11 or newer) with pip, GNU make and a C++ compiler; the sky130A kit under
 `$PDK_ROOT`. The Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest) need
@@ -164,8 +184,8 @@ The main job, the oscillator at its defaults (tt, 1.8 V, 27 C, code 4, typical R
 
     make sim
 
-prints the period, the period over unit RC and the supply current, each saying which cells came
-from the extracted core and which from the schematic. Other corners: `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 RC=high`, or a locked
+prints the period, the period over unit RC and the supply current, each saying where its
+netlists came from: every block from its extracted layout, the routes from the whole IP's. Other corners: `make sim CORNER=ss TEMP=-40 VDD=1.62 CODE=4 RC=high`, or a locked
 corner by name (`make sim CORNER=ss_cold_lowrc`); `make codes CORNER=ff` tabulates all eight
 codes; `make psrr CORNER=tt` gives the period at 1.62 and 1.98 V and the shift; `make powerdown
 CORNER=ss_cold` the off current with en low and the wake time from either latch phase (with en
@@ -177,13 +197,15 @@ The tests, what CI runs:
 
     make test
 
-builds the counter's d_cosim library (`make cosim`), draws and extracts the core, and runs
+builds the counter's d_cosim library (`make cosim`), draws and extracts the blocks and the whole
+IP and writes its LEF (`make views`), and runs
 (`scripts/run_tests.sh`) the whole `signoff run signoff/appraise_rc.toml` with, beside it, the
 pytest tests (among them the specification's example `make sim CORNER=ss TEMP=-40 VDD=1.62
 CODE=4` end to end, every cell with BSIM4's parameter check on at the five locked corners, the
-model's leak test of review R8 and the trim procedure) and the core's own sign-off runs
-(`signoff/capbank.toml`, `signoff/comparator.toml`: DRC, LVS, one row each), whose logs follow
-the whole run's. Each run's last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF
+model's leak test of review R8, the trim procedure and the route figures against a fresh
+extraction) and the blocks' and the whole IP's own sign-off runs (`signoff/capbank.toml`,
+`comparator.toml`, `bias.toml`, `vtoi.toml`, `srlatch.toml`, `ip.toml`: DRC, LVS, their rows),
+whose logs follow the whole run's. Each run's last line is its verdict: only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means every failing item is on the pending list; SIGNOFF FAIL or ERROR fails CI.
 
 The model and the tester's procedure:
@@ -213,14 +235,15 @@ signoff/appraise_rc.toml counter_flow` (OpenROAD on sky130hd at 32 MHz, `flow/`)
 | path | what |
 |---|---|
 | cells/, top/ | the five blocks and the top |
-| benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, powerdown, testmode, jitter; units, bias, vtoi, capbank, comparator, srlatch |
+| benches/ | plain ngspice decks, one per row or block: osc, psrr, codes, startup, powerdown, testmode, jitter, ip; units, bias, vtoi, capbank, comparator, srlatch; bias_margins, vtoi_margins (schematic only) |
 | layout/kit.py | the kit's layers, devices, contacts and vias (klayout.db), shared by the drawn blocks |
-| layout/capbank.py, layout/comparator.py | the drawn core, one script a block |
+| layout/capbank.py, comparator.py, bias.py, vtoi.py, srlatch.py | the drawn blocks, one script a block |
+| layout/appraise_rc.py | the whole IP: the blocks placed, the routes, the pins |
 | rtl/tm_counter.sv, tb/tm_counter_cosim.sv | the test-mode counter and its d_cosim wrapper |
 | model/ | the error-and-noise model (numpy, scipy), its command bench and the trim procedure |
 | tb/, flow/ | the counter's Verilator bench and its OpenROAD flow |
-| scripts/, tests/ | the make drivers, the datasheet's plots and the tests |
-| signoff/ | the sign-off configurations (the whole IP; capbank and comparator alone), the locked limits and the pending list |
+| scripts/, tests/ | the make drivers, the routes' figures (routes.py), the LEF script (lef.tcl), the datasheet's plots and the tests |
+| signoff/ | the sign-off configurations (appraise_rc.toml: every row of the specification; each block alone; ip.toml: the whole IP drawn), the locked limits and the pending list |
 | docs/design-review.md | each finding of the design review and what answers it now |
 | docs/failures.md | each design failure met, with its cause and fix |
 | docs/datasheet.md | the datasheet, with its plots (docs/*.png) |

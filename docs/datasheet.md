@@ -234,20 +234,37 @@ The model also gives the mismatch σ and the jitter from its terms (Run C, model
 
 ## 9. Layout
 
-The drawn core (`make layout`, `layout/capbank.py` and `layout/comparator.py` with `layout/kit.py`, klayout.db from the kit's layers; Magic DRC
-clean, netgen LVS matching in Run C's `signoff run signoff/capbank.toml` and `signoff run
-signoff/comparator.toml`):
+The whole IP is drawn (`make layout`: one script a block, `layout/capbank.py`,
+`layout/comparator.py`, `layout/bias.py`, `layout/vtoi.py`, `layout/srlatch.py`, the top in
+`layout/appraise_rc.py`, all on `layout/kit.py`, klayout.db from the kit's layers). `make views`
+writes its GDS, its LEF (Magic's `lef write`) and its extracted netlist under `build/`. Each
+block's configuration and the whole IP's (`signoff/ip.toml`) gave SIGNOFF PASS in Run E: Magic
+DRC and the kit's KLayout deck clean, netgen LVS matching, and their rows on the extracted
+blocks.
 
-- capbank, 164.6 × 116.9 um (19 241 um2): banks A and B interleaved common-centroid (rows
-  B A A B) with a ring of dummy units; every unit's own series NMOS-LVT switch (0.42/0.15) and,
-  on the bit units, its own hold (4.6/0.3) under its plate; the ramp node, the sensed node and
-  the gate lines along each row's band; B drawn as A mirrored.
-- comparator, 1 274 um2: input pair B A A B around o1's shared drain, the mirror
-  interdigitated, dummies at the row ends.
+appraise_rc: 299.9 × 294.6 um (88 333 um2). Pins on met3 at the left edge, y from the lower
+edge: osc 156.0, c2 161.0, c1 162.0, c0 163.0, en 164.0, vdd 167.0, vss 175.0 um (signals
+0.5 um wide, supplies 0.8 um). Two rows about one routing channel: below it vtoi, the latch and
+bias, their pins under the banks' middle; above it comparator A, the banks and comparator B. Every
+route runs on a met3 track of the channel and reaches its block on met4; the ramp and sensed
+nets each lie between quiet ones (vth, vbn, vcas, vdd), away from phi, phib, r, s and osc.
 
-![capbank](capbank_layout.png)
+| block | size (um) | drawn as |
+|---|---|---|
+| capbank | 164.6 × 116.9 | banks A and B interleaved common-centroid (rows B A A B) with a ring of dummy units; every unit's own series NMOS-LVT switch (0.42/0.15) and, on the bit units, its own hold (4.6/0.3) under its plate |
+| comparator (×2) | 30.7 × 41.5 | input pair B A A B around o1's shared drain, the mirror interdigitated, dummies at the row ends |
+| vtoi | 159.1 × 154.2 | ladder and string as one run of 40 R_u interleaved (L L S L L) with end dummies; the OTA (its own cell, 3 210 um2) with its pair B A A B; the mirror A A B B B B A A; the follower in a deep n-well (its body on its source); 21 C_u of decoupling |
+| bias | 92.7 × 61.3 | one run of 19 R_u, Rc's halves about Rb, end dummies; the K = 4 device about its unit (2 + 1 + 2); 6 C_u on vcas |
+| srlatch | 20.2 × 5.9 | the kit's sc_hd cells in two rows on a shared VPWR rail, with tap cells |
 
-![comparator](comparator_layout.png)
+The routes' capacitance is the whole IP's extraction less the blocks' own (`make routes`); the
+top netlist carries it, each net to vss, and every whole-circuit bench simulates with it:
+
+| net | va | vb | sa | sb | r | s | vth | phi | phib |
+|---|---|---|---|---|---|---|---|---|---|
+| route (fF) | 19.29 | 17.72 | 13.41 | 12.59 | 24.03 | 12.48 | 33.24 | 18.92 | 27.52 |
+
+![appraise_rc](appraise_rc_layout.png)
 
 ## 10. Known limits
 

@@ -876,6 +876,106 @@ cores. The osc bench at 1 ns with trtol = 1 would save about 2000 core-seconds, 
 ramp-start figures differ from 0.25 ns (the step study above), and the rest still leaves the run
 over 30 minutes; not done. Pending as ci-time.
 
+## The whole IP drawn (architecture, section 8)
+
+### Whole-circuit benches at 1 ns with trtol = 1: osc, psrr, testmode, powerdown, the model's run
+Each deck with only its main transient's step changed, against the same deck at 0.25 ns (signoff
+sim on 3901748 with a scratch configuration without the mismatch row, the capbank and comparator
+extracted, 2026-12-23; wall times on a machine loaded with other runs):
+
+| bench, corner | figure | 1 ns, trtol 1 | 0.25 ns |
+|---|---|---|---|
+| osc tt / ss_cold / ff_hot | t_over_rc | 581.52 / 578.27 / 583.99 | 581.50 / 578.28 / 583.96 |
+| osc ss_cold_lowrc / ff_hot_highrc | t_over_rc | 589.20 / 573.10 | 589.21 / 573.09 |
+| osc, five corners | period_spread_pct | 0.0001 to 0.0005 | 0.004 to 0.009 |
+| testmode, five corners, codes 0 and 7 | count | equal at every run | |
+| testmode, five corners, codes 0 and 7 | count_err | within 0.013 counts of 0.25 ns (worst 0.773 against 0.763, ff_hot_highrc code 7) | |
+| psrr tt / ss_cold_lowrc | period_shift_pct | 0.2164 / 0.4101 | 0.2167 / 0.4149 |
+| powerdown tt / ss_cold / ss_cold_lowrc | idd_off_na | 2.2589 / 1.6829 / 1.1723 | 2.2654 / 1.6839 / 1.1655 |
+| powerdown ff_hot / ff_hot_highrc | idd_off_na | 109.83 / 110.22 | 109.83 / 110.23 |
+| powerdown, five corners | t_wake_us | within 1.3 ns of 0.25 ns | |
+
+The osc bench's ramp-start diagnostics (va_start_mv, ramp_lag_a) read within 0.021 mV and 0.043 ns of
+0.25 ns here. Kept: osc, psrr, testmode and powerdown at 1 ns with trtol = 1, and the model
+bench's transistor run with them; one osc run 60 to 97 s against 178 to 295 s at 0.25 ns on the
+same loaded machine. Coarser steps were tried on the osc deck at tt: 2 ns gave t_over_rc 581.38
+(−0.024 %) and periods 0.048 % apart, 5 ns 580.50 (−0.18 %); not kept.
+
+### srlatch: the overlap at q's fall over 2 ns on the drawn latch (ss_cold)
+`signoff run signoff/srlatch.toml` on the first drawing (2026-12-23): overlap at q's fall 2.774 ns
+at ss_cold against at most 2 ns (1.58 tt, 1.122 ff_hot). Cause: the delay chains were sized on the
+kit's sc_hd netlists, which carry no junction areas and no wiring inside the cells. At ss_cold the
+q chain's three clkdlybuf4s50_1 gave 1.736 ns on those netlists, 2.024 ns with Magic's junction
+areas, 2.709 ns with the cells' own extracted capacitance and no block wiring, and 2.774 ns drawn
+(block configuration, signoff sim, ss_cold): no placement of those cells meets it. Fix: the q
+chain (phi's overlap at q's fall) of three clkdlybuf4s25_1; the qb chain keeps its
+clkdlybuf4s50_1. Drawn, `signoff run signoff/srlatch.toml` (6fb31c7): SIGNOFF PASS, overlap at q's
+fall 1.001 tt, 1.807 ss_cold, 0.676 ff_hot; at q's rise 1.034, 1.640, 0.769 ns; 0.087 uA at tt.
+Variants run on the kit cells extracted alone (ss_cold, fall / rise): both chains s25 1.748 /
+0.857 (ff_hot rise 0.362, under 0.5); two s50 stages a chain 1.934 / 1.061 (ff_hot rise 0.487);
+q chain two s50 stages 1.936 / 1.826.
+
+### bias and vtoi benches on the extracted blocks
+Cause: benches/bias.sp and benches/vtoi.sp read their devices' margins through device names
+(@m.xb.xmn1..., @m.xv.xota.xmt...), which an extracted cell numbers instead (X0, X1, ...), so
+ngspice stopped and signoff voided every run (`signoff run signoff/bias.toml` and
+`signoff/vtoi.toml`, 2026-12-23). Fix: each block's margins in a deck of their own,
+benches/bias_margins.sp and benches/vtoi_margins.sp, run on the schematic (`signoff sim
+signoff/appraise_rc.toml vtoi_margins --corner C --schematic`; vtoi's fails under the
+architecture's 50 mV), the stimulus shared through an include; the block benches keep the node
+and current figures, on the extracted cells. vtoi's least VDS − Vdsat on the schematic: 0.099 V
+tt, 0.110 ss_cold, 0.078 ff_hot (2026-12-23). The bias bench also subtracted 1.27 uA for its
+stand-in cascode, which its source gives 1.35 uA; ibias_ua now reads 1.475 uA at tt on the
+schematic (was 1.555). The osc bench read the ramp's charge through the steering cascode's drain
+current (@m.xdut.xvtoi.xca...), which the drawn vtoi no longer names; it now takes ichg as the
+string's current, v(vs)/(8 R_u) with the run's own R_u, which the mirror copies into va:
+c_other_ff 151.99 fF against 154.98 fF through the device (tt, capbank and comparator extracted,
+signoff sim, 2026-12-23), 0.08 % of the ramp's charge, the mirror's own error.
+
+### bias: its settling at ss_cold after drawing
+The start-up kicks twice at ss_cold: st is pulled low by xms2 at vbn ≈ 0.49 V, before the loop's
+point, and a second kick follows about 1 us later, so the settling follows st's capacitance:
+schematic 0.57 us; + 8 fF on st 1.25 us; + 16 fF 1.72 us (+16 fF on vbp, vcas or vbn: 0.575,
+0.572, 0.475 us). Attempts (extracted, ss_cold, 2026-12-23): rows with the K = 4 pair and unit,
+the other NMOS, the LVT PMOS and the start-up chain, centred: st 8.0 fF, 1.472 us (kept);
+st's NMOS first in its row with the start-up row above it, left-aligned: 3.85 fF, 2.076 us; the
+same rows centred: 5.4 fF, 1.763 us. All within the 3 us budget (row `bias_settle` of
+`signoff/bias.toml`); the margin belongs to the start-up's schematic.
+
+### vtoi layout: phase lines beside the loop's nets (the ramp's slope)
+Cause: phase and steering-gate lines ran next to vs, pg, g1/g2 and vcas. On the first drawing phi
+coupled 1.28 fF into vs, and the vtoi bench's ichg_dev_pct (the largest tenth's departure from the
+ramp's mean current) rose from 0.283 to 0.694 % at tt (extracted; removing those couplings from the
+extracted netlist gave 0.234). Attempts (ichg_dev_pct tt / ss_cold / ff_hot, vtoi bench on the
+extracted block, 2026-12-23): channel order (the loop's nets, the supplies, the phases) with loop
+lines 2 um further from phase lines and o's pull-down in its own row: 0.476 / 0.518 / 0.698;
+compact floorplan with the OTA and MIM units below the channel: 0.362 / 0.351 / 0.902; the OTA's
+output-switch PMOS in a row of their own (kept): 0.429 / 0.412 / 0.669. Tried and dropped: track
+slots with a gap between loop and phase nets and split rows (0.763 at tt); equal track spans for the
+a and b sides (0.472 / - / 0.713). Still over the 0.3 % aim (pending `ramp-slope`); it needs a
+mirror-symmetric drawing of the a and b sides (switches, steering cascodes, mirror drains).
+
+### vtoi layout: two drawing errors
+The met3 line spacing took the larger half-width of two pads instead of their sum, so the
+2.4 um vdd and vss pads touched (LVS: vdd and vss shorted); fixed: half + half + 0.3. The met3
+bars joining the MIM top plates sat 0.3 um from the bottom plate, the via3s 0.05 um inside the
+met4 (capm.2b, capm.11, m4.3); fixed: bars 1.3 um from the plate, via3s 0.1 um inside the met4.
+
+### The top: a comparator input under its o1 spine, drops beside the bank's plates
+The first top (2026-12-23) took each comparator's inp at the met3 line above its inp label; that
+line is o1's spine, so LVS found sa joined to o1 (`signoff run signoff/ip.toml --only lvs`). Fix:
+inp's met2 pad is carried on met2 to a spot clear of the spines, where a via2 and a via3 take it
+up; enb likewise. The drops onto the bank's side risers sat at y = 24 to 30 um of the bank,
+beside the plates of its second row: Magic's capm.11 (unrelated met3 within 1.34 um of a MIM) and
+KLayout's capm.2b_a; fix: every drop at y = 20.5 um, between the band's met3 tracks (to 16.85)
+and the plates above (from 23.4). With both, DRC clean and LVS matching.
+
+### The routes: the latch's place
+With the latch at the left end of the upper row, s ran from comparator B across the whole IP:
+41.8 fF against r's 14.4 fF (make routes, first floorplan, 2026-12-23), so the two halves' delays
+differ by the two routes. The latch now sits in the lower row under the banks' middle, between
+vtoi and bias: r 24.0 fF, s 12.5 fF. The IP grew from 83 696 to 88 333 um2.
+
 ## Sizes and their runs, moved out of the cells' comments
 
 The cells carry a short reason beside each device; the runs behind those sizes are kept here.
