@@ -674,13 +674,13 @@ def osc_deck(header, netlist, tstop, vdd):
 KIT_GLOBAL = os.path.join("sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
 KIT_RES = os.path.join("sky130A", "libs.tech", "combined", "continuous", "models_resistors.spice")
 # The transistor figure of the mismatch row: the bench cannot run 40 samples itself.
-SIGMA_TRANSISTOR_PCT = 0.24
-SIGMA_TRANSISTOR_RUN = ("whole sign-off run of 057478a (2026-12-23), osc bench, row mismatch (sigma/mean "
-                        "of T/(R_u·C_u) 0.0024, tt, 40 fixed seeds), not this run")
+SIGMA_TRANSISTOR_PCT = 0.26
+SIGMA_TRANSISTOR_RUN = ("whole sign-off run of 4f5dc89 (2026-12-23), osc bench, row mismatch (sigma/mean "
+                        "of T/(R_u·C_u) 0.0026, tt, 40 fixed seeds), not this run")
 # The jitter bench's per-crossing noise voltages and its figure (benches/jitter.sp in the whole
-# sign-off run of 057478a, tt, 2026-12-23): taken as named inputs, not run here.
-JITTER_RUN = "jitter bench in the whole sign-off run of 057478a, tt, 2026-12-23, not this run"
-JIT_ICHG_V, JIT_TAPS_V, JIT_CMP_V, JITTER_TRANSISTOR_PCT = 0.2457e-3, 0.2488e-3, 0.2664e-3, 0.0406
+# sign-off run of 4f5dc89, tt, 2026-12-23): taken as named inputs, not run here.
+JITTER_RUN = "jitter bench in the whole sign-off run of 4f5dc89, tt, 2026-12-23, not this run"
+JIT_ICHG_V, JIT_TAPS_V, JIT_CMP_V, JITTER_TRANSISTOR_PCT = 0.2431e-3, 0.2461e-3, 0.2649e-3, 0.0403
 
 
 def number_in(path, pattern, what):

@@ -5,13 +5,13 @@ the channel filter of a 900 MHz ZigBee low-IF receiver. It is a ping-pong relaxa
 near 200 kHz whose period is a fixed multiple of R_u·C_u, the product of the filter's own unit
 res_high_po resistor and unit cap_mim_m3_1 capacitor. On the production tester a counter
 measures four periods against 32 MHz; the count says which code of the filter's 3-bit capacitor
-trim centres its passband. It draws 10.45 uA from vdd at tt (Run C, the results table below).
+trim centres its passband. It draws 10.59 uA from vdd at tt (Run E, the results table below).
 
     T = 2·[(C(code) + C_p)·(vth + V_os − V_0)/ichg + t_d]
     C(code) = (13 + code)·C_u,  vth = VDD/2,  ichg = VDD/(32·R_u)
       ≈ 32·(13 + code)·R_u·C_u·(1 + C_p/C(code)) + 2·t_d      (VDD cancels)
 
-C_p is the charge on a ramp node that is not C_u (155 fF at tt, 5.8 % of C(code 0); about 4.4 %
+C_p is the charge on a ramp node that is not C_u (175 fF at tt, 6.5 % of C(code 0); about 4.7 %
 of T), V_os the comparator's offset, V_0 the ramp's start voltage, t_d the delay of comparator
 and latch (about 2.6 % of T): the datasheet's error budget gives each term's share at the five
 corners. Each comparator reads its bank at the fixed units' joined top plates (sa, sb), so the
@@ -55,74 +55,77 @@ One block a file: `cells/bias.spice`, `cells/vtoi.spice`, `cells/capbank.spice`,
 `cells/comparator.spice`, `cells/srlatch.spice` (hand-written subcircuits, a reason beside each
 size); `top/appraise_rc.spice` wires them (ports vdd vss en c0 c1 c2 osc); `cells/units.spice`
 defines R_u (res_high_po_0p69, L = 87.25 um) and C_u (cap_mim_m3_1, 10 um x 10 um) once for
-cells and benches: 41.6 kOhm and 206 fF at tt (osc bench, Run C).
+cells and benches: 41.6 kOhm and 206 fF at tt (osc bench, Run E).
 
 ## Results
 
-The core (both capacitor banks with their switches, and the comparator) is drawn
-(`layout/capbank.py`, `layout/comparator.py`) and every row below is judged on its extracted netlist; bias, vtoi and the
-latch are simulated from their schematics, and the routes between cells are marked estimates
-in `top/appraise_rc.spice` (signoff's own table says "on the schematic" for that reason). Every
-figure is from one run, **Run C**: `.ci/run` on a clean clone of commit 057478a (2026-12-23,
-empty HOME, 8 cores), exit 0 in 38 min 06 s, over the architecture's 30-minute budget (pending
-`ci-time`); its whole `signoff run signoff/appraise_rc.toml` (spec check 2032 s, faults 237 s)
-gave SIGNOFF PASS, 16 of 16 rows and 5 of 5 faults. Where a row names a corner it is the worst of
-the five locked corners.
+Every block is drawn (`layout/`) and every row below is judged on the blocks' extracted
+netlists, with the routes between them from the whole IP's extraction (signoff's table says
+"met", no longer "on the schematic"). Every figure is from one run, **Run E**: `.ci/run` on a
+clean clone of commit 4f5dc89 (2026-12-23, empty HOME, 8 cores), exit 0 in 37 min 55 s (16 497
+core-seconds), over the architecture's 30-minute budget (pending `ci-time`); its whole `signoff
+run signoff/appraise_rc.toml` (spec check 2087 s, faults 158 s) gave SIGNOFF PASS, 16 of 16 rows
+and 5 of 5 faults, and each block's configuration and the whole IP's gave SIGNOFF PASS. Where a
+row names a corner it is the worst of the five locked corners.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| period over unit RC at code 4, extracted | ±3 % of tt | 581.5 tt, 578.2 ss_cold, 584.0 ff_hot, 589.2 ss_cold_lowrc, 573.1 ff_hot_highrc: **corner spread 1.44 %** | all five corners |
-| period change 1.62 to 1.98 V | ≤ 1 % | 0.20 % | tt, code 4 |
-| least code step | ≥ 4 % | 5.07 % | ss_cold_lowrc |
-| largest code step | ≤ 9 % | 7.40 % | ff_hot_highrc |
-| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.45 uA | tt, 1.8 V, 27 C |
-| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 15.97 us; starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
-| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0024 | tt, code 4 |
-| test-mode count − 32 MHz × four periods | ±2 counts | 0.77 counts | ff_hot_highrc, code 7 |
-| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0406 % | tt |
-| model period against the transistors, code 4 | ≤ 1 % | 0.426 % (0.189 to 0.426 %) | ss_cold_lowrc |
-| area (from the model; stretch, reported) | — | 29 234 um2 (capbank 19 241 drawn) | tt |
-| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.25 nA tt (1.18 to 2.25 nA cold), 110.2 nA hot | tt; ff_hot_highrc |
-| wake, en's rise to the first period within 2 %, worse latch phase (project's row) | ≤ 20 us | 14.99 us (8.20 to 14.99 us) | ff_hot_highrc |
+| period over unit RC at code 4, extracted | ±3 % of tt | 586.1 tt, 582.7 ss_cold, 588.4 ff_hot, 595.1 ss_cold_lowrc, 576.1 ff_hot_highrc: **corner spread 1.70 %** | all five corners |
+| period change 1.62 to 1.98 V | ≤ 1 % | 0.16 % | tt, code 4 |
+| least code step | ≥ 4 % | 5.03 % | ss_cold_lowrc |
+| largest code step | ≤ 9 % | 7.34 % | ff_hot_highrc |
+| supply current, oscillating (test mode idle) | ≤ 25 uA (stretch 12) | 10.59 uA | tt, 1.8 V, 27 C |
+| start-up after a 1 us ramp (worst of three starts) | ≤ 20 us | 16.25 us; starts 1, 2, 3 begin with banks A, B, A at every corner | ff_hot_highrc |
+| mismatch, sigma/mean of T/(R_u·C_u), 40 fixed seeds | ≤ 0.01 | 0.0026 | tt, code 4 |
+| test-mode count − 32 MHz × four periods | ±2 counts | 0.58 counts | ff_hot_highrc, code 7 |
+| cycle-to-cycle jitter, an ESTIMATE from .noise (stretch) | ≤ 0.05 % | 0.0403 % | tt |
+| model period against the transistors, code 4 | ≤ 1 % | 0.206 % (0.155 to 0.206 %) | ff_hot |
+| area of the drawn IP (stretch, reported) | — | 88 333 um2 (299.9 x 294.6 um) | tt |
+| off current, en low (project's rows) | ≤ 50 nA tt, ≤ 1000 nA ff_hot | 2.48 nA tt (1.28 to 2.48 nA cold), 110.7 nA hot | tt; ff_hot_highrc |
+| wake, en's rise to the first period within 2 %, worse latch phase (project's row) | ≤ 20 us | 15.01 us (8.13 to 15.01 us) | ff_hot_highrc |
 | the counter's own bench (rows of the project) | 0 failures | 0 of 59 cases | — |
 | the counter's flow at 32 MHz (rows of the project) | slack ≥ 0, no DRC violation; ≤ 20 uA counting | setup 5.82 ns, hold 0.127 ns, 0 violations; 19.23 uA counting | five library corners; tt for the current |
-| charge on a ramp node that is not C_u (architecture, 2 % of C(code 0)) | ≤ 2 % | **155.0 fF at tt, 5.79 %** (5.00 to 6.80 %; pending) | ss_cold_lowrc |
+| charge on a ramp node that is not C_u (architecture, 2 % of C(code 0)) | ≤ 2 % | **174.5 fF at tt, 6.52 %** (5.00 to 7.73 %; pending) | ss_cold_lowrc |
 
-The core's own sign-off runs (`signoff run signoff/capbank.toml`, `signoff run
-signoff/comparator.toml`, in the same `.ci/run`): both DRC clean and LVS matching, both SIGNOFF
-PASS. The bank meets its own rows at the five locked corners, on the worse of banks A and B:
-every code exact, C(k)/C(0) within 0.048 % of (13 + k)/13 for k = 1 to 7 (limit ±0.24 %, worst
-at ss_cold); C(4)/C(0) 1.3074 to 1.3081; the switches' error in the voltage that the comparator
-reads at most 0.0073 % of vth (ss_cold_lowrc; limit 0.05 %). In the oscillator the seven code
-steps at each corner lie within −0.32 to +0.32 % of their mean (codes bench, Run C; 282.9 to 284.5 ns
-at tt).
+The blocks' own configurations and the whole IP's, in the same `.ci/run` (DRC clean, LVS
+matching, SIGNOFF PASS each):
+
+| configuration | its rows | figure (worst) |
+|---|---|---|
+| signoff/capbank.toml | C(4)/C(0) 1.3046 to 1.3108; every code within ±0.24 % of (13 + k)/13; the switches' sensed error ≤ 0.05 % of vth | 1.3074 to 1.3081; 0.048 % (ss_cold); 0.0073 % (ss_cold_lowrc) |
+| signoff/comparator.toml | delay share 2·t_d/T ≤ 2.5 % at tt | 2.33 % |
+| signoff/bias.toml | settled within 3 us of VDD reaching 1.62 V | 1.47 us (ss_cold) |
+| signoff/vtoi.toml | ichg's move from va = VSS to vth + 50 mV ≤ 0.3 % | 0.228 % (ff_hot) |
+| signoff/srlatch.toml | overlap at q's fall and at q's rise, 0.5 to 2 ns | 0.676 to 1.807 ns; 0.769 to 1.640 ns |
+| signoff/ip.toml | DRC, LVS, LEF; supply current ≤ 25 uA at tt on the whole IP's flat extraction | 10.59 uA (T/(R_u·C_u) 585.9 there, 586.1 on the blocks with the route figures) |
+
+In the oscillator the seven code steps at each corner lie within −0.18 to +0.22 % of their mean
+(codes bench, Run E; 283.5 ns at tt).
 
 What is not met is in `signoff/pending`, which CI prints after every run, each with its figure:
-the charge on a ramp node that is not C_u (5.79 % of C(code 0) at tt, against the architecture's
-2 %); the ramp's slope read at the sensed plates (0.36 to 0.68 % against the 0.3 % aim); the
-start-up budget (18.91 us against 15 us on the architecture's own criterion); the jitter
-budget's shares; the whole run's time (38 min 06 s against 30); the routes between cells, which
-stay estimates until bias, vtoi and the latch are drawn. The datasheet (`docs/datasheet.md`)
-gives the trim procedure's two tables, the model's error budget by term and the supply currents.
+the charge on a ramp node that is not C_u (6.52 % of C(code 0) at tt, against the architecture's
+2 %); the ramp's slope read at the sensed plates (0.50 to 1.43 % against the 0.3 % aim, worse
+since vtoi is drawn); the start-up budget (19.23 us against 15 us on the architecture's own
+criterion); the jitter budget's shares; the whole run's time (37 min 55 s against 30). The
+datasheet (`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget
+by term and the supply currents.
 
 ### Charge on the ramp nodes (reviews B3, R5, R17)
 
 Everything on a ramp node that is not C_u, at code 4, against the architecture's 2 % of
 C(code 0): the charge that the ramp actually draws over the sensed plates' swing, less 17 C_u
-(osc bench, `c_other_ff`, on the extracted core, Run C):
+(osc bench, `c_other_ff`, ichg read as the string's current; Run E):
 
 | corner | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|
-| c_other_ff | 155.0 fF | 158.1 fF | 152.9 fF | 159.0 fF | 152.2 fF |
-| % of C(code 0) | 5.79 | 5.20 | 6.54 | 6.80 | 5.00 |
-| T/(R_u·C_u), against tt | 581.5 | −0.56 % | +0.44 % | +1.32 % | −1.44 % |
+| c_other_ff | 174.5 fF | 178.0 fF | 163.2 fF | 180.8 fF | 152.1 fF |
+| % of C(code 0) | 6.52 | 5.85 | 6.98 | 7.73 | 5.00 |
+| T/(R_u·C_u), against tt | 586.1 | −0.58 % | +0.40 % | +1.54 % | −1.70 % |
 
-The drawn bank carries 75.2 fF of it at code 0 (98.4 fF at code 4; capbank bench, tt, Run C):
-its ramp and sensed lines and its switches' junctions; the rest is the comparator's input (about
-30 fF), the steering cascode's drain and the route estimates (10 fF on va and 10 fF on sa).
-Pending (`ramp-charge`); the design failures give the attempts. The charge that does not follow
-the MIM sets most of the corner spread, 1.44 % (2.13 % with the earlier bank, whose 2.8 um
-series fingers carried 298 fF). R_u's length (87.25 um) keeps T(code 4, tt) at 4.986 us.
+The drawn bank carries 75.2 fF of it at code 0 (98.4 fF at code 4; capbank bench, tt, Run E); the rest is the comparator's input (about 30 fF), the steering cascode's drain and the
+drawn routes (19.3 fF on va and 13.4 fF on sa, `make routes`). Pending (`ramp-charge`); the
+design failures give the attempts. The charge that does not follow the MIM sets most of the
+corner spread, 1.70 %. R_u's length (87.25 um) gives T(code 4, tt) = 5.026 us.
 
 ## The drawn IP
 

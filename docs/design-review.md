@@ -6,6 +6,11 @@ review of the drawn core, the model and the logic eight more (R8 to R15), and it
 power-down and the exact bank five more (R16 to R20, the last section here). For each: the bench, test or figure that answers it, and what it shows now. Runs
 named here:
 
+- **Run E**: `.ci/run` on a clean clone of commit 4f5dc89 (2026-12-23, 8 cores, empty HOME, 37 min
+  55 s), its whole `signoff run signoff/appraise_rc.toml` with every block drawn and extracted and
+  the routes from the whole IP's extraction, SIGNOFF PASS, 16 of 16 rows, 5 of 5 faults, and the
+  six block and IP configurations SIGNOFF PASS; where a row's figure moved with the drawn IP, its
+  "now" gives Run E's beside Run C's;
 - **Run C**: `.ci/run` on a clean clone of commit 057478a (2026-12-23, 8 cores, empty HOME, 38 min
   06 s), its whole `signoff run signoff/appraise_rc.toml` on the extracted core with the sensed
   bank, SIGNOFF PASS, 16 of 16 rows, 5 of 5 faults, and the capbank and comparator configurations
@@ -90,7 +95,7 @@ the part that answers it is not built yet (each open item is a row of `signoff/p
 | id | answered by | now | status |
 |---|---|---|---|
 | R16 | every unit its own series switch (nfet_01v8_lvt 0.42/0.15) and, on the bit units, its own hold (4.6/0.3) under its plate, with the same short plate-side line (cells/capbank.spice, layout/core.py); the hold's width balances the ramp and sensed lines that the fixed units carry, so that each bit unit weighs what a fixed unit weighs; the capbank bench prints C(k)/C(0) for k = 1 to 7 on both banks and `ratio_err_worst_pct`, judged by the row `ratio_every_code` (±0.24 %) at the five locked corners in `signoff/capbank.toml`; the datasheet's claim of exact steps now stands on the codes bench | worst 0.048 % (ss_cold; 0.012 % tt), C(4)/C(0) 1.3074 to 1.3081 (capbank bench, Run C's capbank configuration, SIGNOFF PASS); the seven code steps within −0.32 to +0.32 % of their mean at every corner, 282.9 to 284.5 ns at tt (codes bench, Run C) | answered |
-| R17 | each comparator reads its bank's fixed units' joined top plates (capbank ports sa, sb; top/appraise_rc.spice); the switches sized for least charge (0.42/0.15); the osc bench measures the ramps and the charge at the sensed plates and prints c_other_ff at the five corners | c_other_ff 152.2 to 159.0 fF, 5.00 to 6.80 % of C(code 0) (from 293 to 302 fF, 9.6 to 12.9 %); corner spread of T/RC 1.44 % (from 2.13 %); switch_drop, now the sensed error, at most 0.0073 % of vth (ss_cold_lowrc) (osc bench, Run C; capbank bench, Run C's capbank configuration) | open: the charge is over the architecture's 2 % (ramp-charge); read at the sensed plates the ramp's slope deviates 0.36 to 0.68 % against 0.3 % (ramp-slope) |
-| R18 | the design failures' note corrected ("Whole-circuit benches at 1 ns: an error-control effect, not a latch race"); the start-up bench at 1 ns with trtol = 1, studied against 0.25 ns at each locked corner (same start order, no false swap, settled periods within 0.005 %, every start within 4.6 ns) and kept; powerdown and osc studied the same way and not kept | startup 3541 core-seconds in Run C at 1 ns; the whole .ci/run 38 min 06 s (Run C), over 30 minutes | answered for the step; the run's time open (ci-time) |
+| R17 | each comparator reads its bank's fixed units' joined top plates (capbank ports sa, sb; top/appraise_rc.spice); the switches sized for least charge (0.42/0.15); the osc bench measures the ramps and the charge at the sensed plates and prints c_other_ff at the five corners | c_other_ff 152.2 to 159.0 fF, 5.00 to 6.80 % of C(code 0) (from 293 to 302 fF, 9.6 to 12.9 %); corner spread of T/RC 1.44 % (from 2.13 %); switch_drop, now the sensed error, at most 0.0073 % of vth (ss_cold_lowrc) (osc bench, Run C; capbank bench, Run C's capbank configuration); with every block drawn, c_other_ff 152.1 to 180.8 fF, 5.00 to 7.73 %, spread 1.70 % (Run E) | open: the charge is over the architecture's 2 % (ramp-charge); read at the sensed plates the ramp's slope deviates 0.36 to 0.68 % (Run C), 0.50 to 1.43 % with the drawn vtoi (Run E), against 0.3 % (ramp-slope) |
+| R18 | the design failures' note corrected ("Whole-circuit benches at 1 ns: an error-control effect, not a latch race"); the start-up bench at 1 ns with trtol = 1, studied against 0.25 ns at each locked corner (same start order, no false swap, settled periods within 0.005 %, every start within 4.6 ns) and kept; powerdown and osc studied the same way and not kept | startup 3541 core-seconds in Run C at 1 ns; the whole .ci/run 38 min 06 s (Run C), over 30 minutes; osc, psrr, testmode, powerdown and the model's run at 1 ns with trtol = 1 since (studied against 0.25 ns), and the whole .ci/run with every block drawn 37 min 55 s (Run E) | answered for the step; the run's time open (ci-time) |
 | R19 | the README's opening gives Run C's current (10.45 uA, its table's figure); C_p's size and share of T from Run C and the model's budget (152 to 159 fF, about 4.4 % of T at tt); the code steps' claim from the codes bench; capbank's comments above the devices that they name, with their sizes; the datasheet's every section from the new circuit's named runs (Run C and the trim run) | read in README.md, docs/datasheet.md and cells/capbank.spice after Run C | answered |
 | R20 | the capbank bench takes ichg from the deck's own R_u (a unit-RC replica: ichg = (VDD/4)/(8·R_u)) and prints it; `switch_drop` judged at ss_cold and ss_cold_lowrc | ichg 1.352 uA tt, 1.117 ss_cold, 1.492 ss_cold_lowrc; the sensed error 0.0042 % (ss_cold), 0.0073 % (ss_cold_lowrc) of vth (capbank bench, Run C's capbank configuration) | answered |

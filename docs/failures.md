@@ -976,6 +976,19 @@ With the latch at the left end of the upper row, s ran from comparator B across 
 differ by the two routes. The latch now sits in the lower row under the banks' middle, between
 vtoi and bias: r 24.0 fF, s 12.5 fF. The IP grew from 83 696 to 88 333 um2.
 
+### The whole run's time with the whole IP drawn
+Run E (.ci/run on a clean clone of 4f5dc89, 2026-12-23, 8 cores, empty HOME): exit 0 in 37 min
+55 s, 16 497 core-seconds in all (spec check 2087 s, faults 158 s; pytest 784 s and the six
+block and IP configurations beside it), against the architecture's 30 minutes: even packed
+without a gap the work fills 34 minutes of 8 cores. The spec check's runs by their share of its
+run time: startup 32 %, codes 22 %, the 40 mismatch samples 19 %, testmode 7.4 %, powerdown
+6.5 %, osc 5.4 %, model 4.7 %. The step change of this section (osc, psrr, testmode, powerdown
+and the model's run at 1 ns) cut those benches' steps by half; every block extracted adds about
+16 % to a whole-circuit run (osc at tt: 93 against 80 s with bias, vtoi and the latch from their
+schematics, side by side, 2026-12-23), and the four new configurations add their own runs, so
+the whole run stayed near Run C's 38 min. Coarser steps change the figures (the osc study above).
+Pending as ci-time.
+
 ## Sizes and their runs, moved out of the cells' comments
 
 The cells carry a short reason beside each device; the runs behind those sizes are kept here.
