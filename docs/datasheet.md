@@ -13,7 +13,7 @@ units' plates, the comparator, the latch) and the routes between them from the w
 extraction, with the model, the counter's bench and its flow; SIGNOFF PASS, 16 of 16 rows, 5 of
 5 faults; each block's own configuration and the whole IP's SIGNOFF PASS. The plots were drawn
 by `python3 scripts/plots.py` from Run E's folder. **Trim run** is `make trimproc` on commit
-TRIM_COMMIT (2026-12-23), whose cells and layout are Run E's. Figures of other runs name them
+12a0055 (2026-12-24, 00:01 UTC), whose cells and layout are Run E's. Figures of other runs name them
 where they stand.
 
 ## 1. What it does
@@ -98,11 +98,11 @@ At each locked corner, the part trimmed at that corner's own temperature and sup
 
 | corner | T_model | count | R·C / typical | code | filter's R·C error after trim |
 |---|---|---|---|---|---|
-| tt | 4.9997 us | 640 | 1.000 | 4 | +0.00 % |
-| ss_cold | 6.1537 us | 788 | 1.237 | 1 | +1.86 % |
-| ff_hot | 3.9245 us | 502 | 0.782 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.7) |
-| ss_cold_lowrc | 3.6139 us | 463 | 0.712 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.5) |
-| ff_hot_highrc | 6.6851 us | 856 | 1.358 | 0 | +3.82 % |
+| tt | 5.0156 us | 642 | 1.000 | 4 | +0.00 % |
+| ss_cold | 6.1709 us | 790 | 1.237 | 1 | +1.86 % |
+| ff_hot | 3.9366 us | 504 | 0.782 | 7 | −8.02 %: the 3-bit range cannot centre it (ideal code 8.6) |
+| ss_cold_lowrc | 3.6278 us | 464 | 0.712 | 7 | −16.21 %: the 3-bit range cannot centre it (ideal code 10.4) |
+| ff_hot_highrc | 6.6971 us | 857 | 1.358 | 0 | +3.82 % |
 
 As the tester does it (review R15): the part trimmed once, at 27 C and 1.8 V, at each process
 and R·C pair, then the trimmed filter's R·C error over temperature. R·C at each temperature is
@@ -112,11 +112,11 @@ another temperature.
 
 | process / R·C | T_model at 27 C | count | code | error at −40 C | at 27 C | at 85 C |
 |---|---|---|---|---|---|---|
-| tt / typical | 4.9997 us | 640 | 4 | −2.82 % | +0.00 % | +3.32 % |
-| ss / high | 6.3215 us | 809 | 0 | −5.41 % | −2.67 % | +0.57 % |
-| ff / low | 3.8140 us | 488 | 7 | −13.49 % | −10.98 % | −8.02 % |
-| ss / low | 3.7098 us | 475 | 7 | −16.21 % | −13.77 % | −10.91 % |
-| ff / high | 6.5019 us | 832 | 0 | −2.35 % | +0.49 % | +3.82 % |
+| tt / typical | 5.0156 us | 642 | 4 | −2.82 % | +0.00 % | +3.32 % |
+| ss / high | 6.3389 us | 811 | 0 | −5.41 % | −2.67 % | +0.57 % |
+| ff / low | 3.8274 us | 490 | 7 | −13.49 % | −10.98 % | −8.02 % |
+| ss / low | 3.7242 us | 477 | 7 | −16.21 % | −13.77 % | −10.91 % |
+| ff / high | 6.5185 us | 834 | 0 | −2.35 % | +0.49 % | +3.82 % |
 
 The bank's range, 13/17 to 20/17 of code 4, centres the filter within half a step for R·C from
 about 0.85 to 1.31 of typical (architecture, section 1); at the low-R·C pairs the residual
