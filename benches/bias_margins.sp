@@ -1,8 +1,7 @@
 appraise-rc: bias device margins
-* The least VDS - Vdsat of the bias cell's devices at the end of the bias bench's transient
-* (9.9 us), on the schematic: run with `signoff sim signoff/appraise_rc.toml bias_margins
-* --corner C --schematic` (an extracted cell's devices are numbered, not named).
 .include benches/bias_stim.inc
+* device probes: on the schematic only (signoff sim ... --schematic), since an extracted
+* cell's devices are numbered, not named
 .control
 set num_threads=1
 save @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xb.xmn1.msky130_fd_pr__nfet_01v8[vdsat]

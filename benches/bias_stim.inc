@@ -1,4 +1,4 @@
-* bias block bench: the stimulus that benches/bias.sp and benches/bias_margins.sp share
+* bias block bench stimulus
 * the supply ramps from 0 to vdd in 1 us, en (high: running) with it
 vdd vdd 0 pwl(0 0 1u {vdd})
 ven en 0 pwl(0 0 1u {vdd})

@@ -1,6 +1,4 @@
 appraise-rc: the whole IP extracted
-* Code 4 from the set latch state (q high: A ramps, B held), as the osc bench; the whole IP
-* is one flat extracted netlist, so its inner nodes are named xlat_q, va and so on.
 .options trtol=1
 .include top/appraise_rc.spice
 vdd vdd 0 {vdd}
@@ -13,6 +11,8 @@ vru ru 0 {vdd}
 vcu cu 0 pwl(0 0 100n 1)
 xunits ru cu 0 unitrc
 .csparam vddv={vdd}
+* code 4 from the set latch state (q high: A ramps, B held), as the osc bench; the whole IP is
+* one flat extracted netlist, so its inner nodes are named xlat_q, va and so on
 .ic v(xdut.xlat_q)={vdd} v(xdut.xlat_qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
 .control
 set num_threads=1

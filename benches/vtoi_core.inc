@@ -1,5 +1,5 @@
-* vtoi block bench: the block with its bias cell, phi high, va and vb held (benches/vtoi.sp
-* and benches/vtoi_margins.sp)
+* vtoi block bench circuit
+* the block with its bias cell, phi high, va and vb held
 vdd vdd 0 {vdd}
 * en high (power-down off: the IP runs); enb from the bias cell, as in the top
 ven en 0 {vdd}

@@ -1,8 +1,7 @@
 appraise-rc: vtoi device margins
-* The least VDS - Vdsat of vtoi's devices, phi high, at va = VSS and va = vth + 50 mV, on the
-* schematic: `signoff sim signoff/appraise_rc.toml vtoi_margins --corner C --schematic` (an
-* extracted cell's devices are numbered, not named). Fails under the architecture's 50 mV.
 .include benches/vtoi_core.inc
+* device probes: on the schematic only (signoff sim ... --schematic), since an extracted
+* cell's devices are numbered, not named
 .control
 set num_threads=1
 op

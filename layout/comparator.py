@@ -68,12 +68,7 @@ def comparator():
         fl, body = DEV[r[0]][0], DEV[r[0]][4]
         pmos = FLAVOUR[fl][2]
         dx = round(xsp - (centre(row) if centre(row) is not None else row["len"] / 2), 2)
-        sdn, gn = [], []
-        for n in r:
-            _, d, g, s_, *_ = DEV[n]
-            sdn += [m for m in (d, s_) if m != body and m not in sdn]
-            if g not in gn and g != body:
-                gn.append(g)
+        sdn, gn = row_nets(DEV, r, body)
         sdn.sort(key=lambda m: m == SPINE)     # o1 outermost: the spine ends there
         gn.sort(key=lambda m: m == SPINE)
         length, w = row["len"], row["w"]
@@ -95,24 +90,7 @@ def comparator():
         # tap strip and the body's way to the channel
         tap(c, "n" if pmos else "p", dx, yt - 0.145, dx + length, yt + 0.145)
         tracks.setdefault(body, []).append((yt, dx + 0.3, dx + length - 0.3))
-        for (n, px, py) in row["sd"]:
-            if n == body:                      # straight to the tap
-                box(c, "m1", px - 0.115, yt, px + 0.115, py + sg * 0.1)
-            else:
-                ty = ysd[sdn.index(n)]
-                box(c, "m1", px - 0.115, ty, px + 0.115, py + sg * 0.1)
-                via(c, "via", px, ty)
-                tracks.setdefault(n, []).append((ty, px, px))
-        for (n, px, py) in row["g"]:
-            if n == body:                      # a dummy: gate to its source and drain
-                sx = max(q for (m, q, _) in row["sd"] if q < px)
-                sx1 = min(q for (m, q, _) in row["sd"] if q > px)
-                box(c, "m1", sx - 0.115, y0 + sg * 0.2, sx1 + 0.115, py + sg * 0.16)
-                continue
-            ty = yg[gn.index(n)]
-            box(c, "m1", px - 0.115, py, px + 0.115, ty)
-            via(c, "via", px, ty)
-            tracks.setdefault(n, []).append((ty, px, px))
+        row_wires(c, row, body, y0, yt, sdn, ysd, gn, yg, tracks, sg)
         ends = sorted([yt - 0.16, yt + 0.16, y0 + sg * (w + 0.6)] + [v + sg * 0.16 for v in yg])
         if pmos:
             wells.append([body, dx - 0.4, min(yt - 0.345, y0 - w - 0.18),
@@ -120,13 +98,7 @@ def comparator():
         prev = (pmos, body, flip)
         y = ends[-1] + 0.5
     # ---- wells: one box a row, joined where the next row has the same body
-    for k, wl in enumerate(wells):
-        if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
-            wl[4] = wells[k + 1][2]
-            wl[1] = min(wl[1], wells[k + 1][1])
-            wells[k + 1][1] = wl[1]
-            wl[3] = wells[k + 1][3] = max(wl[3], wells[k + 1][3])
-        box(c, "nwell", *wl[1:])
+    row_wells(c, wells)
     # ---- verticals: each net on more than one track gets one met3 line, o1's at the spine,
     # the others as near the middle of their pins as the lines already drawn allow
     # (0.8 apart, or KEEP from the fast nodes); a tap strip is met there by a via anywhere
@@ -155,22 +127,8 @@ def comparator():
                     break
         xv[n] = x
         lines.append((n, x, min(yy), max(yy)))
+    m2_tracks(c, tracks, xv)
     for n, ts in tracks.items():
-        for ty in sorted(set(t[0] for t in ts)):
-            here = [t for t in ts if t[0] == ty]
-            xs = [t[1] for t in here if t[1] == t[2]]
-            for (_, a0, a1) in (t for t in here if t[1] != t[2]):   # a tap strip
-                xt = min(max(xv.get(n, a0), a0), a1)
-                via(c, "via", xt, ty)
-                xs.append(xt)
-            if n in xv:
-                xs.append(xv[n])
-                via(c, "via2", xv[n], ty)
-            box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
-            xs.sort()
-            for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
-                if 0 < xb - xa < 0.6:
-                    box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
         if n in xv:
             yy = [t[0] for t in ts]
             box(c, "m3", xv[n] - 0.15, min(yy), xv[n] + 0.15, max(yy))

@@ -1,14 +1,22 @@
-"""appraise-rc layout kit: sky130A's layers, devices, contacts and vias, with klayout.db.
-
-Shared by the drawn blocks (layout/capbank.py, comparator.py, bias.py, vtoi.py, srlatch.py)
-and the top (layout/appraise_rc.py). Lengths in um; the database unit is 1 nm.
-"""
+"""appraise-rc layout kit: sky130A's layers, devices, contacts and vias."""
 import os
+import re
 import sys
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def units_param(name):
+    """A size from cells/units.spice (.param NAME = value), which the cells and benches use."""
+    with open(os.path.join(ROOT, "cells", "units.spice")) as f:
+        for line in f:
+            m = re.match(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                return float(m.group(1))
+    raise SystemExit(f"layout: cells/units.spice sets no {name}")
+
 
 # ---------------------------------------------------------------- layers
 # GDS numbers from the kit's KLayout layer map (libs.tech/klayout/tech/sky130A.map)
@@ -24,8 +32,8 @@ L = {
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 
-LAYOUT = db.Layout()
-LAYOUT.dbu = 0.001
+LAYOUT = db.Layout()      # every block and the top in one layout; lengths in um
+LAYOUT.dbu = 0.001        # 1 nm
 
 
 def nm(v):
@@ -209,7 +217,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
 
 
 # ---------------------------------------------------------------- MIM unit
-CU = 10.0        # cap_mim_m3_1, W = L = 10 um (cells/units.spice: cu_w)
+CU = units_param("cu_w")   # C_u: cap_mim_m3_1, W = L, the cells' unit
 ENC3 = 0.14      # capm.3: met3 around capm
 MARGIN = 0.55    # met3 below capm that holds a via2 (0.25 from capm) and a via3 (0.14 from capm)
 VIA2Y = -0.35    # the bottom plate's via2, below the capm
@@ -501,7 +509,9 @@ def sc_place(parent, name, x, y, mirror=False, flip=False):
 # (poly.res, 66/13) as long as the model's L, each end a 2.08 head with one 0.19 x 2.0 licon
 # slot, li, two columns of mcons and a met1 pad; psdm, rpm and npc around.
 RU_W = 0.69
-RU_L = 87.25     # cells/units.spice: ru_l
+
+
+RU_L = units_param("ru_l")   # R_u's length: the drawing follows the cells' unit
 RU_HEAD = 2.08   # poly beyond the marker: the 2.0 slot and its 0.08 poly surround
 RU_PITCH = RU_W + 0.48   # the kit generator's spacing between side-by-side units
 RU_IMPLANT = {"psdm": 0.11, "rpm": (0.29, 0.2), "npc": 0.095}   # beyond the poly (x, y)
@@ -599,3 +609,75 @@ def deep_nwell(cell, x0, y0, x1, y1):
     box(cell, "nwell", x0 - a, y0 - a, x0 + b, y1 + a)
     box(cell, "nwell", x1 - b, y0 - a, x1 + a, y1 + a)
     return (x0, y0, x1, y1)
+
+
+# ---------------------------------------------------------------- a finger row wired to its tracks
+def row_wires(c, row, body, y0, yt, sdn, ysd, gn, yg, tracks, sg=1):
+    """A placed finger row's met1 to its tracks: each source/drain on the body straight to the
+    tap strip at yt, every other one to its net's track in ysd (order sdn) with a via; each gate
+    to its net's track in yg (order gn), a dummy's gate to its own source and drain. sg = -1 for
+    a row turned upside down. Adds each via's point to tracks {net: [(y, x0, x1)]}."""
+    for (n, px, py) in row["sd"]:
+        if n == body:                      # straight to the tap
+            box(c, "m1", px - 0.115, yt, px + 0.115, py + sg * 0.1)
+        else:
+            ty = ysd[sdn.index(n)]
+            box(c, "m1", px - 0.115, ty, px + 0.115, py + sg * 0.1)
+            via(c, "via", px, ty)
+            tracks.setdefault(n, []).append((ty, px, px))
+    for (n, px, py) in row["g"]:
+        if n == body:                      # a dummy: gate to its source and drain
+            sx = max(q for (m, q, _) in row["sd"] if q < px)
+            sx1 = min(q for (m, q, _) in row["sd"] if q > px)
+            box(c, "m1", sx - 0.115, y0 + sg * 0.2, sx1 + 0.115, py + sg * 0.16)
+            continue
+        ty = yg[gn.index(n)]
+        box(c, "m1", px - 0.115, py, px + 0.115, ty)
+        via(c, "via", px, ty)
+        tracks.setdefault(n, []).append((ty, px, px))
+
+
+def m2_tracks(c, tracks, xv):
+    """Each net's met2 tracks {net: [(y, x0, x1)]}: a point is a via already drawn, a span a
+    tap strip (a via where the net's met3 line at xv[net] meets it, else at its left end);
+    a via2 up to the net's met3 line where it has one; no notch between two close pads."""
+    for n, ts in tracks.items():
+        for ty in sorted(set(t[0] for t in ts)):
+            here = [t for t in ts if t[0] == ty]
+            xs = [t[1] for t in here if t[1] == t[2]]
+            for (_, a0, a1) in (t for t in here if t[1] != t[2]):   # a tap strip
+                xt = min(max(xv.get(n, a0), a0), a1)
+                via(c, "via", xt, ty)
+                xs.append(xt)
+            if n in xv:
+                xs.append(xv[n])
+                via(c, "via2", xv[n], ty)
+            box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
+            xs.sort()
+            for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
+                if 0 < xb - xa < 0.6:
+                    box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
+
+
+def row_nets(dev, names, body):
+    """A finger row's source/drain nets and gate nets other than its body, in order of first
+    use, from the device table dev {name: (flavour, d, g, s, ...)}."""
+    sdn, gn = [], []
+    for n in names:
+        _, d, g, s_, *_ = dev[n]
+        sdn += [m for m in (d, s_) if m != body and m not in sdn]
+        if g not in gn and g != body:
+            gn.append(g)
+    return sdn, gn
+
+
+def row_wells(c, wells):
+    """The rows' n-wells [[body, x0, y0, x1, y1]], bottom up: one box a row, joined to the next
+    row's where that row has the same body."""
+    for k, wl in enumerate(wells):
+        if k + 1 < len(wells) and wells[k + 1][0] == wl[0]:
+            wl[4] = wells[k + 1][2]
+            wl[1] = min(wl[1], wells[k + 1][1])
+            wells[k + 1][1] = wl[1]
+            wl[3] = wells[k + 1][3] = max(wl[3], wells[k + 1][3])
+        box(c, "nwell", *wl[1:])

@@ -153,12 +153,7 @@ def rows_block(c, rows_spec, dev, y):
     for (dnw, r), row in zip(spec, rows):
         fl, body = dev[r[0]][0], dev[r[0]][4]
         pmos = FLAVOUR[fl][2]
-        sdn, gn = [], []
-        for n in r:
-            _, d, g, s_, *_ = dev[n]
-            sdn += [m for m in (d, s_) if m != body and m not in sdn]
-            if g not in gn and g != body:
-                gn.append(g)
+        sdn, gn = row_nets(dev, r, body)
         length, w = row["len"], row["w"]
         if prev is not None and prev[0] != pmos:
             y += 1.5                           # n-well to n-diffusion, and well to well
@@ -172,24 +167,7 @@ def rows_block(c, rows_spec, dev, y):
         right = max(right, length)
         tap(c, "n" if pmos else "p", 0.0, yt - 0.145, length, yt + 0.145)
         tracks.setdefault(body, []).append((yt, 0.3, length - 0.3))
-        for (n, px, py) in row["sd"]:
-            if n == body:                      # straight to the tap
-                box(c, "m1", px - 0.115, yt, px + 0.115, py + 0.1)
-            else:
-                ty = ysd[sdn.index(n)]
-                box(c, "m1", px - 0.115, ty, px + 0.115, py + 0.1)
-                via(c, "via", px, ty)
-                tracks.setdefault(n, []).append((ty, px, px))
-        for (n, px, py) in row["g"]:
-            if n == body:                      # a dummy: gate to its source and drain
-                sx = max(q for (m, q, _) in row["sd"] if q < px)
-                sx1 = min(q for (m, q, _) in row["sd"] if q > px)
-                box(c, "m1", sx - 0.115, y0 + 0.2, sx1 + 0.115, py + 0.16)
-                continue
-            ty = yg[gn.index(n)]
-            box(c, "m1", px - 0.115, py, px + 0.115, ty)
-            via(c, "via", px, ty)
-            tracks.setdefault(n, []).append((ty, px, px))
+        row_wires(c, row, body, y0, yt, sdn, ysd, gn, yg, tracks)
         top = max([yt + 0.16, y0 + w + 0.6] + [v + 0.16 for v in yg])
         if pmos:
             wells.append([-0.4, yt - 0.345, length + 0.4, max(yt + 0.345, top + 0.2)])
@@ -228,22 +206,7 @@ def route(c, tracks, v3, ends, lo_x, hi_x, half_of):
         x = v3.free(n, min(max(pref, lo), hi), min(yy), max(yy), half, lo_x, hi_x)
         xv[n] = x
         v3.add(c, n, x, min(yy), max(yy), half)
-    for n, ts in tracks.items():
-        for ty in sorted(set(t[0] for t in ts)):
-            here = [t for t in ts if t[0] == ty]
-            xs = [t[1] for t in here if t[1] == t[2]]
-            for (_, a0, a1) in (t for t in here if t[1] != t[2]):   # a tap strip
-                xt = min(max(xv.get(n, a0), a0), a1)
-                via(c, "via", xt, ty)
-                xs.append(xt)
-            if n in xv:
-                xs.append(xv[n])
-                via(c, "via2", xv[n], ty)
-            box(c, "m2", min(xs) - 0.1, ty - 0.1, max(xs) + 0.1, ty + 0.1)
-            xs.sort()
-            for xa, xb in zip(xs, xs[1:]):        # no notch between two close pads
-                if 0 < xb - xa < 0.6:
-                    box(c, "m2", xa, ty - 0.16, xb, ty + 0.16)
+    m2_tracks(c, tracks, xv)
     return xv
 
 

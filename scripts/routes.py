@@ -1,11 +1,4 @@
-"""appraise-rc route capacitance from the whole IP's extraction.
-
-For each net of the top netlist: all the capacitance on it in the whole IP's extraction
-(build/extracted/appraise_rc.spice, make views) less what the leaves' own extractions
-(build/extracted/CELL.spice, make extract) put on the ports that it joins. The rest is the
-routes' and the blocks' mutual share; a coupling capacitor counts whole on each of its nets.
-Prints each net's route figure beside the one that top/appraise_rc.spice gives it.
-"""
+"""appraise-rc route capacitance from the whole IP's extraction."""
 import os
 import re
 import sys
@@ -67,7 +60,10 @@ def top_netlist():
 
 
 def routes():
-    """{net: route capacitance in F} for every net that joins a leaf's port."""
+    """{net: route capacitance in F} for every net that joins a leaf's port: all the
+    capacitance on it in the whole IP's extraction (build/extracted/appraise_rc.spice) less
+    what the leaves' own extractions (build/extracted/CELL.spice) put on the ports that it
+    joins; a coupling capacitor counts whole on each of its nets."""
     _ports, ip = subckt(os.path.join(EXTRACTED, "appraise_rc.spice"), "appraise_rc")
     inst, _caps = top_netlist()
     leaves = {}

@@ -1,5 +1,4 @@
-"""The top netlist's route capacitors are the drawn IP's: each within 3 % (or 0.5 fF) of what
-`make routes` reads from the whole IP's extraction now."""
+"""The top netlist's route capacitors."""
 import os
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import routes  # noqa: E402
 
 
 def test_top_routes_are_the_extraction():
+    # each within 3 % (or 0.5 fF) of what the whole IP's extraction gives now
     proc = subprocess.run(["make", "-s", "views"], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     extracted = routes.routes()
