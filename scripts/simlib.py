@@ -286,8 +286,8 @@ def source_note(sources):
     if kinds == ["schematic"]:
         return "schematic (no cell is drawn yet)"
     if kinds == ["extracted layout"]:
-        return ("every block from its extracted layout (" + ", ".join(sources)
-                + "), the routes from the whole IP's")
+        return ("extracted layout of every block (" + ", ".join(sources)
+                + "), with the routes from the whole IP's extraction")
     return "; ".join(f"{cell}: {src}" for cell, src in sources.items())
 
 

@@ -99,7 +99,7 @@ def test_deck_includes_corner_files():
     # every block is drawn and simulated from its extraction
     assert sources == {c: "extracted layout" for c in ("bias", "vtoi", "capbank", "comparator",
                                                        "srlatch")}
-    assert simlib.source_note(sources).startswith("every block from its extracted layout")
+    assert simlib.source_note(sources).startswith("extracted layout of every block")
 
 
 def test_missing_bench():
