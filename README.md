@@ -131,9 +131,10 @@ corner spread, 1.70 %. R_u's length (87.25 um) gives T(code 4, tt) = 5.026 us.
 
     make layout      build/gds/CELL.gds: the five blocks (layout/CELL.py) and the whole IP
                      (layout/appraise_rc.py), klayout.db on layout/kit.py
-    make extract     signoff extract of each block: build/extracted/CELL.spice
-    make views       the whole IP's GDS, LEF (Magic's lef write, build/views/appraise_rc.lef)
-                     and extracted netlist (build/extracted/appraise_rc.spice)
+    make extract     signoff extract of each block and of the whole IP:
+                     build/extracted/CELL.spice, build/extracted/appraise_rc.spice
+    make views       the whole IP's views: its GDS, its LEF (Magic's lef write,
+                     build/views/appraise_rc.lef) and its extracted netlist
     make routes      the routes' capacitance, net by net: the whole IP's extraction less the
                      blocks' own (scripts/routes.py)
 
