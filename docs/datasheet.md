@@ -168,9 +168,9 @@ with the bank that was forced, and osc stopped within 0.8 to 2.5 ns of en's fall
 
 Cycle-to-cycle jitter, an estimate from .noise (Run E, jitter bench at tt, where the stretch row
 is judged): 0.0403 %. Per crossing the comparator contributes 0.265 mV against its 0.2 mV share
-of the budget and ichg 0.243 mV against its 0.25 mV (pending: jitter-budget). The other corners
-were last run before the sensed bank (0.0387 to 0.0440 %, jitter bench, signoff sim on c5c4e19);
-not rerun.
+of the budget and ichg 0.243 mV against its 0.25 mV (pending: jitter-budget). At the other
+corners (jitter bench, signoff sim on d810840, 2026-12-24): 0.0389 % ss_cold, 0.0443 % ff_hot,
+0.0402 % ss_cold_lowrc, 0.0409 % ff_hot_highrc; the comparator takes up to 0.335 mV (ff_hot).
 
 ![T over unit RC at the five corners](datasheet_t_over_rc.png)
 
