@@ -60,11 +60,10 @@ def labels(cell):
     return out
 
 
-def put_cell(top, child, x, y, flip=False, mirror=False):
-    """Place child with its frame's origin at (x, y), upside down if flip, left to right if
-    mirror; returns a point map."""
-    code = db.Trans.M0 if flip else db.Trans.M90 if mirror else db.Trans.R0
-    t = db.Trans(code, nm(x), nm(y))
+def put_cell(top, child, x, y, mirror=False):
+    """Place child with its frame's origin at (x, y), turned left to right if mirror; returns
+    a point map."""
+    t = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
     top.insert(db.CellInstArray(child.cell_index(), t))
     return lambda p: ((t * db.Point(nm(p[0]), nm(p[1]))).x / 1000,
                       (t * db.Point(nm(p[0]), nm(p[1]))).y / 1000)
