@@ -65,8 +65,11 @@ netlists, with the routes between them from the whole IP's extraction (signoff's
 clean clone of commit 4f5dc89 (2026-12-23, empty HOME, 8 cores), exit 0 in 37 min 55 s (16 497
 core-seconds), over the architecture's 30-minute budget (pending `ci-time`); its whole `signoff
 run signoff/appraise_rc.toml` (spec check 2087 s, faults 158 s) gave SIGNOFF PASS, 16 of 16 rows
-and 5 of 5 faults, and each block's configuration and the whole IP's gave SIGNOFF PASS. Where a
-row names a corner it is the worst of the five locked corners.
+and 5 of 5 faults, and each block's configuration and the whole IP's gave SIGNOFF PASS. **Run F**,
+`.ci/run` on a clean clone of d810840 (the same circuit, 2026-12-24) with a Python that lacked
+the project's packages (make installed them), repeated every figure: exit 0 in 33 min 44 s
+(14 398 core-seconds; spec check 1803 s, faults 173 s), still over 30 minutes. Where a row names
+a corner it is the worst of the five locked corners.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -106,7 +109,8 @@ What is not met is in `signoff/pending`, which CI prints after every run, each w
 the charge on a ramp node that is not C_u (6.52 % of C(code 0) at tt, against the architecture's
 2 %); the ramp's slope read at the sensed plates (0.50 to 1.43 % against the 0.3 % aim, worse
 since vtoi is drawn); the start-up budget (19.23 us against 15 us on the architecture's own
-criterion); the jitter budget's shares; the whole run's time (37 min 55 s against 30). The
+criterion); the jitter budget's shares; the whole run's time (33 min 44 s in Run F, 37 min 55 s in
+Run E, against 30). The
 datasheet (`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget
 by term and the supply currents.
 

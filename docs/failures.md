@@ -987,6 +987,9 @@ and the model's run at 1 ns) cut those benches' steps by half; every block extra
 16 % to a whole-circuit run (osc at tt: 93 against 80 s with bias, vtoi and the latch from their
 schematics, side by side, 2026-12-23), and the four new configurations add their own runs, so
 the whole run stayed near Run C's 38 min. Coarser steps change the figures (the osc study above).
+Run F (.ci/run on a clean clone of d810840, 2026-12-24, the same circuit, with a Python that
+lacked the project's packages) took 33 min 44 s and 14 398 core-seconds (spec check 1803 s,
+faults 173 s): the same work as Run E, about 10 % apart from run to run on this machine.
 Pending as ci-time.
 
 ## Sizes and their runs, moved out of the cells' comments
