@@ -50,22 +50,22 @@ set first = 1
 foreach kk 0 1 2 3 4 5 6 7
   alterparam code = $kk
   reset
-  * rising edges 1 to 5 come at about T to 5T (T at most 34 (13 + code) unit RC, at
-  * ss_cold_lowrc): 5.6 times 36 (13 + code) unit RC, about 5.9 T at the longest
-  let tstop = 5.6*36*(13 + $kk)*$runit*$cunit
+  * falling edges 1 to 5 come at about T/2 to 4.5T (T at most 35 (13 + code) unit RC, at
+  * ss_cold_lowrc): 4.8 times 36 (13 + code) unit RC, about 4.9 T at the longest
+  let tstop = 4.8*36*(13 + $kk)*$runit*$cunit
   set tstopv = $&tstop
   tran 1n $tstopv 0 1n
-  * rising edges 1 to 5 of osc (the first period, from the set state, is skipped), each
-  * preset to -1 in this run's plot and checked. Review R10 (no false swap): the four
-  * periods agree within 0.5 % of each other and each half (osc high from a rising
-  * edge to the next falling edge, osc low from there on) lies within 5 % of half
+  * falling edges 1 to 5 of osc (the start, from the set state to the first fall, is
+  * skipped), each preset to -1 in this run's plot and checked. Review R10 (no false swap):
+  * the four periods agree within 0.5 % of each other and each half (osc low from a
+  * falling edge to the next rising edge, osc high from there on) lies within 5 % of half
   * their mean; else an error and no figure.
   let rt = vector(7)*0 - 1
   foreach k 1 2 3 4 5
     let tq = -1
-    meas tran tq when v(osc)=$vh rise=$k
+    meas tran tq when v(osc)=$vh fall=$k
     if tq lt 0
-      echo "error: code $kk gave fewer than $k rising edges of osc"
+      echo "error: code $kk gave fewer than $k falling edges of osc"
       quit 1
     end
     let rt[$k] = tq
@@ -91,16 +91,16 @@ foreach kk 0 1 2 3 4 5 6 7
   foreach k 1 2 3 4
     let tfr = rt[$k]
     let tq = -1
-    meas tran tq when v(osc)=$vh fall=1 from=tfr
+    meas tran tq when v(osc)=$vh rise=1 from=tfr
     if tq le tfr or tq ge rt[$k + 1]
-      echo "error: code $kk: osc did not fall between its rising edge $k and the next"
+      echo "error: code $kk: osc did not rise between its falling edge $k and the next"
       quit 1
     end
-    let hh = (tq - tfr)/(tk/2) - 1
-    let hl = (rt[$k + 1] - tq)/(tk/2) - 1
+    let hl = (tq - tfr)/(tk/2) - 1
+    let hh = (rt[$k + 1] - tq)/(tk/2) - 1
     if abs(hh) gt 0.05 or abs(hl) gt 0.05
-      let x = 100*hh
-      echo "error: code $kk: the period from rising edge $k splits $&x % from T/2 (a false swap)"
+      let x = 100*hl
+      echo "error: code $kk: the period from falling edge $k splits $&x % from T/2 (a false swap)"
       quit 1
     end
   end

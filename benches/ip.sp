@@ -31,8 +31,8 @@ let x = -ic/1e7
 set cunit = $&x
 echo "r_unit = $runit"
 echo "c_unit = $cunit"
-* to the fifth rising edge of osc (about 5T) with a margin, as the osc bench
-let tstop = 5.6*36*17*$runit*$cunit
+* to the fifth falling edge of osc (about 4.5T) with a margin, as the osc bench
+let tstop = 4.8*36*17*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
@@ -45,14 +45,14 @@ if q0 lt $vh
   echo "error: the latch did not start set"
   quit 1
 end
-* four periods from the first rising edge to the fifth; each preset and checked, and the
+* four periods from the first falling edge to the fifth; each preset and checked, and the
 * four within 0.5 % of each other (no false swap)
 let rt = vector(6)*0 - 1
 foreach k 1 2 3 4 5
   let tq = -1
-  meas tran tq when v(osc)=$vh rise=$k
+  meas tran tq when v(osc)=$vh fall=$k
   if tq lt 0
-    echo "error: osc rose fewer than $k times"
+    echo "error: osc fell fewer than $k times"
     quit 1
   end
   let rt[$k] = tq

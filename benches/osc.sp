@@ -22,6 +22,7 @@ vru ru 0 {vdd}
 vcu cu 0 pwl(0 0 100n 1)
 xunits ru cu 0 unitrc
 .csparam codev={code}
+.csparam mmsw={MC_MM_SWITCH}
 .csparam vddv={vdd}
 * gear integration: cells/units.spice sets it for every run
 .ic v(xdut.xlat.q)={vdd} v(xdut.xlat.qb)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.sa)=0 v(xdut.sb)=0
@@ -46,89 +47,111 @@ let x = -ic/1e7
 set cunit = $&x
 echo "r_unit = $runit"
 echo "c_unit = $cunit"
-* transient to the fifth rising edge of osc (at about 5T) with a margin: 5.6 times
-* 36 (13 + code) unit RC, 5.9 to 6.1 of the periods seen at the corners (T/(R_u C_u) is
-* 563 to 577 at code 4 against 36 x 17 = 612)
-let tstop = 5.6*36*(13 + codev)*$runit*$cunit
+* A mismatch sample (MC_MM_SWITCH = 1) needs the mismatch row's figure alone: it measures T
+* over two periods, checked as below, and stops there; the corners measure four periods and
+* the ramps. Transient to the last falling edge measured (osc first falls at about T/2, from
+* the set state) with a margin: (periods + 0.8) times 36 (13 + code) unit RC, about 10 % past
+* it at the corners' T/(R_u C_u) of 573 to 596 at code 4 against 36 x 17 = 612
+if mmsw > 0.5
+  set nper = 2
+else
+  set nper = 4
+end
+echo "periods_measured = $nper"
+let tstop = ($nper + 0.8)*36*(13 + codev)*$runit*$cunit
 set tstopv = $&tstop
 let vhalf = vddv/2
 set vh = $&vhalf
 save v(osc) i(vdd) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 + v(xdut.xvtoi.vs)
 tran 1n $tstopv 0 1n
-* periods between rising edges of osc, skipping the first (start from a set state, up to
-* the first rising edge): the four from the first rising edge to the fifth. Review R10 (no false swap): the
-* four agree within 0.5 % of each other and each half (osc high from a rising edge to
-* the next falling edge, osc low from there to the next rising edge) lies within 5 %
-* of half their mean; else an error and no figure. Each measure preset and checked.
+* periods between falling edges of osc, skipping the start (the set state, up to the first
+* fall). Review R10 (no false swap): the periods agree within 0.5 % of each other and each
+* half (osc low from a falling edge to the next rising edge, osc high from there to the next
+* falling edge) lies within 5 % of half their mean; else an error and no figure. Each
+* measure preset and checked.
+let nedge = $nper + 1
 let rt = vector(7)*0 - 1
 foreach k 1 2 3 4 5
-  let tq = -1
-  meas tran tq when v(osc)=$vh rise=$k
-  if tq lt 0
-    echo "error: osc rose fewer than $k times"
-    quit 1
+  if $k le nedge
+    let tq = -1
+    meas tran tq when v(osc)=$vh fall=$k
+    if tq lt 0
+      echo "error: osc fell fewer than $k times"
+      quit 1
+    end
+    let rt[$k] = tq
   end
-  let rt[$k] = tq
 end
 let t1 = rt[1]
-let t5 = rt[5]
-let pmean = (t5 - t1)/4
+let tn = rt[$nper + 1]
+let pmean = (tn - t1)/$nper
 let pmin = pmean
 let pmax = pmean
 foreach k 1 2 3 4
-  let pk = rt[$k + 1] - rt[$k]
-  if pk lt pmin
-    let pmin = pk
-  end
-  if pk gt pmax
-    let pmax = pk
+  if $k le $nper
+    let pk = rt[$k + 1] - rt[$k]
+    if pk lt pmin
+      let pmin = pk
+    end
+    if pk gt pmax
+      let pmax = pk
+    end
   end
 end
 let pspread = 100*(pmax/pmin - 1)
 echo "period_spread_pct = $&pspread"
 if pspread gt 0.5
-  echo "error: the four periods differ by $&pspread %, more than 0.5 % (a false swap)"
+  echo "error: the periods differ by $&pspread %, more than 0.5 % (a false swap)"
   quit 1
 end
 foreach k 1 2 3 4
-  let tfr = rt[$k]
-  let tq = -1
-  meas tran tq when v(osc)=$vh fall=1 from=tfr
-  if tq le tfr or tq ge rt[$k + 1]
-    echo "error: osc did not fall between its rising edge $k and the next"
-    quit 1
-  end
-  let hh = (tq - tfr)/(pmean/2) - 1
-  let hl = (rt[$k + 1] - tq)/(pmean/2) - 1
-  if abs(hh) gt 0.05 or abs(hl) gt 0.05
-    let x = 100*hh
-    echo "error: the period from rising edge $k splits $&x % from T/2 (a false swap)"
-    quit 1
+  if $k le $nper
+    let tfr = rt[$k]
+    let tq = -1
+    meas tran tq when v(osc)=$vh rise=1 from=tfr
+    if tq le tfr or tq ge rt[$k + 1]
+      echo "error: osc did not rise between its falling edge $k and the next"
+      quit 1
+    end
+    let hl = (tq - tfr)/(pmean/2) - 1
+    let hh = (rt[$k + 1] - tq)/(pmean/2) - 1
+    if abs(hh) gt 0.05 or abs(hl) gt 0.05
+      let x = 100*hl
+      echo "error: the period from falling edge $k splits $&x % from T/2 (a false swap)"
+      quit 1
+    end
   end
 end
-let period = (t5 - t1)/4
+let period = pmean
 let period_us = period*1e6
 echo "period_us = $&period_us"
 let ratio = period/($runit*$cunit)
 echo "t_over_rc = $&ratio"
 let iavg = 1
-meas tran iavg avg i(vdd) from=t1 to=t5
+meas tran iavg avg i(vdd) from=t1 to=tn
 if iavg ge 0
   echo "error: the supply current was not measured"
   quit 1
 end
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
+if $nper lt 4
+  echo "mismatch sample: T over two periods; the ramps are the corners' figures"
+  quit 0
+end
 * V_0, the start voltage of each ramp (review B3), at the sensed plates: sa where phib falls
-* (bank A's reset opens and A starts), sb where phi falls, for the ramps from the second to the fifth;
-* va_start_mv is the one of largest magnitude. Each measure is preset and checked.
+* (bank A's reset opens and A starts its ramp k at phib's fall k - 1: A's first ramp starts
+* from the set state), sb where phi falls (B's ramp k at phi's fall k), for the ramps from the
+* second to the fifth; va_start_mv is the one of largest magnitude. Each measure is preset
+* and checked.
 set v0 = 0
 foreach k 2 3 4 5
+  let ka = $k - 1
   let tq = -1
-  meas tran tq when v(xdut.phib)=$vh fall=$k
+  meas tran tq when v(xdut.phib)=$vh fall=$&ka
   if tq lt 0
-    echo "error: phib fell fewer than $k times"
+    echo "error: phib fell fewer than $&ka times"
     quit 1
   end
   let vq0 = 1e9

@@ -70,10 +70,10 @@ let x = -ic/1e7
 set cunit = $&x
 echo "r_unit = $runit"
 echo "c_unit = $cunit"
-* 20 us (the startup row's limit) and six expected periods (of 36 x 17 unit RC) after
-* it: the last five periods, the settled reference, then lie well after every start
-* (12 to 15 us at tt) and each start is judged against them
-let tstop = 20u + 6*36*17*$runit*$cunit
+* 20 us (the startup row's limit) and five expected periods (of 36 x 17 unit RC) after
+* it: the last five periods, the settled reference, then lie after every start that the
+* row passes (10 to 16 us) and each start is judged against them
+let tstop = 20u + 5*36*17*$runit*$cunit
 set tstopv = $&tstop
 save v(osc1) v(osc2) v(osc3) v(x1.va) v(x1.vb) v(x2.va) v(x2.vb) v(x3.va) v(x3.vb)
 + v(x1.s) v(x1.r) v(x2.s) v(x2.r) v(x3.s) v(x3.r)

@@ -593,10 +593,10 @@ save v(osc) v(xdut.sa) v(xdut.sb) v(xdut.phi) v(xdut.phib) v(xdut.vth)
 tran @step@ @tstop@ 0 @step@
 let t1 = -1
 let t5 = -1
-meas tran t1 when v(osc)=@vh@ rise=2
-meas tran t5 when v(osc)=@vh@ rise=6
+meas tran t1 when v(osc)=@vh@ fall=1
+meas tran t5 when v(osc)=@vh@ fall=5
 if t1 le 0 or t5 le t1
-  echo "missing: five rising edges of osc"
+  echo "missing: five falling edges of osc"
   quit 1
 end
 let period = (t5 - t1)/4
@@ -605,11 +605,11 @@ echo "m_period_s = $&period"
 let r3 = -1
 let r4 = -1
 let r5 = -1
-meas tran r3 when v(osc)=@vh@ rise=3
-meas tran r4 when v(osc)=@vh@ rise=4
-meas tran r5 when v(osc)=@vh@ rise=5
+meas tran r3 when v(osc)=@vh@ fall=2
+meas tran r4 when v(osc)=@vh@ fall=3
+meas tran r5 when v(osc)=@vh@ fall=4
 if r3 le t1 or r4 le r3 or r5 le r4 or t5 le r5
-  echo "missing: rising edges 3 to 5 of osc"
+  echo "missing: falling edges 2 to 4 of osc"
   quit 1
 end
 let pk = r3 - t1
@@ -819,12 +819,13 @@ def main():
     vth = am.vth_v(vdd)
 
     # 0. unit R and C (a second), then the whole circuit (compared only), started first of
-    #    the rest as it is the longest run: seven periods from the expected one, 20 % margin
+    #    the rest as it is the longest run: to osc's fifth fall (about 4.5 T), 5.4 ideal
+    #    periods (4.8 times 36 (13 + code) unit RC, as the osc bench)
     u = run.run_all({"units": units_deck(header, netlist)})["units"]
     r_u, c_u = need(u, ["r_unit_ohm", "c_unit_f"], "the units run")
     osc_future = None
     if not skip_tr:
-        tstop = 7 * 1.2 * am.period_ideal_s(CODE, r_u, c_u)
+        tstop = 5.4 * am.period_ideal_s(CODE, r_u, c_u)
         osc_future = run.submit("osc", osc_deck(header, netlist, tstop, vdd))
 
     # 1. the vtoi block's I(v) in each phase; the comparator's offset
