@@ -68,8 +68,10 @@ run signoff/appraise_rc.toml` (spec check 2087 s, faults 158 s) gave SIGNOFF PAS
 and 5 of 5 faults, and each block's configuration and the whole IP's gave SIGNOFF PASS. **Run F**,
 `.ci/run` on a clean clone of d810840 (the same circuit, 2026-12-24) with a Python that lacked
 the project's packages (make installed them), repeated every figure: exit 0 in 33 min 44 s
-(14 398 core-seconds; spec check 1803 s, faults 173 s), still over 30 minutes. Where a row names
-a corner it is the worst of the five locked corners.
+(14 398 core-seconds; spec check 1803 s, faults 173 s). **Run G**, the same on 693e070, whose
+benches measure from osc's first fall (a mismatch sample over two periods), passed again in
+30 min 12 s (12 764 core-seconds), 12 s over the 30 minutes; its figures lie within 0.002 % of
+those below. Where a row names a corner it is the worst of the five locked corners.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -109,8 +111,8 @@ What is not met is in `signoff/pending`, which CI prints after every run, each w
 the charge on a ramp node that is not C_u (6.52 % of C(code 0) at tt, against the architecture's
 2 %); the ramp's slope read at the sensed plates (0.50 to 1.43 % against the 0.3 % aim, worse
 since vtoi is drawn); the start-up budget (19.23 us against 15 us on the architecture's own
-criterion); the jitter budget's shares; the whole run's time (33 min 44 s in Run F, 37 min 55 s in
-Run E, against 30). The
+criterion); the jitter budget's shares; the whole run's time (30 min 12 s in Run G, 33 min 44 s in
+Run F, against 30). The
 datasheet (`docs/datasheet.md`) gives the trim procedure's two tables, the model's error budget
 by term and the supply currents.
 

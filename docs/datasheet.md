@@ -275,8 +275,8 @@ ramp's slope read at the sensed node (0.50 to 1.43 % against 0.3 %: the drawn vt
 couple into its loop, and the comparator's input charge grows as its pair turns on), the
 start-up budget on the architecture's own criterion (19.23 us against 15 us at ff_hot_highrc;
 the row's 20 us is met), the jitter budget's shares (the comparator over its 0.2 mV), and the
-whole run's time (33 min 44 s in Run F, on the final code with a Python that lacked the
-project's packages; 37 min 55 s in Run E; against 30). The device margins of bias and vtoi are read on their
+whole run's time (30 min 12 s in Run G, on the final code with a Python that lacked the
+project's packages; 33 min 44 s in Run F; against 30). The device margins of bias and vtoi are read on their
 schematics only (an extracted cell's devices are numbered, not named). In power-down the
 ladder's switch sits at its top and the string has none (the follower, held off, cuts it): the
 architecture's section 8 names a switch at each foot; the design failures give the reason (no

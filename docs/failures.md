@@ -992,6 +992,29 @@ lacked the project's packages) took 33 min 44 s and 14 398 core-seconds (spec ch
 faults 173 s): the same work as Run E, about 10 % apart from run to run on this machine.
 Pending as ci-time.
 
+### The measuring window: from osc's first fall, and two periods in a mismatch sample
+The whole-circuit benches measured four periods from osc's first rising edge, about T after the
+set start, on a transient of 5.6 times 36 (13 + code) unit RC; the model's transistor run went to
+seven periods. Now osc, codes, ip and the model's run measure the four periods from osc's first
+fall, about T/2 after the start, on 4.8 times 36 (13 + code) unit RC (10 % past the fifth fall at
+the corners' T/(R_u C_u)), with the same checks: the periods within 0.5 % of each other, each half
+within 5 % of T/2. A mismatch sample (MC_MM_SWITCH = 1) reads only the mismatch row's T/(R_u C_u)
+and measures it over two periods, checked the same way (it prints periods_measured). Start-up
+runs to 20 us and five expected periods (was six). Against the rising-edge window of Run F
+(signoff sim on 693e070, 2026-12-24): osc t_over_rc within 0.002 % at the five corners (586.098
+against 586.093 at tt; 595.114 against 595.107 at ss_cold_lowrc), va_start_mv, slope_dev_pct
+and c_other_ff equal; the samples of seeds 1 and 2 584.381 and 587.319 against 584.369 and
+587.310 over four periods (σ/mean of the row 0.26 %); codes at ss_cold_lowrc every period within
+0.0015 %, least step 5.0262 against 5.0275 %; the model at tt 0.205 against 0.204 %; ip 585.881
+against 585.879; start-up at ff_hot_highrc the same starts, t_start 16.2499 and t_good 19.226 us;
+the false-swap fault still stops `make sim CORNER=tt` ("the periods differ by 34.8 % ... a
+false swap").
+
+Run G (.ci/run on a clean clone of 693e070, 2026-12-24, with a Python that lacked the project's
+packages): exit 0 in 30 min 12 s, 12 764 core-seconds (spec check 1607 s, faults 165 s), every row
+and fault SIGNOFF PASS and every block's and the IP's configuration SIGNOFF PASS, against Run F's
+33 min 44 s and 14 398 core-seconds: 12 s over the 30 minutes. Pending as ci-time.
+
 ## Sizes and their runs, moved out of the cells' comments
 
 The cells carry a short reason beside each device; the runs behind those sizes are kept here.
